@@ -1,0 +1,1 @@
+"""Sizing of multi-phase CML ring oscillators and LO phase selectors on SKY130."""

@@ -1,0 +1,29 @@
+"""Eight-stage CML ring closed through a crossed link, with the tail mirror input on ibias."""
+
+import sys
+
+import hdl21 as h
+
+from generators import devices
+from generators.cml_stage import cml_stage
+
+
+def ring_vco(sizes):
+    stages = sizes["stages"]
+    stage = cml_stage(sizes)
+    ring = h.Module(name="ring_vco")
+    p = [ring.add(h.Inout(name=f"p{k}")) for k in range(stages)]
+    n = [ring.add(h.Inout(name=f"n{k}")) for k in range(stages)]
+    ibias, vdd, vss = (ring.add(h.Inout(name=name)) for name in ("ibias", "vdd", "vss"))
+
+    # The last stage closes into the first with p and n crossed
+    for k in range(stages):
+        inp, inn = (p[k - 1], n[k - 1]) if k else (n[-1], p[-1])
+        ring.add(stage(inp=inp, inn=inn, outp=p[k], outn=n[k], nbias=ibias, vdd=vdd, vss=vss), name=f"stage{k}")
+
+    ring.add(devices.nfet(sizes["ring"]["mirror"])(d=ibias, g=ibias, s=vss, b=vss), name="mirror")
+    return ring
+
+
+if __name__ == "__main__":
+    devices.write(ring_vco(devices.load_sizes(sys.argv[1])), sys.argv[2])
