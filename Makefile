@@ -1,0 +1,57 @@
+# abelo: size, generate, lay out and sign off the LO core
+
+PYTHON ?= python3.11
+FREQ ?= 500e6
+VENV := .venv
+HDL := .venv-hdl21
+SIZES := build/sizes/lo_core.json
+CELLS := cml_stage ring_vco
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ring_bench.spice
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all venv sizes netlists layouts signoff test clean
+
+all: signoff
+
+# VENVS
+venv: $(VENV)/.done $(HDL)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+# hdl21 pins other versions than the sizing tool, so it has a venv of its own
+$(HDL)/.done:
+	$(PYTHON) -m venv $(HDL)
+	$(HDL)/bin/pip install --quiet hdl21==7.0.0 sky130-hdl21==7.0.0
+	touch $@
+
+# SIZES, NETLISTS, LAYOUTS
+sizes: $(SIZES)
+
+$(SIZES): $(VENV)/.done $(wildcard abelo/*.py)
+	$(VENV)/bin/abelo size --freq $(FREQ) --out $@
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: generators/%.py generators/devices.py $(SIZES) $(HDL)/.done
+	$(HDL)/bin/python -m generators.$* $(SIZES) $@
+
+build/netlist/ring_vco.spice: generators/cml_stage.py
+
+layouts: $(LAYOUTS)
+
+$(LAYOUTS) &: $(SIZES) $(wildcard layout/*.py) $(NETLISTS)
+	$(VENV)/bin/python -m layout $(SIZES)
+
+# SIGN-OFF AND TESTS
+signoff: $(NETLISTS) $(LAYOUTS)
+	signoff run signoff/lo_core.toml
+
+test: $(VENV)/.done $(HDL)/.done
+	$(VENV)/bin/python -m pytest -q
+
+clean:
+	rm -rf build

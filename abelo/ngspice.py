@@ -1,0 +1,64 @@
+"""ngspice in batch, one thread a run, in a run folder of its own, with strict reading of its printed figures."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+TROUBLE = re.compile(r"(?im)^\s*(error\b|fatal\b|.*\bfailed!|.*timestep too small|.*simulation\(s\) aborted|.*unable to open)")
+INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
+MINUTES = 30
+
+
+class SimulationError(RuntimeError):
+    """A run that gave no trustworthy figure."""
+
+
+def kit_models(process):
+    """The line that loads the kit's models of one MOS process corner."""
+    library = Path(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not library.is_file():
+        raise SimulationError(f"{library} is missing: set PDK_ROOT to the folder that holds sky130A")
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise SimulationError(f"process {process!r} is not a corner of sky130A")
+    return f'.lib "{library}" {process}'
+
+
+def parse(text, names):
+    """{name: float} for every wanted name, from lines 'name = number'. A missing, failed or garbled figure raises."""
+    if trouble := TROUBLE.search(text):
+        raise SimulationError(f"ngspice reported: {trouble[0].strip()}")
+    found = {}
+    for line in text.split("\n"):
+        match = FIGURE.match(line)
+        if not match or match[1].lower() not in names:
+            continue
+        if not re.fullmatch(NUMBER, match[2]):
+            raise SimulationError(f"garbled figure: {line.strip()}")
+        found[match[1].lower()] = float(match[2])
+    if missing := [name for name in names if name not in found]:
+        raise SimulationError(f"no figure printed for {', '.join(missing)}")
+    return found
+
+
+def run(deck, folder, names, minutes=MINUTES):
+    """Run a deck in the folder and return its figures by name."""
+    deck, folder = Path(deck), Path(folder)
+    if not deck.is_file():
+        raise SimulationError(f"deck {deck} is missing")
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} ran over {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode} on {deck}; see {folder / 'ngspice.log'}")
+    return parse(text, [name.lower() for name in names])

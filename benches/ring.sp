@@ -1,0 +1,44 @@
+* ring: ring_vco fed from a resistor bias, each output loaded by the selector's stage 1 input
+
+* Until lo_bias exists, ibias comes through a res_xhigh_po from an ideal voltage, so the tail
+* current follows the resistor corner as lo_bias will make it follow.
+.include build/netlist/ring_bench.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vb vb 0 {vbias}
+xrb vb ibias vss sky130_fd_pr__res_xhigh_po_0p35 l={rbias_l}
+
+xdut p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 ibias vdd vss ring_vco
+
+xload0 p0 n0 vdd vss sel_input
+xload1 p1 n1 vdd vss sel_input
+xload2 p2 n2 vdd vss sel_input
+xload3 p3 n3 vdd vss sel_input
+xload4 p4 n4 vdd vss sel_input
+xload5 p5 n5 vdd vss sel_input
+xload6 p6 n6 vdd vss sel_input
+xload7 p7 n7 vdd vss sel_input
+
+* START-UP KICK
+* A .ic on ring nodes followed by a reset once left the ring stuck, so it starts from a short pull on p0.
+ikick p0 vss pulse(0 50u 0.2n 20p 20p 200p 1)
+
+.control
+tran 1p 40n 0 4p
+let d0 = v(p0) - v(n0)
+let d1 = v(p1) - v(n1)
+let d2 = v(p2) - v(n2)
+let d3 = v(p3) - v(n3)
+let d4 = v(p4) - v(n4)
+let d5 = v(p5) - v(n5)
+let d6 = v(p6) - v(n6)
+let d7 = v(p7) - v(n7)
+let supply = -1000 * i(vdd)
+meas tran idd_ma avg supply from=20n to=40n
+set wr_singlescale
+set wr_vecnames
+set wr_nomsg
+wrdata ring.dat d0 d1 d2 d3 d4 d5 d6 d7
+.endc
+.end

@@ -1,0 +1,143 @@
+Design review of the LO core
+============================
+
+The plan of the LO core was read by three reviewers, each taking one kind of failure across the
+whole design. Their fifteen reports merge into the eight findings below. A second reading of the plan
+and the specification added three cases, listed after them. No limit of the specification was
+eased for any of them.
+
+Each row names the test or run that covers the finding today, or the part of the work that will add
+it. A run named here is a bench of ``signoff run signoff/lo_core.toml`` in CI.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 24 7 27 20
+
+   * - #
+     - fault
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The node floor is far above the 22 fF first assumed.
+     - Routed ring wiring of 120 um or more and the off trim branches give 30 to 44 fF a node. With a
+       3 kOhm load and a 40 fF floor the trim span at ss_hi is 411 MHz, below 500 MHz.
+     - high
+     - The floor comes from a routed estimate and then from the extracted wiring. The load is near
+       2.4 kOhm. Selector pairs sit beside their ring stage, the phase bus is ordered by phase, and
+       the two lines of one node never run side by side.
+     - The ring bench on the extracted ring_vco (trim_fmax, every corner and extreme). trim_span at
+       ss_hi comes with the trim bank, and the test that the tool reads the extracted wiring comes
+       with the sizing core.
+   * - 2
+     - The trim ratio does not cover the corner spread.
+     - The kit grows each MIM edge by 0.15 +- 0.095 um, so a 1.33 um unit moves by +26 and -22.5
+       percent. With the documented resistor coefficient and a 30 fF floor, fmin at res low and
+       125 C is 556 MHz and 500 MHz falls outside the range.
+     - About 140 fF switched a node in units drawn 2 um square. The tool evaluates the trim
+       inequality with the kit's expressions, with and without the coefficient, and reports the
+       margin.
+     - Not built yet. The unit tests of the inequality and the trim rows come with the trim bank,
+       the coefficient with the resistor temperature study.
+   * - 3
+     - The load resistor is too small for the step sigma, and a one-edge phase reading adds offset.
+     - 3 kOhm in res_xhigh_po_0p69 has 0.66 um2 (5.7 percent mismatch), worth 0.85 degrees alone.
+       A one-edge reading adds about 2 degrees of load and pair offset. Half of its 0.95 um length is
+       below 0.5 um, so the half-length fault can't be drawn.
+     - The load is res_xhigh_po_1p41 with at least 1.8 um2 and a half length of at least 0.5 um,
+       from the sizing, never a fixed device name. Every phase is the circular mean of the rising
+       and falling zero crossings over whole cycles.
+     - ``tests/test_phase.py`` (a sinusoid with a 20 mV offset kept within 0.01 degrees, an
+       inverted signal read 180 degrees later), ``tests/test_firstcut.py`` (1.79 um2 and a 0.49 um
+       half length refused). step_sigma on ring_mc and the half_length_load build come with the
+       trim bank.
+   * - 4
+     - lo_bias runs out of headroom.
+     - A pfet diode above an nfet pass device needs 1.03 V of VSG at ss_hi, which leaves at most
+       0.49 V across Rref. A 1.2 V VREF then gives 40 percent of the current and 160 mV at the
+       selector output, against 378 mV.
+     - A pfet pass device from vdd into Rref with the mirrors on its gate, an nfet-input OTA, VREF
+       of 1.2 V within 2 percent, compensation, and mirrors with L of 1 um or more.
+     - Not built yet. sel_amp_window at ss_hi and the bias bench come with lo_bias.
+   * - 5
+     - Feedthrough of idle stage 1 pairs pulls the phase of each code.
+     - 0.49 fF of Cgd on eight pairs whose ring phasors do not cancel injects 5.6 percent of the
+       wanted current and pulls codes 3, 4, 11 and 12 by about 2.2 degrees at tt.
+     - Cross-coupled capacitors equal to Cgd at every stage 1 pair, or a cascode switched with its
+       tail. The selector model holds the residual pull under 0.5 degrees.
+     - Not built yet. sel_phase at every corner and a unit test of the model's pull come with the
+       selector.
+   * - 6
+     - An ideal bias current in the ring bench flatters the trim rows.
+     - With a fixed current the swing is 0.46 V at ss_hi and 0.34 V at ff_lo, so fmax and span read
+       high and fmin low at the corners that bind them.
+     - The ring bench feeds ibias through a res_xhigh_po from an ideal voltage until lo_bias exists,
+       so the tail current follows the resistor corner.
+     - The ring bench (``benches/ring.sp``) from this release.
+   * - 7
+     - dummy_pair_removed can't break the amplitude row, and its miss had no place to stand.
+     - Both selector stages switch fully, so one missing dummy pair moves the amplitude by under
+       0.1 dB and one step by about 0.7 degrees.
+     - The design stays as it is. The miss is listed as lo_core:faults:dummy_pair_removed when the
+       fault is planted, and a second entry runs the same patch against a check that every ring
+       node carries the same capacitance at all 16 codes within 0.3 fF.
+     - Not built yet. Both entries come with the whole block.
+   * - 8
+     - The CI time and the phase noise bench do not fit.
+     - Rates scaled from schematic rings give 60 to 190 minutes, and a 96 s ring_pn run holds at
+       most 650 ns, too short for an FFT to resolve 1 MHz.
+     - Phase noise from the jitter of crossing times over 1 us, the lo trim code from two short
+       runs, three settling and four measured cycles a code, faults counted at full cost, and the
+       extracted runs timed at the first landing.
+     - The timing report (``doc/timing.rst``) of this release. ring_pn comes with the stretch
+       benches.
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan and the specification. Each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 20 20
+
+   * - #
+     - case
+     - why it holds for the plan
+     - rule
+     - state
+   * - 1
+     - Nothing checks that Q is 90 degrees from I, or on which side.
+     - The lo bench takes each phase against code 0 of the same run. A generator that crosses
+       lo_qp and lo_qn turns every Q phase by 180 degrees, code 0 included, and still passes LVS,
+       sel_phase and the amplitude rows, while the mixer makes the wrong sideband. The plan also
+       gives no table of sel_q and sign_q for each code, so a bench could drive sel_q equal to
+       sel_i and put two conducting pairs on one ring node.
+     - A table of sel and sign for I and Q at every code states that Q leads I by 90 degrees, and
+       the lo bench reads every Q phase against code 0 of I within the same 2 degrees.
+     - Not built yet: the rule stands in the pending row of sel_phase until the selector lands.
+   * - 2
+     - The trim rows pass on a ring without the phase bus.
+     - The ring bench loads ring_vco with the selector's stage 1 input only, while the bus to the
+       selector exists only in lo_core. About 15 fF of bus a node can take a 608 MHz span to
+       413 MHz, and a little over 20 fF takes fmax below 500 MHz at a slow corner. The lo bench uses
+       its own codes 0 and 15 only to choose the nearest code.
+     - The ring bench carries the bus capacitance extracted from lo_core, and the lo bench fails
+       when its own code 0 and code 15 frequencies miss the three trim limits.
+     - Not built yet: the rule stands in the pending rows of trim_fmin and trim_span until the
+       trim bank and lo_core land.
+   * - 3
+     - A ring that just meets the step sigma row misses the 2 degree code limit in about one part
+       in five.
+     - Step errors add up along the ring. With eight stages whose sum is fixed at 180 degrees, a
+       step sigma of 1 degree means 1.07 degrees a stage and 1.5 degrees four taps from code 0,
+       where about 19 percent of parts pass 2 degrees. The lo bench runs five corners without
+       mismatch.
+     - A mismatch run of lo_core reads the phase error and amplitude of every code against the
+       existing limits, and the tool sizes the ring and selector for the accumulated error. The
+       ring bench prints code_err_deg, the worst code of the ring alone.
+     - Not built yet: the rule stands in the pending row of sel_phase until lo_core lands.

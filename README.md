@@ -1,0 +1,50 @@
+# abelo
+
+abelo sizes multi-phase CML ring oscillators and LO phase selectors on SKY130 1.8 V devices, and
+generates, lays out and signs off the blocks it sizes. The block in this repository is the LO core
+of one phased-array element: an eight-stage CML ring at 500 MHz whose outputs give 16 phases 22.5
+degrees apart, with a switched MIM trim bank and a two-stage phase selector.
+
+## Set-up and use
+
+On a fresh machine two commands do all the set-up and work:
+
+    make          # size, generate, lay out and sign off the block at the 500 MHz default
+    make test     # the tests (pytest)
+
+`make` creates two venvs: .venv for abelo (numpy, scipy, pandas, pytest) and .venv-hdl21 for the
+netlist generators (hdl21 7.0.0 and sky130-hdl21 7.0.0, which pin other versions than abelo).
+`FREQ=...` sets another frequency. The flow is one way:
+
+| step | command | writes |
+|---|---|---|
+| sizing | `abelo size --freq 500e6` | build/sizes/lo_core.json |
+| netlists | `python -m generators.CELL` (Hdl21) | build/netlist/CELL.spice |
+| layout | `python -m layout` (Magic Tcl, Magic's sky130 device generators) | build/mag, build/gds |
+| sign-off | `signoff run signoff/lo_core.toml` | build/signoff/lo_core/report.json |
+
+The sizing of this release is a first cut from the planned operating point. The gm/ID sizing core
+replaces it.
+
+## Tools
+
+The project needs ngspice, Magic, netgen, KLayout, Python 3.11, the SKY130 kit under `$PDK_ROOT`
+(sky130A), and the sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run`
+is signed off. SIGNOFF OPEN means that every failure is on the list of open items,
+signoff/pending, and is not a sign-off.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| abelo/ | the sizing tool, the ngspice runner and the phase reading |
+| generators/ | Hdl21 generators, one module a cell, and the parts of the benches that follow the sizes |
+| layout/ | Magic Tcl writers, placement, routing and the guard ring check |
+| benches/ | ngspice decks for signoff |
+| signoff/ | lo_core.toml, the locked limits lo_core.limits.toml, and pending |
+| doc/ | design notes, the review table, timing |
+| tests/ | pytest, with tests/cases (own inputs), tests/fixtures (files from elsewhere) and tests/faults (planted bugs) |
+
+CI is `.ci/run`: it installs what it uses, makes both venvs, runs `make test`, builds every
+netlist and layout from source, runs `signoff run signoff/lo_core.toml` whole, prints
+signoff/pending and fails when sign-off fails.
