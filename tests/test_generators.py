@@ -1,0 +1,50 @@
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from abelo import firstcut
+
+ROOT = Path(__file__).parent.parent
+HDL = ROOT / ".venv-hdl21/bin/python"
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlist")
+    sizes = folder / "lo_core.json"
+    sizes.write_text(json.dumps(firstcut.size(500e6)))
+    for cell in ("cml_stage", "ring_vco"):
+        subprocess.run([HDL, "-m", f"generators.{cell}", sizes, folder / f"{cell}.spice"], cwd=ROOT, check=True)
+    return {cell: (folder / f"{cell}.spice").read_text() for cell in ("cml_stage", "ring_vco")}
+
+
+def instances(text):
+    """{instance: [nodes..., subcircuit]} of the netlister's continued lines."""
+    joined = re.sub(r"\n\+", " ", text)
+    return {line.split()[0]: line.split()[1:] for line in joined.split("\n") if line.startswith("x")}
+
+
+def test_ports_in_the_planned_order(netlists):
+    joined = re.sub(r"\n\+", " ", netlists["ring_vco"])
+    ports = re.search(r"(?m)^\.SUBCKT ring_vco (.*)$", joined)[1].split()
+    assert ports == [f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)] + ["ibias", "vdd", "vss"]
+    stage = re.search(r"(?m)^\.SUBCKT cml_stage (.*)$", re.sub(r"\n\+", " ", netlists["cml_stage"]))[1].split()
+    assert stage == ["inp", "inn", "outp", "outn", "nbias", "vdd", "vss"]
+
+
+def test_ring_closes_crossed(netlists):
+    found = instances(netlists["ring_vco"])
+    assert found["xstage0"][:4] == ["n7", "p7", "p0", "n0"]
+    for k in range(1, 8):
+        assert found[f"xstage{k}"][:4] == [f"p{k - 1}", f"n{k - 1}", f"p{k}", f"n{k}"]
+
+
+def test_stage_devices_follow_the_sizes(netlists):
+    found = instances(netlists["cml_stage"])
+    assert found["xload_p"][:3] == ["vdd", "outp", "vss"] and found["xload_p"][3] == "sky130_fd_pr__res_xhigh_po_1p41"
+    assert "l='1.6'" in " ".join(found["xload_p"])
+    assert found["xpair_p"][:4] == ["outn", "inp", "tail", "vss"]
+    assert "m='8'" in " ".join(found["xsource"])
