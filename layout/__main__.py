@@ -1,0 +1,48 @@
+import json
+import sys
+import time
+from pathlib import Path
+
+from layout import guard, magic, ring, stage
+
+STAGE = "cml_stage"
+
+
+def build(sizes_path):
+    sizes = json.loads(Path(sizes_path).read_text())
+    root = Path.cwd()
+
+    # CML STAGE
+    geometry, cell = stage.draw(sizes, STAGE)
+    seconds = magic.run(STAGE, cell.script(root))
+    guard.check(STAGE)
+    print(f"layout: {STAGE} {geometry.width:.3f} x {geometry.height:.3f} um, Magic {seconds:.1f} s, guard ring closed")
+
+    # RING
+    cells = [STAGE] * sizes["stages"]
+    placement, cell, lengths = ring.draw(sizes, geometry, cells)
+    seconds = magic.run("ring_vco", cell.script(root, children=sorted(set(cells))))
+    rings = guard.check("ring_vco", children=set(cells))
+    print(f"layout: ring_vco {placement.width:.3f} x {placement.height:.3f} um, Magic {seconds:.1f} s, "
+          f"{rings} guard rings closed")
+    for k, wires in lengths.items():
+        print(f"layout: link {k} -> {(k + 1) % placement.count}: p {wires['p']:.3f} um, n {wires['n']:.3f} um")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m layout SIZES_JSON", file=sys.stderr)
+        return 2
+    start = time.monotonic()
+    try:
+        build(argv[0])
+    except (magic.LayoutError, guard.GuardRingError, ValueError, KeyError, OSError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    print(f"layout: done in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
