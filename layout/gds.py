@@ -1,4 +1,5 @@
 import struct
+from pathlib import Path
 
 # RECORD TYPES
 BGNSTR, STRNAME, ENDSTR = 0x05, 0x06, 0x07
@@ -37,7 +38,7 @@ class Library:
         self.cells = {}
         self.dbu_um = None
         cell = element = None
-        for kind, data in records(open(path, "rb").read()):
+        for kind, data in records(Path(path).read_bytes()):
             if kind == UNITS:
                 self.dbu_um = real8(data[8:16]) * 1e6
             elif kind == BGNSTR:
