@@ -129,7 +129,10 @@ These cases were found by reading the plan and the specification. Each held for 
      - The ring bench carries the bus capacitance extracted from lo_core, and the lo bench fails
        when its own code 0 and code 15 frequencies miss the three trim limits.
      - Not built yet: the rule stands in the pending rows of trim_fmin and trim_span until the
-       trim bank and lo_core land.
+       trim bank and lo_core land. A one-off run of the ring bench on the extracted ring_vco at
+       ss_hi, 125 C and 1.62 V, with 20 fF more on every ring node, read fmax 730 MHz against
+       1466 MHz without it. fmax keeps its margin with such a bus, and the span waits for the trim
+       bank.
    * - 3
      - A ring that just meets the step sigma row misses the 2 degree code limit in about one part
        in five.
@@ -140,4 +143,9 @@ These cases were found by reading the plan and the specification. Each held for 
      - A mismatch run of lo_core reads the phase error and amplitude of every code against the
        existing limits, and the tool sizes the ring and selector for the accumulated error. The
        ring bench prints code_err_deg, the worst code of the ring alone.
-     - Not built yet: the rule stands in the pending row of sel_phase until lo_core lands.
+     - Not built yet: the rule stands in the pending row of sel_phase until lo_core lands. A
+       one-off run of the ring bench at tt, 27 C and 1.8 V on the extracted ring_vco, with the
+       kit's mismatch models and seeds 1 to 24, read a sigma of 0.31 degrees for the step across
+       the crossed link and a worst code error of 1.28 degrees (median 0.60) at fmax, about
+       1.79 GHz. The ring alone stays inside 2 degrees there, and the check at the trim code
+       nearest 500 MHz waits for the trim bank and lo_core.

@@ -19,12 +19,12 @@ def test_missing_deck_fails(tmp_path):
 
 def test_garbled_output_fails():
     with pytest.raises(ngspice.SimulationError, match="garbled"):
-        ngspice.parse((CASES / "garbled.log").read_text(), ["vb"])
+        ngspice.parse((CASES / "garbled.txt").read_text(), ["vb"])
 
 
 def test_failed_measure_fails():
     with pytest.raises(ngspice.SimulationError, match="failed"):
-        ngspice.parse((CASES / "failed_measure.log").read_text(), ["fmax_mhz"])
+        ngspice.parse((CASES / "failed_measure.txt").read_text(), ["fmax_mhz"])
 
 
 def test_missing_figure_fails(tmp_path):
