@@ -1,0 +1,50 @@
+Timing of the first extracted runs
+==================================
+
+The CI budget of the plan was scaled from schematic rings with ideal capacitors. These are the
+first times measured on the extracted ring_vco, on this machine with 8 cores (``nproc``), on
+2026-12-20. Every time is wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - step
+     - run
+     - time
+   * - layout build
+     - ``python -m layout`` for cml_stage and ring_vco, Magic included
+     - 1.9 s
+   * - DRC of ring_vco
+     - ``signoff run --only drc`` with ring_vco as the only cell
+     - 10.9 s
+   * - LVS of ring_vco
+     - ``signoff run --only lvs``, the same configuration
+     - 3.5 s
+   * - extraction of ring_vco
+     - ``signoff run --only pex``, the same configuration
+     - 3.0 s
+   * - LEF of ring_vco
+     - ``signoff run --only lef``, the same configuration
+     - 1.7 s
+   * - one ring run
+     - the ring bench on the extracted ring_vco at tt, -40 C and 1.62 V, one ngspice thread,
+       40 ns of transient with a 4 ps largest step, models loaded within the run
+     - 64 s
+   * - the spec check
+     - 20 ring runs (five corners, four supply and temperature extremes each) on 8 cores
+     - 192 s
+   * - all of ``.ci/run``
+     - a clean clone of commit 30731be with an empty HOME: packages, both venvs, pytest, sizes,
+       netlists, layouts and ``signoff run`` whole
+     - 305 s
+
+The extracted ring_vco holds 41 devices and 161 parasitic capacitors, so one run is dominated by the
+transient, not by model loading. The bench holds the ring for 20 ns before its measured window and
+reads the last 20 ns, and the ring is at full amplitude within 2 ns of the kick.
+
+On the 2-core machine of the plan the 20 ring runs take about 11 minutes (20 x 64 s over two cores),
+against the plan's 3 to 5 minutes, and all of CI about 13 minutes. The plan's ring estimate was for
+two codes in about 64 ns. At the measured rate two codes of 40 ns would take about 21 minutes on two
+cores, so when the trim bank adds code 15 the bench will settle for fewer nanoseconds. The
+start-up seen here allows that, and a convergence check of the step reading will set the length.
