@@ -43,7 +43,7 @@ build/netlist/ring_vco.spice: generators/cml_stage.py
 
 layouts: $(LAYOUTS)
 
-$(LAYOUTS) &: $(SIZES) $(wildcard layout/*.py) $(NETLISTS)
+$(LAYOUTS) &: $(SIZES) $(wildcard layout/*.py)
 	$(VENV)/bin/python -m layout $(SIZES)
 
 # SIGN-OFF AND TESTS

@@ -23,10 +23,6 @@ BENCH_VGS = 0.85
 BENCH_RES_DEVICE = "res_xhigh_po_0p35"
 
 
-def _grid(value):
-    return math.ceil(round(value / kit.GRID_UM, 6)) * kit.GRID_UM
-
-
 def frequency(load_ohms, node_f, stages=STAGES, k=K_FIT):
     """Ring frequency from the fitted law f = K tan(pi/N) / (2 pi R C)."""
     return k * math.tan(math.pi / stages) / (2 * math.pi * load_ohms * node_f)
@@ -47,7 +43,7 @@ def size(freq_hz, load_ohms=LOAD_OHMS, swing_v=SWING_V, node_f=NODE_FLOOR_F):
 
     # PAIR
     pair_w = tail_a / 2 / PAIR_DENSITY_A_PER_UM
-    finger = _grid(pair_w / PAIR_FINGERS)
+    finger = kit.grid_up(pair_w / PAIR_FINGERS)
     gain = GM_ID_PAIR * tail_a / 2 * load_ohms
 
     # FREQUENCY
@@ -73,7 +69,7 @@ def size(freq_hz, load_ohms=LOAD_OHMS, swing_v=SWING_V, node_f=NODE_FLOOR_F):
             "mirror": {"w_finger": TAIL_UNIT_W_UM, "fingers": 1, "l": TAIL_L_UM},
         },
         "selector": {
-            "stage1_pair": {"w_finger": _grid(SELECTOR_PAIR_A / 2 / PAIR_DENSITY_A_PER_UM), "fingers": 1, "l": 0.15},
+            "stage1_pair": {"w_finger": kit.grid_up(SELECTOR_PAIR_A / 2 / PAIR_DENSITY_A_PER_UM), "fingers": 1, "l": 0.15},
         },
         "bench": {
             "ibias_a": unit_a,

@@ -30,6 +30,11 @@ class SizingError(ValueError):
     """A request that the kit or the limits can't meet."""
 
 
+def grid_up(value):
+    """Round a length in um up to the layout grid."""
+    return math.ceil(round(value / GRID_UM, 6)) * GRID_UM
+
+
 def _effective_width(width):
     return width - WIDTH_LOSS_UM - 0.0672 * max(0.69 - width, 0.0)
 
@@ -49,8 +54,7 @@ def xhigh_po_length(width, ohms):
     body = ohms - head
     if body <= 0:
         raise SizingError(f"{ohms:.0f} Ohm is below the two heads of a {width} um res_xhigh_po ({head:.0f} Ohm)")
-    length = body * _effective_width(width) / SHEET_OHMS + LENGTH_LOSS_UM
-    return math.ceil(round(length / GRID_UM, 6)) * GRID_UM
+    return grid_up(body * _effective_width(width) / SHEET_OHMS + LENGTH_LOSS_UM)
 
 
 def check_load(width, length):

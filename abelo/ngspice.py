@@ -1,6 +1,5 @@
 """ngspice in batch, one thread a run, in a run folder of its own, with strict reading of its printed figures."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -15,16 +14,6 @@ MINUTES = 30
 
 class SimulationError(RuntimeError):
     """A run that gave no trustworthy figure."""
-
-
-def kit_models(process):
-    """The line that loads the kit's models of one MOS process corner."""
-    library = Path(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not library.is_file():
-        raise SimulationError(f"{library} is missing: set PDK_ROOT to the folder that holds sky130A")
-    if process not in ("tt", "ss", "ff", "sf", "fs"):
-        raise SimulationError(f"process {process!r} is not a corner of sky130A")
-    return f'.lib "{library}" {process}'
 
 
 def parse(text, names):

@@ -45,9 +45,7 @@ def figures(time, outputs, settle=SETTLE_S):
     }
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    name = argv[0] if argv else "fmax"
+def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         time, outputs = read(folder / "ring.dat", 8)
@@ -55,7 +53,7 @@ def main(argv=None):
     except phase.ReadingError as error:
         print(f"ring_post: {error}", file=sys.stderr)
         return 1
-    print(f"{name}_mhz = {found['freq_mhz']:.4f}")
+    print(f"fmax_mhz = {found['freq_mhz']:.4f}")
     print(f"step_err_deg = {found['step_err_deg']:.4f}")
     print(f"code_err_deg = {found['code_err_deg']:.4f}")
     print(f"amp_mv = {found['amp_mv']:.2f}")

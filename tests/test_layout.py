@@ -3,12 +3,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout import ring  # noqa: E402
+from layout import guard, ring  # noqa: E402
 
 SIZES = "build/sizes/lo_core.json"
 LEFT_OUT = shutil.ignore_patterns(".git", "build", ".venv*", "__pycache__", ".pytest_cache")
@@ -51,3 +52,59 @@ def test_link_check_fails_on_a_longer_link():
     routes[3]["n"] = [([(0.0, 0.0), (2.1, 0.0)], "m2")]
     with pytest.raises(ValueError, match="link lengths differ"):
         ring.check_links(routes, jogs)
+
+
+def ring_cell(layout, name, gap=False, ring=True, size=10000):
+    """One gate inside a square p+ tap ring, which a gap opens."""
+    cell = layout.create_cell(name)
+    for layer, box in ((guard.POLY, (4000, 3000, 4150, 7000)), (guard.DIFF, (3000, 4000, 5200, 6000))):
+        cell.shapes(layout.layer(*layer)).insert(db.Box(*box))
+    if ring:
+        strips = [(0, 0, size, 500), (0, size - 500, size, size), (0, 0, 500, size), (size - 500, 0, size, size)]
+        if gap:
+            strips[1] = (0, size - 500, 4000, size)
+        for layer in (guard.TAP, guard.PSDM):
+            for box in strips:
+                cell.shapes(layout.layer(*layer)).insert(db.Box(*box))
+    return cell
+
+
+def check_drawn(tmp_path, name="stage", children=(), **drawn):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = ring_cell(layout, name, size=60000 if children else 10000, **drawn)
+    if children:
+        child = ring_cell(layout, "child")
+        cell.insert(db.CellInstArray(child.cell_index(), db.Trans(20000, 20000)))
+        cell.insert(db.CellInstArray(child.cell_index(), db.Trans(40000, 20000)))
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return guard.check(name, set(children), gds=path)
+
+
+def test_closed_ring_passes(tmp_path):
+    assert check_drawn(tmp_path) == 1
+
+
+def test_open_ring_fails(tmp_path):
+    with pytest.raises(guard.GuardRingError, match="no closed p\\+ tap ring around stage"):
+        check_drawn(tmp_path, gap=True)
+
+
+def test_child_without_its_own_ring_fails(tmp_path):
+    layout = db.Layout()
+    top = ring_cell(layout, "top")
+    child = ring_cell(layout, "child", ring=False)
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans(2000, 2000)))
+    layout.write(str(tmp_path / "top.gds"))
+    with pytest.raises(guard.GuardRingError, match="child at"):
+        guard.check("top", {"child"}, gds=tmp_path / "top.gds")
+
+
+def test_children_in_their_own_rings_pass(tmp_path):
+    assert check_drawn(tmp_path, children=("child",)) == 3
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(guard.GuardRingError, match="cannot read"):
+        guard.check("stage", gds=tmp_path / "none.gds")

@@ -30,8 +30,3 @@ def test_failed_measure_fails():
 def test_missing_figure_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="no figure"):
         ngspice.run(CASES / "divider.sp", tmp_path, ["vb", "va"])
-
-
-def test_unknown_process_fails():
-    with pytest.raises(ngspice.SimulationError):
-        ngspice.kit_models("nokit")

@@ -48,5 +48,5 @@ def test_ring_that_stopped_fails():
 
 def test_main_fails_without_waveforms(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert ring_post.main([]) == 1
+    assert ring_post.main() == 1
     assert "missing" in capsys.readouterr().err
