@@ -5,11 +5,12 @@ FREQ ?= 500e6
 VENV := .venv
 HDL := .venv-hdl21
 SIZES := build/sizes/lo_core.json
+TABLES := build/tables/.done
 CELLS := cml_stage ring_vco
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ring_bench.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv sizes netlists layouts signoff test clean
+.PHONY: all venv tables sizes accuracy netlists layouts signoff test clean
 
 all: signoff
 
@@ -28,11 +29,23 @@ $(HDL)/.done:
 	$(HDL)/bin/pip install --quiet hdl21==7.0.0 sky130-hdl21==7.0.0
 	touch $@
 
-# SIZES, NETLISTS, LAYOUTS
+# TABLES AND SIZES
+tables: $(TABLES)
+
+$(TABLES): $(VENV)/.done abelo/gmid.py abelo/ngspice.py
+	$(VENV)/bin/abelo tables --out $(@D)
+	touch $@
+
 sizes: $(SIZES)
 
-$(SIZES): $(VENV)/.done $(wildcard abelo/*.py)
+$(SIZES): $(VENV)/.done $(TABLES) $(wildcard abelo/*.py)
 	$(VENV)/bin/abelo size --freq $(FREQ) --out $@
+
+# the stage model against ngspice on a three-stage chain, three targets at tt, ss and ff
+accuracy: $(VENV)/.done $(HDL)/.done $(TABLES)
+	$(VENV)/bin/python -m abelo.accuracy build/tables build/accuracy
+
+# NETLISTS, LAYOUTS
 
 netlists: $(NETLISTS)
 

@@ -8,6 +8,8 @@ SHEET_OHMS = 2000.0
 LENGTH_LOSS_UM = 0.0592
 WIDTH_LOSS_UM = 0.056
 HEAD_OHM_UM = 188.2
+HEAD_LENGTH_UM = 2.08          # the model's parasitic capacitance runs over l + 2.08 um
+POLY_CAP_F_PER_UM2 = 1.06e-16  # cap_p2ps, half of it at each end
 
 RESISTOR_WIDTHS = {
     "res_xhigh_po_0p35": 0.35,
@@ -46,6 +48,11 @@ def xhigh_po_ohms(width, length):
     effective = _effective_width(width)
     head = HEAD_OHM_UM / (width - WIDTH_LOSS_UM + 1.41 - 0.0672 * max(0.69 - width, 0.0))
     return SHEET_OHMS * (length - LENGTH_LOSS_UM) / effective + 2 * head
+
+
+def xhigh_po_end_capacitance(width, length):
+    """Parasitic capacitance to the substrate at one end of a res_xhigh_po, as the kit's model places it."""
+    return 0.5 * POLY_CAP_F_PER_UM2 * (width - WIDTH_LOSS_UM) * (length + HEAD_LENGTH_UM)
 
 
 def xhigh_po_length(width, ohms):

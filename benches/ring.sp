@@ -4,7 +4,10 @@
 * current follows the resistor corner as lo_bias will make it follow.
 .include build/netlist/ring_bench.spice
 
-vdd vdd 0 {vdd}
+* The supply ramps up from zero. Solved at full supply, the operating point at tt, -40 C and 1.62 V
+* once settled with 98 V on a ring node (the behavioural body of res_xhigh_po gives Newton a second,
+* unphysical root), and that ring never started.
+vdd vdd 0 pwl(0 0 1n {vdd})
 vss vss 0 0
 vb vb 0 {vbias}
 xrb vb ibias vss sky130_fd_pr__res_xhigh_po_0p35 l={rbias_l}
@@ -21,8 +24,9 @@ xload6 p6 n6 vdd vss sel_input
 xload7 p7 n7 vdd vss sel_input
 
 * START-UP KICK
-* A .ic on ring nodes followed by a reset once left the ring stuck, so it starts from a short pull on p0.
-ikick p0 vss pulse(0 50u 0.2n 20p 20p 200p 1)
+* A .ic on ring nodes followed by a reset once left the ring stuck, so it starts from a short pull on p0
+* after the supply is up.
+ikick p0 vss pulse(0 50u 1.5n 20p 20p 200p 1)
 
 .control
 tran 1p 40n 0 4p

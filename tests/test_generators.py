@@ -5,20 +5,21 @@ from pathlib import Path
 
 import pytest
 
-from abelo import firstcut
+from abelo import design, gmid
 
 ROOT = Path(__file__).parent.parent
 HDL = ROOT / ".venv-hdl21/bin/python"
+SLICE = ROOT / "tests" / "cases" / "gmid"
 
 
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
     sizes = folder / "lo_core.json"
-    sizes.write_text(json.dumps(firstcut.size(500e6)))
+    sizes.write_text(json.dumps(design.size(gmid.Tables(SLICE), 500e6)))
     for cell in ("cml_stage", "ring_vco"):
         subprocess.run([HDL, "-m", f"generators.{cell}", sizes, folder / f"{cell}.spice"], cwd=ROOT, check=True)
-    return {cell: (folder / f"{cell}.spice").read_text() for cell in ("cml_stage", "ring_vco")}
+    return {cell: (folder / f"{cell}.spice").read_text() for cell in ("cml_stage", "ring_vco")} | {"sizes": json.loads(sizes.read_text())}
 
 
 def instances(text):
@@ -43,8 +44,10 @@ def test_ring_closes_crossed(netlists):
 
 
 def test_stage_devices_follow_the_sizes(netlists):
+    stage = netlists["sizes"]["stage"]
     found = instances(netlists["cml_stage"])
-    assert found["xload_p"][:3] == ["vdd", "outp", "vss"] and found["xload_p"][3] == "sky130_fd_pr__res_xhigh_po_1p41"
-    assert "l='1.6'" in " ".join(found["xload_p"])
+    assert found["xload_p"][:3] == ["vdd", "outp", "vss"] and found["xload_p"][3] == "sky130_fd_pr__" + stage["load"]["device"]
+    assert f"l='{stage['load']['l']:g}'" in " ".join(found["xload_p"])
     assert found["xpair_p"][:4] == ["outn", "inp", "tail", "vss"]
-    assert "m='8'" in " ".join(found["xsource"])
+    assert f"m='{stage['pair']['fingers']}'" in " ".join(found["xpair_p"])
+    assert f"m='{stage['tail']['fingers']}'" in " ".join(found["xsource"])

@@ -23,7 +23,8 @@ def project(tmp_path):
     if (ROOT / SIZES).is_file():
         shutil.copy(ROOT / SIZES, copy / SIZES)
     else:
-        subprocess.run([sys.executable, "-m", "abelo.cli", "size", "--out", SIZES], cwd=copy, check=True)
+        subprocess.run([sys.executable, "-m", "abelo.cli", "size", "--freq", "500e6", "--tables", "tests/cases/gmid", "--out", SIZES],
+                       cwd=copy, check=True)
     return copy
 
 

@@ -1,0 +1,105 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from abelo import cli, design, gmid, stage
+from abelo.kit import SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+SLICE = ROOT / "tests" / "cases" / "gmid"
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return design.size(gmid.Tables(SLICE), 500e6)
+
+
+def test_ring_stage_is_sized_for_the_frequency(sizes):
+    predicted = sizes["predicted"]
+    # one stage of an eight-stage ring at 500 MHz turns 1 / (16 x 500 MHz) = 125 ps
+    assert sizes["target"]["delay_s"] == pytest.approx(125e-12)
+    assert predicted["fmax_hz"] == pytest.approx(500e6, rel=0.02)
+    assert predicted["tail_a"] * predicted["load_ohm"] == pytest.approx(0.4)
+    assert 0.38 < predicted["swing_v"] <= 0.4
+    assert predicted["ring_current_a"] == pytest.approx(8 * predicted["tail_a"])
+    assert predicted["startup"]["least_gain"] >= stage.MARGIN_GAIN
+
+
+def test_bench_bias_against_hand_calculation(sizes):
+    # ibias is one tail finger's share, and the bench resistor drops 3.3 V less the mirror's VGS
+    bench = sizes["bench"]
+    assert bench["ibias_a"] == pytest.approx(sizes["predicted"]["tail_a"] / sizes["stage"]["tail"]["fingers"])
+    assert bench["rbias"]["device"] == "res_xhigh_po_0p35"
+
+
+def test_sizes_hold_what_the_generators_and_layout_read(sizes):
+    for part in ("pair", "load", "tail"):
+        assert set(sizes["stage"][part]) >= ({"device", "w", "l"} if part == "load" else {"w_finger", "fingers", "l"})
+    assert sizes["ring"]["mirror"]["fingers"] == 1
+    assert sizes["stages"] == 8
+
+
+@pytest.mark.parametrize("freq", [0, -5e8, None, float("nan")])
+def test_bad_frequency_fails(freq):
+    with pytest.raises(SizingError, match="must be positive"):
+        design.ring_target(freq)
+
+
+def test_frequency_beyond_reach_fails():
+    with pytest.raises(SizingError, match="beyond the reach"):
+        design.size(gmid.Tables(SLICE), 40e9)
+
+
+def test_cli_writes_the_sizes(tmp_path):
+    out = tmp_path / "lo_core.json"
+    assert cli.main(["size", "--freq", "500e6", "--tables", str(SLICE), "--out", str(out)]) == 0
+    assert json.loads(out.read_text())["stage"]["pair"]["fingers"] >= 2
+
+
+def test_cli_sizes_one_stage(tmp_path):
+    out = tmp_path / "stage.json"
+    assert cli.main(["size", "--swing", "0.4", "--delay", "125e-12", "--load", "30e-15", "--tables", str(SLICE), "--out", str(out)]) == 0
+    assert json.loads(out.read_text())["predicted"]["delay_s"] == pytest.approx(125e-12, rel=0.02)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--delay", "10e-12", "--load", "30e-15"], "beyond the reach"),
+    (["--delay", "125e-12", "--load=-30e-15"], "negative"),
+    (["--swing", "0.9", "--delay", "125e-12", "--load", "30e-15"], "beyond the headroom at 1.62 V"),
+])
+def test_cli_refuses_bad_input_and_writes_nothing(tmp_path, capsys, arguments, message):
+    out = tmp_path / "sizes" / "stage.json"
+    if "--swing" not in arguments:
+        arguments = ["--swing", "0.4"] + arguments
+    assert cli.main(["size", *arguments, "--tables", str(SLICE), "--out", str(out)]) == 1
+    assert message in capsys.readouterr().err
+    assert not out.parent.exists() or list(out.parent.iterdir()) == []
+
+
+def test_cli_refuses_a_missing_load():
+    with pytest.raises(SystemExit):
+        cli.main(["size", "--swing", "0.4", "--delay", "125e-12", "--tables", str(SLICE)])
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_cli_refuses_a_missing_or_garbled_table_and_writes_nothing(tmp_path, capsys, damage):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    if damage == "garbled":
+        for path in SLICE.glob("*.csv"):
+            (folder / path.name).write_text(path.read_text().replace("e-05", "e-0S", 1))
+    out = tmp_path / "lo_core.json"
+    assert cli.main(["size", "--freq", "500e6", "--tables", str(folder if damage == "garbled" else tmp_path / "none"),
+                     "--out", str(out)]) == 1
+    assert ("not a number" if damage == "garbled" else "run 'abelo tables' first") in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_line_entry_point(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "abelo.cli", "size", "--freq", "500e6", "--tables", str(SLICE),
+                           "--out", str(tmp_path / "lo_core.json")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "wrote" in done.stdout
