@@ -184,37 +184,37 @@ class Table:
         share = 0.0 if high == low else (value - low) / (high - low)
         return [(low, 1 - share), (high, share)] if len(points) > 1 else [(points[0], 1.0)]
 
-    def lookup(self, length, vds, vsb, key, value):
-        """Every quantity and vgs at a given gm/ID (key "gmid") or id per um (key "id"), bilinear in vds and vsb."""
+    def neighbours(self, length, vds, vsb):
+        """The swept curves around a bias point, with their bilinear weights."""
         length = float(length)
         if length not in self.lengths:
             raise TableError(f"{self.source}: no length {length} um (has {', '.join(f'{x:g}' for x in self.lengths)})")
-        result = dict.fromkeys(("vgs", "gmid") + QUANTITIES, 0.0)
         for drain, drain_share in self.bracket(self.grid("vds", length), vds, "vds", self.source):
             for body, body_share in self.bracket(self.grid("vsb", length), vsb, "vsb", self.source):
-                curve = self.curves[(length, drain, body)]
-                found = self.along(curve, key, value)
-                for name in result:
-                    result[name] += drain_share * body_share * found[name]
+                yield (length, drain, body), drain_share * body_share
+
+    def lookup(self, length, vds, vsb, key, value):
+        """Every quantity and vgs at a given gm/ID (key "gmid") or id per um (key "id"), bilinear in vds and vsb."""
+        result = dict.fromkeys(("vgs", "gmid") + QUANTITIES, 0.0)
+        for curve, share in self.neighbours(length, vds, vsb):
+            found = self.along(self.curves[curve], key, value)
+            for name in result:
+                result[name] += share * found[name]
         return result
 
     def at_vgs(self, length, vds, vsb, vgs, names=("id", "cgs")):
         """Quantities at given gate voltages (an array) on the whole sweep, bilinear in vds and vsb.
         The current is interpolated on a log scale, the rest linearly."""
-        length = float(length)
-        if length not in self.lengths:
-            raise TableError(f"{self.source}: no length {length} um (has {', '.join(f'{x:g}' for x in self.lengths)})")
         vgs = np.asarray(vgs, float)
         result = {name: np.zeros_like(vgs) for name in names}
-        for drain, drain_share in self.bracket(self.grid("vds", length), vds, "vds", self.source):
-            for body, body_share in self.bracket(self.grid("vsb", length), vsb, "vsb", self.source):
-                curve = self.whole[(length, drain, body)]
-                for name in names:
-                    if name == "id":
-                        found = np.exp(np.interp(vgs, curve["vgs"], curve["log_id"]))
-                    else:
-                        found = np.interp(vgs, curve["vgs"], curve[name])
-                    result[name] += drain_share * body_share * found
+        for key, share in self.neighbours(length, vds, vsb):
+            curve = self.whole[key]
+            for name in names:
+                if name == "id":
+                    found = np.exp(np.interp(vgs, curve["vgs"], curve["log_id"]))
+                else:
+                    found = np.interp(vgs, curve["vgs"], curve[name])
+                result[name] += share * found
         return result
 
     def along(self, curve, key, value):

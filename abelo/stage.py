@@ -117,7 +117,7 @@ def pair_point(table, target, density, vdd, swing):
     common = vdd - swing / 2
     source = common - PAIR_BIAS[0]
     for _ in range(50):
-        found = table.lookup(target.pair_l, common - source, max(source, 0.0), "id", density)
+        found = table.lookup(target.pair_l, common - source, body_bias(table, target.pair_l, source), "id", density)
         moved = common - found["vgs"]
         if abs(moved - source) < 1e-5:
             return found, moved
@@ -137,6 +137,13 @@ def operating_point(table, target, sizes, vdd):
 
 # LARGE SIGNAL
 
+def body_bias(table, length, source):
+    """The source voltage as a body bias, held inside the swept range (the pair's source can pass
+    1.2 V at ff and 1.98 V, where the body effect barely moves any more)."""
+    body = table.grid("vsb", length)
+    return min(max(source, body[0]), body[-1])
+
+
 def steering(table, target, sizes, point, vdd=VDD):
     """The pair's large-signal transfer: the share (I_a - I_b) / I of the tail current against the
     differential input in swings, with side a's VGS and the common source along it. The drains stay
@@ -144,14 +151,13 @@ def steering(table, target, sizes, point, vdd=VDD):
     width = sizes.pair_fingers * WIDTH_UM
     common = vdd - sizes.swing_v / 2
     vds = common - point.source_v
-    body = table.grid("vsb", target.pair_l)
     inputs = np.linspace(-STEER_SPAN, STEER_SPAN, STEER_POINTS)
     share, vgs_a, sources = [], [], []
     for x in inputs:
         half = x * sizes.swing_v / 2
 
         def currents(source):
-            vsb = min(max(source, body[0]), body[-1])
+            vsb = body_bias(table, target.pair_l, source)
             return width * table.at_vgs(target.pair_l, vds, vsb, [common + half - source, common - half - source], ("id",))["id"]
 
         # the sum exceeds the tail at the balance source (the curve is convex) and vanishes once a side is cut off
@@ -222,9 +228,8 @@ def evaluate(table, sizes, vdd=VDD):
     inputs, share, vgs_a, sources = steering(table, target, sizes, sizes.point, vdd)
     sizes.kappa, sizes.amplitude = ring_response(inputs, share)
     swept = np.abs(inputs) <= sizes.amplitude + 1e-9
-    body = table.grid("vsb", target.pair_l)
     vds = vdd - sizes.swing_v / 2 - sizes.point.source_v
-    cgs = [float(table.at_vgs(target.pair_l, vds, min(max(source, body[0]), body[-1]), [vgs], ("cgs",))["cgs"][0])
+    cgs = [float(table.at_vgs(target.pair_l, vds, body_bias(table, target.pair_l, source), [vgs], ("cgs",))["cgs"][0])
            for vgs, source in zip(vgs_a[swept], sources[swept])]
     cgs_large = large_signal_cgs(vgs_a[swept], cgs, sizes.amplitude * sizes.swing_v)
     sizes.node_f, sizes.parts_f = node_capacitance(target, sizes.point.pair, sizes.pair_fingers, sizes.load, cgs_large)

@@ -27,6 +27,7 @@ cl3p a3p vss {load}
 cl3n a3n vss {load}
 
 .control
+set num_threads=1
 * GAIN of the middle stage at balance
 op
 ac lin 1 1k 1k

@@ -29,6 +29,7 @@ xload7 p7 n7 vdd vss sel_input
 ikick p0 vss pulse(0 50u 1.5n 20p 20p 200p 1)
 
 .control
+set num_threads=1
 tran 1p 40n 0 4p
 let d0 = v(p0) - v(n0)
 let d1 = v(p1) - v(n1)

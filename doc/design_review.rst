@@ -30,9 +30,10 @@ Findings of the first review
      - The floor comes from a routed estimate and then from the extracted wiring. The load is near
        2.4 kOhm. Selector pairs sit beside their ring stage, the phase bus is ordered by phase, and
        the two lines of one node never run side by side.
-     - The ring bench on the extracted ring_vco (trim_fmax, every corner and extreme). trim_span at
-       ss_hi comes with the trim bank, and the test that the tool reads the extracted wiring comes
-       with the sizing core.
+     - The ring bench on the extracted ring_vco (trim_fmax, every corner and extreme). The stage
+       model counts the next gates, own drains and resistor itself (``tests/test_stage.py``,
+       ``test_node_capacitance_against_hand_calculation``). trim_span at ss_hi and the test that the
+       tool reads the extracted wiring come with the ring model of the trim bank.
    * - 2
      - The trim ratio does not cover the corner spread.
      - The kit grows each MIM edge by 0.15 +- 0.095 um, so a 1.33 um unit moves by +26 and -22.5
@@ -52,9 +53,15 @@ Findings of the first review
        from the sizing, never a fixed device name. Every phase is the circular mean of the rising
        and falling zero crossings over whole cycles.
      - ``tests/test_phase.py`` (a sinusoid with a 20 mV offset kept within 0.01 degrees, an
-       inverted signal read 180 degrees later), ``tests/test_firstcut.py`` (1.79 um2 and a 0.49 um
-       half length refused). step_sigma on ring_mc and the half_length_load build come with the
-       trim bank.
+       inverted signal read 180 degrees later). ``tests/test_kit.py`` (1.79 um2 and a 0.49 um half
+       length refused, 1.8 um2 and 0.5 um accepted). ``tests/test_stage.py``: the sizing takes the
+       load width from the budget and never a fixed device name
+       (``test_load_resistor_follows_the_budget``, ``test_load_just_below_the_area_budget_takes_a_wider_resistor``,
+       ``test_load_just_inside_the_area_budget_keeps_its_width``,
+       ``test_load_takes_the_least_capacitance_in_either_order``,
+       ``test_resistor_too_small_for_the_budget_fails``). The ring stage of this release has a
+       res_xhigh_po_1p41 load 2.83 um long (3.99 um2, half length 1.42 um). step_sigma on ring_mc
+       and the half_length_load build come with the trim bank.
    * - 4
      - lo_bias runs out of headroom.
      - A pfet diode above an nfet pass device needs 1.03 V of VSG at ss_hi, which leaves at most

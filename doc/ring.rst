@@ -45,23 +45,25 @@ Ports
 
 Stage 0 takes n7 on inp and p7 on inn. The trim pins of ring_vco come with the trim bank.
 
-First-cut sizes
----------------
+Sizes
+-----
 
-``abelo size --freq 500e6`` writes the first cut from the planned operating point. It takes a
-2.4 kOhm load (drawn 1.6 um long, 2412 Ohm nominal, 2.26 um2), a 166.7 uA tail for a 0.4 V swing,
-a pair of two 1.61 um fingers a side at L 0.15 um for gm/ID near 10 (gm R of 2), and a tail of
-eight 2.5 um fingers at L 1 um. With a 40 fF node floor the frequency law predicts fmax of 920 MHz.
+``abelo size --freq 500e6`` sizes the stage with the gm/ID stage model (doc/sizing.rst) for a
+125 ps delay, a 0.4 V swing and a planned external load of 30 fF a node. It takes a 4229 Ohm load
+(res_xhigh_po_1p41 drawn 2.83 um long, 3.99 um2), a 94.6 uA tail, a pair of two 2 um fingers a side
+at L 0.15 um (gm/ID 13.3, gm R 2.29 at tt), and a tail of six 2 um fingers at L 1 um. The model
+predicts fmax of 499 MHz at 38.0 fF a node. The first cut of the previous release took 2412 Ohm,
+166.7 uA and a 40 fF node floor from the planned operating point.
 
 Layout
 ------
 
-cml_stage is 19.3 by 14.0 um. The pair is one row of fingers (dummy, A, B, B, A, dummy), beside it
-the loads (dummy, Rp, Rn, dummy), and the eight tail fingers form a row above. A p+ guard ring
+cml_stage is 19.3 by 15.0 um. The pair is one row of fingers (dummy, A, B, B, A, dummy), beside it
+the loads (dummy, Rp, Rn, dummy), and the six tail fingers form a row above. A p+ guard ring
 around the cell is also its substrate tap. Dummies have every terminal on one supply, so LVS drops
 them as shorted.
 
-ring_vco is 92.0 by 33.3 um. Stages 0 to 3 run left to right in the top row and stages 4 to 7 are
+ring_vco is 92.0 by 35.2 um. Stages 0 to 3 run left to right in the top row and stages 4 to 7 are
 turned by 180 degrees and run back below, so that stage 3 drives stage 4 and stage 7 drives stage 0
 straight across the fold. Every link is a 2.0 um wire, and the crossed link adds a 0.7 um jog where
 one line passes under the other. The ring wiring stays on li1, met1 and met2, leaving met3 and met4
@@ -71,7 +73,7 @@ differ by more than 0.05 um once the jog is taken off.
 Measured
 --------
 
-From the CI run of commit 30731be (``signoff run signoff/lo_core.toml``, ring bench on the extracted
+From the CI run of commit da547a9 (``signoff run signoff/lo_core.toml``, ring bench on the extracted
 ring_vco, 20 points: five corners, each at -40 and 125 C and 1.62 and 1.98 V):
 
 .. list-table::
@@ -82,19 +84,25 @@ ring_vco, 20 points: five corners, each at -40 and 125 C and 1.62 and 1.98 V):
      - greatest
      - worst at
    * - fmax_mhz
-     - 1466.2
-     - 2230.7
+     - 857.0
+     - 1315.8
      - ss_hi, 125 C, 1.62 V
    * - step_err_deg
-     - 0.328
-     - 0.351
-     - ss_lo, 125 C, 1.98 V
+     - 0.290
+     - 0.384
+     - ss_hi, -40 C, 1.62 V
    * - ring_vco.wiring_fF
-     - 251.1
+     - 228.2
      -
-     - about 7.2 fF a ring node, 7.8 fF on n7
+     - 7.4 to 7.6 fF a ring node, 8.0 fF on n7
 
-fmax is far above the 920 MHz of the first cut, because the extracted wiring is about 7 fF a node
-against the 10 to 22 fF of the plan's estimate. The trim bank will add the switched capacitance. The
-step error is systematic. In the run at tt, -40 C and 1.62 V the worst step is the one from d6 to d7
-(0.33 degrees long), and n7 carries 0.45 fF more wiring than the other ring nodes for the crossing.
+The ring bench ramps the supply up over 1 ns and kicks p0 at 1.5 ns. Solved at full supply, the
+operating point at tt, -40 C and 1.62 V settled with 98 V on n3 (the behavioural body of
+res_xhigh_po gives Newton a second, unphysical root), and that run read 294 MHz and a 103 degree
+step error. The ramp came in with the sized ring and removed it.
+
+fmax is far above 500 MHz, because each node carries about 7.5 fF of wiring and the selector inputs,
+not the 30 fF planned with the trim bank. The step error is small but not yet a settled figure.
+With the same sizes, the ramped start moved it at ss_hi, -40 C and 1.62 V from 0.296 to
+0.395 degrees, so 20 ns of settling is short. The convergence check of the trimmed ring's bench
+will set the length.

@@ -48,3 +48,46 @@ against the plan's 3 to 5 minutes, and all of CI about 13 minutes. The plan's ri
 two codes in about 64 ns. At the measured rate two codes of 40 ns would take about 21 minutes on two
 cores, so when the trim bank adds code 15 the bench will settle for fewer nanoseconds. The
 start-up seen here allows that, and a convergence check of the step reading will set the length.
+
+Timing with the sizing core
+---------------------------
+
+The sizing core adds the table sweep and the chain proof to CI. These are the times of the CI run
+of commit da547a9 on a clean clone with an empty HOME, on 8 cores, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - step
+     - run
+     - time
+   * - pytest
+     - ``make test``, 126 tests, with the short proof (9 chain runs) and one table sweep
+     - 63 s
+   * - table sweep
+     - ``abelo tables``, 18 runs on 8 workers
+     - 23.5 s
+   * - sizing
+     - ``abelo size --freq 500e6``
+     - 2.3 s
+   * - accuracy proof
+     - ``make accuracy``, 9 chain runs on 8 workers, measured apart from CI
+     - 55 to 67 s
+   * - one ring run
+     - the ring bench on the extracted ring_vco at tt, -40 C and 1.62 V, one ngspice thread, measured
+       apart from CI on the run folder of that CI run
+     - 22 s
+   * - the spec check
+     - 20 ring runs on 8 cores
+     - 86 s
+   * - all of ``.ci/run``
+     - packages, both venvs, pytest, tables, sizes, accuracy, netlists, layouts and ``signoff run``
+     - 272 s
+
+The ring of this release runs at 857 to 1316 MHz, so the 40 ns bench holds fewer cycles than the
+first cut's and one run takes 22 s against 64 s. Until this release the ring bench left ngspice
+free to take several threads: a copy of one run of that CI run took 18 s of wall time for 34 s of
+processor time. The bench now sets one thread, as every other deck of the project does. On the plan's
+2-core machine the 20 ring runs come to about 4 minutes and the table sweep to 77 to 85 s (measured
+with ``--jobs 2`` on this machine).

@@ -12,19 +12,25 @@ On a fresh machine two commands do all the set-up and work:
     make          # size, generate, lay out and sign off the block at the 500 MHz default
     make test     # the tests (pytest)
 
-`make` creates two venvs: .venv for abelo (numpy, scipy, pandas, pytest) and .venv-hdl21 for the
-netlist generators (hdl21 7.0.0 and sky130-hdl21 7.0.0, which pin other versions than abelo).
-`FREQ=...` sets another frequency. The flow is one way:
+`make` creates two venvs: .venv for abelo (numpy, scipy, pandas, klayout, pytest) and .venv-hdl21
+for the netlist generators (hdl21 7.0.0 and sky130-hdl21 7.0.0, which pin other versions than
+abelo). `FREQ=...` sets another frequency. The flow is one way:
 
 | step | command | writes |
 |---|---|---|
+| tables | `abelo tables` (ngspice sweeps, one thread a run, over the cores) | build/tables/DEVICE_CORNER_TEMP.csv |
 | sizing | `abelo size --freq 500e6` | build/sizes/lo_core.json |
 | netlists | `python -m generators.CELL` (Hdl21) | build/netlist/CELL.spice |
 | layout | `python -m layout` (Magic Tcl, Magic's sky130 device generators) | build/mag, build/gds |
 | sign-off | `signoff run signoff/lo_core.toml` | build/signoff/lo_core/report.json |
 
-The sizing of this release is a first cut from the planned operating point. The gm/ID sizing core
-replaces it.
+One stage can be sized on its own from a swing, a delay and a load:
+
+    abelo size --swing 0.4 --delay 125e-12 --load 30e-15    # writes build/sizes/stage.json
+
+`make accuracy` holds the stage model against ngspice on a three-stage chain for three targets at
+tt, ss and ff, prints the table and fails past 15 percent. The model, its checks and its accuracy
+are in doc/sizing.rst.
 
 ## Tools
 
@@ -37,14 +43,14 @@ signoff/pending, and is not a sign-off.
 
 | folder | holds |
 |---|---|
-| abelo/ | the sizing tool, the ngspice runner and the phase reading |
+| abelo/ | the sizing tool (gm/ID tables, stage model, LO core sizes, accuracy proof), the ngspice runner and the phase reading |
 | generators/ | Hdl21 generators, one module a cell, and the parts of the benches that follow the sizes |
 | layout/ | Magic Tcl writers, placement, routing and the guard ring check |
-| benches/ | ngspice decks for signoff |
+| benches/ | ngspice decks for signoff, and the chain deck of the accuracy proof |
 | signoff/ | lo_core.toml, the locked limits lo_core.limits.toml, and pending |
 | doc/ | design notes, the review table, timing |
 | tests/ | pytest, with tests/cases (own inputs), tests/fixtures (files from elsewhere) and tests/faults (planted bugs) |
 
-CI is `.ci/run`: it installs what it uses, makes both venvs, runs `make test`, builds every
-netlist and layout from source, runs `signoff run signoff/lo_core.toml` whole, prints
-signoff/pending and fails when sign-off fails.
+CI is `.ci/run`: it installs what it uses, makes both venvs, runs `make test`, sweeps the tables,
+sizes the block, runs `make accuracy`, builds every netlist and layout from source, runs
+`signoff run signoff/lo_core.toml` whole, prints signoff/pending and fails when sign-off fails.
