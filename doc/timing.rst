@@ -88,6 +88,8 @@ of commit da547a9 on a clean clone with an empty HOME, on 8 cores, unless a row 
 The ring of this release runs at 857 to 1316 MHz, so the 40 ns bench holds fewer cycles than the
 first cut's and one run takes 22 s against 64 s. Until this release the ring bench left ngspice
 free to take several threads: a copy of one run of that CI run took 18 s of wall time for 34 s of
-processor time. The bench now sets one thread, as every other deck of the project does. On the plan's
+processor time. The bench now sets one thread, as every other deck of the project does. The CI run
+of commit 1dda0e6, the first with one thread a ring run, read the same ring figures and took 130 s
+for the spec check, 85 s for pytest and 380 s for all of ``.ci/run`` on 8 cores. On the plan's
 2-core machine the 20 ring runs come to about 4 minutes and the table sweep to 77 to 85 s (measured
 with ``--jobs 2`` on this machine).
