@@ -26,6 +26,7 @@ STEER_SPAN = 1.5            # differential input of the steering curve, in swing
 STEER_POINTS = 61
 RING_STEP = 0.05            # time step of the normalised ring, in R C
 RING_SPAN = 100.0
+SETTLED = 0.01              # largest change of the ring's amplitude over its measured window
 
 
 def switching_gmid(swing):
@@ -196,6 +197,11 @@ def ring_response(inputs, share, stages=STAGES, step=RING_STEP, span=RING_SPAN):
     amplitude = float(np.max(np.abs(first)))
     if len(rising) < 3 or amplitude < 0.05:
         raise SizingError("the normalised ring does not oscillate with this steering")
+    # A ring below start-up still swings for a while as it dies out, so the amplitude must hold
+    earlier = float(np.max(np.abs(first[: len(first) // 2])))
+    later = float(np.max(np.abs(first[len(first) // 2:])))
+    if abs(later - earlier) > SETTLED * earlier:
+        raise SizingError(f"the normalised ring has not settled: its amplitude moves from {earlier:.3f} to {later:.3f} of I R")
     crossings = time[rising] - first[rising] * step / (first[rising + 1] - first[rising])
     period = (crossings[-1] - crossings[0]) / (len(crossings) - 1)
     return period / (2 * stages), amplitude

@@ -48,7 +48,9 @@ with that width. Each pass of the iteration evaluates the stage at the sizing po
 - A ring of eight first-order stages with that steering is solved in time normalised to R C. Its
   period gives kappa, and its amplitude the swing as a share of I R. A stage just above start-up
   runs at the linear law, pi / (8 tan(pi / 8)) = 0.948, and one that switches at once at ln 2, both
-  of which the unit tests check. The ring stage sits at 0.78.
+  of which the unit tests check. The ring stage sits at 0.78. The amplitude must hold to 1 percent
+  over the measured window, because a ring just below start-up still crosses zero for a while as
+  it dies out.
 - The node carries the external load, the own drain with its Cgd twice (the gate moves the other
   way before the drain does), the next gate with Cgb, Cgd once (its drain moves after this node
   has crossed) and Cgs taken over the swing, and the output end of the load resistor. Cgs over the

@@ -114,6 +114,13 @@ def test_ring_step_is_converged():
     assert coarse == pytest.approx(fine, rel=1e-4)
 
 
+def test_ring_just_below_startup_fails_while_it_still_swings():
+    # at 1.07, below 1 / cos(pi/8), the ring dies out slowly and still crosses zero in the window
+    inputs = np.linspace(-1.5, 1.5, 61)
+    with pytest.raises(SizingError, match="has not settled"):
+        stage.ring_response(inputs, np.tanh(1.07 * inputs))
+
+
 def test_ring_without_gain_fails():
     inputs = np.linspace(-1.5, 1.5, 61)
     with pytest.raises(SizingError, match="does not oscillate"):
