@@ -6,7 +6,7 @@ VENV := .venv
 HDL := .venv-hdl21
 SIZES := build/sizes/lo_core.json
 TABLES := build/tables/.done
-CELLS := cml_stage ring_vco
+CELLS := cml_stage trim_bank ring_vco
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ring_bench.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
@@ -52,7 +52,7 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: generators/%.py generators/devices.py $(SIZES) $(HDL)/.done
 	$(HDL)/bin/python -m generators.$* $(SIZES) $@
 
-build/netlist/ring_vco.spice: generators/cml_stage.py
+build/netlist/ring_vco.spice: generators/cml_stage.py generators/trim_bank.py
 
 layouts: $(LAYOUTS)
 

@@ -2,7 +2,7 @@
 
 import math
 
-from . import kit, stage
+from . import kit, stage, trim
 from .gmid import WIDTH_UM
 from .kit import SizingError
 
@@ -48,6 +48,8 @@ def size(tables, freq_hz):
         "stages": stage.STAGES,
         "stage": sizes.as_dict(),
         "ring": {"mirror": {"w_finger": WIDTH_UM, "fingers": 1, "l": target.tail_l}},
+        "trim": {"unit": {"w": trim.UNIT_UM, "l": trim.UNIT_UM}, "weights": list(trim.WEIGHTS),
+                 "switch": {"w_finger": 1.3, "l": trim.SWITCH_L}},
         "selector": {"stage1_pair": {"w_finger": selector_w, "fingers": 1, "l": 0.15}},
         "bench": {
             "ibias_a": unit_a,

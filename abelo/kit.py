@@ -19,6 +19,19 @@ RESISTOR_WIDTHS = {
     "res_xhigh_po_5p73": 5.73,
 }
 
+# Corners of the body sheet resistance and the head factor (parameters_res_*.spice)
+RESISTOR_CORNERS = {"low": (1700.0, 0.875), "nominal": (SHEET_OHMS, 1.0), "high": (2300.0, 1.125)}
+
+# The body model's tc1 and tc2 (models_resistors.spice), with tc1 at the nominal sheet resistance.
+# ngspice drops them on the kit's behavioural body, so they serve the study of the temperature only.
+XHIGH_PO_TC = (-1.47e-3 - 5e-7 * SHEET_OHMS, 2.7e-6)
+XHIGH_PO_TNOM = 25.0
+
+# MIM CAPACITOR
+# cap_mim_m3_1: C = ca (w + dw)(l + dw), with ca in F/um2 and the edge growth dw in um at each
+# corner (parameters_cap_*.spice)
+MIM_CORNERS = {"low": (1.78e-15, 0.055), "nominal": (2.0e-15, 0.15), "high": (2.23e-15, 0.245)}
+
 # Matching budget and the half-length fault of the load resistor
 MIN_LOAD_AREA_UM2 = 1.8
 MIN_HALF_LENGTH_UM = 0.5
@@ -32,6 +45,21 @@ class SizingError(ValueError):
     """A request that the kit or the limits can't meet."""
 
 
+def _corner(table, corner, what):
+    try:
+        return table[corner]
+    except KeyError:
+        raise SizingError(f"no {what} corner {corner!r} (has {', '.join(table)})") from None
+
+
+def mim_capacitance(width, length, corner="nominal"):
+    """Capacitance in F of one cap_mim_m3_1 of drawn width and length in um, at a capacitor corner."""
+    if width <= 0 or length <= 0:
+        raise SizingError(f"cap_mim_m3_1 of {width} x {length} um has no area")
+    area, edge = _corner(MIM_CORNERS, corner, "capacitor")
+    return area * (width + edge) * (length + edge)
+
+
 def grid_up(value):
     """Round a length in um up to the layout grid."""
     return math.ceil(round(value / GRID_UM, 6)) * GRID_UM
@@ -41,13 +69,20 @@ def _effective_width(width):
     return width - WIDTH_LOSS_UM - 0.0672 * max(0.69 - width, 0.0)
 
 
-def xhigh_po_ohms(width, length):
-    """Nominal resistance of one res_xhigh_po of drawn width and length in um, heads included."""
+def xhigh_po_ohms(width, length, corner="nominal"):
+    """Resistance of one res_xhigh_po of drawn width and length in um, heads included, at a resistor corner."""
     if width <= 0 or length <= LENGTH_LOSS_UM:
         raise SizingError(f"res_xhigh_po of {width} x {length} um has no body")
+    sheet, head_share = _corner(RESISTOR_CORNERS, corner, "resistor")
     effective = _effective_width(width)
-    head = HEAD_OHM_UM / (width - WIDTH_LOSS_UM + 1.41 - 0.0672 * max(0.69 - width, 0.0))
-    return SHEET_OHMS * (length - LENGTH_LOSS_UM) / effective + 2 * head
+    head = head_share * HEAD_OHM_UM / (width - WIDTH_LOSS_UM + 1.41 - 0.0672 * max(0.69 - width, 0.0))
+    return sheet * (length - LENGTH_LOSS_UM) / effective + 2 * head
+
+
+def xhigh_po_temperature(temp):
+    """The body's documented temperature factor against 25 C, which the kit's ngspice model leaves out."""
+    rise = temp - XHIGH_PO_TNOM
+    return 1 + XHIGH_PO_TC[0] * rise + XHIGH_PO_TC[1] * rise ** 2
 
 
 def xhigh_po_end_capacitance(width, length):

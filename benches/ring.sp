@@ -12,7 +12,11 @@ vss vss 0 0
 vb vb 0 {vbias}
 xrb vb ibias vss sky130_fd_pr__res_xhigh_po_0p35 l={rbias_l}
 
-xdut p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 ibias vdd vss ring_vco
+xdut p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 trim0 trim1 trim2 trim3 ibias vdd vss ring_vco
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
 
 xload0 p0 n0 vdd vss sel_input
 xload1 p1 n1 vdd vss sel_input

@@ -17,6 +17,18 @@ RESISTORS = {
 }
 
 
+@h.paramclass
+class MimParams:
+    w = h.Param(dtype=float, desc="drawn width in um")
+    l = h.Param(dtype=float, desc="drawn length in um")
+    m = h.Param(dtype=int, desc="units in parallel", default=1)
+
+
+# The kit's subcircuit takes m, where sky130-hdl21's MIM primitive writes mf
+MIM = h.ExternalModule(name="sky130_fd_pr__cap_mim_m3_1", port_list=[h.Inout(name="c0"), h.Inout(name="c1")],
+                       paramtype=MimParams, desc="cap_mim_m3_1, top plate c0")
+
+
 def load_sizes(path):
     return json.loads(Path(path).read_text())
 
@@ -25,6 +37,10 @@ def nfet(size, fingers=None):
     """An nfet_01v8 with one instance a drawn finger, so the layout's fingers merge to it in LVS."""
     count = size["fingers"] if fingers is None else fingers
     return primitives.NMOS_1p8V_STD(Sky130MosParams(w=size["w_finger"], l=size["l"], nf=1, m=count))
+
+
+def mim(size, units):
+    return MIM(MimParams(w=size["w"], l=size["l"], m=units))
 
 
 def resistor(size):

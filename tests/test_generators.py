@@ -10,6 +10,7 @@ from abelo import design, gmid
 ROOT = Path(__file__).parent.parent
 HDL = ROOT / ".venv-hdl21/bin/python"
 SLICE = ROOT / "tests" / "cases" / "gmid"
+CELLS = ("cml_stage", "trim_bank", "ring_vco")
 
 
 @pytest.fixture(scope="module")
@@ -17,9 +18,9 @@ def netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
     sizes = folder / "lo_core.json"
     sizes.write_text(json.dumps(design.size(gmid.Tables(SLICE), 500e6)))
-    for cell in ("cml_stage", "ring_vco"):
+    for cell in CELLS:
         subprocess.run([HDL, "-m", f"generators.{cell}", sizes, folder / f"{cell}.spice"], cwd=ROOT, check=True)
-    return {cell: (folder / f"{cell}.spice").read_text() for cell in ("cml_stage", "ring_vco")} | {"sizes": json.loads(sizes.read_text())}
+    return {cell: (folder / f"{cell}.spice").read_text() for cell in CELLS} | {"sizes": json.loads(sizes.read_text())}
 
 
 def instances(text):
@@ -31,7 +32,9 @@ def instances(text):
 def test_ports_in_the_planned_order(netlists):
     joined = re.sub(r"\n\+", " ", netlists["ring_vco"])
     ports = re.search(r"(?m)^\.SUBCKT ring_vco (.*)$", joined)[1].split()
-    assert ports == [f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)] + ["ibias", "vdd", "vss"]
+    assert ports == [f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)] + [f"trim{k}" for k in range(4)] + ["ibias", "vdd", "vss"]
+    bank = re.search(r"(?m)^\.SUBCKT trim_bank (.*)$", re.sub(r"\n\+", " ", netlists["trim_bank"]))[1].split()
+    assert bank == ["node", "trim0", "trim1", "trim2", "trim3", "vss"]
     stage = re.search(r"(?m)^\.SUBCKT cml_stage (.*)$", re.sub(r"\n\+", " ", netlists["cml_stage"]))[1].split()
     assert stage == ["inp", "inn", "outp", "outn", "nbias", "vdd", "vss"]
 
@@ -51,3 +54,21 @@ def test_stage_devices_follow_the_sizes(netlists):
     assert found["xpair_p"][:4] == ["outn", "inp", "tail", "vss"]
     assert f"m='{stage['pair']['fingers']}'" in " ".join(found["xpair_p"])
     assert f"m='{stage['tail']['fingers']}'" in " ".join(found["xsource"])
+
+
+def test_every_ring_node_has_its_own_trim_slice(netlists):
+    found = instances(netlists["ring_vco"])
+    slices = {name: nodes for name, nodes in found.items() if nodes[-1] == "trim_bank"}
+    assert sorted(nodes[0] for nodes in slices.values()) == sorted([f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)])
+    assert all(nodes[1:6] == ["trim0", "trim1", "trim2", "trim3", "vss"] for nodes in slices.values())
+
+
+def test_trim_branches_are_binary_with_one_switch_finger_a_unit(netlists):
+    found = instances(netlists["trim_bank"])
+    unit, switch = netlists["sizes"]["trim"]["unit"], netlists["sizes"]["trim"]["switch"]
+    for k, weight in enumerate((1, 2, 4, 8)):
+        cap, fet = " ".join(found[f"xcap{k}"]), " ".join(found[f"xswitch{k}"])
+        assert found[f"xcap{k}"][:3] == ["node", f"bottom{k}", "sky130_fd_pr__cap_mim_m3_1"]
+        assert f"w='{unit['w']}'" in cap and f"m='{weight}'" in cap
+        assert found[f"xswitch{k}"][:4] == [f"bottom{k}", f"trim{k}", "vss", "vss"]
+        assert f"w='{switch['w_finger']:g}'" in fet and f"m='{weight}'" in fet

@@ -1,0 +1,89 @@
+"""Switched MIM trim bank of one ring node: unit capacitance at the kit's corners, the switch from Ron C, and the trim inequality."""
+
+import math
+
+from . import kit
+from .kit import SizingError
+
+DEVICE = "nfet_01v8"
+UNIT_UM = 2.0               # cap_mim_m3_1 units drawn square
+WEIGHTS = (1, 2, 4, 8)      # units on trim[0] to trim[3]
+SWITCH_L = 0.15
+RON_OMEGA_C = 0.1           # largest Ron C of a branch, in radians at fmax
+MIN_FINGER_UM = 0.42
+
+
+def unit_capacitance(corner="nominal"):
+    return kit.mim_capacitance(UNIT_UM, UNIT_UM, corner)
+
+
+def switched_capacitance(corner="nominal", weights=WEIGHTS):
+    """Capacitance that every switch on puts on the node, Ron aside."""
+    return sum(weights) * unit_capacitance(corner)
+
+
+# SWITCH
+
+def switch_ohm_um(table, vdd):
+    """On resistance of an nfet_01v8 switch times its width, from the chord VDS / ID at the table's
+    least VDS with the gate at vdd. The chord is above the resistance near zero VDS, so the switch
+    comes out wider than it need be."""
+    vds = table.grid("vds", SWITCH_L)[0]
+    current = float(table.at_vgs(SWITCH_L, vds, 0.0, [vdd], ("id",))["id"][0])
+    if current <= 0:
+        raise SizingError(f"the switch carries no current at {table.corner}, {table.temp} C")
+    return vds / current
+
+
+def drain_f_per_um(table):
+    """Drain capacitance of an off switch per um of width: junction and gate overlap at the table's least VDS."""
+    vds = table.grid("vds", SWITCH_L)[0]
+    return float(table.at_vgs(SWITCH_L, vds, 0.0, [0.0], ("cdd",))["cdd"][0])
+
+
+def worst_switch(tables, vdd):
+    """The table point of highest on resistance (the first of equals)."""
+    points = [(switch_ohm_um(tables.get(DEVICE, corner, temp), vdd), corner, temp) for corner, temp in tables.points(DEVICE)]
+    if not points:
+        raise SizingError("no tables for the switch")
+    return max(points, key=lambda point: point[0])
+
+
+def size_switch(ohm_um, fmax_hz, weights=WEIGHTS, corner="high"):
+    """Finger width of the switch of one unit, so that each branch (one finger a unit) keeps
+    Ron C at most RON_OMEGA_C / omega at fmax, with the MIM at its largest."""
+    if not fmax_hz > 0 or not ohm_um > 0:
+        raise SizingError(f"the switch needs a positive fmax and on resistance (have {fmax_hz} Hz, {ohm_um} Ohm um)")
+    largest = max(weights)
+    capacitance = largest * unit_capacitance(corner)
+    ohms = RON_OMEGA_C / (2 * math.pi * fmax_hz * capacitance)
+    finger = kit.grid_up(ohm_um / ohms / largest)
+    return max(finger, MIN_FINGER_UM), ohms
+
+
+def off_capacitance(finger_um, drain_f_um, corner="nominal", weights=WEIGHTS):
+    """What the branches add to the node with every switch off: each branch's MIM in series with its switch drain."""
+    unit = unit_capacitance(corner)
+    total = 0.0
+    for weight in weights:
+        mim, drain = weight * unit, weight * finger_um * drain_f_um
+        total += mim * drain / (mim + drain)
+    return total
+
+
+# TRIM INEQUALITY
+
+def spread_limit(floor_fast, switched_fast, floor_slow, switched_slow):
+    """Largest fastest-to-slowest spread of fmax that lets the trim both reach 500 MHz at the fastest
+    point and keep its span at the slowest: ((F + C) / F) at the fastest times C / (F + C) at the slowest."""
+    for value in (floor_fast, switched_fast, floor_slow, switched_slow):
+        if not value > 0:
+            raise SizingError("the trim inequality needs positive floors and switched capacitances")
+    return (floor_fast + switched_fast) / floor_fast * switched_slow / (floor_slow + switched_slow)
+
+
+def inequality_margin(spread, limit):
+    """Margin of the inequality as a share of the spread: positive when it holds."""
+    if not spread >= 1:
+        raise SizingError(f"a spread of fmax of {spread} is below 1")
+    return limit / spread - 1
