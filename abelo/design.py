@@ -14,6 +14,8 @@ SELECTOR_PAIR_A = 50e-6
 SELECTOR_GMID = 10.0
 BENCH_VBIAS = 3.3
 BENCH_RES_DEVICE = "res_xhigh_po_0p35"
+# The phase bus of lo_core on every ring node, a stand-in until lo_core is extracted
+BUS_F = 15e-15
 
 
 def ring_target(freq_hz):
@@ -53,6 +55,7 @@ def size(tables, freq_hz):
         "selector": {"stage1_pair": {"w_finger": selector_w, "fingers": 1, "l": 0.15}},
         "bench": {
             "ibias_a": unit_a,
+            "bus_f": BUS_F,
             "vbias": BENCH_VBIAS,
             "rbias": {"device": BENCH_RES_DEVICE, "w": bench_width,
                       "l": round(kit.xhigh_po_length(bench_width, bench_ohms), 3)},
