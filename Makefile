@@ -6,11 +6,12 @@ VENV := .venv
 HDL := .venv-hdl21
 SIZES := build/sizes/lo_core.json
 TABLES := build/tables/.done
+WIRING := runs/ring_vco.wiring.json
 CELLS := cml_stage trim_bank ring_vco
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ring_bench.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv tables sizes accuracy netlists layouts signoff test clean
+.PHONY: all venv tables sizes wiring accuracy netlists layouts signoff test clean
 
 all: signoff
 
@@ -38,8 +39,12 @@ $(TABLES): $(VENV)/.done abelo/gmid.py abelo/ngspice.py
 
 sizes: $(SIZES)
 
-$(SIZES): $(VENV)/.done $(TABLES) $(wildcard abelo/*.py)
+$(SIZES): $(VENV)/.done $(TABLES) $(wildcard abelo/*.py) $(WIRING) signoff/lo_core.limits.toml
 	$(VENV)/bin/abelo size --freq $(FREQ) --out $@
+
+# the extracted wiring that the ring model reads, taken from the last signoff run: make wiring RUN="..."
+wiring:
+	$(VENV)/bin/abelo wiring record --run "$(RUN)" --out $(WIRING)
 
 # the stage model against ngspice on a three-stage chain, three targets at tt, ss and ff
 accuracy: $(VENV)/.done $(HDL)/.done $(TABLES)
@@ -62,6 +67,7 @@ $(LAYOUTS) &: $(SIZES) $(wildcard layout/*.py)
 # SIGN-OFF AND TESTS
 signoff: $(NETLISTS) $(LAYOUTS)
 	signoff run signoff/lo_core.toml
+	$(VENV)/bin/abelo wiring check
 
 test: $(VENV)/.done $(HDL)/.done
 	$(VENV)/bin/python -m pytest -q

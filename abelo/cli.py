@@ -6,11 +6,13 @@ import os
 import sys
 import time
 
-from . import design, files, gmid, stage
+from . import design, files, gmid, stage, wiring
 from .kit import SizingError
 from .ngspice import SimulationError
 
 TABLES = "build/tables"
+REPORT = "build/signoff/lo_core/report.json"
+EXTRACTED = "build/signoff/lo_core/netlists/ring_vco.spice"
 
 
 def write_json(path, data):
@@ -45,12 +47,31 @@ def size_stage(args):
 
 def size_block(args):
     start = time.monotonic()
-    sizes = design.size(gmid.Tables(args.tables), args.freq)
+    sizes = design.size(gmid.Tables(args.tables), args.freq, args.wiring, jobs=args.jobs or os.cpu_count())
     write_json(args.out, sizes)
     predicted = sizes["predicted"]
+    trim = predicted["trim"]
     print(f"abelo: wrote {args.out}: R {predicted['load_ohm']:.0f} Ohm, tail {predicted['tail_a'] * 1e6:.1f} uA, "
-          f"gm R {predicted['gain']:.2f} (least {predicted['startup']['least_gain']:.2f} at {predicted['startup']['at']}), "
-          f"fmax {predicted['fmax_hz'] / 1e6:.0f} MHz at {predicted['node_f'] * 1e15:.1f} fF, in {time.monotonic() - start:.2f} s")
+          f"ring {predicted['ring_current_a'] * 1e3:.2f} mA, gm R {predicted['gain']:.2f} "
+          f"(least {predicted['startup']['least_gain']:.2f} at {predicted['startup']['at']}), "
+          f"switch finger {sizes['trim']['switch']['w_finger']:g} um, in {time.monotonic() - start:.1f} s")
+    for label, worst, inequality in (("as the kit models it", trim["worst"], trim["inequality"]),
+                                     ("with the resistor tc", trim["worst_with_resistor_tc"], trim["inequality_with_resistor_tc"])):
+        print(f"abelo: trim {label}: fmax {worst['fmax_mhz']:.0f} MHz at {worst['fmax_at']}, "
+              f"fmin {worst['fmin_mhz']:.0f} MHz at {worst['fmin_at']}, span {worst['span_mhz']:.0f} MHz at {worst['span_at']}, "
+              f"spread {inequality['spread']:.3f} against {inequality['limit']:.3f} ({100 * inequality['margin']:+.0f} percent)")
+
+
+def wiring_record(args):
+    data = wiring.record(args.report, args.netlist, args.made_by, args.out)
+    print(f"abelo: wrote {args.out}: {data['cell']}.wiring_fF {data['wiring_fF']:.2f}, "
+          f"ring nodes {min(data['node_fF'].values()):.2f} to {max(data['node_fF'].values()):.2f} fF")
+
+
+def wiring_check(args):
+    before, now, change = wiring.compare(args.committed, args.report)
+    print(f"abelo: {wiring.CELL}.wiring_fF {now:.2f} fF against {before:.2f} fF committed ({100 * change:+.1f} percent, "
+          f"within {100 * wiring.TOLERANCE:.0f})")
 
 
 def main(argv=None):
@@ -74,8 +95,25 @@ def main(argv=None):
     sizing.add_argument("--delay", type=float, help="one stage: delay in s")
     sizing.add_argument("--load", type=float, help="one stage: load on each output in F")
     sizing.add_argument("--gmid", type=float, default=stage.Target.pair_gmid, help="one stage: gm/ID of the pair")
+    sizing.add_argument("--wiring", default=design.WIRING, help="committed extracted wiring of ring_vco")
+    sizing.add_argument("--jobs", type=int, default=None, help="processes for the ring model (default: the core count)")
     sizing.add_argument("--out", default=None)
+
+    extracted = commands.add_parser("wiring", help="record the extracted wiring of ring_vco, or check a run against it")
+    steps = extracted.add_subparsers(dest="step", required=True)
+    keep = steps.add_parser("record", help="write the committed wiring file from a signoff run")
+    keep.add_argument("--report", default=REPORT)
+    keep.add_argument("--netlist", default=EXTRACTED)
+    keep.add_argument("--run", dest="made_by", required=True, help="the run that made the figures, as the file will name it")
+    keep.add_argument("--out", default=design.WIRING)
+    keep.set_defaults(run_step=wiring_record)
+    check = steps.add_parser("check", help="fail when a signoff run's wiring differs from the committed one by more than 10 percent")
+    check.add_argument("--report", default=REPORT)
+    check.add_argument("--committed", default=design.WIRING)
+    check.set_defaults(run_step=wiring_check)
     args = parser.parse_args(argv)
+    if args.command == "wiring":
+        args.run = args.run_step
 
     if args.command == "size":
         one = [args.swing, args.delay, args.load]

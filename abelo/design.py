@@ -2,75 +2,104 @@
 
 import math
 
-from . import kit, stage, trim
+from . import kit, ring, stage, trim, wiring
 from .gmid import WIDTH_UM
 from .kit import SizingError
 
 SWING_V = 0.4
-# The plan's 40 fF node floor with the trim off, less the next gates, own drains and resistor end
-# (about 10 fF) that the stage model now computes itself. The ring model of the trim bank replaces it.
-RING_LOAD_F = 30e-15
 SELECTOR_PAIR_A = 50e-6
 SELECTOR_GMID = 10.0
 BENCH_VBIAS = 3.3
 BENCH_RES_DEVICE = "res_xhigh_po_0p35"
 # The phase bus of lo_core on every ring node, a stand-in until lo_core is extracted
 BUS_F = 15e-15
+WIRING = "runs/ring_vco.wiring.json"
 
 
-def ring_target(freq_hz):
+def bench_bias(table, sizes):
+    """ibias through a res_xhigh_po from an ideal voltage, so that it follows the resistor corner as lo_bias will."""
+    unit_a = sizes.tail_a / sizes.tail_fingers
+    mirror = table.lookup(sizes.target.tail_l, 0.8, 0.0, "id", unit_a / WIDTH_UM)
+    width = kit.RESISTOR_WIDTHS[BENCH_RES_DEVICE]
+    ohms = (BENCH_VBIAS - mirror["vgs"]) / unit_a
+    return {"ibias_a": unit_a, "bus_f": BUS_F, "vbias": BENCH_VBIAS,
+            "rbias": {"device": BENCH_RES_DEVICE, "w": width, "l": round(kit.xhigh_po_length(width, ohms), 3)}}
+
+
+def selector_width(table):
+    """Width of a selector stage 1 device at its current and gm/ID, the load that the ring bench puts on each output."""
+    selector = table.lookup(0.15, *stage.PAIR_BIAS, "gmid", SELECTOR_GMID)
+    return kit.grid_up(SELECTOR_PAIR_A / 2 / selector["id"])
+
+
+def point_figures(found):
+    return [{"corner": item.point.corner, "temp": item.point.temp, "vdd": item.point.vdd,
+             "fmax_mhz": round(item.fmax_hz / 1e6, 2), "fmin_mhz": round(item.fmin_hz / 1e6, 2),
+             "span_mhz": round(item.span_hz / 1e6, 2), "gain": round(item.gain, 4),
+             "node_f": item.node_off_f, "tail_a": item.tail_a} for item in found]
+
+
+def worst_figures(found, bounds):
+    picked = ring.worst(found, bounds)
+    return {"fmax_mhz": picked["fmax"].fmax_hz / 1e6, "fmax_at": str(picked["fmax"].point),
+            "fmin_mhz": picked["fmin"].fmin_hz / 1e6, "fmin_at": str(picked["fmin"].point),
+            "span_mhz": picked["span"].span_hz / 1e6, "span_at": str(picked["span"].point),
+            "least_gain": picked["gain"].gain, "gain_at": str(picked["gain"].point)}
+
+
+def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
     if freq_hz is None or not math.isfinite(freq_hz) or freq_hz <= 0:
         raise SizingError(f"frequency {freq_hz} Hz must be positive")
-    return stage.Target(swing_v=SWING_V, delay_s=1 / (2 * stage.STAGES * freq_hz), load_f=RING_LOAD_F, name="ring stage")
-
-
-def size(tables, freq_hz):
-    target = ring_target(freq_hz)
-    sizes = stage.size(tables, target)
-    points = stage.corners(tables, sizes)
-    headroom = stage.check_headroom(points, target.swing_v)
-    startup = stage.check_startup(points)
     table = tables.get(stage.DEVICE, *stage.SIZING_POINT)
+    selector_w = selector_width(table)
+    committed = wiring.load(wiring_path)
+    floor = ring.Floor(max(committed["node_fF"].values()) * 1e-15, BUS_F, selector_w, SELECTOR_GMID)
+
+    # RING AND TRIM
+    found = ring.size(tables, SWING_V, floor, lambda sizes: bench_bias(table, sizes), limits, freq_hz, jobs=jobs)
+    drawn, sizes = found["drawn"], found["sizes"]
+    points = stage.corners(tables, sizes)
+    headroom = stage.check_headroom(points, SWING_V)
+    startup = stage.check_startup(points)
     predicted = sizes.predicted()
+    switch = found["switch"]
 
-    # SELECTOR STAGE 1 PAIR, as the load that the ring bench puts on each ring output
-    selector = table.lookup(0.15, *stage.PAIR_BIAS, "gmid", SELECTOR_GMID)
-    selector_w = kit.grid_up(SELECTOR_PAIR_A / 2 / selector["id"])
-
-    # BENCH BIAS: ibias through a res_xhigh_po from an ideal voltage, so it follows the resistor corner
-    unit_a = sizes.tail_a / sizes.tail_fingers
-    mirror = table.lookup(target.tail_l, 0.8, 0.0, "id", unit_a / WIDTH_UM)
-    bench_width = kit.RESISTOR_WIDTHS[BENCH_RES_DEVICE]
-    bench_ohms = (BENCH_VBIAS - mirror["vgs"]) / unit_a
-
-    fmax = 1 / (2 * stage.STAGES * predicted["delay_s"])
     return {
-        "generator": "abelo size, gm/ID stage model",
+        "generator": "abelo size, gm/ID stage model and ring model",
         "freq_hz": freq_hz,
         "stages": stage.STAGES,
         "stage": sizes.as_dict(),
-        "ring": {"mirror": {"w_finger": WIDTH_UM, "fingers": 1, "l": target.tail_l}},
+        "ring": {"mirror": {"w_finger": WIDTH_UM, "fingers": 1, "l": sizes.target.tail_l}},
         "trim": {"unit": {"w": trim.UNIT_UM, "l": trim.UNIT_UM}, "weights": list(trim.WEIGHTS),
-                 "switch": {"w_finger": 1.3, "l": trim.SWITCH_L}},
+                 "switch": {"w_finger": switch["w_finger"], "l": trim.SWITCH_L}},
         "selector": {"stage1_pair": {"w_finger": selector_w, "fingers": 1, "l": 0.15}},
-        "bench": {
-            "ibias_a": unit_a,
-            "bus_f": BUS_F,
-            "vbias": BENCH_VBIAS,
-            "rbias": {"device": BENCH_RES_DEVICE, "w": bench_width,
-                      "l": round(kit.xhigh_po_length(bench_width, bench_ohms), 3)},
-        },
-        "target": {"swing_v": target.swing_v, "delay_s": target.delay_s, "load_f": target.load_f,
-                   "pair_gmid": target.pair_gmid, "tail_gmid": target.tail_gmid},
+        "bench": drawn.bench,
+        "target": {"swing_v": SWING_V, "delay_s": sizes.target.delay_s, "load_f": sizes.target.load_f,
+                   "pair_gmid": sizes.target.pair_gmid, "tail_gmid": sizes.target.tail_gmid},
+        "wiring": {"file": wiring_path, "run": committed["run"], "wiring_fF": committed["wiring_fF"],
+                   "node_fF": max(committed["node_fF"].values())},
         "predicted": {
             **{name: value for name, value in predicted.items() if name != "node_parts_f"},
             "node_parts_f": predicted["node_parts_f"],
-            "fmax_hz": fmax,
+            "fmax_hz": 1 / (2 * stage.STAGES * predicted["delay_s"]),
             "ring_current_a": sizes.tail_a * stage.STAGES,
             "startup": {"least_gain": startup.gain, "gain_cos": startup.gain * math.cos(math.pi / stage.STAGES),
                         "at": f"{startup.corner}, {startup.temp} C, {startup.vdd} V"},
             "headroom": {"tail_v": headroom.source_v, "tail_vstar": headroom.tail_vstar,
                          "at": f"{headroom.corner}, {headroom.temp} C, {headroom.vdd} V"},
+            "trim": {
+                "unit_f": {corner: kit.mim_capacitance(trim.UNIT_UM, trim.UNIT_UM, corner) for corner in kit.MIM_CORNERS},
+                "switched_f": trim.switched_capacitance(),
+                "ron_ohm": switch["ron_ohm"], "ron_c_rad": switch["ron_c_rad"],
+                "ron_at": switch["at"], "switch_fmax_hz": switch["fmax_hz"],
+                "worst": worst_figures(found["figures"], found["bounds"]),
+                "worst_with_resistor_tc": worst_figures(found["heated"], found["bounds"]),
+                "inequality": found["inequality"],
+                "inequality_with_resistor_tc": found["inequality_heated"],
+                "margin": ring.FREQUENCY_MARGIN,
+            },
+            "points": point_figures(found["figures"]),
+            "points_with_resistor_tc": point_figures(found["heated"]),
         },
         "corners": [{"corner": point.corner, "temp": point.temp, "vdd": point.vdd, "gain": round(point.gain, 4),
                      "pair_gmid": round(point.pair["gmid"], 3), "tail_v": round(point.source_v, 4)}

@@ -174,6 +174,10 @@ class Table:
     def grid(self, name, length):
         return self.grids[(name, float(length))]
 
+    def top_vgs(self, length):
+        """The least top of the gate sweep over the curves of a length."""
+        return min(curve["vgs"][-1] for key, curve in self.whole.items() if key[0] == float(length))
+
     @staticmethod
     def bracket(points, value, name, source):
         if value < points[0] - 1e-9 or value > points[-1] + 1e-9:
@@ -191,6 +195,10 @@ class Table:
             raise TableError(f"{self.source}: no length {length} um (has {', '.join(f'{x:g}' for x in self.lengths)})")
         for drain, drain_share in self.bracket(self.grid("vds", length), vds, "vds", self.source):
             for body, body_share in self.bracket(self.grid("vsb", length), vsb, "vsb", self.source):
+                if drain_share * body_share == 0:
+                    continue
+                if (length, drain, body) not in self.whole:
+                    raise TableError(f"{self.source}: no curve at l {length}, vds {drain}, vsb {body}")
                 yield (length, drain, body), drain_share * body_share
 
     def lookup(self, length, vds, vsb, key, value):
@@ -209,6 +217,11 @@ class Table:
         result = {name: np.zeros_like(vgs) for name in names}
         for key, share in self.neighbours(length, vds, vsb):
             curve = self.whole[key]
+            # below a sweep that starts at zero the device is off, and its values at zero stand in
+            low = -np.inf if curve["vgs"][0] <= 0 else curve["vgs"][0] - 1e-9
+            if vgs.size and (vgs.min() < low or vgs.max() > curve["vgs"][-1] + 1e-9):
+                raise TableError(f"{self.source}: vgs {vgs.min():.3f} to {vgs.max():.3f} V is outside the table "
+                                 f"({curve['vgs'][0]:g} to {curve['vgs'][-1]:g} V at l {key[0]}, vds {key[1]}, vsb {key[2]})")
             for name in names:
                 if name == "id":
                     found = np.exp(np.interp(vgs, curve["vgs"], curve["log_id"]))
@@ -285,17 +298,19 @@ class Tables:
 
 def slice_tables(source, out, command):
     """A small part of the tables for the unit tests: nfet_01v8 at every corner and temperature, near the
-    bias points of a CML pair (L 0.15 um) and its tail (L 1 um), on a 40 mV grid of vgs."""
+    bias points of a CML pair (L 0.15 um), its tail (L 1 um) and a trim switch (L 0.15 um at the least
+    VDS), on a 40 mV grid of vgs over the whole sweep."""
     Path(out).mkdir(parents=True, exist_ok=True)
     written = []
     for path in sorted(Path(source).glob("nfet_01v8_*.csv")):
         frame = pd.read_csv(path, comment="#")
         millivolts = np.round(frame["vgs"] * 1000).astype(int)
-        grid = frame["vgs"].between(0.44, 1.32) & (millivolts % 40 == 0)
+        grid = millivolts % 40 == 0
         pair = (frame["l"] == 0.15) & frame["vds"].isin([0.6, 0.8, 1.0, 1.2]) & frame["vsb"].isin([0.0, 0.4, 0.8, 1.2])
         tail = (frame["l"] == 1.0) & frame["vds"].isin([0.4, 0.6, 0.8, 1.0, 1.2]) & (frame["vsb"] == 0.0)
+        switch = (frame["l"] == 0.15) & frame["vds"].isin([0.2, 0.4]) & (frame["vsb"] == 0.0)
         target = Path(out) / path.name
-        write_csv(frame[grid & (pair | tail)], target, comment=f"slice of {path.name}, made by: {command}", digits=5)
+        write_csv(frame[grid & (pair | tail | switch)], target, comment=f"slice of {path.name}, made by: {command}", digits=5)
         written.append(target)
     if not written:
         raise TableError(f"no nfet_01v8 tables in {source} to slice")

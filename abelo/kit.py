@@ -69,14 +69,15 @@ def _effective_width(width):
     return width - WIDTH_LOSS_UM - 0.0672 * max(0.69 - width, 0.0)
 
 
-def xhigh_po_ohms(width, length, corner="nominal"):
-    """Resistance of one res_xhigh_po of drawn width and length in um, heads included, at a resistor corner."""
+def xhigh_po_ohms(width, length, corner="nominal", body_factor=1.0):
+    """Resistance of one res_xhigh_po of drawn width and length in um, heads included, at a resistor
+    corner. body_factor scales the body alone (the documented temperature coefficient)."""
     if width <= 0 or length <= LENGTH_LOSS_UM:
         raise SizingError(f"res_xhigh_po of {width} x {length} um has no body")
     sheet, head_share = _corner(RESISTOR_CORNERS, corner, "resistor")
     effective = _effective_width(width)
     head = head_share * HEAD_OHM_UM / (width - WIDTH_LOSS_UM + 1.41 - 0.0672 * max(0.69 - width, 0.0))
-    return sheet * (length - LENGTH_LOSS_UM) / effective + 2 * head
+    return body_factor * sheet * (length - LENGTH_LOSS_UM) / effective + 2 * head
 
 
 def xhigh_po_temperature(temp):

@@ -25,14 +25,16 @@ def switched_capacitance(corner="nominal", weights=WEIGHTS):
 # SWITCH
 
 def switch_ohm_um(table, vdd):
-    """On resistance of an nfet_01v8 switch times its width, from the chord VDS / ID at the table's
-    least VDS with the gate at vdd. The chord is above the resistance near zero VDS, so the switch
-    comes out wider than it need be."""
-    vds = table.grid("vds", SWITCH_L)[0]
-    current = float(table.at_vgs(SWITCH_L, vds, 0.0, [vdd], ("id",))["id"][0])
-    if current <= 0:
-        raise SizingError(f"the switch carries no current at {table.corner}, {table.temp} C")
-    return vds / current
+    """On resistance of an nfet_01v8 switch times its width near zero VDS, with the gate at vdd. The
+    tables start at 0.2 V, so ID = a VDS - b VDS^2 is laid through their two least VDS and 1 / a taken."""
+    low, high = table.grid("vds", SWITCH_L)[:2]
+    # above the swept gate voltage the switch is taken at the sweep's top, where it conducts less
+    gate = min(vdd, table.top_vgs(SWITCH_L))
+    currents = [float(table.at_vgs(SWITCH_L, vds, 0.0, [gate], ("id",))["id"][0]) for vds in (low, high)]
+    slope = (currents[0] * high ** 2 - currents[1] * low ** 2) / (low * high * (high - low))
+    if not slope > 0:
+        raise SizingError(f"the switch has no on resistance to read at {table.corner}, {table.temp} C, {vdd} V")
+    return 1 / slope
 
 
 def drain_f_per_um(table):
@@ -41,24 +43,19 @@ def drain_f_per_um(table):
     return float(table.at_vgs(SWITCH_L, vds, 0.0, [0.0], ("cdd",))["cdd"][0])
 
 
-def worst_switch(tables, vdd):
-    """The table point of highest on resistance (the first of equals)."""
-    points = [(switch_ohm_um(tables.get(DEVICE, corner, temp), vdd), corner, temp) for corner, temp in tables.points(DEVICE)]
-    if not points:
-        raise SizingError("no tables for the switch")
-    return max(points, key=lambda point: point[0])
-
-
-def size_switch(ohm_um, fmax_hz, weights=WEIGHTS, corner="high"):
-    """Finger width of the switch of one unit, so that each branch (one finger a unit) keeps
-    Ron C at most RON_OMEGA_C / omega at fmax, with the MIM at its largest."""
+def switch_finger(ohm_um, fmax_hz, corner, weights=WEIGHTS):
+    """Finger width of the switch of one unit, so that the largest branch (one finger a unit) keeps
+    Ron C at most RON_OMEGA_C / omega at fmax."""
     if not fmax_hz > 0 or not ohm_um > 0:
         raise SizingError(f"the switch needs a positive fmax and on resistance (have {fmax_hz} Hz, {ohm_um} Ohm um)")
     largest = max(weights)
     capacitance = largest * unit_capacitance(corner)
     ohms = RON_OMEGA_C / (2 * math.pi * fmax_hz * capacitance)
-    finger = kit.grid_up(ohm_um / ohms / largest)
-    return max(finger, MIN_FINGER_UM), ohms
+    return ohm_um / ohms / largest
+
+
+def drawn_finger(width):
+    return max(kit.grid_up(width), MIN_FINGER_UM)
 
 
 def off_capacitance(finger_um, drain_f_um, corner="nominal", weights=WEIGHTS):

@@ -13,19 +13,24 @@ SLICE = ROOT / "tests" / "cases" / "gmid"
 
 
 @pytest.fixture(scope="module")
-def sizes():
-    return design.size(gmid.Tables(SLICE), 500e6)
+def sizes(block_sizes):
+    return block_sizes
 
 
-def test_ring_stage_is_sized_for_the_frequency(sizes):
+def test_ring_is_sized_for_the_trim_rows(sizes):
     predicted = sizes["predicted"]
-    # one stage of an eight-stage ring at 500 MHz turns 1 / (16 x 500 MHz) = 125 ps
-    assert sizes["target"]["delay_s"] == pytest.approx(125e-12)
-    assert predicted["fmax_hz"] == pytest.approx(500e6, rel=0.02)
+    trim = predicted["trim"]
     assert predicted["tail_a"] * predicted["load_ohm"] == pytest.approx(0.4)
     assert 0.38 < predicted["swing_v"] <= 0.4
     assert predicted["ring_current_a"] == pytest.approx(8 * predicted["tail_a"])
     assert predicted["startup"]["least_gain"] >= stage.MARGIN_GAIN
+    for worst in (trim["worst"], trim["worst_with_resistor_tc"]):
+        assert worst["fmax_mhz"] >= 500 * 1.05 and worst["span_mhz"] >= 500 * 1.05 and worst["fmin_mhz"] <= 500 * 0.95
+        assert worst["least_gain"] >= stage.MARGIN_GAIN
+    assert len(predicted["points"]) == len(predicted["points_with_resistor_tc"]) == 20
+    # the least current: the narrowest span sits within the search's 1 percent of its bound with the margin
+    assert min(trim["worst"]["span_mhz"], trim["worst_with_resistor_tc"]["span_mhz"],
+               trim["worst"]["fmax_mhz"], trim["worst_with_resistor_tc"]["fmax_mhz"]) < 500 * 1.05 * 1.02
 
 
 def test_bench_bias_against_hand_calculation(sizes):
@@ -45,7 +50,7 @@ def test_sizes_hold_what_the_generators_and_layout_read(sizes):
 @pytest.mark.parametrize("freq", [0, -5e8, None, float("nan")])
 def test_bad_frequency_fails(freq):
     with pytest.raises(SizingError, match="must be positive"):
-        design.ring_target(freq)
+        design.size(gmid.Tables(SLICE), freq)
 
 
 def test_frequency_beyond_reach_fails():
@@ -53,10 +58,9 @@ def test_frequency_beyond_reach_fails():
         design.size(gmid.Tables(SLICE), 40e9)
 
 
-def test_cli_writes_the_sizes(tmp_path):
-    out = tmp_path / "lo_core.json"
-    assert cli.main(["size", "--freq", "500e6", "--tables", str(SLICE), "--out", str(out)]) == 0
-    assert json.loads(out.read_text())["stage"]["pair"]["fingers"] >= 2
+def test_cli_writes_the_sizes(sizes):
+    assert sizes["stage"]["pair"]["fingers"] >= 2
+    assert sizes["generator"].startswith("abelo size")
 
 
 def test_cli_sizes_one_stage(tmp_path):
@@ -99,7 +103,7 @@ def test_cli_refuses_a_missing_or_garbled_table_and_writes_nothing(tmp_path, cap
 
 
 def test_command_line_entry_point(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "abelo.cli", "size", "--freq", "500e6", "--tables", str(SLICE),
-                           "--out", str(tmp_path / "lo_core.json")], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "abelo.cli", "size", "--swing", "0.4", "--delay", "125e-12", "--load", "30e-15",
+                           "--tables", str(SLICE), "--out", str(tmp_path / "stage.json")], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "wrote" in done.stdout

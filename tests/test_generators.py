@@ -5,19 +5,16 @@ from pathlib import Path
 
 import pytest
 
-from abelo import design, gmid
-
 ROOT = Path(__file__).parent.parent
 HDL = ROOT / ".venv-hdl21/bin/python"
-SLICE = ROOT / "tests" / "cases" / "gmid"
 CELLS = ("cml_stage", "trim_bank", "ring_vco")
 
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
+def netlists(tmp_path_factory, block_sizes):
     folder = tmp_path_factory.mktemp("netlist")
     sizes = folder / "lo_core.json"
-    sizes.write_text(json.dumps(design.size(gmid.Tables(SLICE), 500e6)))
+    sizes.write_text(json.dumps(block_sizes))
     for cell in CELLS:
         subprocess.run([HDL, "-m", f"generators.{cell}", sizes, folder / f"{cell}.spice"], cwd=ROOT, check=True)
     return {cell: (folder / f"{cell}.spice").read_text() for cell in CELLS} | {"sizes": json.loads(sizes.read_text())}

@@ -1,0 +1,388 @@
+"""Trimmed ring: fmax, fmin and span at every point of the trim rows, and the ring sizes of least current that cover 500 MHz."""
+
+import concurrent.futures
+import itertools
+import math
+import multiprocessing
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit, stage, trim
+from .gmid import WIDTH_UM
+from .kit import SizingError
+
+DEVICE = stage.DEVICE
+LIMITS = "signoff/lo_core.limits.toml"
+ROWS = {"fmax": "trim_fmax", "fmin": "trim_fmin", "span": "trim_span"}
+CORNER_NAMES = {"high": "high", "low": "low", None: "nominal"}
+# The model's delays ran 1.3 to 6.8 percent long against ngspice on the chain, and the wiring moves
+# with every layout, so each frequency bound is met with this much to spare.
+FREQUENCY_MARGIN = 0.05
+SEARCH_STEPS = 8
+SEARCH_TOLERANCE = 0.01
+SWITCH_ROUNDS = 6
+PAIR_GMIDS = (10.0, 11.0, 12.0, 13.0, 14.0, 15.0)   # tried in turn until start-up holds everywhere
+
+
+@dataclass(frozen=True)
+class SpecPoint:
+    corner: str
+    process: str
+    res: str
+    cap: str
+    temp: float
+    vdd: float
+
+    def __str__(self):
+        return f"{self.corner}, {self.temp:g} C, {self.vdd:g} V"
+
+
+# Each point is judged as the kit models it and again with the documented resistor coefficient
+CASES = (False, True)
+
+
+@dataclass
+class Bounds:
+    fmax_hz: float
+    fmin_hz: float
+    span_hz: float
+
+
+@dataclass
+class Floor:
+    """What loads each ring node beside the stages: extracted wiring, the phase bus stand-in and the selector input."""
+    wiring_f: float
+    bus_f: float
+    selector_w: float
+    selector_gmid: float
+
+
+# SPECIFICATION
+
+def spec(path=LIMITS):
+    """The points of the trim rows (every corner at each of their temperatures and supplies) and their bounds in Hz."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    rows = {row.get("name"): row for row in data.get("spec", [])}
+    missing = [name for name in ROWS.values() if name not in rows]
+    if missing or not data.get("corner"):
+        raise SizingError(f"{path}: no {', '.join(missing) or 'corners'}")
+    first = rows[ROWS["fmax"]]
+    if any(rows[name].get("at") != first.get("at") for name in ROWS.values()):
+        raise SizingError(f"{path}: the trim rows are not held at the same points")
+    at = first.get("at", {})
+    temps = at.get("temp")
+    vdds = at.get("vdd")
+    points = []
+    for corner in data["corner"]:
+        try:
+            res, cap = CORNER_NAMES[corner.get("res")], CORNER_NAMES[corner.get("cap")]
+        except KeyError:
+            raise SizingError(f"{path}: corner {corner.get('name')} has an unknown resistor or capacitor corner") from None
+        for temp, vdd in itertools.product(_listed(temps, corner["temp"]), _listed(vdds, corner["vdd"])):
+            points.append(SpecPoint(corner["name"], corner["process"], res, cap, float(temp), float(vdd)))
+    try:
+        bounds = Bounds(float(first["min"]) * 1e6, float(rows[ROWS["fmin"]]["max"]) * 1e6, float(rows[ROWS["span"]]["min"]) * 1e6)
+    except (KeyError, TypeError, ValueError):
+        raise SizingError(f"{path}: a trim row has no bound") from None
+    return points, bounds
+
+
+def _listed(values, default):
+    if values is None:
+        return [default]
+    return values if isinstance(values, list) else [values]
+
+
+# ONE POINT
+
+def bench_unit_current(table, bench, tail_l, res, temp_factor=1.0):
+    """ibias of the ring bench: vbias less the mirror's VGS across the bias resistor, at a resistor corner."""
+    rbias = bench["rbias"]
+    ohms = kit.xhigh_po_ohms(rbias["w"], rbias["l"], res, temp_factor)
+    current = bench["ibias_a"]
+    for _ in range(30):
+        vgs = table.lookup(tail_l, 0.8, 0.0, "id", current / WIDTH_UM)["vgs"]
+        moved = (bench["vbias"] - vgs) / ohms
+        if abs(moved - current) < 1e-6 * current:
+            return moved
+        current = moved
+    raise SizingError(f"the bench bias does not settle at {table.corner}, {table.temp} C")
+
+
+def selector_input(table, floor, pair_l=0.15):
+    """Gate capacitance of the selector's stage 1 on one ring output: one pair that conducts at its
+    gm/ID, and two held off by their tail switches, taken at zero VGS."""
+    on = table.lookup(pair_l, *stage.PAIR_BIAS, "gmid", floor.selector_gmid)
+    off = table.at_vgs(pair_l, stage.PAIR_BIAS[0], stage.PAIR_BIAS[1], [0.0], ("cgg",))["cgg"][0]
+    return floor.selector_w * (on["cgg"] + 2 * float(off))
+
+
+@dataclass
+class Figures:
+    point: SpecPoint
+    heated: bool
+    fmax_hz: float
+    fmin_hz: float
+    node_off_f: float
+    switched_f: float
+    gain: float
+    tail_a: float
+    load_ohm: float
+
+    @property
+    def span_hz(self):
+        return self.fmax_hz - self.fmin_hz
+
+
+def at_point(tables, drawn, floor, point, temperature=False):
+    """fmax with every branch off and fmin with every branch on, at one point. With temperature, the
+    load and bias resistors follow the documented coefficient of res_xhigh_po."""
+    table = tables.get(DEVICE, point.process, point.temp)
+    factor = kit.xhigh_po_temperature(point.temp) if temperature else 1.0
+    load = drawn.load
+    ohms = kit.xhigh_po_ohms(load["w"], load["l"], point.res, factor)
+    tail = drawn.tail_fingers * bench_unit_current(table, drawn.bench, drawn.target.tail_l, point.res, factor)
+
+    # NODE: the external floor with the trim off, then the switched capacitance for every branch on
+    off = trim.off_capacitance(drawn.switch_w, trim.drain_f_per_um(table), point.cap)
+    switched = trim.switched_capacitance(point.cap)
+    external = floor.wiring_f + floor.bus_f + selector_input(table, floor) + off
+    target = stage.Target(swing_v=drawn.target.swing_v, delay_s=drawn.target.delay_s, load_f=external,
+                          pair_l=drawn.target.pair_l, tail_l=drawn.target.tail_l, name=drawn.target.name)
+    sizes = stage.Sizes(target, ohms, tail, tail * ohms, drawn.pair_fingers, drawn.tail_fingers, load)
+    stage.evaluate(table, sizes, point.vdd)
+    cycles = 2 * stage.STAGES * sizes.kappa * ohms
+    return Figures(point, temperature, 1 / (cycles * sizes.node_f), 1 / (cycles * (sizes.node_f + switched)),
+                   sizes.node_f, switched, sizes.point.gain, tail, ohms)
+
+
+# THE WHOLE TRIM RANGE
+
+@dataclass
+class Drawn:
+    """Drawn sizes of a ring stage with its bench bias and trim switch, as at_point reads them."""
+    target: stage.Target
+    load: dict
+    pair_fingers: int
+    tail_fingers: int
+    tail_a: float
+    load_ohm: float
+    bench: dict
+    switch_w: float
+
+
+def slowest(figures):
+    """The point of lowest fmax (the first of equals)."""
+    return min(figures, key=lambda found: found.fmax_hz)
+
+
+def fastest(figures):
+    """The point of highest fmax (the first of equals)."""
+    return max(figures, key=lambda found: found.fmax_hz)
+
+
+def worst(figures, bounds):
+    """Lowest fmax, highest fmin, narrowest span and least gain, with where each falls."""
+    if not figures:
+        raise SizingError("no points to judge the trim on")
+    return {
+        "fmax": min(figures, key=lambda found: found.fmax_hz),
+        "fmin": max(figures, key=lambda found: found.fmin_hz),
+        "span": min(figures, key=lambda found: found.span_hz),
+        "gain": min(figures, key=lambda found: found.gain),
+    }
+
+
+def shortfall(figures, bounds, margin=FREQUENCY_MARGIN):
+    """The bounds that the figures miss once the margin is taken off, as messages (empty when all hold)."""
+    found = worst(figures, bounds)
+    misses = []
+    if found["fmax"].fmax_hz < bounds.fmax_hz * (1 + margin):
+        misses.append(f"fmax {found['fmax'].fmax_hz / 1e6:.0f} MHz at {where(found['fmax'])}")
+    if found["span"].span_hz < bounds.span_hz * (1 + margin):
+        misses.append(f"span {found['span'].span_hz / 1e6:.0f} MHz at {where(found['span'])}")
+    if found["fmin"].fmin_hz > bounds.fmin_hz * (1 - margin):
+        misses.append(f"fmin {found['fmin'].fmin_hz / 1e6:.0f} MHz at {where(found['fmin'])}")
+    if found["gain"].gain < stage.MARGIN_GAIN:
+        misses.append(f"gm R {found['gain'].gain:.2f} at {where(found['gain'])}")
+    return misses
+
+
+def where(item):
+    return f"{item.point} with the resistor coefficient" if item.heated else str(item.point)
+
+
+def inequality(figures):
+    """The spread of fmax, the limit that the trim inequality puts on it, and the margin."""
+    fast, slow = fastest(figures), slowest(figures)
+    spread = fast.fmax_hz / slow.fmax_hz
+    limit = trim.spread_limit(fast.node_off_f, fast.switched_f, slow.node_off_f, slow.switched_f)
+    return {"spread": spread, "limit": limit, "margin": trim.inequality_margin(spread, limit),
+            "fastest": str(fast.point), "slowest": str(slow.point)}
+
+
+def check_inequality(figures):
+    """Refuse a trim that no ring current can fit between its fmin and span bounds."""
+    found = inequality(figures)
+    if found["margin"] < 0:
+        case = " with the resistor coefficient" if figures[0].heated else ""
+        raise SizingError(f"the trim can't cover the corners{case}: fmax spreads {found['spread']:.3f} times from "
+                          f"{found['slowest']} to {found['fastest']}, past the trim inequality's limit of {found['limit']:.3f}")
+    return found
+
+
+# SIZING
+
+def external_floor(tables, floor, switch_w, point=stage.SIZING_POINT):
+    """The node floor beside the stages at the sizing point, with every branch off."""
+    table = tables.get(DEVICE, *point)
+    return floor.wiring_f + floor.bus_f + selector_input(table, floor) + trim.off_capacitance(switch_w, trim.drain_f_per_um(table))
+
+
+def drawn_for(tables, swing, delay, load_f, bench_for, switch_w, pair_gmid):
+    sizes = stage.size(tables, stage.Target(swing_v=swing, delay_s=delay, load_f=load_f, pair_gmid=pair_gmid, name="ring stage"))
+    return Drawn(sizes.target, sizes.load, sizes.pair_fingers, sizes.tail_fingers, sizes.tail_a, sizes.load_ohm,
+                 bench_for(sizes), switch_w), sizes
+
+
+_TABLES = None
+
+
+def _at_case(job):
+    drawn, floor, point, heated = job
+    return at_point(_TABLES, drawn, floor, point, heated)
+
+
+def figures(tables, drawn, floor, points, pool=None):
+    """Every point as the kit models it, then every point with the resistor coefficient."""
+    jobs = [(drawn, floor, point, heated) for heated in CASES for point in points]
+    if pool is None:
+        return [at_point(tables, *job[:2], job[2], job[3]) for job in jobs]
+    return list(pool.map(_at_case, jobs))
+
+
+def workers(tables, jobs):
+    """A pool of forked workers that share the tables, or None for one process."""
+    global _TABLES
+    if jobs <= 1:
+        return None
+    _TABLES = tables
+    return concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork"))
+
+
+def plain(found):
+    return [item for item in found if not item.heated]
+
+
+def heated(found):
+    return [item for item in found if item.heated]
+
+
+def headroom_ratio(found, bounds, margin=FREQUENCY_MARGIN):
+    """How far the slowest fmax and the narrowest span lie above their bounds with the margin, as a
+    ratio: below 1 the ring needs more current, and the delay scales nearly with it."""
+    picked = worst(found, bounds)
+    return min(picked["fmax"].fmax_hz / (bounds.fmax_hz * (1 + margin)),
+               picked["span"].span_hz / (bounds.span_hz * (1 + margin)))
+
+
+def search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_gmid, margin=FREQUENCY_MARGIN, start=None, pool=None):
+    """The longest stage delay at the sizing point (so the least ring current) whose ring meets fmax and
+    span at every point. Frequencies scale nearly as the inverse of the delay, so each step scales the
+    delay by the ratio that the last one fell short or ran over, until it lands within SEARCH_TOLERANCE above."""
+    load_f = external_floor(tables, floor, switch_w)
+    delay = start or 1 / (2 * stage.STAGES * 2 * bounds.fmax_hz)
+    best = None
+    for _ in range(SEARCH_STEPS):
+        drawn, sizes = drawn_for(tables, swing, delay, load_f, bench_for, switch_w, pair_gmid)
+        found = figures(tables, drawn, floor, points, pool)
+        ratio = headroom_ratio(found, bounds, margin)
+        if ratio >= 1 and (best is None or delay > best[0]):
+            best = (delay, (drawn, sizes), found)
+        if 1 <= ratio <= 1 + SEARCH_TOLERANCE:
+            break
+        # the last step undershoots a little, so that whole fingers and the resistor grid land above
+        delay *= ratio if ratio < 1 else 1 + (ratio - 1) * 0.9
+    if best is None:
+        raise SizingError(f"the ring misses fmax or span after {SEARCH_STEPS} steps (last ratio {ratio:.3f})")
+    return best
+
+
+def switch_need(tables, found):
+    """The widest switch finger that any point asks for, with its Ron and fmax at that point."""
+    needs = []
+    for item in found:
+        point = item.point
+        ohm_um = trim.switch_ohm_um(tables.get(DEVICE, point.process, point.temp), point.vdd)
+        needs.append((trim.switch_finger(ohm_um, item.fmax_hz, point.cap), ohm_um, item))
+    return max(needs, key=lambda need: need[0])
+
+
+def size(tables, swing, floor, bench_for, limits=LIMITS, freq_hz=None, margin=FREQUENCY_MARGIN, jobs=1):
+    """Ring stage, bench bias and trim switch of least ring current that cover the trim rows with the
+    start-up margin, as the kit models the resistors and with their documented temperature coefficient.
+    The pair's gm/ID rises from the plan's 10 until gm R holds at every point, because a wider pair costs
+    current. The switch follows fmax at every point, which follows the switch's own off capacitance, so
+    the two are iterated. Another LO frequency scales the rows' bounds, which the specification sets for
+    500 MHz."""
+    points, bounds = spec(limits)
+    if freq_hz is not None:
+        scale = freq_hz / bounds.fmax_hz
+        bounds = Bounds(bounds.fmax_hz * scale, bounds.fmin_hz * scale, bounds.span_hz * scale)
+    pool = workers(tables, jobs)
+    try:
+        return _size(tables, swing, floor, bench_for, points, bounds, margin, pool)
+    finally:
+        if pool is not None:
+            pool.shutdown()
+
+
+def _size(tables, swing, floor, bench_for, points, bounds, margin, pool):
+    # FIRST GUESS of the switch: the highest on resistance at twice the fmax bound
+    ohm_um = max(trim.switch_ohm_um(tables.get(DEVICE, corner, temp), min(stage.VDD_RANGE)) for corner, temp in tables.points(DEVICE))
+    switch_w = trim.drawn_finger(trim.switch_finger(ohm_um, 2 * bounds.fmax_hz, "high"))
+
+    # PAIR gm/ID for the start-up margin, with the first switch
+    tried, delay = [], None
+    for pair_gmid in PAIR_GMIDS:
+        delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_gmid, margin, delay, pool)
+        least = worst(found, bounds)["gain"]
+        if least.gain >= stage.MARGIN_GAIN:
+            break
+        tried.append(f"gm R {least.gain:.2f} at {where(least)} with the pair at gm/ID {pair_gmid:g}")
+    else:
+        raise SizingError("no pair keeps the start-up margin: " + "; ".join(tried))
+
+    check_inequality(plain(found))
+    check_inequality(heated(found))
+
+    # SWITCH AND RING together. A width that was tried and asked for more is not taken again, so a
+    # round between two grid steps ends on the wider one.
+    widths = {switch_w}
+    for _ in range(SWITCH_ROUNDS):
+        need = switch_need(tables, found)
+        wanted = trim.drawn_finger(need[0])
+        if wanted == switch_w or (wanted < switch_w and wanted in widths):
+            break
+        widths.add(wanted)
+        switch_w = wanted
+        delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_gmid, margin, delay, pool)
+    else:
+        raise SizingError(f"the trim switch does not settle in {SWITCH_ROUNDS} rounds")
+
+    misses = shortfall(found, bounds, margin)
+    if misses:
+        raise SizingError("no ring size covers the trim rows: " + ", ".join(misses))
+    _, ohm_um, at = need
+    ron = ohm_um / (switch_w * max(trim.WEIGHTS))
+    return {
+        "drawn": drawn, "sizes": sizes, "figures": plain(found), "heated": heated(found), "bounds": bounds, "tried": tried,
+        "switch": {"w_finger": switch_w, "ron_ohm": ron, "at": str(at.point), "fmax_hz": at.fmax_hz,
+                   "ron_c_rad": ron * max(trim.WEIGHTS) * trim.unit_capacitance(at.point.cap) * 2 * math.pi * at.fmax_hz},
+        "inequality": check_inequality(plain(found)), "inequality_heated": check_inequality(heated(found)),
+    }

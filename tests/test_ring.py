@@ -1,0 +1,151 @@
+import pytest
+
+from abelo import design, gmid, kit, ring, stage, trim
+from abelo.kit import SizingError
+
+from conftest import ROOT, SLICE
+
+LIMITS = ROOT / "signoff" / "lo_core.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return gmid.Tables(SLICE)
+
+
+def point(corner="tt", temp=27.0):
+    return ring.SpecPoint(corner, "tt", "nominal", "nominal", temp, 1.8)
+
+
+def figures(fmax, fmin, gain=2.0, corner="tt", heated=False, node=50e-15, switched=139e-15):
+    return ring.Figures(point(corner), heated, fmax, fmin, node, switched, gain, 2e-4, 2000.0)
+
+
+# SPECIFICATION
+
+def test_trim_points_are_read_from_the_limits():
+    points, bounds = ring.spec(LIMITS)
+    assert len(points) == 20
+    assert {(item.temp, item.vdd) for item in points} == {(-40, 1.62), (-40, 1.98), (125, 1.62), (125, 1.98)}
+    corners = {item.corner: (item.process, item.res, item.cap) for item in points}
+    assert corners == {"tt": ("tt", "nominal", "nominal"), "ss_hi": ("ss", "high", "high"), "ss_lo": ("ss", "low", "low"),
+                       "ff_lo": ("ff", "low", "low"), "ff_hi": ("ff", "high", "high")}
+    assert (bounds.fmax_hz, bounds.fmin_hz, bounds.span_hz) == (500e6, 500e6, 500e6)
+
+
+def test_limits_without_a_trim_row_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS.read_text().replace('name = "trim_span"', 'name = "trim_width"'))
+    with pytest.raises(SizingError, match="no trim_span"):
+        ring.spec(path)
+
+
+def test_garbled_limits_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS.read_text().replace("min = 500", "min = 5OO", 1))
+    with pytest.raises(SizingError, match=str(path)):
+        ring.spec(path)
+
+
+# WORST POINTS
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_points_from_unequal_values_in_either_order(order):
+    slow = figures(700e6, 180e6, gain=2.4, corner="ss_hi")
+    fast = figures(1100e6, 350e6, gain=1.7, corner="ff_lo")
+    narrow = figures(800e6, 320e6, gain=2.0, corner="tt")
+    found = ring.worst([slow, fast, narrow][::order], ring.Bounds(500e6, 500e6, 500e6))
+    assert found["fmax"] is slow and found["fmin"] is fast and found["span"] is narrow and found["gain"] is fast
+    assert ring.fastest([slow, fast][::order]) is fast and ring.slowest([slow, fast][::order]) is slow
+
+
+def test_shortfall_names_each_bound_just_past_its_margin():
+    bounds = ring.Bounds(500e6, 500e6, 500e6)
+    high, low = 500e6 * (1 + ring.FREQUENCY_MARGIN), 500e6 * (1 - ring.FREQUENCY_MARGIN)
+    assert ring.shortfall([figures(high + 1e3, 0.5e3)], bounds) == []
+    assert [miss.split()[0] for miss in ring.shortfall([figures(high - 1e3, 0.5e3)], bounds)] == ["fmax", "span"]
+    assert [miss.split()[0] for miss in ring.shortfall([figures(2 * high, high + 1e3)], bounds)] == ["span", "fmin"]
+    assert ring.shortfall([figures(high + low - 1e3, low - 1e3)], bounds) == []
+    assert ring.shortfall([figures(high + low + 2e3, low + 1e3)], bounds) == ["fmin 475 MHz at tt, 27 C, 1.8 V"]
+    assert ring.shortfall([figures(1100e6, 400e6, gain=1.49)], bounds) == ["gm R 1.49 at tt, 27 C, 1.8 V"]
+    assert ring.shortfall([figures(1100e6, 400e6, gain=1.5)], bounds) == []
+
+
+def test_heated_point_is_named_as_such():
+    assert ring.where(figures(1e9, 3e8, heated=True)) == "tt, 27 C, 1.8 V with the resistor coefficient"
+
+
+# TRIM INEQUALITY ON THE RING
+
+def test_ring_inequality_just_inside_and_just_past_its_limit():
+    node, low, high = 50e-15, 112.8e-15, 168.6e-15
+    limit = trim.spread_limit(node, low, node, high)
+    slow = figures(600e6, 100e6, node=node, switched=high)
+    inside = figures(600e6 * limit * 0.999, 100e6, node=node, switched=low)
+    past = figures(600e6 * limit * 1.001, 100e6, node=node, switched=low)
+    assert ring.check_inequality([slow, inside])["margin"] > 0
+    with pytest.raises(SizingError, match="past the trim inequality's limit of"):
+        ring.check_inequality([past, slow])
+
+
+# ONE POINT
+
+def test_trim_on_scales_fmax_by_the_floor(tables, block_sizes):
+    drawn = drawn_from(block_sizes)
+    floor = ring.Floor(8e-15, 15e-15, 0.99, 10.0)
+    found = ring.at_point(tables, drawn, floor, ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62))
+    # fmin = fmax F / (F + C), with C the 15 units at the high corner
+    assert found.switched_f == pytest.approx(15 * kit.mim_capacitance(2, 2, "high"))
+    assert found.fmin_hz == pytest.approx(found.fmax_hz * found.node_off_f / (found.node_off_f + found.switched_f), rel=1e-9)
+
+
+def test_bench_current_follows_the_resistor_corner(tables, block_sizes):
+    # ibias = (vbias - VGS) / Rbias, and at the high corner the body of the bias resistor is 2300 / 2000 of nominal
+    bench = block_sizes["bench"]
+    table = tables.get("nfet_01v8", "tt", 27)
+    nominal = ring.bench_unit_current(table, bench, 1.0, "nominal")
+    high = ring.bench_unit_current(table, bench, 1.0, "high")
+    assert nominal == pytest.approx(bench["ibias_a"], rel=0.01)
+    vgs = table.lookup(1.0, 0.8, 0.0, "id", high / 2.0)["vgs"]
+    ohms = kit.xhigh_po_ohms(bench["rbias"]["w"], bench["rbias"]["l"], "high")
+    assert high == pytest.approx((bench["vbias"] - vgs) / ohms, rel=1e-5)
+    assert high / nominal == pytest.approx(2000 / 2300, rel=0.03)
+
+
+def test_resistor_temperature_factor_against_hand_calculation():
+    # tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3 and tc2 = 2.7e-6, about 25 C
+    assert kit.xhigh_po_temperature(-40) == pytest.approx(1 + 2.47e-3 * 65 + 2.7e-6 * 65 ** 2)
+    assert kit.xhigh_po_temperature(125) == pytest.approx(1 - 2.47e-3 * 100 + 2.7e-6 * 100 ** 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_switch_follows_the_point_that_asks_most(tables, order):
+    hot = figures(900e6, 300e6)
+    hot.point = ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62)
+    cold = figures(1100e6, 350e6)
+    cold.point = ring.SpecPoint("ff_lo", "ff", "low", "low", -40.0, 1.98)
+    need = ring.switch_need(tables, [hot, cold][::order])
+    assert need[2] is hot
+
+
+def drawn_from(sizes):
+    stage_sizes = sizes["stage"]
+    target = stage.Target(swing_v=0.4, delay_s=sizes["target"]["delay_s"], load_f=sizes["target"]["load_f"],
+                          pair_gmid=sizes["target"]["pair_gmid"], name="ring stage")
+    return ring.Drawn(target, stage_sizes["load"], stage_sizes["pair"]["fingers"], stage_sizes["tail"]["fingers"],
+                      sizes["predicted"]["tail_a"], sizes["predicted"]["load_ohm"], sizes["bench"],
+                      sizes["trim"]["switch"]["w_finger"])
+
+
+@pytest.mark.parametrize("where, measured", [
+    (ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62), 857.0),
+    (ring.SpecPoint("ff_lo", "ff", "low", "low", -40.0, 1.98), 1315.8),
+])
+def test_model_against_the_extracted_ring_without_trim(tables, where, measured):
+    # the ring of commit 376ac81 (4229 Ohm, 94.6 uA tails, two pair fingers, no trim bank and no bus) read
+    # 857.0 and 1315.8 MHz on the ring bench of its CI run, with 7.4 to 8.0 fF of extracted wiring a node
+    target = stage.Target(swing_v=0.4, delay_s=125e-12, load_f=30e-15, name="ring stage")
+    bench = {"ibias_a": 15.764e-6, "vbias": 3.3, "rbias": {"device": "res_xhigh_po_0p35", "w": 0.35, "l": 21.2}}
+    drawn = ring.Drawn(target, {"device": "res_xhigh_po_1p41", "w": 1.41, "l": 2.83}, 2, 6, 94.6e-6, 4229.0, bench, 0.0)
+    found = ring.at_point(tables, drawn, ring.Floor(7.6e-15, 0.0, 0.99, 10.0), where)
+    assert found.fmax_hz / 1e6 == pytest.approx(measured, rel=0.08)

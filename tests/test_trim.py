@@ -1,0 +1,111 @@
+import math
+
+import pytest
+
+from abelo import gmid, kit, ngspice, trim
+from abelo.kit import SizingError
+
+from conftest import SLICE
+
+KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+# MIM UNIT
+
+@pytest.mark.parametrize("corner, hand", [
+    # C = ca (2 + dw)^2 with ca in fF/um2 and dw in um (parameters_cap_*.spice)
+    ("nominal", 2.00 * 2.150 ** 2),
+    ("high", 2.23 * 2.245 ** 2),
+    ("low", 1.78 * 2.055 ** 2),
+])
+def test_unit_capacitance_against_hand_calculation(corner, hand):
+    assert trim.unit_capacitance(corner) * 1e15 == pytest.approx(hand, rel=1e-9)
+
+
+def test_unit_keeps_its_edge_growth():
+    # without the edge term a 2 um unit would be 8 fF, 13 percent below the kit's 9.245 fF
+    assert trim.unit_capacitance() > 1.1 * 2e-15 * 4
+    assert trim.switched_capacitance("nominal") == pytest.approx(15 * 9.245e-15)
+
+
+def test_unknown_capacitor_corner_fails():
+    with pytest.raises(SizingError, match="no capacitor corner 'nokit'"):
+        kit.mim_capacitance(2, 2, "nokit")
+
+
+# SWITCH
+
+def test_switch_finger_against_hand_calculation():
+    # MSB of 8 units at the high corner: 8 x 11.2393 fF = 89.91 fF; Ron <= 0.1 / (2 pi 1 GHz 89.91 fF) = 177.0 Ohm;
+    # 1000 Ohm um over 177.0 Ohm is 5.650 um for 8 fingers, 0.7062 um a finger
+    assert trim.switch_finger(1000.0, 1e9, "high") == pytest.approx(0.70624, rel=1e-4)
+    assert trim.drawn_finger(0.70624) == pytest.approx(0.71)
+    assert trim.drawn_finger(0.1) == trim.MIN_FINGER_UM
+
+
+@pytest.mark.parametrize("ohm_um, fmax", [(0.0, 1e9), (1000.0, 0.0), (1000.0, float("nan"))])
+def test_switch_without_resistance_or_frequency_fails(ohm_um, fmax):
+    with pytest.raises(SizingError, match="positive fmax"):
+        trim.switch_finger(ohm_um, fmax, "high")
+
+
+def test_off_capacitance_against_hand_calculation():
+    # each branch: n units of 9.245 fF in series with n fingers of 1 um at 0.9 fF/um
+    hand = sum(n * 9.245 * n * 0.9 / (n * 9.245 + n * 0.9) for n in (1, 2, 4, 8))
+    assert trim.off_capacitance(1.0, 0.9e-15) * 1e15 == pytest.approx(hand, rel=1e-9)
+    assert hand == pytest.approx(15 * 9.245 * 0.9 / 10.145, rel=1e-9)
+
+
+def test_switch_resistance_against_ngspice(tmp_path):
+    # the table's straight-line reading near zero VDS against the kit's nfet at 10 mV, ss, 125 C, gate at 1.62 V
+    tables = gmid.Tables(SLICE)
+    table = tables.get("nfet_01v8", "ss", 125)
+    predicted = trim.switch_ohm_um(table, 1.62)
+    deck = tmp_path / "switch.sp"
+    deck.write_text(f"""* switch on resistance
+.lib {gmid.kit_library()} ss
+.temp 125
+vg g 0 1.62
+vd d 0 0.01
+xm d g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+.control
+op
+let ron_ohm_um = 0.02 / (-i(vd))
+print ron_ohm_um
+.endc
+.end
+""")
+    measured = ngspice.run(deck, tmp_path / "run", ["ron_ohm_um"])["ron_ohm_um"]
+    assert predicted == pytest.approx(measured, rel=0.1)
+
+
+def test_worst_switch_point_is_the_highest_resistance():
+    tables = gmid.Tables(SLICE)
+    values = {(corner, temp): trim.switch_ohm_um(tables.get("nfet_01v8", corner, temp), 1.62) for corner, temp in tables.points("nfet_01v8")}
+    assert max(values, key=values.get) == ("ss", 125)
+
+
+# TRIM INEQUALITY
+
+def test_spread_limit_against_hand_calculation():
+    # the plan's case: F = 40 fF, C = 140 fF at +22 and -19 percent: (40 + 113.4) / 40 x 170.8 / 210.8 = 3.108
+    limit = trim.spread_limit(40e-15, 113.4e-15, 40e-15, 170.8e-15)
+    assert limit == pytest.approx((153.4 / 40) * (170.8 / 210.8), rel=1e-9)
+    assert limit == pytest.approx(3.107, abs=1e-3)
+
+
+def test_inequality_just_inside_and_just_past_its_limit():
+    limit = trim.spread_limit(40e-15, 113.4e-15, 40e-15, 170.8e-15)
+    assert trim.inequality_margin(limit * 0.999, limit) > 0
+    assert trim.inequality_margin(limit * 1.001, limit) < 0
+
+
+@pytest.mark.parametrize("values", [(0.0, 1e-13, 4e-14, 1e-13), (4e-14, -1e-13, 4e-14, 1e-13), (4e-14, 1e-13, 4e-14, float("nan"))])
+def test_inequality_refuses_empty_floors_and_capacitances(values):
+    with pytest.raises(SizingError, match="positive"):
+        trim.spread_limit(*values)
+
+
+def test_spread_below_one_fails():
+    with pytest.raises(SizingError, match="below 1"):
+        trim.inequality_margin(0.9, 3.0)

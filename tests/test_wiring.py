@@ -1,0 +1,88 @@
+import json
+
+import pytest
+
+from abelo import cli, wiring
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "wiring"
+
+
+def report(tmp_path, value):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"figures": {"ring_vco.wiring_fF": value}}))
+    return path
+
+
+def committed(tmp_path, total=200.0):
+    path = tmp_path / "wiring.json"
+    path.write_text(json.dumps({"run": "a test", "wiring_fF": total, "node_fF": dict.fromkeys(wiring.NODES, 7.0)}))
+    return path
+
+
+def test_node_wiring_against_hand_calculation():
+    found = wiring.node_wiring(CASES / "ring_vco.spice")
+    assert found["p0"] == pytest.approx(4.0 + 1.5)
+    assert found["n0"] == pytest.approx(5.5 + 1.5)
+    assert found["n7"] == pytest.approx(8.0)
+    assert max(found, key=found.get) == "n7"
+
+
+def test_record_writes_the_run_with_its_figures(tmp_path):
+    out = tmp_path / "wiring.json"
+    data = wiring.record(report(tmp_path, 228.154), CASES / "ring_vco.spice", "a named run", out)
+    assert data["wiring_fF"] == pytest.approx(228.154)
+    assert wiring.load(out)["run"] == "a named run"
+    assert wiring.load(out)["node_fF"]["p0"] == pytest.approx(5.5)
+
+
+@pytest.mark.parametrize("now", [180.2, 219.8])
+def test_wiring_within_ten_percent_passes(tmp_path, now):
+    wiring.compare(committed(tmp_path), report(tmp_path, now))
+
+
+@pytest.mark.parametrize("now", [179.8, 220.2])
+def test_wiring_past_ten_percent_fails(tmp_path, now):
+    with pytest.raises(wiring.WiringError, match="past 10"):
+        wiring.compare(committed(tmp_path), report(tmp_path, now))
+
+
+def test_missing_report_figure_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"figures": {"cml_stage.wiring_fF": 27.6}}))
+    with pytest.raises(wiring.WiringError, match="no ring_vco.wiring_fF"):
+        wiring.compare(committed(tmp_path), path)
+    with pytest.raises(wiring.WiringError, match="no figures"):
+        wiring.report_figure(tmp_path / "none.json")
+
+
+def test_garbled_or_missing_netlist_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text((CASES / "ring_vco.spice").read_text().replace("Cw3 p1 vss 7e-15", "Cw3 p1 vss 7e-1S"))
+    with pytest.raises(wiring.WiringError, match="not a number"):
+        wiring.node_wiring(garbled)
+    with pytest.raises(wiring.WiringError, match="missing"):
+        wiring.node_wiring(tmp_path / "none.spice")
+    bare = tmp_path / "bare.spice"
+    bare.write_text((CASES / "ring_vco.spice").read_text().replace("Cw9 p7 vss 7e-15\n", ""))
+    with pytest.raises(wiring.WiringError, match="no wiring on p7"):
+        wiring.node_wiring(bare)
+
+
+def test_garbled_committed_file_fails(tmp_path):
+    path = tmp_path / "wiring.json"
+    path.write_text('{"run": "x", "wiring_fF": "lots"}')
+    with pytest.raises(wiring.WiringError, match="no committed wiring"):
+        wiring.load(path)
+
+
+def test_check_command_fails_past_the_tolerance(tmp_path, capsys):
+    assert cli.main(["wiring", "check", "--committed", str(committed(tmp_path)), "--report", str(report(tmp_path, 250.0))]) == 1
+    assert "past 10" in capsys.readouterr().err
+    assert cli.main(["wiring", "check", "--committed", str(committed(tmp_path)), "--report", str(report(tmp_path, 205.0))]) == 0
+
+
+def test_committed_wiring_names_its_run():
+    data = wiring.load(ROOT / "runs" / "ring_vco.wiring.json")
+    assert data["run"].startswith("signoff run")
