@@ -60,6 +60,8 @@ def size_block(args):
         print(f"abelo: trim {label}: fmax {worst['fmax_mhz']:.0f} MHz at {worst['fmax_at']}, "
               f"fmin {worst['fmin_mhz']:.0f} MHz at {worst['fmin_at']}, span {worst['span_mhz']:.0f} MHz at {worst['span_at']}, "
               f"spread {inequality['spread']:.3f} against {inequality['limit']:.3f} ({100 * inequality['margin']:+.0f} percent)")
+    for miss in trim["misses_with_resistor_tc"]:
+        print(f"abelo: with the resistor tc the ring misses {miss}")
 
 
 def wiring_record(args):

@@ -53,7 +53,9 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
     table = tables.get(stage.DEVICE, *stage.SIZING_POINT)
     selector_w = selector_width(table)
     committed = wiring.load(wiring_path)
-    floor = ring.Floor(max(committed["node_fF"].values()) * 1e-15, BUS_F, selector_w, SELECTOR_GMID)
+    nodes, fringes = committed["node_fF"], committed["branch_fF"]
+    heaviest = max(nodes, key=nodes.get)
+    floor = ring.Floor(nodes[heaviest] * 1e-15, BUS_F, selector_w, SELECTOR_GMID, fringes[heaviest] * 1e-15)
 
     # RING AND TRIM
     found = ring.size(tables, SWING_V, floor, lambda sizes: bench_bias(table, sizes), limits, freq_hz, jobs=jobs)
@@ -77,7 +79,7 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
         "target": {"swing_v": SWING_V, "delay_s": sizes.target.delay_s, "load_f": sizes.target.load_f,
                    "pair_gmid": sizes.target.pair_gmid, "tail_gmid": sizes.target.tail_gmid},
         "wiring": {"file": wiring_path, "run": committed["run"], "wiring_fF": committed["wiring_fF"],
-                   "node_fF": max(committed["node_fF"].values())},
+                   "node": heaviest, "node_fF": nodes[heaviest], "branch_fF": fringes[heaviest]},
         "predicted": {
             **{name: value for name, value in predicted.items() if name != "node_parts_f"},
             "node_parts_f": predicted["node_parts_f"],
@@ -96,6 +98,7 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
                 "worst_with_resistor_tc": worst_figures(found["heated"], found["bounds"]),
                 "inequality": found["inequality"],
                 "inequality_with_resistor_tc": found["inequality_heated"],
+                "misses_with_resistor_tc": found["heated_misses"],
                 "margin": ring.FREQUENCY_MARGIN,
             },
             "points": point_figures(found["figures"]),

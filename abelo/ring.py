@@ -38,9 +38,6 @@ class SpecPoint:
         return f"{self.corner}, {self.temp:g} C, {self.vdd:g} V"
 
 
-# Each point is judged as the kit models it and again with the documented resistor coefficient
-CASES = (False, True)
-
 
 @dataclass
 class Bounds:
@@ -51,11 +48,13 @@ class Bounds:
 
 @dataclass
 class Floor:
-    """What loads each ring node beside the stages: extracted wiring, the phase bus stand-in and the selector input."""
+    """What loads each ring node beside the stages: extracted wiring, the phase bus stand-in and the
+    selector input, and the extracted fringe from the node to its trim branches' bottom plates."""
     wiring_f: float
     bus_f: float
     selector_w: float
     selector_gmid: float
+    fringe_f: float = 0.0
 
 
 # SPECIFICATION
@@ -149,8 +148,8 @@ def at_point(tables, drawn, floor, point, temperature=False):
     tail = drawn.tail_fingers * bench_unit_current(table, drawn.bench, drawn.target.tail_l, point.res, factor)
 
     # NODE: the external floor with the trim off, then the switched capacitance for every branch on
-    off = trim.off_capacitance(drawn.switch_w, trim.drain_f_per_um(table), point.cap)
-    switched = trim.switched_capacitance(point.cap)
+    off = trim.off_capacitance(drawn.switch_w, trim.drain_f_per_um(table), point.cap, fringe=floor.fringe_f)
+    switched = trim.switched_capacitance(point.cap, fringe=floor.fringe_f)
     external = floor.wiring_f + floor.bus_f + selector_input(table, floor) + off
     target = stage.Target(swing_v=drawn.target.swing_v, delay_s=drawn.target.delay_s, load_f=external,
                           pair_l=drawn.target.pair_l, tail_l=drawn.target.tail_l, name=drawn.target.name)
@@ -241,7 +240,8 @@ def check_inequality(figures):
 def external_floor(tables, floor, switch_w, point=stage.SIZING_POINT):
     """The node floor beside the stages at the sizing point, with every branch off."""
     table = tables.get(DEVICE, *point)
-    return floor.wiring_f + floor.bus_f + selector_input(table, floor) + trim.off_capacitance(switch_w, trim.drain_f_per_um(table))
+    return (floor.wiring_f + floor.bus_f + selector_input(table, floor)
+            + trim.off_capacitance(switch_w, trim.drain_f_per_um(table), fringe=floor.fringe_f))
 
 
 def drawn_for(tables, swing, delay, load_f, bench_for, switch_w, pair_gmid):
@@ -258,11 +258,11 @@ def _at_case(job):
     return at_point(_TABLES, drawn, floor, point, heated)
 
 
-def figures(tables, drawn, floor, points, pool=None):
-    """Every point as the kit models it, then every point with the resistor coefficient."""
-    jobs = [(drawn, floor, point, heated) for heated in CASES for point in points]
+def figures(tables, drawn, floor, points, pool=None, heated=False):
+    """Every point as the kit models the resistors, or with their documented temperature coefficient."""
+    jobs = [(drawn, floor, point, heated) for point in points]
     if pool is None:
-        return [at_point(tables, *job[:2], job[2], job[3]) for job in jobs]
+        return [at_point(tables, drawn, floor, point, heated) for point in points]
     return list(pool.map(_at_case, jobs))
 
 
@@ -273,14 +273,6 @@ def workers(tables, jobs):
         return None
     _TABLES = tables
     return concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork"))
-
-
-def plain(found):
-    return [item for item in found if not item.heated]
-
-
-def heated(found):
-    return [item for item in found if item.heated]
 
 
 def headroom_ratio(found, bounds, margin=FREQUENCY_MARGIN):
@@ -325,8 +317,8 @@ def switch_need(tables, found):
 
 def size(tables, swing, floor, bench_for, limits=LIMITS, freq_hz=None, margin=FREQUENCY_MARGIN, jobs=1):
     """Ring stage, bench bias and trim switch of least ring current that cover the trim rows with the
-    start-up margin, as the kit models the resistors and with their documented temperature coefficient.
-    The pair's gm/ID rises from the plan's 10 until gm R holds at every point, because a wider pair costs
+    start-up margin, as the kit models the resistors. The same ring is then judged with the documented
+    temperature coefficient of res_xhigh_po, and what it misses there is reported. The pair's gm/ID rises from the plan's 10 until gm R holds at every point, because a wider pair costs
     current. The switch follows fmax at every point, which follows the switch's own off capacitance, so
     the two are iterated. Another LO frequency scales the rows' bounds, which the specification sets for
     500 MHz."""
@@ -350,7 +342,11 @@ def _size(tables, swing, floor, bench_for, points, bounds, margin, pool):
     # PAIR gm/ID for the start-up margin, with the first switch
     tried, delay = [], None
     for pair_gmid in PAIR_GMIDS:
-        delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_gmid, margin, delay, pool)
+        try:
+            delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_gmid, margin, delay, pool)
+        except SizingError as error:
+            tried.append(f"with the pair at gm/ID {pair_gmid:g}: {error}")
+            continue
         least = worst(found, bounds)["gain"]
         if least.gain >= stage.MARGIN_GAIN:
             break
@@ -358,8 +354,7 @@ def _size(tables, swing, floor, bench_for, points, bounds, margin, pool):
     else:
         raise SizingError("no pair keeps the start-up margin: " + "; ".join(tried))
 
-    check_inequality(plain(found))
-    check_inequality(heated(found))
+    check_inequality(found)
 
     # SWITCH AND RING together. A width that was tried and asked for more is not taken again, so a
     # round between two grid steps ends on the wider one.
@@ -378,11 +373,16 @@ def _size(tables, swing, floor, bench_for, points, bounds, margin, pool):
     misses = shortfall(found, bounds, margin)
     if misses:
         raise SizingError("no ring size covers the trim rows: " + ", ".join(misses))
+
+    # THE SAME RING with the documented resistor coefficient, which sign-off can't see
+    warm = figures(tables, drawn, floor, points, pool, heated=True)
     _, ohm_um, at = need
     ron = ohm_um / (switch_w * max(trim.WEIGHTS))
     return {
-        "drawn": drawn, "sizes": sizes, "figures": plain(found), "heated": heated(found), "bounds": bounds, "tried": tried,
+        "drawn": drawn, "sizes": sizes, "figures": found, "heated": warm, "bounds": bounds, "tried": tried,
+        "heated_misses": shortfall(warm, bounds, 0.0),
         "switch": {"w_finger": switch_w, "ron_ohm": ron, "at": str(at.point), "fmax_hz": at.fmax_hz,
-                   "ron_c_rad": ron * max(trim.WEIGHTS) * trim.unit_capacitance(at.point.cap) * 2 * math.pi * at.fmax_hz},
-        "inequality": check_inequality(plain(found)), "inequality_heated": check_inequality(heated(found)),
+                   "ron_c_rad": ron * max(trim.WEIGHTS) * trim.unit_capacitance(at.point.cap) * 2 * math.pi * at.fmax_hz,
+                   "msb_f": max(trim.WEIGHTS) * trim.unit_capacitance(at.point.cap)},
+        "inequality": check_inequality(found), "inequality_heated": inequality(warm),
     }

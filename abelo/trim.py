@@ -17,9 +17,10 @@ def unit_capacitance(corner="nominal"):
     return kit.mim_capacitance(UNIT_UM, UNIT_UM, corner)
 
 
-def switched_capacitance(corner="nominal", weights=WEIGHTS):
-    """Capacitance that every switch on puts on the node, Ron aside."""
-    return sum(weights) * unit_capacitance(corner)
+def switched_capacitance(corner="nominal", weights=WEIGHTS, fringe=0.0):
+    """Capacitance that every switch on puts on the node, Ron aside. fringe is the extracted coupling
+    from the node to the bottom plates, which the kit's MIM model leaves out and which switches with them."""
+    return sum(weights) * unit_capacitance(corner) + fringe
 
 
 # SWITCH
@@ -58,12 +59,13 @@ def drawn_finger(width):
     return max(kit.grid_up(width), MIN_FINGER_UM)
 
 
-def off_capacitance(finger_um, drain_f_um, corner="nominal", weights=WEIGHTS):
-    """What the branches add to the node with every switch off: each branch's MIM in series with its switch drain."""
+def off_capacitance(finger_um, drain_f_um, corner="nominal", weights=WEIGHTS, fringe=0.0):
+    """What the branches add to the node with every switch off: each branch's MIM, with its share of the
+    fringe by weight, in series with its switch drain."""
     unit = unit_capacitance(corner)
     total = 0.0
     for weight in weights:
-        mim, drain = weight * unit, weight * finger_um * drain_f_um
+        mim, drain = weight * unit + fringe * weight / sum(weights), weight * finger_um * drain_f_um
         total += mim * drain / (mim + drain)
     return total
 

@@ -12,6 +12,7 @@ CELL = "ring_vco"
 TOLERANCE = 0.10
 NODES = tuple(f"{side}{k}" for side in "pn" for k in range(8))
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+BOTTOM = re.compile(r"_bottom\d+$")     # a trim branch's bottom plate net, as the extracted netlist names it
 
 
 class WiringError(SizingError):
@@ -32,11 +33,13 @@ def report_figure(report, cell=CELL):
 
 
 def node_wiring(netlist, nodes=NODES):
-    """Sum of the extracted capacitors on each named net, in fF. Device lines are passed over."""
+    """Sum of the extracted capacitors on each named net, in fF, as {net: (floor, branch)}. A capacitor
+    to the bottom plate of a trim branch (the MIM's own fringe) switches with its branch, so it is kept
+    apart from the floor. Device lines are passed over."""
     path = Path(netlist)
     if not path.is_file():
         raise WiringError(f"{path} is missing: no extracted netlist")
-    totals = dict.fromkeys(nodes, 0.0)
+    floor, branch = dict.fromkeys(nodes, 0.0), dict.fromkeys(nodes, 0.0)
     found = 0
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line[:1] in ("C", "c"):
@@ -45,19 +48,19 @@ def node_wiring(netlist, nodes=NODES):
         if not match:
             raise WiringError(f"{path}:{number}: unreadable capacitor line {line!r}")
         try:
-            value = float(match[3])
+            value = float(match[3]) * 1e15
         except ValueError:
             raise WiringError(f"{path}:{number}: capacitance {match[3]!r} is not a number") from None
         found += 1
-        for net in (match[1], match[2]):
-            if net in totals:
-                totals[net] += value * 1e15
+        for net, other in ((match[1], match[2]), (match[2], match[1])):
+            if net in floor:
+                (branch if BOTTOM.search(other) else floor)[net] += value
     if not found:
         raise WiringError(f"{path}: no extracted capacitors")
-    empty = [net for net, value in totals.items() if value <= 0]
+    empty = [net for net, value in floor.items() if value <= 0]
     if empty:
         raise WiringError(f"{path}: no wiring on {', '.join(empty)}")
-    return totals
+    return {net: (floor[net], branch[net]) for net in nodes}
 
 
 def record(report, netlist, run, out):
@@ -67,8 +70,10 @@ def record(report, netlist, run, out):
         "cell": CELL,
         "run": run,
         "wiring_fF": round(report_figure(report), 3),
-        "node_fF": {net: round(value, 3) for net, value in node_wiring(netlist).items()},
     }
+    nodes = node_wiring(netlist)
+    data["node_fF"] = {net: round(value[0], 3) for net, value in nodes.items()}
+    data["branch_fF"] = {net: round(value[1], 3) for net, value in nodes.items()}
     files.write_text(out, json.dumps(data, indent=2) + "\n")
     return data
 
@@ -79,11 +84,14 @@ def load(path):
     try:
         data = json.loads(path.read_text())
         total, nodes, run = float(data["wiring_fF"]), {net: float(data["node_fF"][net]) for net in NODES}, str(data["run"])
+        branches = {net: float(data.get("branch_fF", {}).get(net, 0.0)) for net in NODES}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise WiringError(f"{path}: no committed wiring to read ({error})") from None
     if not all(math.isfinite(value) and value > 0 for value in [total, *nodes.values()]):
         raise WiringError(f"{path}: a wiring figure is not a positive number")
-    return {"run": run, "wiring_fF": total, "node_fF": nodes}
+    if not all(math.isfinite(value) and value >= 0 for value in branches.values()):
+        raise WiringError(f"{path}: a branch figure is negative or not a number")
+    return {"run": run, "wiring_fF": total, "node_fF": nodes, "branch_fF": branches}
 
 
 def compare(committed, report, tolerance=TOLERANCE):

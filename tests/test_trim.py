@@ -109,3 +109,10 @@ def test_inequality_refuses_empty_floors_and_capacitances(values):
 def test_spread_below_one_fails():
     with pytest.raises(SizingError, match="below 1"):
         trim.inequality_margin(0.9, 3.0)
+
+
+def test_fringe_switches_with_its_branches():
+    # 3 fF of extracted fringe: all of it on with every switch, and a fifteenth a unit in series when off
+    assert trim.switched_capacitance("nominal", fringe=3e-15) == pytest.approx(15 * 9.245e-15 + 3e-15)
+    hand = sum((n * 9.245 + 3 * n / 15) * n * 0.9 / (n * 9.245 + 3 * n / 15 + n * 0.9) for n in (1, 2, 4, 8))
+    assert trim.off_capacitance(1.0, 0.9e-15, fringe=3e-15) * 1e15 == pytest.approx(hand, rel=1e-9)

@@ -23,10 +23,9 @@ def committed(tmp_path, total=200.0):
 
 def test_node_wiring_against_hand_calculation():
     found = wiring.node_wiring(CASES / "ring_vco.spice")
-    assert found["p0"] == pytest.approx(4.0 + 1.5)
-    assert found["n0"] == pytest.approx(5.5 + 1.5)
-    assert found["n7"] == pytest.approx(8.0)
-    assert max(found, key=found.get) == "n7"
+    assert found["p0"] == pytest.approx((4.0 + 1.5, 0.9 + 0.4))
+    assert found["n0"] == pytest.approx((5.5 + 1.5, 0.0))
+    assert found["n7"] == pytest.approx((8.0, 0.0))
 
 
 def test_record_writes_the_run_with_its_figures(tmp_path):
@@ -35,6 +34,7 @@ def test_record_writes_the_run_with_its_figures(tmp_path):
     assert data["wiring_fF"] == pytest.approx(228.154)
     assert wiring.load(out)["run"] == "a named run"
     assert wiring.load(out)["node_fF"]["p0"] == pytest.approx(5.5)
+    assert wiring.load(out)["branch_fF"]["p0"] == pytest.approx(1.3)
 
 
 @pytest.mark.parametrize("now", [180.2, 219.8])
