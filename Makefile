@@ -10,7 +10,7 @@ CELLS := cml_stage trim_bank ring_vco
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ring_bench.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv tables sizes accuracy netlists layouts signoff test clean
+.PHONY: all venv tables sizes accuracy netlists layouts signoff convergence test clean
 
 all: signoff
 
@@ -62,6 +62,17 @@ $(LAYOUTS) &: $(SIZES) $(wildcard layout/*.py)
 # SIGN-OFF AND TESTS
 signoff: $(NETLISTS) $(LAYOUTS)
 	signoff run signoff/lo_core.toml
+
+# RING BENCH LENGTHS
+# The ring deck at its slowest and fastest points against runs twice as long (doc/timing.rst).
+# SCHEMATIC= runs it on the extracted ring. signoff sim fails on a missed spec row, which does not
+# bear on the lengths, so its verdict is ignored. A run folder that it did not write fails the check.
+SCHEMATIC ?= --schematic
+
+convergence: $(VENV)/.done $(NETLISTS) $(if $(SCHEMATIC),,$(LAYOUTS))
+	-signoff sim signoff/lo_core.toml ring $(SCHEMATIC) --corner ss_hi --at temp=125 --at vdd=1.62 --out build/convergence/ss_hi
+	-signoff sim signoff/lo_core.toml ring $(SCHEMATIC) --corner ff_lo --at temp=-40 --at vdd=1.98 --out build/convergence/ff_lo
+	$(VENV)/bin/python -m abelo.convergence build/convergence/ss_hi/spec/ring/* build/convergence/ff_lo/spec/ring/*
 
 test: $(VENV)/.done $(HDL)/.done
 	$(VENV)/bin/python -m pytest -q

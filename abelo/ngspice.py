@@ -33,15 +33,15 @@ def parse(text, names):
     return found
 
 
-def run(deck, folder, names, minutes=MINUTES):
-    """Run a deck in the folder and return its figures by name."""
+def run(deck, folder, names, minutes=MINUTES, init=INIT):
+    """Run a deck in the folder and return its figures by name. init holds the lines of the folder's .spiceinit."""
     deck, folder = Path(deck), Path(folder)
     if not deck.is_file():
         raise SimulationError(f"deck {deck} is missing")
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     try:
         done = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired:

@@ -2,6 +2,9 @@
 
 import numpy as np
 
+FLOOR_V = 0.05              # least amplitude that counts as oscillating
+SETTLED = 0.01              # largest change of amplitude between the halves of the window
+
 
 class ReadingError(ValueError):
     """Waveforms that can't give a phase: too short, flat, or garbled."""
@@ -31,6 +34,19 @@ def period(time, value):
     return (rises[-1] - rises[0]) / (len(rises) - 1)
 
 
+def amplitude(time, value):
+    """Half the peak-to-peak of value, refused below the floor or when it moves between the two halves of the window."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    middle = (time[0] + time[-1]) / 2
+    earlier, later = (float(np.ptp(value[side]) / 2) for side in (time <= middle, time >= middle))
+    if min(earlier, later) < FLOOR_V:
+        raise ReadingError(f"amplitude {1e3 * min(earlier, later):.3g} mV, below {1e3 * FLOOR_V:g} mV: the signal does not oscillate")
+    # A ring below start-up still crosses zero for a while as it dies out, so the amplitude must hold
+    if abs(later - earlier) > SETTLED * earlier:
+        raise ReadingError(f"amplitude moves from {1e3 * earlier:.1f} to {1e3 * later:.1f} mV over the window: the ring has not settled")
+    return float(np.ptp(value) / 2)
+
+
 def delay_degrees(time, value, reference, cycle):
     """Phase delay after the reference time, as the circular mean of rising crossings and falling crossings less half a period.
 
@@ -49,11 +65,16 @@ def delay_degrees(time, value, reference, cycle):
 
 
 def ring_phases(time, outputs):
-    """Delays in degrees of the 2N phases d0..d(N-1), -d0..-d(N-1) of N differential outputs, against the fundamental of d0."""
+    """Delays in degrees of the 2N phases d0..d(N-1), -d0..-d(N-1) of N differential outputs, against the fundamental of d0.
+
+    Every output must swing above the floor with an amplitude that holds over the window.
+    """
     outputs = [np.asarray(value, float) for value in outputs]
     if len(outputs) < 2:
         raise ReadingError("a ring needs two outputs or more")
     cycle = period(time, outputs[0])
+    for value in outputs:
+        amplitude(time, value)
     reference = float(np.asarray(time, float)[0])
     delays = [delay_degrees(time, value, reference, cycle) for value in outputs]
     delays += [delay_degrees(time, -value, reference, cycle) for value in outputs]

@@ -1,4 +1,4 @@
-* ring: ring_vco fed from a resistor bias, each output loaded by the selector's stage 1 input
+* ring: ring_vco fed from a resistor bias, each output loaded by the selector's stage 1 input and the phase bus, at trim codes 0 and 15
 
 * Until lo_bias exists, ibias comes through a res_xhigh_po from an ideal voltage, so the tail
 * current follows the resistor corner as lo_bias will make it follow.
@@ -13,11 +13,15 @@ vb vb 0 {vbias}
 xrb vb ibias vss sky130_fd_pr__res_xhigh_po_0p35 l={rbias_l}
 
 xdut p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 trim0 trim1 trim2 trim3 ibias vdd vss ring_vco
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
 
+* TRIM CODE
+.param code=0
+vtrim0 trim0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vtrim3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+
+* SELECTOR INPUTS
 xload0 p0 n0 vdd vss sel_input
 xload1 p1 n1 vdd vss sel_input
 xload2 p2 n2 vdd vss sel_input
@@ -27,14 +31,54 @@ xload5 p5 n5 vdd vss sel_input
 xload6 p6 n6 vdd vss sel_input
 xload7 p7 n7 vdd vss sel_input
 
+* PHASE BUS STAND-IN
+* An ideal bus_f (15 fF) from every ring node to vss stands in for the phase bus of lo_core in
+* this bench only. It goes when the bench holds the extracted lo_core.
+cbus_p0 p0 vss {bus_f}
+cbus_p1 p1 vss {bus_f}
+cbus_p2 p2 vss {bus_f}
+cbus_p3 p3 vss {bus_f}
+cbus_p4 p4 vss {bus_f}
+cbus_p5 p5 vss {bus_f}
+cbus_p6 p6 vss {bus_f}
+cbus_p7 p7 vss {bus_f}
+cbus_n0 n0 vss {bus_f}
+cbus_n1 n1 vss {bus_f}
+cbus_n2 n2 vss {bus_f}
+cbus_n3 n3 vss {bus_f}
+cbus_n4 n4 vss {bus_f}
+cbus_n5 n5 vss {bus_f}
+cbus_n6 n6 vss {bus_f}
+cbus_n7 n7 vss {bus_f}
+
 * START-UP KICK
-* A .ic on ring nodes followed by a reset once left the ring stuck, so it starts from a short pull on p0
-* after the supply is up.
+* A .ic on ring nodes followed by a reset once left the ring stuck, so each run starts from a short
+* pull on p0 after the supply is up.
 ikick p0 vss pulse(0 50u 1.5n 20p 20p 200p 1)
 
 .control
 set num_threads=1
-tran 1p 40n 0 4p
+set wr_singlescale
+set wr_vecnames
+set wr_nomsg
+
+* LENGTHS
+* Set from the convergence check (python -m abelo.convergence, doc/timing.rst), which rewrites
+* these lines. Only the measured window is saved, so the post script needs no lengths.
+let settle0 = 28n
+let window0 = 8n
+let maxstep0 = 8p
+let settle15 = 28n
+let window15 = 40n
+let maxstep15 = 32p
+
+* Each run stops half a largest step past its window. Runs that stopped on a whole number of
+* largest steps (80 and 96 ns at 8 ps) ended in 'timestep too small' at the stop time.
+let stop0 = settle0 + window0 + maxstep0 / 2
+let stop15 = settle15 + window15 + maxstep15 / 2
+
+* CODE 0
+tran 1p $&stop0 $&settle0 $&maxstep0
 let d0 = v(p0) - v(n0)
 let d1 = v(p1) - v(n1)
 let d2 = v(p2) - v(n2)
@@ -44,10 +88,22 @@ let d5 = v(p5) - v(n5)
 let d6 = v(p6) - v(n6)
 let d7 = v(p7) - v(n7)
 let supply = -1000 * i(vdd)
-meas tran idd_ma avg supply from=20n to=40n
-set wr_singlescale
-set wr_vecnames
-set wr_nomsg
-wrdata ring.dat d0 d1 d2 d3 d4 d5 d6 d7
+meas tran idd_ma avg supply
+wrdata ring0.dat d0 d1 d2 d3 d4 d5 d6 d7
+
+* CODE 15
+* The run keeps its mismatch sample across alterparam and reset.
+alterparam code=15
+reset
+tran 1p $&stop15 $&settle15 $&maxstep15
+let d0 = v(p0) - v(n0)
+let d1 = v(p1) - v(n1)
+let d2 = v(p2) - v(n2)
+let d3 = v(p3) - v(n3)
+let d4 = v(p4) - v(n4)
+let d5 = v(p5) - v(n5)
+let d6 = v(p6) - v(n6)
+let d7 = v(p7) - v(n7)
+wrdata ring15.dat d0 d1 d2 d3 d4 d5 d6 d7
 .endc
 .end

@@ -72,3 +72,11 @@ def test_trim_branches_are_binary_with_one_switch_finger_a_unit(netlists):
         assert f"w='{unit['w']}'" in cap and f"m='{weight}'" in cap
         assert found[f"xswitch{k}"][:4] == [f"bottom{k}", f"trim{k}", "vss", "vss"]
         assert f"w='{switch['w_finger']:g}'" in fet and f"m='{weight}'" in fet
+
+
+def test_ring_bench_carries_the_phase_bus_stand_in(netlists):
+    from generators import ring_bench
+
+    text = ring_bench.text(netlists["sizes"])
+    assert f".param bus_f={netlists['sizes']['bench']['bus_f']:g}" in text
+    assert netlists["sizes"]["bench"]["bus_f"] == pytest.approx(15e-15)

@@ -32,6 +32,10 @@ One stage can be sized on its own from a swing, a delay and a load:
 tt, ss and ff, prints the table and fails past 15 percent. The model, its checks and its accuracy
 are in doc/sizing.rst.
 
+`make convergence` reruns the ring bench at its slowest and fastest points at the deck's lengths
+and at twice them, and fails when a phase step moves by more than 0.05 degrees
+(doc/timing.rst). `make convergence SCHEMATIC=` does the same on the extracted ring.
+
 ## Tools
 
 The project needs ngspice, Magic, netgen, KLayout, Python 3.11, the SKY130 kit under `$PDK_ROOT`
