@@ -42,8 +42,8 @@ def lengths(deck):
 
 
 def check_grid(chosen):
-    # The deck stops half a largest step past the window, which keeps clear of the stop time only
-    # when settling and window add up to a whole number of largest steps.
+    # The deck stops a third of a largest step past the window, which keeps the time points clear
+    # of the stop time only when settling and window add up to a whole number of largest steps.
     for code in CODES:
         count = (chosen[f"settle{code}"] + chosen[f"window{code}"]) / chosen[f"maxstep{code}"]
         if abs(count - round(count)) > 1e-6:

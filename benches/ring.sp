@@ -72,10 +72,11 @@ let settle15 = 28n
 let window15 = 40n
 let maxstep15 = 32p
 
-* Each run stops half a largest step past its window. Runs that stopped on a whole number of
-* largest steps (80 and 96 ns at 8 ps) ended in 'timestep too small' at the stop time.
-let stop0 = settle0 + window0 + maxstep0 / 2
-let stop15 = settle15 + window15 + maxstep15 / 2
+* Each run stops a third of a largest step past its window. Time points fall on whole or half
+* largest steps, and runs that stopped on one (80 and 96 ns at 8 ps, 64.002 ns at 4 ps) ended in
+* 'timestep too small' at the stop time.
+let stop0 = settle0 + window0 + maxstep0 / 3
+let stop15 = settle15 + window15 + maxstep15 / 3
 
 * CODE 0
 tran 1p $&stop0 $&settle0 $&maxstep0
