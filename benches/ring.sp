@@ -65,10 +65,10 @@ set wr_nomsg
 * LENGTHS
 * Set from the convergence check (python -m abelo.convergence, doc/timing.rst), which rewrites
 * these lines. Only the measured window is saved, so the post script needs no lengths.
-let settle0 = 28n
+let settle0 = 30n
 let window0 = 8n
 let maxstep0 = 8p
-let settle15 = 28n
+let settle15 = 32n
 let window15 = 40n
 let maxstep15 = 32p
 
