@@ -93,3 +93,149 @@ of commit 1dda0e6, the first with one thread a ring run, read the same ring figu
 for the spec check, 85 s for pytest and 380 s for all of ``.ci/run`` on 8 cores. On the plan's
 2-core machine the 20 ring runs come to about 4 minutes and the table sweep to 77 to 85 s (measured
 with ``--jobs 2`` on this machine).
+
+Length of the ring bench
+------------------------
+
+The ring bench runs trim code 0 and then code 15 in one deck, each from its own supply ramp and
+kick, and saves only the measured window of each. Its lengths are set in the deck's LENGTHS lines
+and held by a convergence check. ``make convergence`` writes the run folders of the slowest and the
+fastest point (ss_hi at 125 C and 1.62 V, ff_lo at -40 C and 1.98 V) with ``signoff sim
+--schematic``, and ``python -m abelo.convergence`` reruns each deck at its own lengths and again
+with settling and window doubled and the largest step halved, one ngspice thread a run. The check
+fails when any of the 16 steps or the step error of either code moves by more than 0.05 degrees.
+It also fails when a frequency moves by more than 0.1 percent, a bound of the bench's own, because
+a step coarse enough to pass on the phases alone read fmax 0.45 percent low at ff_lo.
+``make convergence SCHEMATIC=`` runs it on the extracted ring, and ``python -m abelo.convergence``
+also takes the run folders of a ``signoff run`` (build/signoff/lo_core/spec/ring/POINT).
+
+We first saved whole transients (settling 0, windows of 80 and 240 ns, largest steps of 4 to
+64 ps) with a draft of the deck that held the circuit of commit 6f43da8, and read them in sliding
+windows. At ss_hi, 125 C and 1.62 V the amplitude falls from 0.64 V after the kick to 0.384 V with a
+time constant of about 6 ns, and the frequency settles with it. Code 15 runs at 87 MHz there against
+438 MHz for code 0, a fifth and not the half to a third that was planned, yet both codes need about
+the same settling in nanoseconds. The reading refuses a window whose amplitude moves by more than
+1 percent between its halves, and in the sliding windows this bound set the shortest settling of
+both codes more than the step difference did. The window must hold three rising crossings of d0, so
+at least three periods of the slowest point.
+
+The trials below ran on the run folders of ``make convergence`` at commit b7c8334, each with
+``python -m abelo.convergence build/convergence/ss_hi/spec/ring/* build/convergence/ff_lo/spec/ring/*``
+and the options in the first column. Lengths are settling + window at the largest step. Every
+worst figure is at ss_hi, 125 C and 1.62 V, except where the last column names ff_lo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 17 17 12 12 18
+
+   * - options
+     - code 0
+     - code 15
+     - step difference (deg)
+     - frequency difference (%)
+     - verdict
+   * - none (``make convergence``)
+     - 28 + 8 ns, 8 ps
+     - 28 + 40 ns, 32 ps
+     - 0.0119
+     - 0.065
+     - pass
+   * - ``--settle0 24n``
+     - 24 + 8 ns, 8 ps
+     - 28 + 40 ns, 32 ps
+     - 0.0580
+     - 0.134
+     - fail
+   * - ``--settle0 26n``
+     - 26 + 8 ns, 8 ps
+     - 28 + 40 ns, 32 ps
+     - 0.0073
+     - 0.109
+     - fail on the frequency
+   * - ``--settle15 24n``
+     - 28 + 8 ns, 8 ps
+     - 24 + 40 ns, 32 ps
+     -
+     -
+     - fail, code 15 not settled (388.7 to 382.6 mV)
+   * - ``--window0 7n --window15 36n``
+     - 28 + 7 ns, 8 ps
+     - 28 + 36 ns, 32 ps
+     - 0.0128
+     - 0.081
+     - pass
+   * - ``--maxstep0 16p --maxstep15 64p --window15 36n``
+     - 28 + 8 ns, 16 ps
+     - 28 + 36 ns, 64 ps
+     - 0.0128
+     - 0.143
+     - fail on the frequency, ff_lo code 15 (code 0 0.121)
+   * - ``--maxstep0 32p``
+     - 28 + 8 ns, 32 ps
+     - 28 + 40 ns, 32 ps
+     - 0.0086
+     - 0.452
+     - fail on the frequency, ff_lo code 0
+   * - ``--settle0 26n --window0 7n --window15 36n``
+     - 26 + 7 ns, 8 ps
+     - 28 + 36 ns, 32 ps
+     - 0.0292
+     - 0.133
+     - fail on the frequency
+
+The shortest lengths that passed are 28 + 7 ns at 8 ps for code 0 and 28 + 36 ns at 32 ps for
+code 15. On the phases alone, 26 ns of settling and largest steps of 32 ps (code 0) and 64 ps
+(code 15) would also pass. We chose 30 + 8 ns at 8 ps and 32 + 40 ns at 32 ps (commit 697e639),
+which leaves 2 to 4 ns of settling in hand and about 3.5 periods of the slowest point in each
+window. With them, ``make convergence`` at commit 697e639 reads:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 16 16 15 15
+
+   * - point
+     - code
+     - frequency (MHz)
+     - step_err (deg)
+     - step difference (deg)
+     - frequency difference (%)
+   * - ss_hi, 125 C, 1.62 V
+     - 0
+     - 438.377
+     - 0.0136
+     - 0.0138
+     - 0.036
+   * - ss_hi, 125 C, 1.62 V
+     - 15
+     - 86.945
+     - 0.0004
+     - 0.0017
+     - 0.011
+   * - ff_lo, -40 C, 1.98 V
+     - 0
+     - 701.410
+     - 0.0010
+     - 0.0009
+     - 0.040
+   * - ff_lo, -40 C, 1.98 V
+     - 15
+     - 178.645
+     - 0.0011
+     - 0.0011
+     - 0.039
+
+One two-code run of the schematic at ss_hi, 125 C and 1.62 V took 19.8 s of wall time on one
+thread (19.6 s of processor time), run alone from the folder of that ``make convergence``. Within
+the check, with four runs at once on the shared 8-core machine, the runs at the chosen lengths took
+18.3 s (ss_hi) and 22.4 s (ff_lo), and the doubled runs 75.5 s and 81.5 s. ``signoff sim
+signoff/lo_core.toml ring --schematic -j 4 --at temp=-40,125 --at vdd=1.62,1.98`` at commit 697e639
+read all 20 points in 120 s on four workers, about 24 s a run, so the ring rows take about 4
+minutes on the 2-core CI machine. The extracted ring will run longer and has to be checked again.
+
+A run that stopped on its own time grid failed. The time points fall on whole or half largest
+steps, and runs that stopped on one ended in 'timestep too small' at the stop time with a step of
+1e-23 s or less, which voids a run. This happened at 80 and 96 ns with 8 ps in the draft, and in the
+doubled runs at both points of the first two trials on commit 6f43da8, which stopped half a step
+past the window (64.002 and 68.002 ns at 4 ps). The deck therefore stops a third of a largest step
+past the window, and the check refuses lengths whose settling and window do not add up to a whole
+number of largest steps.
