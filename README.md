@@ -33,8 +33,9 @@ tt, ss and ff, prints the table and fails past 15 percent. The model, its checks
 are in doc/sizing.rst.
 
 `make convergence` reruns the ring bench at its slowest and fastest points at the deck's lengths
-and at twice them, and fails when a phase step moves by more than 0.05 degrees
-(doc/timing.rst). `make convergence SCHEMATIC=` does the same on the extracted ring.
+and at twice them, and fails when a phase step moves by more than 0.05 degrees or a frequency by
+more than 0.1 percent (doc/timing.rst). `make convergence SCHEMATIC=` does the same on the
+extracted ring.
 
 ## Tools
 
