@@ -3,9 +3,10 @@ import sys
 import time
 from pathlib import Path
 
-from layout import guard, magic, ring, stage
+from layout import guard, magic, ring, stage, trim
 
 STAGE = "cml_stage"
+SLICE = "trim_bank"
 
 
 def build(sizes_path):
@@ -18,15 +19,23 @@ def build(sizes_path):
     guard.check(STAGE)
     print(f"layout: {STAGE} {geometry.width:.3f} x {geometry.height:.3f} um, Magic {seconds:.1f} s, guard ring closed")
 
+    # TRIM SLICE
+    bank, cell = trim.draw(sizes, SLICE)
+    seconds = magic.run(SLICE, cell.script(root))
+    guard.check(SLICE)
+    print(f"layout: {SLICE} {bank.width:.3f} x {bank.height:.3f} um, Magic {seconds:.1f} s, guard ring closed")
+
     # RING
     cells = [STAGE] * sizes["stages"]
-    placement, cell, lengths = ring.draw(sizes, geometry, cells)
-    seconds = magic.run("ring_vco", cell.script(root, children=sorted(set(cells))))
-    rings = guard.check("ring_vco", children=set(cells))
+    children = sorted(set(cells) | {SLICE})
+    placement, cell, lengths, stubs = ring.draw(sizes, geometry, bank, cells, SLICE)
+    seconds = magic.run("ring_vco", cell.script(root, children=children))
+    rings = guard.check("ring_vco", children=set(children))
     print(f"layout: ring_vco {placement.width:.3f} x {placement.height:.3f} um, Magic {seconds:.1f} s, "
           f"{rings} guard rings closed")
     for k, wires in lengths.items():
         print(f"layout: link {k} -> {(k + 1) % placement.count}: p {wires['p']:.3f} um, n {wires['n']:.3f} um")
+    print(f"layout: trim stub of every node: p {stubs['p']:.3f} um, n {stubs['n']:.3f} um")
 
 
 def main(argv=None):

@@ -3,6 +3,9 @@ import math
 GRID = 0.005
 VIA = 0.26          # via1 tile, cut and its 0.055 surround
 VIA_EXTRA = 0.03    # via1 surround in one direction on each metal
+VIA2 = 0.28         # via2 tile
+VIA3 = 0.32         # via3 tile
+PAD = 0.5           # metal3 pad of a via stack, over the 0.24 um2 minimum area
 
 # GUARD RING CROSS-SECTION, FROM THE OUTER EDGE
 RING_WIDTH = 0.43
@@ -82,14 +85,45 @@ class Drawing:
                 self.rect(layer, x - grow, y - half, x + grow, y + half)
         self.rect("via1", x - half, y - half, x + half, y + half)
 
+    def via2(self, x, y, metal2="horizontal", pad=PAD):
+        """A via2 cut at x, y, with metal2 0.045 um longer along the named direction and a metal3 pad."""
+        half = VIA2 / 2
+        grow = half + 0.045
+        if metal2 == "horizontal":
+            self.rect("m2", x - grow, y - half, x + grow, y + half)
+        else:
+            self.rect("m2", x - half, y - grow, x + half, y + grow)
+        self.rect("m3", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+        self.rect("via2", x - half, y - half, x + half, y + half)
+
+    def via3(self, x, y):
+        """A via3 cut at x, y on a metal3 pad, with metal4 just over the tile."""
+        half = VIA3 / 2
+        self.rect("m3", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        self.rect("m4", x - half - 0.01, y - half - 0.01, x + half + 0.01, y + half + 0.01)
+        self.rect("via3", x - half, y - half, x + half, y + half)
+
+    def stack(self, x, y, low, high):
+        """Vias from metal low up to metal high (1 to 4) at one point."""
+        for metal in range(low, high):
+            if metal == 1:
+                self.via1(x, y)
+                self.rect("m2", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+            elif metal == 2:
+                self.via2(x, y)
+            else:
+                self.via3(x, y)
+
     def device(self, name, generator, **parameters):
         """Make a device cell with Magic's sky130 generator, keeping its name in a Tcl variable."""
         values = " ".join(f"{key} {value}" for key, value in parameters.items())
         self.device_lines.append(f"set device({name}) [device_cell {generator} {values}]")
 
-    def place(self, device, instance, x, y, expect=None):
-        """Place a device by its origin, and check its bounding box against the geometry assumed here."""
-        self.tcl(f"getcell $device({device}) child 0 0 parent {text(x)} {text(y)}")
+    def place(self, device, instance, x, y, expect=None, orientation=None):
+        """Place a device by its origin, and check its bounding box against the geometry assumed here
+        (expect is the box after the turn)."""
+        turn = f" {orientation}" if orientation else ""
+        self.tcl(f"getcell $device({device}){turn} child 0 0 parent {text(x)} {text(y)}")
         self.tcl(f"identify {instance}")
         if expect is not None:
             box = " ".join(text(value) for value in (x + expect[0], y + expect[1], x + expect[2], y + expect[3]))

@@ -1,36 +1,88 @@
 from layout.draw import RING_M1, RING_WIDTH, Drawing, length, snap
 from layout.stage import BUS, CLEAR, NFET, PIN_INNER, PIN_OUTER, PIN_WIDTH, Finger
+from layout.trim import DROP, MIM, NODE_WIDTH, TRACK_WIDTH
 
 GAP = 2.0           # between columns, across the fold and out to the spines, so that every link is this long
-MARGIN = 1.2        # stage rings to the outer ring, above and below
+MARGIN = 1.2        # trim lines to the outer ring, above and below
 LINK_TOLERANCE = 0.05  # um, between any two links once the crossing's jog is taken off the closing one
+STUB_WIDTH = 0.3    # metal3 and metal4 of the trim stubs
+SPREAD = 1.5        # p and n stubs either side of the channel centre, with the vss shield between
+TURN = 0.4          # a stub's turn to the edge of its slice
+LINE_PITCH = 0.7    # trim lines
+SPINE_CLEAR = 2.0   # gap to the ibias spine, so that the last stub of the bottom row keeps clear of it
+TIE = 4.5           # shield tie to the stage rings, up from the fold side
+SLICE_ORIENTATIONS = {(True, False): None, (True, True): "v", (False, False): 180, (False, True): "h"}
 
 
 class Ring:
     """Two rows of four stages. The top row runs left to right, the bottom row is turned by 180 degrees
-    and runs back, so stage 3 drives stage 4 and stage 7 drives stage 0 straight across the fold."""
+    and runs back, so stage 3 drives stage 4 and stage 7 drives stage 0 straight across the fold.
 
-    def __init__(self, sizes, stage):
-        self.stage = stage
+    Each stage has its two trim slices on its far side from the fold, in two tiers over its column.
+    Positions named in the stage's frame are in stage cell coordinates, extended past the cell."""
+
+    def __init__(self, sizes, stage, bank):
+        self.stage, self.bank = stage, bank
         self.count = sizes["stages"]
         if self.count % 2:
             raise ValueError(f"ring_vco: {self.count} stages do not fold into two rows")
         self.columns = self.count // 2
+        self.bits = len(sizes["trim"]["weights"])
         mirror = sizes["ring"]["mirror"]
         if mirror["fingers"] != 1:
             raise ValueError("ring_vco: the mirror is drawn as one finger")
         self.mirror = Finger(mirror["w_finger"], mirror["l"])
+        self.pitch = snap(stage.width + GAP)
+        self.frame()
 
+        # the end columns reach past the gap after the row's last stage
+        end = self.x_end + bank.unit.half_x + 1.0
         self.x_mirror = snap(RING_WIDTH + CLEAR + self.mirror.bbox[2])
         self.x_ibias = snap(self.x_mirror + self.mirror.bbox[2] + CLEAR)
-        self.x0 = snap(self.x_ibias + GAP)
-        self.pitch = snap(stage.width + GAP)
-        self.y_bottom = snap(RING_WIDTH + MARGIN)
+        self.x0 = snap(max(self.x_ibias + GAP + SPINE_CLEAR, RING_WIDTH + end - stage.width))
+        self.x_vdd = snap(self.x0 + (self.columns - 1) * self.pitch + end)
+        self.x_trim = [snap(self.x_vdd + 1.0 + bit * LINE_PITCH) for bit in range(self.bits)]
+        self.width = snap(self.x_trim[-1] + 1.0 + RING_WIDTH)
+        self.y_bottom = snap(RING_WIDTH + MARGIN + self.top - stage.height)
         self.y_top = snap(self.y_bottom + stage.height + GAP)
-        self.x_vdd = snap(self.x0 + self.columns * self.pitch)
-        self.width = snap(self.x_vdd + 1.0 + RING_WIDTH)
-        self.height = snap(self.y_top + stage.height + MARGIN + RING_WIDTH)
+        self.height = snap(self.y_top + self.top + MARGIN + RING_WIDTH)
         self.y_mirror = snap(self.y_bottom + stage.height + GAP / 2)
+
+    def frame(self):
+        """Stubs, tiers and trim lines in the stage's frame. The n stub turns into the first tier and
+        the p stub one step higher into the second, because outp sits one step further from the fold
+        than outn. Both stubs are then equally long."""
+        stage, bank = self.stage, self.bank
+        w, h = stage.width, stage.height
+        pins = stage.pins()
+        self.y_n, self.y_p = pins["outn"][1], pins["outp"][1]
+        step = snap(self.y_p - self.y_n)
+        if step < 2 * STUB_WIDTH:
+            raise ValueError(f"ring_vco: outp and outn {step} um apart leave no room for the stub turns")
+
+        # CHANNEL over the gap after the stage, n on its inner side, p on its outer side
+        self.centre = snap(w + GAP / 2)
+        self.x_n, self.x_p = snap(self.centre - SPREAD), snap(self.centre + SPREAD)
+        self.x_p_via = snap(w - 0.1)
+        self.x_n_via = snap(self.x_n - (self.x_p - self.x_p_via))
+        drains, _ = stage.terminals()
+        if not min(drains["A"]) + 0.2 <= self.x_n_via <= w - stage.x_cross - 0.2:
+            raise ValueError(f"ring_vco: the n stub's via at {self.x_n_via} um is off the outn bus")
+
+        # TIERS: the first with its node port on top, the second flipped, its port facing it
+        lines = LINE_PITCH * (self.bits + 1)
+        self.y_lines = [snap(h + LINE_PITCH * (bit + 1)) for bit in range(self.bits)]
+        self.y_tier = snap(h + lines)
+        self.y_turn_n = snap(self.y_tier + bank.height + TURN)
+        self.y_turn_p = snap(self.y_turn_n + step)
+        self.y_tier2 = snap(self.y_turn_p + TURN)
+        self.y_lines2 = [snap(self.y_tier2 + bank.height + LINE_PITCH * (bit + 1)) for bit in range(self.bits)]
+        self.top = snap(self.y_tier2 + bank.height + lines)
+        self.x_tier = snap(self.centre - (self.pitch - bank.width) / 2 - bank.width)
+        self.x_tier2 = snap(self.x_tier + self.x_p - self.x_n)
+        self.x_end = snap(self.x_tier + self.pitch + bank.x[0])
+        if self.x_tier < 0.5 or self.x_tier + bank.width > self.centre - SPREAD - STUB_WIDTH - 0.3:
+            raise ValueError(f"ring_vco: a trim slice {bank.width} um wide leaves no channel beside a stage {w} um wide")
 
     def slot(self, k):
         """Column, and whether the stage sits in the top row."""
@@ -39,7 +91,7 @@ class Ring:
         return self.count - 1 - k, False
 
     def point(self, k, x, y):
-        """A point of stage k's cell in ring coordinates."""
+        """A point of stage k's frame in ring coordinates."""
         column, top = self.slot(k)
         left = self.x0 + column * self.pitch
         if top:
@@ -84,6 +136,32 @@ class Ring:
                 ([(x_from, dip), (x_to, dip), (x_to, rise)], "m1"),
                 ([(x_to, rise), (x_to, high)], "m2")]
 
+    def stubs(self):
+        """The trim stub of each ring node, from the stage output to its slice's node port, in the
+        stage's frame: {"n": [(points, layer), ...], "p": ...}."""
+        x_port, y_port = self.bank.node_port()
+        n_port, p_port = snap(self.x_tier + x_port), snap(self.x_tier2 + x_port)
+        return {
+            "n": [([(self.x_n_via, self.y_n), (self.x_n, self.y_n)], "m3"),
+                  ([(self.x_n, self.y_n), (self.x_n, self.y_turn_n), (n_port, self.y_turn_n),
+                    (n_port, self.y_tier + y_port)], "m4")],
+            "p": [([(self.x_p_via, self.y_p), (self.x_p, self.y_p)], "m3"),
+                  ([(self.x_p, self.y_p), (self.x_p, self.y_turn_p), (p_port, self.y_turn_p),
+                    (p_port, self.y_tier2)], "m4")],
+        }
+
+    def end_column(self):
+        """Dummy units where the first column of a next stage's slice would stand, in the stage's frame,
+        so that the p stub of a row's last stage has the same neighbour as every other p stub."""
+        return [(self.x_end, snap(self.y_tier + y)) for y in self.bank.y]
+
+    def slices(self, k):
+        """Instance name, origin and orientation of stage k's two slices, n in the first tier."""
+        top = self.slot(k)[1]
+        bank = self.bank
+        return [(f"trim_n{k}", self.point(k, self.x_tier, self.y_tier), SLICE_ORIENTATIONS[top, False]),
+                (f"trim_p{k}", self.point(k, self.x_tier2, self.y_tier2 + bank.height), SLICE_ORIENTATIONS[top, True])]
+
 
 def link_lengths(routes):
     return {k: {net: sum(length(points) for points, _ in pieces) for net, pieces in wires.items()}
@@ -101,29 +179,74 @@ def check_links(routes, jogs):
     return lengths
 
 
-def draw(sizes, stage, cells):
-    """Place the stage cells named in cells, one a stage in ring order, which all have the footprint of stage."""
-    ring = Ring(sizes, stage)
+def check_stubs(stubs):
+    """The p and n stubs of the same length on the same layers, so that every node carries the same trim wiring."""
+    lengths = {net: {} for net in stubs}
+    for net, pieces in stubs.items():
+        for points, layer in pieces:
+            lengths[net][layer] = lengths[net].get(layer, 0.0) + length(points)
+    if lengths["p"].keys() != lengths["n"].keys():
+        raise ValueError(f"ring_vco: trim stubs on different layers (p {sorted(lengths['p'])}, n {sorted(lengths['n'])})")
+    for layer in lengths["p"]:
+        if abs(lengths["p"][layer] - lengths["n"][layer]) > LINK_TOLERANCE:
+            raise ValueError(f"ring_vco: trim stubs differ on {layer} (p {lengths['p'][layer]:.3f} um, "
+                             f"n {lengths['n'][layer]:.3f} um)")
+    return {net: sum(by_layer.values()) for net, by_layer in lengths.items()}
+
+
+def draw(sizes, stage, bank, cells, slice_cell="trim_bank"):
+    """Place the stage cells named in cells, one a stage in ring order, which all have the footprint of stage,
+    and two slices of slice_cell, which has the footprint of bank, beside each."""
+    ring = Ring(sizes, stage, bank)
     if len(cells) != ring.count:
         raise ValueError(f"ring_vco: {len(cells)} stage cells for {ring.count} stages")
     cell = Drawing("ring_vco")
     mirror = ring.mirror
+    w, h = stage.width, stage.height
 
-    # STAGES
+    # STAGES and their slices
     for k, name in enumerate(cells):
         x, y = ring.point(k, 0, 0)
         cell.instance(name, f"stage{k}", x, y, None if ring.slot(k)[1] else 180)
+        for instance, (x, y), orientation in ring.slices(k):
+            cell.instance(slice_cell, instance, x, y, orientation)
 
-    # GUARD RING and its straps to every stage's own ring
+    # GUARD RING, and vss from every stage and slice ring to it
     cell.guard_ring(0, 0, ring.width, ring.height)
+    outer = ring.top + MARGIN + RING_WIDTH
     for k in range(ring.count):
-        column, top = ring.slot(k)
-        left = ring.x0 + column * ring.pitch
-        for x in (left + stage.width / 4, left + 3 * stage.width / 4):
-            if top:
-                cell.rect("m1", x - 0.5, ring.y_top + stage.height - RING_M1[1], x + 0.5, ring.height - RING_M1[0])
-            else:
-                cell.rect("m1", x - 0.5, RING_M1[0], x + 0.5, ring.y_bottom + RING_M1[1])
+        for offset in (bank.width / 4, 3 * bank.width / 4):
+            x = ring.x_tier + offset
+            cell.rect("m1", *ring.point(k, x - 0.5, h - RING_M1[1]), *ring.point(k, x + 0.5, ring.y_tier + RING_M1[1]))
+            x = ring.x_tier2 + offset
+            cell.rect("m1", *ring.point(k, x - 0.5, ring.y_tier2 + bank.height - RING_M1[1]),
+                      *ring.point(k, x + 0.5, outer - RING_M1[0]))
+        # the shield's tie joins the stage's ring to the next one, or to the outer ring at a row's end
+        end = w + GAP + RING_M1[1]
+        cell.rect("m1", *ring.point(k, w - RING_M1[1], TIE - 0.15), *ring.point(k, end, TIE + 0.15))
+        if k in (ring.columns - 1, ring.count - 1):
+            x, y = ring.point(k, end, TIE)
+            far = ring.width - RING_M1[0] if ring.slot(k)[1] else RING_M1[0]
+            cell.rect("m1", x, y - 0.15, far, y + 0.15)
+
+    # END COLUMNS of dummy units after each row's last stage, on vss through the outer ring
+    unit = bank.unit
+    pad_y = unit.pad[1]
+    cell.device("unit", MIM, **unit.parameters())
+    for k in (ring.columns - 1, ring.count - 1):
+        column = ring.end_column()
+        for index, (x, y) in enumerate(column):
+            turn = 270 if ring.slot(k)[1] else 90
+            cell.place("unit", f"end{k}_{index}", *ring.point(k, x, y), unit.magic_box, orientation=turn)
+            cell.rect("m4", *ring.point(k, x - NODE_WIDTH / 2, y + unit.cap_y + pad_y - 0.05),
+                      *ring.point(k, x + NODE_WIDTH / 2, y + unit.strip_y))
+            cell.via2(*ring.point(k, x, y + DROP), metal2="vertical")
+        low = snap(ring.y_tier + 1.0)
+        cell.wire("m2", [ring.point(k, ring.x_end, low), ring.point(k, ring.x_end, column[-1][1] + DROP)], TRACK_WIDTH)
+        x, y = ring.point(k, ring.x_end, low)
+        cell.via1(x, y)
+        far = ring.width - RING_M1[0] if ring.slot(k)[1] else RING_M1[0]
+        cell.rect("m1", x, y - 0.3, far, y + 0.3)
 
     # LINKS
     routes, jogs = ring.links()
@@ -134,6 +257,39 @@ def draw(sizes, stage, cells):
                 cell.wire(layer, points, PIN_WIDTH)
                 if index:
                     cell.via1(*points[0], metal1="horizontal")
+
+    # TRIM STUBS: equal on every node, with a vss shield between the p and n of one node
+    stubs = ring.stubs()
+    stub_lengths = check_stubs(stubs)
+    for k in range(ring.count):
+        for net, pieces in stubs.items():
+            (m3, _), (m4, _) = pieces
+            cell.via2(*ring.point(k, *m3[0]))
+            cell.wire("m3", [ring.point(k, *p) for p in m3], STUB_WIDTH)
+            cell.via3(*ring.point(k, *m4[0]))
+            cell.wire("m4", [ring.point(k, *p) for p in m4], STUB_WIDTH)
+        cell.stack(*ring.point(k, ring.centre, TIE), 1, 4)
+        cell.wire("m4", [ring.point(k, ring.centre, TIE), ring.point(k, ring.centre, ring.y_turn_n + 0.35)], STUB_WIDTH)
+
+    # TRIM LINES under each tier's switch edge, and spines past the vdd spine
+    ports = bank.trim_ports()
+    junctions = {bit: [] for bit in range(ring.bits)}
+    for row in (range(ring.columns), range(ring.columns, ring.count)):
+        for lines, x_tier, edge in ((ring.y_lines, ring.x_tier, ring.y_tier),
+                                    (ring.y_lines2, ring.x_tier2, ring.y_tier2 + bank.height)):
+            for bit, y_line in enumerate(lines):
+                ends = []
+                for k in row:
+                    x, y = ring.point(k, x_tier + ports[bit], y_line)
+                    cell.wire("m2", [ring.point(k, x_tier + ports[bit], edge), (x, y)], BUS)
+                    cell.via2(x, y, metal2="vertical", pad=0.33)
+                    ends.append(x)
+                spine = ring.x_trim[bit]
+                cell.wire("m3", [(min(ends), y), (spine, y)], STUB_WIDTH)
+                cell.via2(spine, y, metal2="vertical", pad=0.33)
+                junctions[bit].append(y)
+    for bit, ys in junctions.items():
+        cell.wire("m2", [(ring.x_trim[bit], min(ys)), (ring.x_trim[bit], max(ys))], BUS)
 
     # RAILS: neighbours joined across the gaps, vdd to a spine on the right, nbias to one on the left
     for row in (range(ring.columns), range(ring.columns, ring.count)):
@@ -176,12 +332,15 @@ def draw(sizes, stage, cells):
             else:
                 box = (x1 - arm, min(y1, y2) + 0.05, x1 + arm, min(y1, y2) + 0.4)
             cell.label(f"{net}{k}", "m2", *box, index=1 + index * ring.count + k)
+    first = 2 * ring.count + 1
+    middle = ring.height / 2
+    for bit, x in enumerate(ring.x_trim):
+        cell.label(f"trim{bit}", "m2", x - BUS / 2, middle - 0.5, x + BUS / 2, middle + 0.5, index=first + bit)
+    first += ring.bits
     x, low, high = spines["nbias"]
-    cell.label("ibias", "m2", x - BUS / 2, (low + high) / 2 - 0.5, x + BUS / 2, (low + high) / 2 + 0.5,
-               index=2 * ring.count + 1)
+    cell.label("ibias", "m2", x - BUS / 2, (low + high) / 2 - 0.5, x + BUS / 2, (low + high) / 2 + 0.5, index=first)
     x, low, high = spines["vdd"]
     cell.label("vdd", "m2", x - BUS / 2, (low + high) / 2 - 0.5, x + BUS / 2, (low + high) / 2 + 0.5,
-               use="power", index=2 * ring.count + 2)
-    cell.label("vss", "m1", RING_M1[0], ring.height / 2 - 0.5, RING_M1[1], ring.height / 2 + 0.5,
-               use="ground", index=2 * ring.count + 3)
-    return ring, cell, lengths
+               use="power", index=first + 1)
+    cell.label("vss", "m1", RING_M1[0], middle - 0.5, RING_M1[1], middle + 0.5, use="ground", index=first + 2)
+    return ring, cell, lengths, stub_lengths

@@ -143,6 +143,19 @@ class Stage:
         start = snap(self.width / 2 - (self.tail_fingers - 1) * tail_pitch / 2)
         self.tail_x = [snap(start + index * tail_pitch) for index in range(self.tail_fingers)]
 
+    def terminals(self):
+        """Drain x of the A and B pair fingers, and source x of all of them."""
+        half = len(self.pattern) // 2
+        drains, sources = {"A": [], "B": []}, []
+        for index, (role, x) in enumerate(zip(self.pattern, self.pair_x)):
+            if role == "dummy":
+                continue
+            strip = self.pair.strip
+            drain, source = (x - strip, x + strip) if index < half else (x + strip, x - strip)
+            drains[role].append(drain)
+            sources.append(source)
+        return drains, sources
+
     # PINS in cell coordinates, for the ring's links
     def pins(self):
         w = self.width
@@ -170,9 +183,7 @@ def draw(sizes, name="cml_stage", load_lengths=None):
     cell.guard_ring(0, 0, w, h)
 
     # PAIR FINGERS
-    half = len(stage.pattern) // 2
-    drains = {"A": [], "B": []}
-    sources = []
+    drains, sources = stage.terminals()
     for index, (role, x) in enumerate(zip(stage.pattern, stage.pair_x)):
         cell.place("pair", f"pair_{index}", x, stage.y_pair, pair.magic_box)
         if role == "dummy":
@@ -180,9 +191,6 @@ def draw(sizes, name="cml_stage", load_lengths=None):
             cell.rect("m1", x - pair.half_diff, stage.y_pair - pair.gate - 0.115, x + pair.half_diff, top)
             cell.rect("m1", x - 0.2, RING_M1[0], x + 0.2, stage.y_pair)
             continue
-        drain, source = (x - pair.strip, x + pair.strip) if index < half else (x + pair.strip, x - pair.strip)
-        drains[role].append(drain)
-        sources.append(source)
         # the generator's gate pads alone are under the metal1 minimum area
         for side in (1, -1):
             pad_y = stage.y_pair + side * pair.gate

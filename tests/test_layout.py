@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout import guard, ring  # noqa: E402
+from layout import guard, ring, trim  # noqa: E402
 
 SIZES = "build/sizes/lo_core.json"
 LEFT_OUT = shutil.ignore_patterns(".git", "build", ".venv*", "__pycache__", ".pytest_cache")
@@ -35,15 +35,42 @@ def build_layout(project):
 def test_clean_copy_passes_the_guard_ring_check(project):
     result = build_layout(project)
     assert result.returncode == 0, result.stderr
-    assert "cml_stage" in result.stdout and "guard ring closed" in result.stdout
+    lines = result.stdout.splitlines()
+    for cell in ("cml_stage", "trim_bank"):
+        assert any(line.startswith(f"layout: {cell} ") and "guard ring closed" in line for line in lines), result.stdout
+    # the outer ring, eight stages and sixteen trim slices
+    assert any(line.startswith("layout: ring_vco ") and "25 guard rings closed" in line for line in lines), result.stdout
 
 
-def test_missing_guard_ring_fails_the_build(project):
-    patch = ROOT / "tests/faults/no_guard_ring.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=project, check=True, capture_output=True)
+@pytest.mark.parametrize("patch, cell", [("no_guard_ring.patch", "cml_stage"), ("no_switch_guard_ring.patch", "trim_bank")])
+def test_missing_guard_ring_fails_the_build(project, patch, cell):
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / patch)], cwd=project, check=True, capture_output=True)
     result = build_layout(project)
     assert result.returncode != 0
-    assert "guard ring check: cml_stage: no closed p+ tap ring" in result.stderr
+    assert f"guard ring check: {cell}: no closed p+ tap ring" in result.stderr
+
+
+def test_trim_units_are_common_centroid():
+    weights = [1, 2, 4, 8]
+    grid = trim.pattern(weights)
+    assert len(grid) == 15 and grid[2, 1] == 0
+    for branch, weight in enumerate(weights):
+        places = [place for place, owner in grid.items() if owner == branch]
+        assert len(places) == weight
+        assert sum(row for row, _ in places) / weight == 2 and sum(column for _, column in places) / weight == 1
+
+
+def test_trim_pattern_refuses_weights_that_do_not_pair():
+    with pytest.raises(ValueError, match="do not pair"):
+        trim.pattern([1, 3, 5])
+
+
+def test_stub_check_fails_on_a_longer_stub():
+    stubs = {net: [([(0.0, 0.0), (2.0, 0.0)], "m3"), ([(2.0, 0.0), (2.0, 50.0)], "m4")] for net in "pn"}
+    assert ring.check_stubs(stubs) == {"p": 52.0, "n": 52.0}
+    stubs["p"][1] = ([(2.0, 0.0), (2.0, 50.1)], "m4")
+    with pytest.raises(ValueError, match="trim stubs differ on m4"):
+        ring.check_stubs(stubs)
 
 
 def test_link_check_fails_on_a_longer_link():

@@ -1,0 +1,274 @@
+import itertools
+import math
+from dataclasses import dataclass
+
+from layout.draw import RING_M1, RING_WIDTH, VIA, Drawing, snap
+from layout.stage import BUS, CLEAR, KIT, NFET, Finger
+
+MIM = KIT + "cap_mim_m3_1"
+USED_COLUMNS = 3
+PITCH_X = 3.6       # unit pitch, so that metal3 stays 1.4 um off the next MIM (capm.11 asks 1.34)
+PITCH_Y = 5.06      # the generator's own pitch along the bottom plate contact
+NODE_WIDTH = 0.3    # metal4 of the top plates
+TRACK_WIDTH = 0.2   # metal2 of the bottom plates under the array
+TRACK_CLEAR = 0.4   # track centre to a riser centre
+DROP = 0.9          # via2 of a bottom plate, above the unit's origin
+FINGER_SPACE = 0.27  # diffusion to diffusion between switch fingers
+SIDE_CLEAR = 0.35   # switch finger box to the guard ring, at the ends of the row
+TRACK_SPAN = 0.9    # tracks of one column spread this far either side of its centre
+BUS_PITCH = 0.8     # metal1 bottom plate buses between the switches and the array
+BUS_FIRST = 0.6     # guard ring edge to the first bus
+TOP_MARGIN = 0.07   # array metal3 to the top edge
+
+
+@dataclass
+class Unit:
+    """A cap_mim_m3_1 unit as Magic's generator draws it, turned by 270 degrees so that the bottom
+    plate contact lies above the plates, about its origin."""
+    w: float
+    l: float
+
+    @property
+    def half_x(self):
+        return self.l / 2 + 0.2
+
+    @property
+    def half_y(self):
+        return (self.w + 1.86) / 2
+
+    @property
+    def cap_y(self):
+        """Centre of the MIM and its top plate contact."""
+        return 0.2 - 0.93
+
+    @property
+    def pad(self):
+        """Half width and half height of the metal4 over the top plate contact."""
+        return self.l / 2 - 0.195, self.w / 2 - 0.195
+
+    @property
+    def strip_y(self):
+        """Centre of the bottom plate contact."""
+        return self.cap_y + self.w / 2 + 1.4
+
+    @property
+    def magic_box(self):
+        return (-self.half_x, -self.half_y, self.half_x, self.half_y)
+
+    def parameters(self):
+        return dict(w=self.w, l=self.l, nx=1, ny=1)
+
+
+def pattern(weights, columns=USED_COLUMNS):
+    """Branch of every used unit, {(row, column): branch}. The LSB sits at the centre, and the
+    pairs mirrored about it go to the branches in order of weight, nearest pairs first."""
+    total = sum(weights)
+    rows, left = divmod(total, columns)
+    if left or rows % 2 == 0:
+        raise ValueError(f"trim_bank: {total} units do not fill an odd number of rows of {columns}")
+    if weights[0] != 1 or any(weight % 2 for weight in weights[1:]):
+        raise ValueError(f"trim_bank: weights {weights} do not pair about one centre unit")
+    centre = (rows // 2, columns // 2)
+    pairs = []
+    for row, column in itertools.product(range(rows), range(columns)):
+        twin = (rows - 1 - row, columns - 1 - column)
+        if (row, column) < twin:
+            pairs.append(((row, column), twin))
+    pairs.sort(key=lambda pair: (math.hypot((pair[0][0] - centre[0]) * PITCH_Y, (pair[0][1] - centre[1]) * PITCH_X), pair))
+    grid = {centre: 0}
+    queue = iter(pairs)
+    for branch, weight in enumerate(weights[1:], start=1):
+        for _ in range(weight // 2):
+            first, second = next(queue)
+            grid[first] = grid[second] = branch
+    return grid
+
+
+class Bank:
+    """Placement of one trim slice. Cell coordinates have the switches along y = 0 and the node port
+    on the top edge. A ring of dummy units, with both plates on vss, stands round the used array."""
+
+    def __init__(self, sizes):
+        trim = sizes["trim"]
+        self.unit = Unit(trim["unit"]["w"], trim["unit"]["l"])
+        self.weights = list(trim["weights"])
+        self.switch = Finger(trim["switch"]["w_finger"], trim["switch"]["l"])
+        used = pattern(self.weights)
+        self.rows = max(row for row, _ in used) + 3
+        self.columns = USED_COLUMNS + 2
+        self.branch = {(row + 1, column + 1): branch for (row, column), branch in used.items()}
+        self.place()
+
+    def net(self, row, column):
+        return self.branch.get((row, column), "vss")
+
+    def place(self):
+        unit, switch = self.unit, self.switch
+        fingers = sum(self.weights)
+
+        # WIDTH: the array or the switch row, whichever is wider
+        array_width = (self.columns - 1) * PITCH_X + 2 * unit.half_x
+        self.finger_pitch = snap(2 * switch.half_diff + FINGER_SPACE)
+        row_span = (fingers - 1) * self.finger_pitch + 2 * switch.bbox[2]
+        ring_width = row_span + 2 * (SIDE_CLEAR + RING_WIDTH)
+        self.width = snap(max(array_width, ring_width))
+        self.ring_x = (snap((self.width - ring_width) / 2), snap((self.width + ring_width) / 2))
+        self.x = [snap(self.width / 2 + (column - (self.columns - 1) / 2) * PITCH_X) for column in range(self.columns)]
+
+        # SWITCH ROW inside the guard ring
+        self.y_finger = snap(RING_WIDTH + CLEAR + switch.bbox[3])
+        # drain and source buses as far apart as the finger allows, the drain one next to the array
+        self.offset = snap(switch.w / 2 - 0.16)
+        if self.offset < 0.2 or switch.gate - self.offset < BUS + 0.14:
+            raise ValueError(f"trim_bank: switch finger width {switch.w} leaves no room for three buses")
+        self.ring_height = snap(self.y_finger + switch.bbox[3] + CLEAR + RING_WIDTH)
+        first = self.width / 2 - (fingers - 1) * self.finger_pitch / 2
+        self.finger_x = [snap(first + index * self.finger_pitch) for index in range(fingers)]
+
+        # BUSES from the array tracks to the switch drains, one a branch, under the lowest dummy row
+        self.y_bus = [snap(self.ring_height + BUS_FIRST + index * BUS_PITCH) for index in range(len(self.weights))]
+        self.y = [snap(self.ring_height + 0.2 + unit.half_y + index * PITCH_Y) for index in range(self.rows)]
+        self.height = snap(self.y[-1] + unit.half_y + TOP_MARGIN)
+        self.x_node = snap(self.x[self.columns // 2] + PITCH_X / 2)
+
+        # TRACKS: {(column, net): highest row}. The dummy rows join the dummy columns on metal4, so
+        # vss has tracks in the dummy columns only and none runs beside a bottom plate track.
+        self.tracks = {}
+        for row, column in itertools.product(range(self.rows), range(self.columns)):
+            net = self.net(row, column)
+            if net == "vss" and 0 < column < self.columns - 1:
+                continue
+            self.tracks[column, net] = max(self.tracks.get((column, net), row), row)
+        self.offsets = {}
+        for column in range(self.columns):
+            nets = sorted(net for key, net in self.tracks if key == column)
+            for index, net in enumerate(nets):
+                share = (index / (len(nets) - 1) - 0.5) * 2 if len(nets) > 1 else 0.0
+                self.offsets[column, net] = snap(share * TRACK_SPAN)
+        self.order, self.risers = self.switch_order()
+
+    def track_x(self, column, net):
+        return snap(self.x[column] + self.offsets[column, net])
+
+    def switch_order(self):
+        """Switches left to right, and the drain riser of each, clear of every track under the array."""
+        tracks = [self.track_x(column, net) for column, net in self.tracks]
+        drains = [x + self.switch.strip for x in self.finger_x]
+        for order in itertools.permutations(range(len(self.weights))):
+            risers, start = {}, 0
+            for branch in order:
+                span = drains[start:start + self.weights[branch]]
+                free = [x for x in span if all(abs(x - track) >= TRACK_CLEAR for track in tracks)]
+                if not free:
+                    break
+                risers[branch] = snap(min(free, key=lambda x: abs(x - sum(span) / len(span))))
+                start += self.weights[branch]
+            else:
+                return list(order), risers
+        raise ValueError("trim_bank: no order of the switches leaves every drain riser clear of the array tracks")
+
+    # PORTS in cell coordinates, for the ring
+    def trim_ports(self):
+        """x of each trim port on the bottom edge, by branch."""
+        ports, start = {}, 0
+        for branch in self.order:
+            xs = self.finger_x[start:start + self.weights[branch]]
+            ports[branch] = xs[len(xs) // 2]
+            start += self.weights[branch]
+        return ports
+
+    def node_port(self):
+        return self.x_node, self.height
+
+
+def draw(sizes, name="trim_bank"):
+    bank = Bank(sizes)
+    cell = Drawing(name)
+    unit, switch = bank.unit, bank.switch
+    h = bank.height
+    left, right = bank.ring_x
+
+    # DEVICES
+    cell.device("unit", MIM, **unit.parameters())
+    cell.device("switch", NFET, **switch.parameters())
+
+    # GUARD RING around the switches, which is also the cell's own substrate tap on vss
+    cell.guard_ring(left, 0, right, bank.ring_height)
+
+    # UNITS: bottom plates drop to the metal2 track of their net, dummies join their two plates
+    pad_y = unit.pad[1]
+    for row, column in itertools.product(range(bank.rows), range(bank.columns)):
+        x, y = bank.x[column], bank.y[row]
+        net = bank.net(row, column)
+        cell.place("unit", f"unit_{row}_{column}", x, y, unit.magic_box, orientation=270)
+        if (column, net) in bank.tracks:
+            cell.via2(bank.track_x(column, net), y + DROP, metal2="vertical")
+        if net == "vss":
+            cell.rect("m4", x - NODE_WIDTH / 2, y + unit.cap_y + pad_y - 0.05, x + NODE_WIDTH / 2, y + unit.strip_y)
+
+    # DUMMY ROWS on metal4 through the top plates, open where the spine leaves
+    gap = bank.x_node - PITCH_X / 2, bank.x_node + PITCH_X / 2
+    for row in (0, bank.rows - 1):
+        y = bank.y[row] + unit.cap_y
+        if row:
+            cell.wire("m4", [(bank.x[0], y), (gap[0], y)], NODE_WIDTH)
+            cell.wire("m4", [(gap[1], y), (bank.x[-1], y)], NODE_WIDTH)
+        else:
+            cell.wire("m4", [(bank.x[0], y), (bank.x[-1], y)], NODE_WIDTH)
+
+    # TOP PLATES: a metal4 line through each used row, joined by one spine out of the top edge
+    used_rows = sorted({row for row, _ in bank.branch})
+    first, last = bank.x[1], bank.x[bank.columns - 2]
+    for row in used_rows:
+        y = bank.y[row] + unit.cap_y
+        cell.wire("m4", [(first, y), (last, y)], NODE_WIDTH)
+    cell.wire("m4", [(bank.x_node, bank.y[used_rows[0]] + unit.cap_y), (bank.x_node, h)], NODE_WIDTH)
+
+    # TRACKS down to the buses, and the vss tracks on to the guard ring
+    ring_centre = sum(RING_M1) / 2
+    for (column, net), row in bank.tracks.items():
+        x = bank.track_x(column, net)
+        bottom = bank.ring_height - ring_centre if net == "vss" else bank.y_bus[net]
+        cell.wire("m2", [(x, bottom), (x, bank.y[row] + DROP)], TRACK_WIDTH)
+        cell.via1(x, bottom)
+
+    # SWITCH FINGERS: source left, drain right, gate pads down to the gate buses
+    y_drain, y_source = bank.y_finger + bank.offset, bank.y_finger - bank.offset
+    y_gate = bank.y_finger - switch.gate
+    start = 0
+    for branch in bank.order:
+        xs = bank.finger_x[start:start + bank.weights[branch]]
+        start += bank.weights[branch]
+        for index, x in enumerate(xs):
+            cell.place("switch", f"switch{branch}_{index}", x, bank.y_finger, switch.magic_box)
+            cell.via1(x - switch.strip, y_source)
+            cell.via1(x + switch.strip, y_drain)
+            # the generator's gate pads alone are under the metal1 minimum area
+            for side in (1, -1):
+                pad = bank.y_finger + side * switch.gate
+                cell.rect("m1", x - 0.18, pad - 0.13, x + 0.18, pad + 0.13)
+            cell.via1(x, y_gate, metal1="horizontal")
+        riser = bank.risers[branch]
+        drains = [x + switch.strip for x in xs] + [riser]
+        cell.wire("m2", [(min(drains), y_drain), (max(drains), y_drain)], BUS)
+        cell.wire("m2", [(riser, y_drain), (riser, bank.y_bus[branch])], TRACK_WIDTH)
+        cell.via1(riser, bank.y_bus[branch])
+        cell.wire("m2", [(min(xs), y_gate), (max(xs), y_gate)], BUS)
+        port = xs[len(xs) // 2]
+        cell.wire("m2", [(port, 0), (port, y_gate)], BUS)
+    cell.wire("m2", [(left + ring_centre, y_source), (right - ring_centre, y_source)], BUS)
+    cell.via1(left + ring_centre, y_source)
+    cell.via1(right - ring_centre, y_source)
+
+    # BUSES on metal1 between the tracks and the risers of each branch
+    for branch, y in enumerate(bank.y_bus):
+        xs = [bank.track_x(column, net) for column, net in bank.tracks if net == branch] + [bank.risers[branch]]
+        cell.wire("m1", [(min(xs), y), (max(xs), y)], VIA)
+
+    # PORTS
+    cell.label("node", "m4", bank.x_node - NODE_WIDTH / 2, h - 0.5, bank.x_node + NODE_WIDTH / 2, h, index=1)
+    for branch, x in bank.trim_ports().items():
+        cell.label(f"trim{branch}", "m2", x - BUS / 2, 0, x + BUS / 2, 0.3, index=2 + branch)
+    cell.label("vss", "m1", left + RING_M1[0], bank.ring_height / 2 - 0.3, left + RING_M1[1], bank.ring_height / 2 + 0.3,
+               use="ground", index=2 + len(bank.weights))
+    return bank, cell
