@@ -35,15 +35,32 @@ Ports
      - out
      - stage k drives pk and nk, and d(k) = pk - nk lags d(k-1) by 22.5 degrees
    * - ring_vco
+     - trim0 to trim3
+     - in
+     - trim code, bit k switches 2^k units on every node
+   * - ring_vco
      - ibias
      - in
      - current into the mirror finger, one eighth of each tail
-   * - both
-     - vdd, vss
+   * - trim_bank
+     - node
+     - inout
+     - the ring node, on the top plate of every unit
+   * - trim_bank
+     - trim0 to trim3
+     - in
+     - gate of the switch of branch k
+   * - cml_stage, ring_vco
+     - vdd
      - supply
-     - 1.62 to 1.98 V, and ground with the guard rings
+     - 1.62 to 1.98 V
+   * - all
+     - vss
+     - supply
+     - ground, with the guard rings
 
-Stage 0 takes n7 on inp and p7 on inn. The trim pins of ring_vco come with the trim bank.
+Stage 0 takes n7 on inp and p7 on inn. ring_vco carries one trim_bank slice on every node, trim_pk
+on pk and trim_nk on nk.
 
 Sizes
 -----
@@ -63,12 +80,72 @@ the loads (dummy, Rp, Rn, dummy), and the six tail fingers form a row above. A p
 around the cell is also its substrate tap. Dummies have every terminal on one supply, so LVS drops
 them as shorted.
 
-ring_vco is 92.0 by 35.2 um. Stages 0 to 3 run left to right in the top row and stages 4 to 7 are
+trim_bank is 16.8 by 38.8 um. Its 15 units of cap_mim_m3_1 are drawn one at a time by Magic's
+generator, 2 um square and turned so that each bottom plate contact lies above its plate. The
+generator's own arrays join the bottom plates of a column, and we need four separate branches, so
+the units are placed and wired here. They stand in five rows of three inside a ring of 20 dummy
+units, at a pitch of 3.6 by 5.06 um, which keeps metal3 1.4 um from the next MIM (capm.11 asks for
+1.34 um). The LSB unit sits at the centre and the other branches take the pairs mirrored about it,
+nearest pairs first, so every branch has its centroid on the centre unit (rows from the top, 3 is
+the MSB, d a dummy)::
+
+    d d d d d
+    d 3 3 3 d
+    d 3 2 2 d
+    d 1 0 1 d
+    d 2 2 3 d
+    d 3 3 3 d
+    d d d d d
+
+- The top plates are joined on met4 by one line through each used row and a spine that leaves
+  through the top dummy row, where the node port is.
+- Neighbouring units of one branch join their bottom plates with a met3 bridge across the gap.
+  Each branch then drops through via2 to the fewest and shortest met2 tracks that reach every
+  bridged group, and its tracks meet on a met1 bus above the switches. Long tracks were the
+  largest routed load on the bottom plates, and the bridges cut the slice's wiring from 63 to
+  55 fF.
+- The dummy rows are joined on met4 to the dummy columns, whose met2 tracks tie every dummy to the
+  guard ring. No vss track runs beside a bottom plate track.
+- The switch fingers (one a unit, width from the sizes JSON) stand in one row inside a p+ guard
+  ring, which is also the cell's substrate tap. The switches are ordered so that every drain
+  riser keeps 0.4 um clear of the array tracks and the buses are shortest. A finger must be at
+  least 0.72 um wide to carry the drain and source buses.
+
+ring_vco is 101.8 by 209.4 um. Stages 0 to 3 run left to right in the top row and stages 4 to 7 are
 turned by 180 degrees and run back below, so that stage 3 drives stage 4 and stage 7 drives stage 0
 straight across the fold. Every link is a 2.0 um wire, and the crossed link adds a 0.7 um jog where
-one line passes under the other. The ring wiring stays on li1, met1 and met2, leaving met3 and met4
-for the trim bank. The layout build fails when a guard ring is missing or open, or when two links
-differ by more than 0.05 um once the jog is taken off.
+one line passes under the other. The ring wiring stays on li1, met1 and met2, and the trim stubs
+use met3 and met4. The layout build fails when a guard ring is missing or open, also round any of
+the 16 slices, or when two links differ by more than 0.05 um once the jog is taken off.
+
+Each stage has its two slices on its far side from the fold, in two tiers over its own column.
+The slice of nk stands in the first tier, and the slice of pk stands in the second, turned over so
+that the two node ports face each other across a 2.6 um gap.
+
+- Both stubs leave the stage output on met3 and rise on met4 in the channel over the gap after the
+  stage, n on the inner side and p on the outer side. The p stub turns 1.4 um higher than the n
+  stub, which makes up for outp sitting 1.0 um further from the fold and for the longer drop from
+  the n turn to its port.
+- Every node therefore carries the same 66.8 um stub (2.6 um of met3, the rest met4), and the
+  build fails when the p and n stubs differ by more than 0.05 um on any layer.
+- A vss shield on met4 runs between the two stubs of a node, up the channel and on between their
+  turns, so that p and n never run side by side. In a trial without the shield the p-to-n
+  coupling grew from 2.2 to 3.8 fF a node, which costs more than the 2.6 fF that the shield adds
+  to vss.
+- A column of dummy units stands after the last stage of each row, where the next slice would be.
+  Without it the p stubs of stages 3 and 7 lacked a neighbour and carried about 1.2 fF less.
+- trim0 to trim3 run on met3 lines along each tier's switch edge and join on met2 spines at the
+  right. Each slice ring is strapped on met1 to its stage's ring or to the outer ring, and the
+  shield ties join the stage rings across the gaps.
+
+The extracted ring_vco puts 30.6 to 31.1 fF of wiring on every node, against 7.4 to 8.0 fF before
+the slices. Of that, 11.7 fF lies between the node and its own bottom plates, in parallel with the
+units, and about 3.2 fF comes from the slice's top plate pads. The slices add about 0.6 fF more to
+a p node than to an n node, the same on every stage, because the two stubs pass different
+surroundings. Magic's extraction rules give the MIM layer no parasitics and do not count it as a
+shield, so the met4 over each top plate appears to face the substrate. The figure
+ring_vco.wiring_fF now also holds every slice's bottom plates, switches and trim lines and is no
+node floor. The node capacitance must be read net by net from the extracted netlist.
 
 Measured
 --------

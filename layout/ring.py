@@ -8,9 +8,10 @@ LINK_TOLERANCE = 0.05  # um, between any two links once the crossing's jog is ta
 STUB_WIDTH = 0.3    # metal3 and metal4 of the trim stubs
 SPREAD = 1.5        # p and n stubs either side of the channel centre, with the vss shield between
 TURN = 0.4          # a stub's turn to the edge of its slice
+SHIELD_GAP = 0.4    # stub to shield where the shield passes between the two turns
 LINE_PITCH = 0.7    # trim lines
 SPINE_CLEAR = 2.0   # gap to the ibias spine, so that the last stub of the bottom row keeps clear of it
-TIE = 4.5           # shield tie to the stage rings, up from the fold side
+TIE = 3.8           # shield tie to the stage rings, up from the fold side
 SLICE_ORIENTATIONS = {(True, False): None, (True, True): "v", (False, False): 180, (False, True): "h"}
 
 
@@ -50,8 +51,9 @@ class Ring:
 
     def frame(self):
         """Stubs, tiers and trim lines in the stage's frame. The n stub turns into the first tier and
-        the p stub one step higher into the second, because outp sits one step further from the fold
-        than outn. Both stubs are then equally long."""
+        the p stub into the second, one step and one shield higher, because outp sits one step further
+        from the fold than outn and the n stub drops the shield's height back to its port. Both stubs
+        are then equally long."""
         stage, bank = self.stage, self.bank
         w, h = stage.width, stage.height
         pins = stage.pins()
@@ -73,8 +75,10 @@ class Ring:
         lines = LINE_PITCH * (self.bits + 1)
         self.y_lines = [snap(h + LINE_PITCH * (bit + 1)) for bit in range(self.bits)]
         self.y_tier = snap(h + lines)
-        self.y_turn_n = snap(self.y_tier + bank.height + TURN)
-        self.y_turn_p = snap(self.y_turn_n + step)
+        shield = snap(max(0.0, 2 * (STUB_WIDTH + SHIELD_GAP) - step))
+        self.y_turn_n = snap(self.y_tier + bank.height + TURN + shield)
+        self.y_turn_p = snap(self.y_turn_n + step + shield)
+        self.y_shield = snap((self.y_turn_n + self.y_turn_p) / 2)
         self.y_tier2 = snap(self.y_turn_p + TURN)
         self.y_lines2 = [snap(self.y_tier2 + bank.height + LINE_PITCH * (bit + 1)) for bit in range(self.bits)]
         self.top = snap(self.y_tier2 + bank.height + lines)
@@ -154,6 +158,11 @@ class Ring:
         """Dummy units where the first column of a next stage's slice would stand, in the stage's frame,
         so that the p stub of a row's last stage has the same neighbour as every other p stub."""
         return [(self.x_end, snap(self.y_tier + y)) for y in self.bank.y]
+
+    def shield(self):
+        """The vss shield between the two stubs of a node, up the channel and along under the p turn."""
+        x_port = snap(self.x_tier2 + self.bank.node_port()[0])
+        return [(self.centre, TIE), (self.centre, self.y_shield), (snap(x_port - STUB_WIDTH), self.y_shield)]
 
     def slices(self, k):
         """Instance name, origin and orientation of stage k's two slices, n in the first tier."""
@@ -269,7 +278,7 @@ def draw(sizes, stage, bank, cells, slice_cell="trim_bank"):
             cell.via3(*ring.point(k, *m4[0]))
             cell.wire("m4", [ring.point(k, *p) for p in m4], STUB_WIDTH)
         cell.stack(*ring.point(k, ring.centre, TIE), 1, 4)
-        cell.wire("m4", [ring.point(k, ring.centre, TIE), ring.point(k, ring.centre, ring.y_turn_n + 0.35)], STUB_WIDTH)
+        cell.wire("m4", [ring.point(k, *p) for p in ring.shield()], STUB_WIDTH)
 
     # TRIM LINES under each tier's switch edge, and spines past the vdd spine
     ports = bank.trim_ports()

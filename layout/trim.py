@@ -16,6 +16,7 @@ DROP = 0.9          # via2 of a bottom plate, above the unit's origin
 FINGER_SPACE = 0.27  # diffusion to diffusion between switch fingers
 SIDE_CLEAR = 0.35   # switch finger box to the guard ring, at the ends of the row
 TRACK_SPAN = 0.9    # tracks of one column spread this far either side of its centre
+BRIDGE = 0.5        # metal3 between the bottom plates of neighbouring units of one branch
 BUS_PITCH = 0.8     # metal1 bottom plate buses between the switches and the array
 BUS_FIRST = 0.6     # guard ring edge to the first bus
 TOP_MARGIN = 0.07   # array metal3 to the top edge
@@ -133,39 +134,75 @@ class Bank:
 
         # TRACKS: {(column, net): highest row}. The dummy rows join the dummy columns on metal4, so
         # vss has tracks in the dummy columns only and none runs beside a bottom plate track.
-        self.tracks = {}
-        for row, column in itertools.product(range(self.rows), range(self.columns)):
-            net = self.net(row, column)
-            if net == "vss" and 0 < column < self.columns - 1:
-                continue
-            self.tracks[column, net] = max(self.tracks.get((column, net), row), row)
+        self.tracks = {(column, "vss"): self.rows - 1 for column in (0, self.columns - 1)}
+        for branch in range(len(self.weights)):
+            self.tracks.update(self.branch_tracks(branch))
         self.offsets = {}
         for column in range(self.columns):
-            nets = sorted(net for key, net in self.tracks if key == column)
+            nets = sorted((net for key, net in self.tracks if key == column), key=str)
             for index, net in enumerate(nets):
                 share = (index / (len(nets) - 1) - 0.5) * 2 if len(nets) > 1 else 0.0
                 self.offsets[column, net] = snap(share * TRACK_SPAN)
         self.order, self.risers = self.switch_order()
 
+    def bridges(self):
+        """Neighbouring units of one branch, whose bottom plates join on metal3 across the gap."""
+        pairs = []
+        for (row, column), branch in sorted(self.branch.items()):
+            for after in ((row + 1, column), (row, column + 1)):
+                if self.branch.get(after) == branch:
+                    pairs.append(((row, column), after))
+        return pairs
+
+    def branch_tracks(self, branch):
+        """The shortest set of tracks, each down a column from one unit of the branch, that reaches
+        every group of units joined by bridges."""
+        units = [place for place, owner in self.branch.items() if owner == branch]
+        group = {place: index for index, place in enumerate(units)}
+        for first, second in self.bridges():
+            if first in group and second in group and group[first] != group[second]:
+                old, new = group[second], group[first]
+                group = {place: new if owner == old else owner for place, owner in group.items()}
+        groups = set(group.values())
+        best = None
+        for count in range(1, len(units) + 1):
+            for choice in itertools.combinations(units, count):
+                columns = [column for _, column in choice]
+                if len(set(columns)) < count:
+                    continue
+                reached = {group[row, column] for row, column in units
+                           for top, track in choice if column == track and row <= top}
+                cost = sum(row for row, _ in choice)
+                if reached == groups and (best is None or cost < best[0]):
+                    best = cost, choice
+        return {(column, branch): row for row, column in best[1]}
+
     def track_x(self, column, net):
         return snap(self.x[column] + self.offsets[column, net])
 
     def switch_order(self):
-        """Switches left to right, and the drain riser of each, clear of every track under the array."""
+        """Switches left to right, and the drain riser of each, clear of every track under the array.
+        Of the orders that work, the one with the shortest bottom plate buses."""
         tracks = [self.track_x(column, net) for column, net in self.tracks]
         drains = [x + self.switch.strip for x in self.finger_x]
+        best = None
         for order in itertools.permutations(range(len(self.weights))):
-            risers, start = {}, 0
+            risers, start, span = {}, 0, 0.0
             for branch in order:
-                span = drains[start:start + self.weights[branch]]
-                free = [x for x in span if all(abs(x - track) >= TRACK_CLEAR for track in tracks)]
+                mine = [self.track_x(column, net) for column, net in self.tracks if net == branch]
+                free = [x for x in drains[start:start + self.weights[branch]]
+                        if all(abs(x - track) >= TRACK_CLEAR for track in tracks)]
                 if not free:
                     break
-                risers[branch] = snap(min(free, key=lambda x: abs(x - sum(span) / len(span))))
+                risers[branch] = snap(min(free, key=lambda x: max(mine + [x]) - min(mine + [x])))
+                span += max(mine + [risers[branch]]) - min(mine + [risers[branch]])
                 start += self.weights[branch]
             else:
-                return list(order), risers
-        raise ValueError("trim_bank: no order of the switches leaves every drain riser clear of the array tracks")
+                if best is None or span < best[0] - 1e-9:
+                    best = span, list(order), risers
+        if best is None:
+            raise ValueError("trim_bank: no order of the switches leaves every drain riser clear of the array tracks")
+        return best[1], best[2]
 
     # PORTS in cell coordinates, for the ring
     def trim_ports(self):
@@ -201,10 +238,19 @@ def draw(sizes, name="trim_bank"):
         x, y = bank.x[column], bank.y[row]
         net = bank.net(row, column)
         cell.place("unit", f"unit_{row}_{column}", x, y, unit.magic_box, orientation=270)
-        if (column, net) in bank.tracks:
+        if row <= bank.tracks.get((column, net), -1):
             cell.via2(bank.track_x(column, net), y + DROP, metal2="vertical")
         if net == "vss":
             cell.rect("m4", x - NODE_WIDTH / 2, y + unit.cap_y + pad_y - 0.05, x + NODE_WIDTH / 2, y + unit.strip_y)
+
+    # BRIDGES between the bottom plates of neighbouring units of one branch
+    reach = unit.half_x, unit.half_y
+    for (row, column), (row_after, column_after) in bank.bridges():
+        x, y = bank.x[column], bank.y[row]
+        if row_after == row:
+            cell.rect("m3", x + reach[0] - 0.01, y + DROP - BRIDGE / 2, bank.x[column_after] - reach[0] + 0.01, y + DROP + BRIDGE / 2)
+        else:
+            cell.rect("m3", x - BRIDGE / 2, y + reach[1] - 0.01, x + BRIDGE / 2, bank.y[row_after] - reach[1] + 0.01)
 
     # DUMMY ROWS on metal4 through the top plates, open where the spine leaves
     gap = bank.x_node - PITCH_X / 2, bank.x_node + PITCH_X / 2
