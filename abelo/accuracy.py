@@ -59,7 +59,7 @@ def params(sizes, corner, library):
     period = 2 * stage.STAGES * sizes.target.delay_s
     values = {
         "vdd": stage.VDD, "swing": sizes.swing_v, "load": sizes.target.load_f,
-        "ibias": sizes.tail_a / sizes.tail_fingers, "tail_w": gmid.WIDTH_UM, "tail_l": sizes.target.tail_l,
+        "ibias": sizes.tail_a / sizes.tail_fingers, "tail_w": stage.TAIL_FINGER_UM, "tail_l": sizes.target.tail_l,
         "period": period, "edge": sizes.target.delay_s, "step": sizes.target.delay_s / 100,
     }
     lines = [f".lib {library} {corner}", f".temp {TEMP}"] + [f".param {name}={value:.6g}" for name, value in values.items()]

@@ -3,7 +3,6 @@
 import math
 
 from . import kit, ring, stage, trim, wiring
-from .gmid import WIDTH_UM
 from .kit import SizingError
 
 SWING_V = 0.4
@@ -19,7 +18,7 @@ WIRING = "runs/ring_vco.wiring.json"
 def bench_bias(table, sizes):
     """ibias through a res_xhigh_po from an ideal voltage, so that it follows the resistor corner as lo_bias will."""
     unit_a = sizes.tail_a / sizes.tail_fingers
-    mirror = table.lookup(sizes.target.tail_l, 0.8, 0.0, "id", unit_a / WIDTH_UM)
+    mirror = table.lookup(sizes.target.tail_l, 0.8, 0.0, "id", unit_a / stage.TAIL_FINGER_UM)
     width = kit.RESISTOR_WIDTHS[BENCH_RES_DEVICE]
     ohms = (BENCH_VBIAS - mirror["vgs"]) / unit_a
     return {"ibias_a": unit_a, "bus_f": BUS_F, "vbias": BENCH_VBIAS,
@@ -71,7 +70,7 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
         "freq_hz": freq_hz,
         "stages": stage.STAGES,
         "stage": sizes.as_dict(),
-        "ring": {"mirror": {"w_finger": WIDTH_UM, "fingers": 1, "l": sizes.target.tail_l}},
+        "ring": {"mirror": {"w_finger": stage.TAIL_FINGER_UM, "fingers": 1, "l": sizes.target.tail_l}},
         "trim": {"unit": {"w": trim.UNIT_UM, "l": trim.UNIT_UM}, "weights": list(trim.WEIGHTS),
                  "switch": {"w_finger": switch["w_finger"], "l": trim.SWITCH_L}},
         "selector": {"stage1_pair": {"w_finger": selector_w, "fingers": 1, "l": 0.15}},

@@ -9,7 +9,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, stage, trim
-from .gmid import WIDTH_UM
 from .kit import SizingError
 
 DEVICE = stage.DEVICE
@@ -105,7 +104,7 @@ def bench_unit_current(table, bench, tail_l, res, temp_factor=1.0):
     ohms = kit.xhigh_po_ohms(rbias["w"], rbias["l"], res, temp_factor)
     current = bench["ibias_a"]
     for _ in range(30):
-        vgs = table.lookup(tail_l, 0.8, 0.0, "id", current / WIDTH_UM)["vgs"]
+        vgs = table.lookup(tail_l, 0.8, 0.0, "id", current / stage.TAIL_FINGER_UM)["vgs"]
         moved = (bench["vbias"] - vgs) / ohms
         if abs(moved - current) < 1e-6 * current:
             return moved

@@ -27,6 +27,9 @@ STEER_POINTS = 61
 RING_STEP = 0.05            # time step of the normalised ring, in R C
 RING_SPAN = 100.0
 SETTLED = 0.01              # largest change of the ring's amplitude over its measured window
+# Tail and mirror fingers are drawn twice the swept width, which halves the devices of an extracted
+# ring. At L 1 um the current density of a 4 um finger is within a percent or two of a 2 um one.
+TAIL_FINGER_UM = 2 * WIDTH_UM
 
 
 def switching_gmid(swing):
@@ -94,7 +97,7 @@ class Sizes:
         return {
             "pair": {"w_finger": WIDTH_UM, "fingers": self.pair_fingers, "l": self.target.pair_l},
             "load": self.load,
-            "tail": {"w_finger": WIDTH_UM, "fingers": self.tail_fingers, "l": self.target.tail_l},
+            "tail": {"w_finger": TAIL_FINGER_UM, "fingers": self.tail_fingers, "l": self.target.tail_l},
         }
 
     def predicted(self):
@@ -129,7 +132,7 @@ def pair_point(table, target, density, vdd, swing):
 def operating_point(table, target, sizes, vdd):
     width = sizes.pair_fingers * WIDTH_UM
     pair, source = pair_point(table, target, sizes.tail_a / 2 / width, vdd, sizes.swing_v)
-    tail_density = sizes.tail_a / (sizes.tail_fingers * WIDTH_UM)
+    tail_density = sizes.tail_a / (sizes.tail_fingers * TAIL_FINGER_UM)
     # below the table's least VDS the tail is out of saturation anyway, and the headroom check says so
     tail = table.lookup(target.tail_l, max(source, table.grid("vds", target.tail_l)[0]), 0.0, "id", tail_density)
     gain = pair["gm"] * width * sizes.load_ohm / (1 + pair["gds"] * width * sizes.load_ohm)
@@ -263,7 +266,7 @@ def choose_load(ohms, name="stage"):
 
 
 def tail_count(table, target, tail_a):
-    unit = table.lookup(target.tail_l, 0.8, 0.0, "gmid", target.tail_gmid)["id"] * WIDTH_UM
+    unit = table.lookup(target.tail_l, 0.8, 0.0, "gmid", target.tail_gmid)["id"] * TAIL_FINGER_UM
     return max(1, round(tail_a / unit))
 
 
