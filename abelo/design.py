@@ -52,9 +52,11 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
     table = tables.get(stage.DEVICE, *stage.SIZING_POINT)
     selector_w = selector_width(table)
     committed = wiring.load(wiring_path)
-    nodes, fringes = committed["node_fF"], committed["branch_fF"]
+    nodes = committed["node_fF"]
     heaviest = max(nodes, key=nodes.get)
-    floor = ring.Floor(nodes[heaviest] * 1e-15, BUS_F, selector_w, SELECTOR_GMID, fringes[heaviest] * 1e-15)
+    fringe, bottom = committed["fringe_fF"][heaviest], committed["bottom_fF"][heaviest]
+    floor = ring.Floor(nodes[heaviest] * 1e-15, BUS_F, selector_w, SELECTOR_GMID,
+                       tuple(part * 1e-15 for part in fringe), tuple(part * 1e-15 for part in bottom))
 
     # RING AND TRIM
     found = ring.size(tables, SWING_V, floor, lambda sizes: bench_bias(table, sizes), limits, freq_hz, jobs=jobs)
@@ -78,7 +80,7 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
         "target": {"swing_v": SWING_V, "delay_s": sizes.target.delay_s, "load_f": sizes.target.load_f,
                    "pair_gmid": sizes.target.pair_gmid, "tail_gmid": sizes.target.tail_gmid},
         "wiring": {"file": wiring_path, "run": committed["run"], "wiring_fF": committed["wiring_fF"],
-                   "node": heaviest, "node_fF": nodes[heaviest], "branch_fF": fringes[heaviest]},
+                   "node": heaviest, "node_fF": nodes[heaviest], "fringe_fF": fringe, "bottom_fF": bottom},
         "predicted": {
             **{name: value for name, value in predicted.items() if name != "node_parts_f"},
             "node_parts_f": predicted["node_parts_f"],
@@ -98,7 +100,7 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
                 "inequality": found["inequality"],
                 "inequality_with_resistor_tc": found["inequality_heated"],
                 "misses_with_resistor_tc": found["heated_misses"],
-                "margin": ring.FREQUENCY_MARGIN,
+                "margin": ring.FREQUENCY_MARGIN, "fmin_margin": ring.FMIN_MARGIN,
             },
             "points": point_figures(found["figures"]),
             "points_with_resistor_tc": point_figures(found["heated"]),

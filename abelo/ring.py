@@ -16,12 +16,17 @@ LIMITS = "signoff/lo_core.limits.toml"
 ROWS = {"fmax": "trim_fmax", "fmin": "trim_fmin", "span": "trim_span"}
 CORNER_NAMES = {"high": "high", "low": "low", None: "nominal"}
 # The model's delays ran 1.3 to 6.8 percent long against ngspice on the chain, and the wiring moves
-# with every layout, so each frequency bound is met with this much to spare.
+# with every layout, so fmax and the span are met with this much to spare. The same long delays read
+# fmin low (9 percent against the extracted ring at ff_lo, -40 C, 1.62 V), so fmin keeps more.
 FREQUENCY_MARGIN = 0.05
+FMIN_MARGIN = 0.15
+# The eight tails hang on one ibias node, which settles with their gate capacitance over the mirror's
+# gm. At gm/ID 8 that took about 10 ns in the extracted ring, and the ring bench's windows did not hold.
+TAIL_GMID = 6.0
 SEARCH_STEPS = 8
 SEARCH_TOLERANCE = 0.01
 SWITCH_ROUNDS = 6
-PAIR_GMIDS = (10.0, 11.0, 12.0, 13.0, 14.0, 15.0)   # tried in turn until start-up holds everywhere
+PAIR_FINGERS = (2, 4, 6, 8, 10, 12)   # a side, tried in turn until start-up holds everywhere
 
 
 @dataclass(frozen=True)
@@ -53,7 +58,8 @@ class Floor:
     bus_f: float
     selector_w: float
     selector_gmid: float
-    fringe_f: float = 0.0
+    fringe_f: tuple = ()
+    bottom_f: tuple = ()
 
 
 # SPECIFICATION
@@ -146,9 +152,10 @@ def at_point(tables, drawn, floor, point, temperature=False):
     ohms = kit.xhigh_po_ohms(load["w"], load["l"], point.res, factor)
     tail = drawn.tail_fingers * bench_unit_current(table, drawn.bench, drawn.target.tail_l, point.res, factor)
 
-    # NODE: the external floor with the trim off, then the switched capacitance for every branch on
-    off = trim.off_capacitance(drawn.switch_w, trim.drain_f_per_um(table), point.cap, fringe=floor.fringe_f)
-    switched = trim.switched_capacitance(point.cap, fringe=floor.fringe_f)
+    # NODE: the external floor with the trim off; every branch on replaces the off branches by the
+    # whole switched capacitance
+    off = trim.off_capacitance(drawn.switch_w, trim.drain_f_per_um(table), point.cap, fringe=floor.fringe_f, bottom=floor.bottom_f)
+    switched = trim.switched_capacitance(point.cap, fringe=floor.fringe_f) - off
     external = floor.wiring_f + floor.bus_f + selector_input(table, floor) + off
     target = stage.Target(swing_v=drawn.target.swing_v, delay_s=drawn.target.delay_s, load_f=external,
                           pair_l=drawn.target.pair_l, tail_l=drawn.target.tail_l, name=drawn.target.name)
@@ -196,15 +203,15 @@ def worst(figures, bounds):
     }
 
 
-def shortfall(figures, bounds, margin=FREQUENCY_MARGIN):
-    """The bounds that the figures miss once the margin is taken off, as messages (empty when all hold)."""
+def shortfall(figures, bounds, margin=FREQUENCY_MARGIN, fmin_margin=FMIN_MARGIN):
+    """The bounds that the figures miss once the margins are taken off, as messages (empty when all hold)."""
     found = worst(figures, bounds)
     misses = []
     if found["fmax"].fmax_hz < bounds.fmax_hz * (1 + margin):
         misses.append(f"fmax {found['fmax'].fmax_hz / 1e6:.0f} MHz at {where(found['fmax'])}")
     if found["span"].span_hz < bounds.span_hz * (1 + margin):
         misses.append(f"span {found['span'].span_hz / 1e6:.0f} MHz at {where(found['span'])}")
-    if found["fmin"].fmin_hz > bounds.fmin_hz * (1 - margin):
+    if found["fmin"].fmin_hz > bounds.fmin_hz * (1 - fmin_margin):
         misses.append(f"fmin {found['fmin'].fmin_hz / 1e6:.0f} MHz at {where(found['fmin'])}")
     if found["gain"].gain < stage.MARGIN_GAIN:
         misses.append(f"gm R {found['gain'].gain:.2f} at {where(found['gain'])}")
@@ -240,11 +247,12 @@ def external_floor(tables, floor, switch_w, point=stage.SIZING_POINT):
     """The node floor beside the stages at the sizing point, with every branch off."""
     table = tables.get(DEVICE, *point)
     return (floor.wiring_f + floor.bus_f + selector_input(table, floor)
-            + trim.off_capacitance(switch_w, trim.drain_f_per_um(table), fringe=floor.fringe_f))
+            + trim.off_capacitance(switch_w, trim.drain_f_per_um(table), fringe=floor.fringe_f, bottom=floor.bottom_f))
 
 
-def drawn_for(tables, swing, delay, load_f, bench_for, switch_w, pair_gmid):
-    sizes = stage.size(tables, stage.Target(swing_v=swing, delay_s=delay, load_f=load_f, pair_gmid=pair_gmid, name="ring stage"))
+def drawn_for(tables, swing, delay, load_f, bench_for, switch_w, pair_fingers):
+    sizes = stage.size(tables, stage.Target(swing_v=swing, delay_s=delay, load_f=load_f, tail_gmid=TAIL_GMID, name="ring stage"),
+                       pair_fingers=pair_fingers)
     return Drawn(sizes.target, sizes.load, sizes.pair_fingers, sizes.tail_fingers, sizes.tail_a, sizes.load_ohm,
                  bench_for(sizes), switch_w), sizes
 
@@ -282,7 +290,7 @@ def headroom_ratio(found, bounds, margin=FREQUENCY_MARGIN):
                picked["span"].span_hz / (bounds.span_hz * (1 + margin)))
 
 
-def search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_gmid, margin=FREQUENCY_MARGIN, start=None, pool=None):
+def search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_fingers, margin=FREQUENCY_MARGIN, start=None, pool=None):
     """The longest stage delay at the sizing point (so the least ring current) whose ring meets fmax and
     span at every point. Frequencies scale nearly as the inverse of the delay, so each step scales the
     delay by the ratio that the last one fell short or ran over, until it lands within SEARCH_TOLERANCE above."""
@@ -290,7 +298,7 @@ def search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_gmid,
     delay = start or 1 / (2 * stage.STAGES * 2 * bounds.fmax_hz)
     best = None
     for _ in range(SEARCH_STEPS):
-        drawn, sizes = drawn_for(tables, swing, delay, load_f, bench_for, switch_w, pair_gmid)
+        drawn, sizes = drawn_for(tables, swing, delay, load_f, bench_for, switch_w, pair_fingers)
         found = figures(tables, drawn, floor, points, pool)
         ratio = headroom_ratio(found, bounds, margin)
         if ratio >= 1 and (best is None or delay > best[0]):
@@ -338,18 +346,19 @@ def _size(tables, swing, floor, bench_for, points, bounds, margin, pool):
     ohm_um = max(trim.switch_ohm_um(tables.get(DEVICE, corner, temp), min(stage.VDD_RANGE)) for corner, temp in tables.points(DEVICE))
     switch_w = trim.drawn_finger(trim.switch_finger(ohm_um, 2 * bounds.fmax_hz, "high"))
 
-    # PAIR gm/ID for the start-up margin, with the first switch
+    # PAIR FINGERS for the start-up margin, with the first switch. Each finger more costs current, so
+    # the first count that holds gm R is the one of least current.
     tried, delay = [], None
-    for pair_gmid in PAIR_GMIDS:
+    for pair_fingers in PAIR_FINGERS:
         try:
-            delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_gmid, margin, delay, pool)
+            delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_fingers, margin, delay, pool)
         except SizingError as error:
-            tried.append(f"with the pair at gm/ID {pair_gmid:g}: {error}")
+            tried.append(f"with {pair_fingers} pair fingers: {error}")
             continue
         least = worst(found, bounds)["gain"]
         if least.gain >= stage.MARGIN_GAIN:
             break
-        tried.append(f"gm R {least.gain:.2f} at {where(least)} with the pair at gm/ID {pair_gmid:g}")
+        tried.append(f"gm R {least.gain:.2f} at {where(least)} with {pair_fingers} pair fingers")
     else:
         raise SizingError("no pair keeps the start-up margin: " + "; ".join(tried))
 
@@ -365,7 +374,7 @@ def _size(tables, swing, floor, bench_for, points, bounds, margin, pool):
             break
         widths.add(wanted)
         switch_w = wanted
-        delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_gmid, margin, delay, pool)
+        delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_fingers, margin, delay, pool)
     else:
         raise SizingError(f"the trim switch does not settle in {SWITCH_ROUNDS} rounds")
 
@@ -379,7 +388,7 @@ def _size(tables, swing, floor, bench_for, points, bounds, margin, pool):
     ron = ohm_um / (switch_w * max(trim.WEIGHTS))
     return {
         "drawn": drawn, "sizes": sizes, "figures": found, "heated": warm, "bounds": bounds, "tried": tried,
-        "heated_misses": shortfall(warm, bounds, 0.0),
+        "heated_misses": shortfall(warm, bounds, 0.0, 0.0),
         "switch": {"w_finger": switch_w, "ron_ohm": ron, "at": str(at.point), "fmax_hz": at.fmax_hz,
                    "ron_c_rad": ron * max(trim.WEIGHTS) * trim.unit_capacitance(at.point.cap) * 2 * math.pi * at.fmax_hz,
                    "msb_f": max(trim.WEIGHTS) * trim.unit_capacitance(at.point.cap)},

@@ -298,14 +298,15 @@ def solve(table, target, pair_fingers=None, tail_fingers=None, start=None):
     raise SizingError(f"{beyond}: the node capacitance did not settle in {ITERATIONS} iterations")
 
 
-def size(tables, target, point=SIZING_POINT):
-    """Size one stage at the sizing point of the tables, then give its figures with the drawn sizes."""
+def size(tables, target, point=SIZING_POINT, pair_fingers=None):
+    """Size one stage at the sizing point of the tables, then give its figures with the drawn sizes.
+    pair_fingers fixes the pair's fingers a side, which are otherwise rounded from the continuous width."""
     target.check()
     table = tables.get(DEVICE, *point)
 
     # CONTINUOUS SOLUTION, THEN WHOLE FINGERS
     continuous = solve(table, target)
-    pair_fingers = max(2, 2 * round(continuous.pair_fingers / 2))
+    pair_fingers = pair_fingers or max(2, 2 * round(continuous.pair_fingers / 2))
     fixed = solve(table, target, pair_fingers, tail_count(table, target, continuous.tail_a),
                   start=(continuous.node_f, continuous.kappa))
 

@@ -17,10 +17,10 @@ def unit_capacitance(corner="nominal"):
     return kit.mim_capacitance(UNIT_UM, UNIT_UM, corner)
 
 
-def switched_capacitance(corner="nominal", weights=WEIGHTS, fringe=0.0):
-    """Capacitance that every switch on puts on the node, Ron aside. fringe is the extracted coupling
-    from the node to the bottom plates, which the kit's MIM model leaves out and which switches with them."""
-    return sum(weights) * unit_capacitance(corner) + fringe
+def switched_capacitance(corner="nominal", weights=WEIGHTS, fringe=()):
+    """Capacitance that every switch on puts on the node, Ron aside. fringe holds each branch's extracted
+    coupling from the node to its bottom plates, which the kit's MIM model leaves out and which switches with them."""
+    return sum(weights) * unit_capacitance(corner) + sum(fringe)
 
 
 # SWITCH
@@ -59,14 +59,18 @@ def drawn_finger(width):
     return max(kit.grid_up(width), MIN_FINGER_UM)
 
 
-def off_capacitance(finger_um, drain_f_um, corner="nominal", weights=WEIGHTS, fringe=0.0):
-    """What the branches add to the node with every switch off: each branch's MIM, with its share of the
-    fringe by weight, in series with its switch drain."""
+def off_capacitance(finger_um, drain_f_um, corner="nominal", weights=WEIGHTS, fringe=(), bottom=()):
+    """What the branches add to the node with every switch off: each branch's MIM and fringe in series
+    with its switch drain and the rest of its bottom plate's extracted capacitance."""
     unit = unit_capacitance(corner)
+    fringe = list(fringe) or [0.0] * len(weights)
+    bottom = list(bottom) or [0.0] * len(weights)
+    if len(fringe) != len(weights) or len(bottom) != len(weights):
+        raise SizingError(f"{len(weights)} trim branches, but {len(fringe)} fringe and {len(bottom)} bottom plate figures")
     total = 0.0
-    for weight in weights:
-        mim, drain = weight * unit + fringe * weight / sum(weights), weight * finger_um * drain_f_um
-        total += mim * drain / (mim + drain)
+    for weight, edge, plate in zip(weights, fringe, bottom):
+        mim, below = weight * unit + edge, weight * finger_um * drain_f_um + plate
+        total += mim * below / (mim + below)
     return total
 
 

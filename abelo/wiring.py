@@ -12,7 +12,7 @@ CELL = "ring_vco"
 TOLERANCE = 0.10
 NODES = tuple(f"{side}{k}" for side in "pn" for k in range(8))
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-BOTTOM = re.compile(r"_bottom\d+$")     # a trim branch's bottom plate net, as the extracted netlist names it
+BOTTOM = re.compile(r"^x?trim_([pn]\d+)_bottom(\d+)$")   # a branch's bottom plate, as the extracted netlist names it
 
 
 class WiringError(SizingError):
@@ -33,13 +33,15 @@ def report_figure(report, cell=CELL):
 
 
 def node_wiring(netlist, nodes=NODES):
-    """Sum of the extracted capacitors on each named net, in fF, as {net: (floor, branch)}. A capacitor
-    to the bottom plate of a trim branch (the MIM's own fringe) switches with its branch, so it is kept
-    apart from the floor. Device lines are passed over."""
+    """The extracted capacitors of each ring node, in fF, as {net: (floor, fringe, bottoms)}. floor is
+    the sum on the net but for the capacitors to the bottom plates of its own trim branches (the MIM's
+    fringe, which switches with them). bottoms holds, for each branch, the rest of the capacitance of its
+    bottom plate, which is in series with the MIM while the switch is off. Device lines are passed over."""
     path = Path(netlist)
     if not path.is_file():
         raise WiringError(f"{path} is missing: no extracted netlist")
-    floor, branch = dict.fromkeys(nodes, 0.0), dict.fromkeys(nodes, 0.0)
+    floor, fringe = dict.fromkeys(nodes, 0.0), {net: {} for net in nodes}
+    bottoms = {net: {} for net in nodes}
     found = 0
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line[:1] in ("C", "c"):
@@ -53,14 +55,24 @@ def node_wiring(netlist, nodes=NODES):
             raise WiringError(f"{path}:{number}: capacitance {match[3]!r} is not a number") from None
         found += 1
         for net, other in ((match[1], match[2]), (match[2], match[1])):
+            plate = BOTTOM.match(other)
             if net in floor:
-                (branch if BOTTOM.search(other) else floor)[net] += value
+                if plate and plate[1] == net:
+                    fringe[net][int(plate[2])] = fringe[net].get(int(plate[2]), 0.0) + value
+                else:
+                    floor[net] += value
+            # between two bottom plates of one slice both follow the node while their switches are off
+            own, beside = BOTTOM.match(net), BOTTOM.match(other)
+            if own and own[1] in bottoms and other != own[1] and not (beside and beside[1] == own[1]):
+                bottoms[own[1]][int(own[2])] = bottoms[own[1]].get(int(own[2]), 0.0) + value
     if not found:
         raise WiringError(f"{path}: no extracted capacitors")
     empty = [net for net, value in floor.items() if value <= 0]
     if empty:
         raise WiringError(f"{path}: no wiring on {', '.join(empty)}")
-    return {net: (floor[net], branch[net]) for net in nodes}
+    branches = max([len(value) for value in fringe.values()] + [len(value) for value in bottoms.values()])
+    return {net: (floor[net], [fringe[net].get(k, 0.0) for k in range(branches)],
+                  [bottoms[net].get(k, 0.0) for k in range(branches)]) for net in nodes}
 
 
 def record(report, netlist, run, out):
@@ -73,7 +85,8 @@ def record(report, netlist, run, out):
     }
     nodes = node_wiring(netlist)
     data["node_fF"] = {net: round(value[0], 3) for net, value in nodes.items()}
-    data["branch_fF"] = {net: round(value[1], 3) for net, value in nodes.items()}
+    data["fringe_fF"] = {net: [round(part, 3) for part in value[1]] for net, value in nodes.items()}
+    data["bottom_fF"] = {net: [round(part, 3) for part in value[2]] for net, value in nodes.items()}
     files.write_text(out, json.dumps(data, indent=2) + "\n")
     return data
 
@@ -84,14 +97,16 @@ def load(path):
     try:
         data = json.loads(path.read_text())
         total, nodes, run = float(data["wiring_fF"]), {net: float(data["node_fF"][net]) for net in NODES}, str(data["run"])
-        branches = {net: float(data.get("branch_fF", {}).get(net, 0.0)) for net in NODES}
+        fringes = {net: [float(part) for part in data.get("fringe_fF", {}).get(net, [])] for net in NODES}
+        bottoms = {net: [float(part) for part in data.get("bottom_fF", {}).get(net, [])] for net in NODES}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise WiringError(f"{path}: no committed wiring to read ({error})") from None
     if not all(math.isfinite(value) and value > 0 for value in [total, *nodes.values()]):
         raise WiringError(f"{path}: a wiring figure is not a positive number")
-    if not all(math.isfinite(value) and value >= 0 for value in branches.values()):
+    parts = [part for table in (fringes, bottoms) for value in table.values() for part in value]
+    if not all(math.isfinite(part) and part >= 0 for part in parts):
         raise WiringError(f"{path}: a branch figure is negative or not a number")
-    return {"run": run, "wiring_fF": total, "node_fF": nodes, "branch_fF": branches}
+    return {"run": run, "wiring_fF": total, "node_fF": nodes, "fringe_fF": fringes, "bottom_fF": bottoms}
 
 
 def compare(committed, report, tolerance=TOLERANCE):

@@ -25,7 +25,7 @@ def test_ring_is_sized_for_the_trim_rows(sizes):
     assert predicted["ring_current_a"] == pytest.approx(8 * predicted["tail_a"])
     assert predicted["startup"]["least_gain"] >= stage.MARGIN_GAIN
     worst = trim["worst"]
-    assert worst["fmax_mhz"] >= 500 * 1.05 and worst["span_mhz"] >= 500 * 1.05 and worst["fmin_mhz"] <= 500 * 0.95
+    assert worst["fmax_mhz"] >= 500 * 1.05 and worst["span_mhz"] >= 500 * 1.05 and worst["fmin_mhz"] <= 500 * 0.85
     assert worst["least_gain"] >= stage.MARGIN_GAIN
     assert len(predicted["points"]) == len(predicted["points_with_resistor_tc"]) == 20
     # the least current: the narrowest span sits within the search's 1 percent of its bound with the margin

@@ -61,12 +61,12 @@ def test_worst_points_from_unequal_values_in_either_order(order):
 
 def test_shortfall_names_each_bound_just_past_its_margin():
     bounds = ring.Bounds(500e6, 500e6, 500e6)
-    high, low = 500e6 * (1 + ring.FREQUENCY_MARGIN), 500e6 * (1 - ring.FREQUENCY_MARGIN)
+    high, low = 500e6 * (1 + ring.FREQUENCY_MARGIN), 500e6 * (1 - ring.FMIN_MARGIN)
     assert ring.shortfall([figures(high + 1e3, 0.5e3)], bounds) == []
     assert [miss.split()[0] for miss in ring.shortfall([figures(high - 1e3, 0.5e3)], bounds)] == ["fmax", "span"]
     assert [miss.split()[0] for miss in ring.shortfall([figures(2 * high, high + 1e3)], bounds)] == ["span", "fmin"]
     assert ring.shortfall([figures(high + low - 1e3, low - 1e3)], bounds) == []
-    assert ring.shortfall([figures(high + low + 2e3, low + 1e3)], bounds) == ["fmin 475 MHz at tt, 27 C, 1.8 V"]
+    assert ring.shortfall([figures(high + low + 2e3, low + 1e3)], bounds) == ["fmin 425 MHz at tt, 27 C, 1.8 V"]
     assert ring.shortfall([figures(1100e6, 400e6, gain=1.49)], bounds) == ["gm R 1.49 at tt, 27 C, 1.8 V"]
     assert ring.shortfall([figures(1100e6, 400e6, gain=1.5)], bounds) == []
 
@@ -94,8 +94,9 @@ def test_trim_on_scales_fmax_by_the_floor(tables, block_sizes):
     drawn = drawn_from(block_sizes)
     floor = ring.Floor(8e-15, 15e-15, 0.99, 10.0)
     found = ring.at_point(tables, drawn, floor, ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62))
-    # fmin = fmax F / (F + C), with C the 15 units at the high corner
-    assert found.switched_f == pytest.approx(15 * kit.mim_capacitance(2, 2, "high"))
+    # fmin = fmax F / (F + C), with C the 15 units at the high corner less the off branches that they replace
+    off = trim.off_capacitance(drawn.switch_w, trim.drain_f_per_um(tables.get("nfet_01v8", "ss", 125)), "high")
+    assert found.switched_f == pytest.approx(15 * kit.mim_capacitance(2, 2, "high") - off)
     assert found.fmin_hz == pytest.approx(found.fmax_hz * found.node_off_f / (found.node_off_f + found.switched_f), rel=1e-9)
 
 
