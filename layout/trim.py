@@ -12,9 +12,11 @@ PITCH_Y = 5.06      # the generator's own pitch along the bottom plate contact
 NODE_WIDTH = 0.3    # metal4 of the top plates
 TRACK_WIDTH = 0.2   # metal2 of the bottom plates under the array
 TRACK_CLEAR = 0.4   # track centre to a riser centre
+OWN_CLEAR = 0.5     # the same to a track of the riser's own branch, whose via1 pad meets the riser's on one bus
 DROP = 0.9          # via2 of a bottom plate, above the unit's origin
 FINGER_SPACE = 0.27  # diffusion to diffusion between switch fingers
 SIDE_CLEAR = 0.35   # switch finger box to the guard ring, at the ends of the row
+PLACE_STEP = 0.05   # grid of the switch positions tried
 TRACK_SPAN = 0.9    # tracks of one column spread this far either side of its centre
 BRIDGE = 0.5        # metal3 between the bottom plates of neighbouring units of one branch
 BUS_PITCH = 0.8     # metal1 bottom plate buses between the switches and the array
@@ -93,7 +95,9 @@ class Bank:
         trim = sizes["trim"]
         self.unit = Unit(trim["unit"]["w"], trim["unit"]["l"])
         self.weights = list(trim["weights"])
-        self.switch = Finger(trim["switch"]["w_finger"], trim["switch"]["l"])
+        # one finger a branch, as wide as its weight in sized fingers, so that the extracted ring stays small
+        switch = trim["switch"]
+        self.switches = [Finger(snap(weight * switch["w_finger"]), switch["l"]) for weight in self.weights]
         used = pattern(self.weights)
         self.rows = max(row for row, _ in used) + 3
         self.columns = USED_COLUMNS + 2
@@ -104,27 +108,23 @@ class Bank:
         return self.branch.get((row, column), "vss")
 
     def place(self):
-        unit, switch = self.unit, self.switch
-        fingers = sum(self.weights)
+        unit, switches = self.unit, self.switches
+        smallest = min(switches, key=lambda finger: finger.w)
+        tallest = max(switches, key=lambda finger: finger.w)
 
-        # WIDTH: the array or the switch row, whichever is wider
-        array_width = (self.columns - 1) * PITCH_X + 2 * unit.half_x
-        self.finger_pitch = snap(2 * switch.half_diff + FINGER_SPACE)
-        row_span = (fingers - 1) * self.finger_pitch + 2 * switch.bbox[2]
-        ring_width = row_span + 2 * (SIDE_CLEAR + RING_WIDTH)
-        self.width = snap(max(array_width, ring_width))
-        self.ring_x = (snap((self.width - ring_width) / 2), snap((self.width + ring_width) / 2))
+        # WIDTH: the array, with the switch ring as wide
+        self.width = snap((self.columns - 1) * PITCH_X + 2 * unit.half_x)
+        self.ring_x = (0.0, self.width)
         self.x = [snap(self.width / 2 + (column - (self.columns - 1) / 2) * PITCH_X) for column in range(self.columns)]
 
-        # SWITCH ROW inside the guard ring
-        self.y_finger = snap(RING_WIDTH + CLEAR + switch.bbox[3])
-        # drain and source buses as far apart as the finger allows, the drain one next to the array
-        self.offset = snap(switch.w / 2 - 0.16)
-        if self.offset < 0.2 or switch.gate - self.offset < BUS + 0.14:
-            raise ValueError(f"trim_bank: switch finger width {switch.w} leaves no room for three buses")
-        self.ring_height = snap(self.y_finger + switch.bbox[3] + CLEAR + RING_WIDTH)
-        first = self.width / 2 - (fingers - 1) * self.finger_pitch / 2
-        self.finger_x = [snap(first + index * self.finger_pitch) for index in range(fingers)]
+        # SWITCH ROW inside the guard ring, every finger centred on one line
+        self.y_finger = snap(RING_WIDTH + CLEAR + tallest.bbox[3])
+        # drain and source buses as far apart as the narrowest finger allows, the drain one next to the array
+        self.offset = snap(smallest.w / 2 - 0.16)
+        if self.offset < 0.2 or smallest.gate - self.offset < BUS + 0.14:
+            raise ValueError(f"trim_bank: switch finger width {smallest.w} leaves no room for three buses")
+        self.ring_height = snap(self.y_finger + tallest.bbox[3] + CLEAR + RING_WIDTH)
+        self.finger_pitch = snap(2 * tallest.half_diff + FINGER_SPACE)
 
         # BUSES from the array tracks to the switch drains, one a branch, under the lowest dummy row
         self.y_bus = [snap(self.ring_height + BUS_FIRST + index * BUS_PITCH) for index in range(len(self.weights))]
@@ -143,7 +143,7 @@ class Bank:
             for index, net in enumerate(nets):
                 share = (index / (len(nets) - 1) - 0.5) * 2 if len(nets) > 1 else 0.0
                 self.offsets[column, net] = snap(share * TRACK_SPAN)
-        self.order, self.risers = self.switch_order()
+        self.order, self.finger_x = self.switch_places()
 
     def bridges(self):
         """Neighbouring units of one branch, whose bottom plates join on metal3 across the gap."""
@@ -180,39 +180,46 @@ class Bank:
     def track_x(self, column, net):
         return snap(self.x[column] + self.offsets[column, net])
 
-    def switch_order(self):
-        """Switches left to right, and the drain riser of each, clear of every track under the array.
-        Of the orders that work, the one with the shortest bottom plate buses."""
-        tracks = [self.track_x(column, net) for column, net in self.tracks]
-        drains = [x + self.switch.strip for x in self.finger_x]
+    def switch_places(self):
+        """Switches left to right and the x of each, so that every drain riser stands clear of the
+        tracks under the array. Of the orders tried, the one with the shortest bottom plate buses;
+        each switch takes the nearest free place to its tracks."""
+        strip = self.switches[0].strip
+        edge = RING_WIDTH + SIDE_CLEAR + self.switches[0].bbox[2]
+        steps = int((self.width - 2 * edge) / PLACE_STEP)
+        grid = [snap(edge + index * PLACE_STEP) for index in range(steps + 1)]
+
+        def clear(branch, x):
+            return all(abs(x + strip - self.track_x(column, net)) >= (OWN_CLEAR if net == branch else TRACK_CLEAR)
+                       for column, net in self.tracks)
+
+        def spread(branch, x):
+            mine = [self.track_x(column, net) for column, net in self.tracks if net == branch] + [x + strip]
+            return max(mine) - min(mine)
+
         best = None
         for order in itertools.permutations(range(len(self.weights))):
-            risers, start, span = {}, 0, 0.0
+            places, last, span = {}, -math.inf, 0.0
             for branch in order:
-                mine = [self.track_x(column, net) for column, net in self.tracks if net == branch]
-                free = [x for x in drains[start:start + self.weights[branch]]
-                        if all(abs(x - track) >= TRACK_CLEAR for track in tracks)]
-                if not free:
+                options = [x for x in grid if x >= last + self.finger_pitch - 1e-9 and clear(branch, x)]
+                if not options:
                     break
-                risers[branch] = snap(min(free, key=lambda x: max(mine + [x]) - min(mine + [x])))
-                span += max(mine + [risers[branch]]) - min(mine + [risers[branch]])
-                start += self.weights[branch]
+                places[branch] = last = min(options, key=lambda x: (round(spread(branch, x), 3), x))
+                span += spread(branch, last)
             else:
                 if best is None or span < best[0] - 1e-9:
-                    best = span, list(order), risers
+                    best = span, list(order), places
         if best is None:
             raise ValueError("trim_bank: no order of the switches leaves every drain riser clear of the array tracks")
         return best[1], best[2]
 
+    def riser(self, branch):
+        return snap(self.finger_x[branch] + self.switches[branch].strip)
+
     # PORTS in cell coordinates, for the ring
     def trim_ports(self):
         """x of each trim port on the bottom edge, by branch."""
-        ports, start = {}, 0
-        for branch in self.order:
-            xs = self.finger_x[start:start + self.weights[branch]]
-            ports[branch] = xs[len(xs) // 2]
-            start += self.weights[branch]
-        return ports
+        return {branch: self.finger_x[branch] for branch in self.order}
 
     def node_port(self):
         return self.x_node, self.height
@@ -221,13 +228,14 @@ class Bank:
 def draw(sizes, name="trim_bank"):
     bank = Bank(sizes)
     cell = Drawing(name)
-    unit, switch = bank.unit, bank.switch
+    unit = bank.unit
     h = bank.height
     left, right = bank.ring_x
 
     # DEVICES
     cell.device("unit", MIM, **unit.parameters())
-    cell.device("switch", NFET, **switch.parameters())
+    for branch, switch in enumerate(bank.switches):
+        cell.device(f"switch{branch}", NFET, **switch.parameters())
 
     # GUARD RING around the switches, which is also the cell's own substrate tap on vss
     cell.guard_ring(left, 0, right, bank.ring_height)
@@ -278,37 +286,30 @@ def draw(sizes, name="trim_bank"):
         cell.wire("m2", [(x, bottom), (x, bank.y[row] + DROP)], TRACK_WIDTH)
         cell.via1(x, bottom)
 
-    # SWITCH FINGERS: source left, drain right, gate pads down to the gate buses
+    # SWITCHES: source left, drain right, the gate pad below down to the trim port
     y_drain, y_source = bank.y_finger + bank.offset, bank.y_finger - bank.offset
-    y_gate = bank.y_finger - switch.gate
-    start = 0
     for branch in bank.order:
-        xs = bank.finger_x[start:start + bank.weights[branch]]
-        start += bank.weights[branch]
-        for index, x in enumerate(xs):
-            cell.place("switch", f"switch{branch}_{index}", x, bank.y_finger, switch.magic_box)
-            cell.via1(x - switch.strip, y_source)
-            cell.via1(x + switch.strip, y_drain)
-            # the generator's gate pads alone are under the metal1 minimum area
-            for side in (1, -1):
-                pad = bank.y_finger + side * switch.gate
-                cell.rect("m1", x - 0.18, pad - 0.13, x + 0.18, pad + 0.13)
-            cell.via1(x, y_gate, metal1="horizontal")
-        riser = bank.risers[branch]
-        drains = [x + switch.strip for x in xs] + [riser]
-        cell.wire("m2", [(min(drains), y_drain), (max(drains), y_drain)], BUS)
+        switch, x = bank.switches[branch], bank.finger_x[branch]
+        y_gate = bank.y_finger - switch.gate
+        cell.place(f"switch{branch}", f"switch{branch}", x, bank.y_finger, switch.magic_box)
+        cell.via1(x - switch.strip, y_source)
+        cell.via1(x + switch.strip, y_drain)
+        # the generator's gate pads alone are under the metal1 minimum area
+        for side in (1, -1):
+            pad = bank.y_finger + side * switch.gate
+            cell.rect("m1", x - 0.18, pad - 0.13, x + 0.18, pad + 0.13)
+        cell.via1(x, y_gate, metal1="horizontal")
+        cell.wire("m2", [(x, 0), (x, y_gate)], BUS)
+        riser = bank.riser(branch)
         cell.wire("m2", [(riser, y_drain), (riser, bank.y_bus[branch])], TRACK_WIDTH)
         cell.via1(riser, bank.y_bus[branch])
-        cell.wire("m2", [(min(xs), y_gate), (max(xs), y_gate)], BUS)
-        port = xs[len(xs) // 2]
-        cell.wire("m2", [(port, 0), (port, y_gate)], BUS)
     cell.wire("m2", [(left + ring_centre, y_source), (right - ring_centre, y_source)], BUS)
     cell.via1(left + ring_centre, y_source)
     cell.via1(right - ring_centre, y_source)
 
     # BUSES on metal1 between the tracks and the risers of each branch
     for branch, y in enumerate(bank.y_bus):
-        xs = [bank.track_x(column, net) for column, net in bank.tracks if net == branch] + [bank.risers[branch]]
+        xs = [bank.track_x(column, net) for column, net in bank.tracks if net == branch] + [bank.riser(branch)]
         cell.wire("m1", [(min(xs), y), (max(xs), y)], VIA)
 
     # PORTS

@@ -60,6 +60,25 @@ def test_trim_units_are_common_centroid():
         assert sum(row for row, _ in places) / weight == 2 and sum(column for _, column in places) / weight == 1
 
 
+TRIM = {"trim": {"unit": {"w": 2.0, "l": 2.0}, "weights": [1, 2, 4, 8], "switch": {"w_finger": 0.73, "l": 0.15}}}
+
+
+def test_each_trim_branch_has_one_switch_finger_of_its_whole_width():
+    bank = trim.Bank(TRIM)
+    assert [switch.w for switch in bank.switches] == [0.73, 1.46, 2.92, 5.84]
+    assert sorted(bank.order) == [0, 1, 2, 3] and len(set(bank.finger_x.values())) == 4
+    xs = [bank.finger_x[branch] for branch in bank.order]
+    assert all(after - before >= bank.finger_pitch - 1e-9 for before, after in zip(xs, xs[1:]))
+
+
+def test_switch_drains_keep_clear_of_the_array_tracks():
+    bank = trim.Bank(TRIM)
+    for branch in bank.order:
+        for column, net in bank.tracks:
+            gap = abs(bank.riser(branch) - bank.track_x(column, net))
+            assert gap >= (trim.OWN_CLEAR if net == branch else trim.TRACK_CLEAR) - 1e-9
+
+
 def test_trim_pattern_refuses_weights_that_do_not_pair():
     with pytest.raises(ValueError, match="do not pair"):
         trim.pattern([1, 3, 5])
