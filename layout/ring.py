@@ -1,26 +1,27 @@
 from layout.draw import RING_M1, RING_WIDTH, Drawing, length, snap
 from layout.stage import BUS, CLEAR, NFET, PIN_INNER, PIN_OUTER, PIN_WIDTH, Finger
-from layout.trim import DROP, MIM, NODE_WIDTH, TRACK_WIDTH
+from layout.trim import PITCH_X
 
-GAP = 2.0           # between columns, across the fold and out to the spines, so that every link is this long
+GAP = 2.0           # least gap between columns and across the fold; every link is as long as the gap
 MARGIN = 1.2        # trim lines to the outer ring, above and below
 LINK_TOLERANCE = 0.05  # um, between any two links once the crossing's jog is taken off the closing one
 STUB_WIDTH = 0.3    # metal3 and metal4 of the trim stubs
-SPREAD = 1.5        # p and n stubs either side of the channel centre, with the vss shield between
-TURN = 0.4          # a stub's turn to the edge of its slice
-SHIELD_GAP = 0.4    # stub to shield where the shield passes between the two turns
+CHANNEL = 1.0       # stage edge to the shield, with the stubs either side
+SPREAD = 1.5        # p and n stubs either side of the shield
+TURN = 0.4          # stage top edge to the stub turns
+RISE = 0.6          # stub turns up to the slices' node ports
 LINE_PITCH = 0.7    # trim lines
 SPINE_CLEAR = 2.0   # gap to the ibias spine, so that the last stub of the bottom row keeps clear of it
 TIE = 3.8           # shield tie to the stage rings, up from the fold side
-SLICE_ORIENTATIONS = {(True, False): None, (True, True): "v", (False, False): 180, (False, True): "h"}
+SLICE_ORIENTATIONS = {(True, "n"): "v", (True, "p"): 180, (False, "n"): "h", (False, "p"): None}
 
 
 class Ring:
     """Two rows of four stages. The top row runs left to right, the bottom row is turned by 180 degrees
     and runs back, so stage 3 drives stage 4 and stage 7 drives stage 0 straight across the fold.
 
-    Each stage has its two trim slices on its far side from the fold, in two tiers over its column.
-    Positions named in the stage's frame are in stage cell coordinates, extended past the cell."""
+    Each stage has its two trim slices side by side on its far side from the fold, their node ports
+    facing it. Positions named in the stage's frame are in stage cell coordinates, extended past the cell."""
 
     def __init__(self, sizes, stage, bank):
         self.stage, self.bank = stage, bank
@@ -33,37 +34,39 @@ class Ring:
         if mirror["fingers"] != 1:
             raise ValueError("ring_vco: the mirror is drawn as one finger")
         self.mirror = Finger(mirror["w_finger"], mirror["l"])
-        self.pitch = snap(stage.width + GAP)
+
+        # two slices a column, their outer dummy units one array pitch from the next slice's
+        self.space = snap(PITCH_X - 2 * bank.unit.half_x)
+        self.gap = snap(max(GAP, 2 * (bank.width + self.space) - stage.width))
+        self.pitch = snap(stage.width + self.gap)
         self.frame()
 
-        # the end columns reach past the gap after the row's last stage
-        end = self.x_end + bank.unit.half_x + 1.0
+        # the p slice of a row's last stage reaches past it
+        end = self.x_reach + 1.0
         self.x_mirror = snap(RING_WIDTH + CLEAR + self.mirror.bbox[2])
         self.x_ibias = snap(self.x_mirror + self.mirror.bbox[2] + CLEAR)
-        self.x0 = snap(max(self.x_ibias + GAP + SPINE_CLEAR, RING_WIDTH + end - stage.width))
+        self.x0 = snap(max(self.x_ibias + self.gap + SPINE_CLEAR, RING_WIDTH + end - stage.width))
         self.x_vdd = snap(self.x0 + (self.columns - 1) * self.pitch + end)
         self.x_trim = [snap(self.x_vdd + 1.0 + bit * LINE_PITCH) for bit in range(self.bits)]
         self.width = snap(self.x_trim[-1] + 1.0 + RING_WIDTH)
         self.y_bottom = snap(RING_WIDTH + MARGIN + self.top - stage.height)
-        self.y_top = snap(self.y_bottom + stage.height + GAP)
+        self.y_top = snap(self.y_bottom + stage.height + self.gap)
         self.height = snap(self.y_top + self.top + MARGIN + RING_WIDTH)
-        self.y_mirror = snap(self.y_bottom + stage.height + GAP / 2)
+        self.y_mirror = snap(self.y_bottom + stage.height + self.gap / 2)
 
     def frame(self):
-        """Stubs, tiers and trim lines in the stage's frame. The n stub turns into the first tier and
-        the p stub into the second, one step and one shield higher, because outp sits one step further
-        from the fold than outn and the n stub drops the shield's height back to its port. Both stubs
-        are then equally long."""
+        """Stubs, slices and trim lines in the stage's frame. Both stubs rise beside the stage and turn
+        away from each other under the slices, n to the left and p to the right. The p slice stands one
+        step further out than the n slice, because outp sits one step further from the fold, so both
+        stubs are equally long."""
         stage, bank = self.stage, self.bank
         w, h = stage.width, stage.height
         pins = stage.pins()
         self.y_n, self.y_p = pins["outn"][1], pins["outp"][1]
         step = snap(self.y_p - self.y_n)
-        if step < 2 * STUB_WIDTH:
-            raise ValueError(f"ring_vco: outp and outn {step} um apart leave no room for the stub turns")
 
-        # CHANNEL over the gap after the stage, n on its inner side, p on its outer side
-        self.centre = snap(w + GAP / 2)
+        # CHANNEL beside the stage output, n on its inner side, p on its outer side
+        self.centre = snap(w + CHANNEL)
         self.x_n, self.x_p = snap(self.centre - SPREAD), snap(self.centre + SPREAD)
         self.x_p_via = snap(w - 0.1)
         self.x_n_via = snap(self.x_n - (self.x_p - self.x_p_via))
@@ -71,22 +74,21 @@ class Ring:
         if not min(drains["A"]) + 0.2 <= self.x_n_via <= w - stage.x_cross - 0.2:
             raise ValueError(f"ring_vco: the n stub's via at {self.x_n_via} um is off the outn bus")
 
-        # TIERS: the first with its node port on top, the second flipped, its port facing it
-        lines = LINE_PITCH * (self.bits + 1)
-        self.y_lines = [snap(h + LINE_PITCH * (bit + 1)) for bit in range(self.bits)]
-        self.y_tier = snap(h + lines)
-        shield = snap(max(0.0, 2 * (STUB_WIDTH + SHIELD_GAP) - step))
-        self.y_turn_n = snap(self.y_tier + bank.height + TURN + shield)
-        self.y_turn_p = snap(self.y_turn_n + step + shield)
-        self.y_shield = snap((self.y_turn_n + self.y_turn_p) / 2)
-        self.y_tier2 = snap(self.y_turn_p + TURN)
-        self.y_lines2 = [snap(self.y_tier2 + bank.height + LINE_PITCH * (bit + 1)) for bit in range(self.bits)]
-        self.top = snap(self.y_tier2 + bank.height + lines)
-        self.x_tier = snap(self.centre - (self.pitch - bank.width) / 2 - bank.width)
-        self.x_tier2 = snap(self.x_tier + self.x_p - self.x_n)
-        self.x_end = snap(self.x_tier + self.pitch + bank.x[0])
-        if self.x_tier < 0.5 or self.x_tier + bank.width > self.centre - SPREAD - STUB_WIDTH - 0.3:
-            raise ValueError(f"ring_vco: a trim slice {bank.width} um wide leaves no channel beside a stage {w} um wide")
+        # SLICES: n unturned, p turned over left to right, both ports on their edge nearest the channel
+        self.y_turn = snap(h + TURN)
+        self.y_tier = snap(self.y_turn + RISE)
+        inner = (self.space - step) / 2
+        self.x_slice_n = snap(self.centre - inner - bank.width)
+        self.x_slice_p = snap(self.centre + inner + step)
+        x_port = bank.node_port()[0]
+        self.n_port = snap(self.x_slice_n + x_port)
+        self.p_port = snap(self.x_slice_p + bank.width - x_port)
+        if self.n_port > self.x_n - STUB_WIDTH or self.p_port < self.x_p + STUB_WIDTH:
+            raise ValueError("ring_vco: a slice's node port lies over the channel")
+        self.x_reach = snap(self.x_slice_p + bank.width)
+        edge = snap(self.y_tier + bank.height)
+        self.y_lines = [snap(edge + LINE_PITCH * (bit + 1)) for bit in range(self.bits)]
+        self.top = snap(edge + LINE_PITCH * (self.bits + 1))
 
     def slot(self, k):
         """Column, and whether the stage sits in the top row."""
@@ -133,7 +135,7 @@ class Ring:
         low = snap(self.y_bottom + self.stage.height)
         high = self.y_top
         if net == "p":
-            middle = snap(low + GAP / 2)
+            middle = snap(low + self.gap / 2)
             return [([(x_from, low), (x_from, middle), (x_to, middle), (x_to, high)], "m2")]
         dip, rise = snap(low + 0.45), snap(high - 0.45)
         return [([(x_from, low), (x_from, dip)], "m2"),
@@ -143,33 +145,31 @@ class Ring:
     def stubs(self):
         """The trim stub of each ring node, from the stage output to its slice's node port, in the
         stage's frame: {"n": [(points, layer), ...], "p": ...}."""
-        x_port, y_port = self.bank.node_port()
-        n_port, p_port = snap(self.x_tier + x_port), snap(self.x_tier2 + x_port)
         return {
             "n": [([(self.x_n_via, self.y_n), (self.x_n, self.y_n)], "m3"),
-                  ([(self.x_n, self.y_n), (self.x_n, self.y_turn_n), (n_port, self.y_turn_n),
-                    (n_port, self.y_tier + y_port)], "m4")],
+                  ([(self.x_n, self.y_n), (self.x_n, self.y_turn), (self.n_port, self.y_turn),
+                    (self.n_port, self.y_tier)], "m4")],
             "p": [([(self.x_p_via, self.y_p), (self.x_p, self.y_p)], "m3"),
-                  ([(self.x_p, self.y_p), (self.x_p, self.y_turn_p), (p_port, self.y_turn_p),
-                    (p_port, self.y_tier2)], "m4")],
+                  ([(self.x_p, self.y_p), (self.x_p, self.y_turn), (self.p_port, self.y_turn),
+                    (self.p_port, self.y_tier)], "m4")],
         }
 
-    def end_column(self):
-        """Dummy units where the first column of a next stage's slice would stand, in the stage's frame,
-        so that the p stub of a row's last stage has the same neighbour as every other p stub."""
-        return [(self.x_end, snap(self.y_tier + y)) for y in self.bank.y]
-
     def shield(self):
-        """The vss shield between the two stubs of a node, up the channel and along under the p turn."""
-        x_port = snap(self.x_tier2 + self.bank.node_port()[0])
-        return [(self.centre, TIE), (self.centre, self.y_shield), (snap(x_port - STUB_WIDTH), self.y_shield)]
+        """The vss shield between the two stubs of a node, up the channel to their turns."""
+        return [(self.centre, TIE), (self.centre, self.y_turn)]
 
     def slices(self, k):
-        """Instance name, origin and orientation of stage k's two slices, n in the first tier."""
+        """Instance name, origin and orientation of stage k's two slices."""
         top = self.slot(k)[1]
-        bank = self.bank
-        return [(f"trim_n{k}", self.point(k, self.x_tier, self.y_tier), SLICE_ORIENTATIONS[top, False]),
-                (f"trim_p{k}", self.point(k, self.x_tier2, self.y_tier2 + bank.height), SLICE_ORIENTATIONS[top, True])]
+        y = self.y_tier + self.bank.height
+        return [(f"trim_n{k}", self.point(k, self.x_slice_n, y), SLICE_ORIENTATIONS[top, "n"]),
+                (f"trim_p{k}", self.point(k, self.x_slice_p + self.bank.width, y), SLICE_ORIENTATIONS[top, "p"])]
+
+    def trim_ports(self):
+        """x of each slice's trim ports in the stage's frame, {net: {bit: x}}, on the slices' far edge."""
+        ports = self.bank.trim_ports()
+        return {"n": {bit: snap(self.x_slice_n + x) for bit, x in ports.items()},
+                "p": {bit: snap(self.x_slice_p + self.bank.width - x) for bit, x in ports.items()}}
 
 
 def link_lengths(routes):
@@ -220,42 +220,22 @@ def draw(sizes, stage, bank, cells, slice_cell="trim_bank"):
         for instance, (x, y), orientation in ring.slices(k):
             cell.instance(slice_cell, instance, x, y, orientation)
 
-    # GUARD RING, and vss from every stage and slice ring to it
+    # GUARD RING, and vss from every slice ring out to it and from every stage ring along the ties
     cell.guard_ring(0, 0, ring.width, ring.height)
     outer = ring.top + MARGIN + RING_WIDTH
+    edge = ring.y_tier + bank.height
     for k in range(ring.count):
-        for offset in (bank.width / 4, 3 * bank.width / 4):
-            x = ring.x_tier + offset
-            cell.rect("m1", *ring.point(k, x - 0.5, h - RING_M1[1]), *ring.point(k, x + 0.5, ring.y_tier + RING_M1[1]))
-            x = ring.x_tier2 + offset
-            cell.rect("m1", *ring.point(k, x - 0.5, ring.y_tier2 + bank.height - RING_M1[1]),
-                      *ring.point(k, x + 0.5, outer - RING_M1[0]))
+        for x_slice in (ring.x_slice_n, ring.x_slice_p):
+            for offset in (bank.width / 4, 3 * bank.width / 4):
+                x = x_slice + offset
+                cell.rect("m1", *ring.point(k, x - 0.5, edge - RING_M1[1]), *ring.point(k, x + 0.5, outer - RING_M1[0]))
         # the shield's tie joins the stage's ring to the next one, or to the outer ring at a row's end
-        end = w + GAP + RING_M1[1]
+        end = w + ring.gap + RING_M1[1]
         cell.rect("m1", *ring.point(k, w - RING_M1[1], TIE - 0.15), *ring.point(k, end, TIE + 0.15))
         if k in (ring.columns - 1, ring.count - 1):
             x, y = ring.point(k, end, TIE)
             far = ring.width - RING_M1[0] if ring.slot(k)[1] else RING_M1[0]
             cell.rect("m1", x, y - 0.15, far, y + 0.15)
-
-    # END COLUMNS of dummy units after each row's last stage, on vss through the outer ring
-    unit = bank.unit
-    pad_y = unit.pad[1]
-    cell.device("unit", MIM, **unit.parameters())
-    for k in (ring.columns - 1, ring.count - 1):
-        column = ring.end_column()
-        for index, (x, y) in enumerate(column):
-            turn = 270 if ring.slot(k)[1] else 90
-            cell.place("unit", f"end{k}_{index}", *ring.point(k, x, y), unit.magic_box, orientation=turn)
-            cell.rect("m4", *ring.point(k, x - NODE_WIDTH / 2, y + unit.cap_y + pad_y - 0.05),
-                      *ring.point(k, x + NODE_WIDTH / 2, y + unit.strip_y))
-            cell.via2(*ring.point(k, x, y + DROP), metal2="vertical")
-        low = snap(ring.y_tier + 1.0)
-        cell.wire("m2", [ring.point(k, ring.x_end, low), ring.point(k, ring.x_end, column[-1][1] + DROP)], TRACK_WIDTH)
-        x, y = ring.point(k, ring.x_end, low)
-        cell.via1(x, y)
-        far = ring.width - RING_M1[0] if ring.slot(k)[1] else RING_M1[0]
-        cell.rect("m1", x, y - 0.3, far, y + 0.3)
 
     # LINKS
     routes, jogs = ring.links()
@@ -280,23 +260,22 @@ def draw(sizes, stage, bank, cells, slice_cell="trim_bank"):
         cell.stack(*ring.point(k, ring.centre, TIE), 1, 4)
         cell.wire("m4", [ring.point(k, *p) for p in ring.shield()], STUB_WIDTH)
 
-    # TRIM LINES under each tier's switch edge, and spines past the vdd spine
-    ports = bank.trim_ports()
+    # TRIM LINES along the slices' far edge, and spines past the vdd spine
+    ports = ring.trim_ports()
     junctions = {bit: [] for bit in range(ring.bits)}
     for row in (range(ring.columns), range(ring.columns, ring.count)):
-        for lines, x_tier, edge in ((ring.y_lines, ring.x_tier, ring.y_tier),
-                                    (ring.y_lines2, ring.x_tier2, ring.y_tier2 + bank.height)):
-            for bit, y_line in enumerate(lines):
-                ends = []
-                for k in row:
-                    x, y = ring.point(k, x_tier + ports[bit], y_line)
-                    cell.wire("m2", [ring.point(k, x_tier + ports[bit], edge), (x, y)], BUS)
+        for bit, y_line in enumerate(ring.y_lines):
+            ends = []
+            for k in row:
+                for net in ("n", "p"):
+                    x, y = ring.point(k, ports[net][bit], y_line)
+                    cell.wire("m2", [ring.point(k, ports[net][bit], edge), (x, y)], BUS)
                     cell.via2(x, y, metal2="vertical", pad=0.33)
                     ends.append(x)
-                spine = ring.x_trim[bit]
-                cell.wire("m3", [(min(ends), y), (spine, y)], STUB_WIDTH)
-                cell.via2(spine, y, metal2="vertical", pad=0.33)
-                junctions[bit].append(y)
+            spine = ring.x_trim[bit]
+            cell.wire("m3", [(min(ends), y), (spine, y)], STUB_WIDTH)
+            cell.via2(spine, y, metal2="vertical", pad=0.33)
+            junctions[bit].append(y)
     for bit, ys in junctions.items():
         cell.wire("m2", [(ring.x_trim[bit], min(ys)), (ring.x_trim[bit], max(ys))], BUS)
 
