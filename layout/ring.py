@@ -6,13 +6,13 @@ GAP = 2.0           # least gap between columns and across the fold; every link 
 MARGIN = 1.2        # trim lines to the outer ring, above and below
 LINK_TOLERANCE = 0.05  # um, between any two links once the crossing's jog is taken off the closing one
 STUB_WIDTH = 0.3    # metal3 and metal4 of the trim stubs
-CHANNEL = 1.0       # stage edge to the shield, with the stubs either side
+CHANNEL = 0.5       # stage edge to the shield, with the stubs either side
 SPREAD = 1.5        # p and n stubs either side of the shield
 TURN = 0.4          # stage top edge to the stub turns
 RISE = 0.6          # stub turns up to the slices' node ports
 LINE_PITCH = 0.7    # trim lines
 SPINE_CLEAR = 2.0   # gap to the ibias spine, so that the last stub of the bottom row keeps clear of it
-TIE = 3.8           # shield tie to the stage rings, up from the fold side
+TIE = 0.8           # shield tie to the stage rings, above the p stub's metal3
 SLICE_ORIENTATIONS = {(True, "n"): "v", (True, "p"): 180, (False, "n"): "h", (False, "p"): None}
 
 
@@ -64,6 +64,7 @@ class Ring:
         pins = stage.pins()
         self.y_n, self.y_p = pins["outn"][1], pins["outp"][1]
         step = snap(self.y_p - self.y_n)
+        self.y_tie = snap(self.y_p + TIE)
 
         # CHANNEL beside the stage output, n on its inner side, p on its outer side
         self.centre = snap(w + CHANNEL)
@@ -156,7 +157,7 @@ class Ring:
 
     def shield(self):
         """The vss shield between the two stubs of a node, up the channel to their turns."""
-        return [(self.centre, TIE), (self.centre, self.y_turn)]
+        return [(self.centre, self.y_tie), (self.centre, self.y_turn)]
 
     def slices(self, k):
         """Instance name, origin and orientation of stage k's two slices."""
@@ -231,9 +232,9 @@ def draw(sizes, stage, bank, cells, slice_cell="trim_bank"):
                 cell.rect("m1", *ring.point(k, x - 0.5, edge - RING_M1[1]), *ring.point(k, x + 0.5, outer - RING_M1[0]))
         # the shield's tie joins the stage's ring to the next one, or to the outer ring at a row's end
         end = w + ring.gap + RING_M1[1]
-        cell.rect("m1", *ring.point(k, w - RING_M1[1], TIE - 0.15), *ring.point(k, end, TIE + 0.15))
+        cell.rect("m1", *ring.point(k, w - RING_M1[1], ring.y_tie - 0.15), *ring.point(k, end, ring.y_tie + 0.15))
         if k in (ring.columns - 1, ring.count - 1):
-            x, y = ring.point(k, end, TIE)
+            x, y = ring.point(k, end, ring.y_tie)
             far = ring.width - RING_M1[0] if ring.slot(k)[1] else RING_M1[0]
             cell.rect("m1", x, y - 0.15, far, y + 0.15)
 
@@ -257,7 +258,7 @@ def draw(sizes, stage, bank, cells, slice_cell="trim_bank"):
             cell.wire("m3", [ring.point(k, *p) for p in m3], STUB_WIDTH)
             cell.via3(*ring.point(k, *m4[0]))
             cell.wire("m4", [ring.point(k, *p) for p in m4], STUB_WIDTH)
-        cell.stack(*ring.point(k, ring.centre, TIE), 1, 4)
+        cell.stack(*ring.point(k, ring.centre, ring.y_tie), 1, 4)
         cell.wire("m4", [ring.point(k, *p) for p in ring.shield()], STUB_WIDTH)
 
     # TRIM LINES along the slices' far edge, and spines past the vdd spine

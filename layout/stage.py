@@ -103,7 +103,7 @@ class Stage:
 
         # PAIR: dummy, then A B B A ..., then dummy
         self.y_pair = snap(RING_WIDTH + CLEAR + pair.bbox[3])
-        self.track = snap(min(0.5, pair.w / 2 - VIA / 2 - 0.03))
+        self.track = snap(min(0.7, pair.w / 2 - VIA / 2 - 0.03))
         if self.track < BUS + 0.14:
             raise ValueError(f"cml_stage: pair finger width {pair.w} leaves no room for three buses")
         self.y_outer = snap(self.y_pair + self.track)

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout import guard, ring, trim  # noqa: E402
+from layout import guard, ring, stage, trim  # noqa: E402
 
 SIZES = "build/sizes/lo_core.json"
 LEFT_OUT = shutil.ignore_patterns(".git", "build", ".venv*", "__pycache__", ".pytest_cache")
@@ -61,6 +61,13 @@ def test_trim_units_are_common_centroid():
 
 
 TRIM = {"trim": {"unit": {"w": 2.0, "l": 2.0}, "weights": [1, 2, 4, 8], "switch": {"w_finger": 0.73, "l": 0.15}}}
+RING = {**TRIM, "stages": 8, "ring": {"mirror": {"fingers": 1, "w_finger": 4.0, "l": 1.0}},
+        "stage": {"pair": {"fingers": 4, "w_finger": 2.0, "l": 0.15}, "tail": {"fingers": 10, "w_finger": 4.0, "l": 1.0},
+                  "load": {"device": "res_xhigh_po_2p85", "w": 2.85, "l": 1.92}}}
+
+
+def ring_frame():
+    return ring.Ring(RING, stage.Stage(RING), trim.Bank(RING))
 
 
 def test_each_trim_branch_has_one_switch_finger_of_its_whole_width():
@@ -82,6 +89,36 @@ def test_switch_drains_keep_clear_of_the_array_tracks():
 def test_trim_pattern_refuses_weights_that_do_not_pair():
     with pytest.raises(ValueError, match="do not pair"):
         trim.pattern([1, 3, 5])
+
+
+def test_slices_of_a_column_stand_side_by_side_at_the_array_pitch():
+    frame = ring_frame()
+    width = frame.bank.width
+    assert frame.space == 1.2
+    assert frame.x_slice_p - (frame.x_slice_n + width) >= frame.space - 1e-9
+    assert frame.x_slice_n + frame.pitch - (frame.x_slice_p + width) >= frame.space - 1e-9
+    assert frame.y_tier > frame.stage.height
+
+
+def test_stubs_are_equal_and_end_on_the_node_ports():
+    frame = ring_frame()
+    stubs = frame.stubs()
+    lengths = ring.check_stubs(stubs)
+    assert abs(lengths["p"] - lengths["n"]) <= ring.LINK_TOLERANCE and lengths["p"] < 30
+    assert stubs["n"][-1][0][-1] == (frame.n_port, frame.y_tier)
+    assert stubs["p"][-1][0][-1] == (frame.p_port, frame.y_tier)
+    # the shield stands between the two stubs as far as their turns
+    (x, low), (_, high) = frame.shield()
+    assert frame.x_n < x < frame.x_p and high == frame.y_turn
+
+
+def test_every_link_is_as_long_as_the_gap():
+    frame = ring_frame()
+    routes, jogs = frame.links()
+    lengths = ring.check_links(routes, jogs)
+    for k, wires in lengths.items():
+        for value in wires.values():
+            assert abs(value - jogs[k] - frame.gap) <= ring.LINK_TOLERANCE
 
 
 def test_stub_check_fails_on_a_longer_stub():
