@@ -75,12 +75,15 @@ predicts fmax of 499 MHz at 38.0 fF a node. The first cut of the previous releas
 Layout
 ------
 
-cml_stage is 19.3 by 15.0 um. The pair is one row of fingers (dummy, A, B, B, A, dummy), beside it
-the loads (dummy, Rp, Rn, dummy), and the six tail fingers form a row above. A p+ guard ring
-around the cell is also its substrate tap. Dummies have every terminal on one supply, so LVS drops
-them as shorted.
+cml_stage is 29.4 by 16.2 um. The pair is one row of fingers (dummy, A B B A A B B A, dummy),
+beside it the loads (dummy, Rp, Rn, dummy), and the ten tail fingers form a row above. The outp
+and outn buses run 0.7 um either side of the tail bus. At 0.5 um they put 0.2 fF more on
+each node to the tail and 0.35 fF more between p and n. At 0.84 um the p to n coupling fell by
+another 0.17 fF, but the coupling to the neighbouring stage's node grew and the node floor rose by
+0.1 fF. A p+ guard ring around the cell is also its substrate tap. Dummies have every terminal on
+one supply, so LVS drops them as shorted.
 
-trim_bank is 16.8 by 38.8 um. Its 15 units of cap_mim_m3_1 are drawn one at a time by Magic's
+trim_bank is 16.8 by 43.3 um. Its 15 units of cap_mim_m3_1 are drawn one at a time by Magic's
 generator, 2 um square and turned so that each bottom plate contact lies above its plate. The
 generator's own arrays join the bottom plates of a column, and we need four separate branches, so
 the units are placed and wired here. They stand in five rows of three inside a ring of 20 dummy
@@ -101,51 +104,52 @@ the MSB, d a dummy)::
   through the top dummy row, where the node port is.
 - Neighbouring units of one branch join their bottom plates with a met3 bridge across the gap.
   Each branch then drops through via2 to the fewest and shortest met2 tracks that reach every
-  bridged group, and its tracks meet on a met1 bus above the switches. Long tracks were the
-  largest routed load on the bottom plates, and the bridges cut the slice's wiring from 63 to
-  55 fF.
+  bridged group, and its tracks meet on a met1 bus above the switches.
 - The dummy rows are joined on met4 to the dummy columns, whose met2 tracks tie every dummy to the
   guard ring. No vss track runs beside a bottom plate track.
-- The switch fingers (one a unit, width from the sizes JSON) stand in one row inside a p+ guard
-  ring, which is also the cell's substrate tap. The switches are ordered so that every drain
-  riser keeps 0.4 um clear of the array tracks and the buses are shortest. A finger must be at
-  least 0.72 um wide to carry the drain and source buses.
+- Each branch has one switch finger as wide as its weight in sized fingers (0.73, 1.46, 2.92 and
+  5.84 um), so a slice holds four transistors and the extracted ring 64 of them. With one finger
+  a unit it held 240, and one run of the extracted ring took several times as long as one of the
+  schematic. LVS merges the schematic's m fingers and compares their total width.
+- The fingers are centred on one line inside a p+ guard ring as wide as the slice, which is also
+  the cell's substrate tap. The narrowest finger sets the drain and source buses and must be at
+  least 0.72 um wide. Every drain riser keeps 0.4 um clear of the array tracks and 0.5 um of its
+  own branch's track, whose via1 pad meets the riser's on the same bus. Of the orders that fit,
+  the one with the shortest buses is used.
 
-ring_vco is 101.8 by 209.4 um. Stages 0 to 3 run left to right in the top row and stages 4 to 7 are
-turned by 180 degrees and run back below, so that stage 3 drives stage 4 and stage 7 drives stage 0
-straight across the fold. Every link is a 2.0 um wire, and the crossed link adds a 0.7 um jog where
-one line passes under the other. The ring wiring stays on li1, met1 and met2, and the trim stubs
+ring_vco is 181.6 by 137.9 um. Stages 0 to 3 run left to right in the top row and stages 4 to 7
+are turned by 180 degrees and run back below, so that stage 3 drives stage 4 and stage 7 drives
+stage 0 straight across the fold. The ring wiring stays on li1, met1 and met2, and the trim stubs
 use met3 and met4. The layout build fails when a guard ring is missing or open, also round any of
-the 16 slices, or when two links differ by more than 0.05 um once the jog is taken off.
+the 16 slices, or when two links differ by more than 0.05 um once the crossing's 0.7 um jog is
+taken off.
 
-Each stage has its two slices on its far side from the fold, in two tiers over its own column.
-The slice of nk stands in the first tier, and the slice of pk stands in the second, turned over so
-that the two node ports face each other across a 2.6 um gap.
+Each stage has its two slices side by side on its far side from the fold, with their node ports
+facing the stage across a 1.0 um corridor. The slice of nk stands over the stage and the slice of
+pk is turned over left to right and stands beside it, over the gap and the next stage. Eight
+slices a row at the array pitch set the column pitch to 36.0 um, so every link is a 6.6 um wire.
 
-- Both stubs leave the stage output on met3 and rise on met4 in the channel over the gap after the
-  stage, n on the inner side and p on the outer side. The p stub turns 1.4 um higher than the n
-  stub, which makes up for outp sitting 1.0 um further from the fold and for the longer drop from
-  the n turn to its port.
-- Every node therefore carries the same 66.8 um stub (2.6 um of met3, the rest met4), and the
-  build fails when the p and n stubs differ by more than 0.05 um on any layer.
-- A vss shield on met4 runs between the two stubs of a node, up the channel and on between their
-  turns, so that p and n never run side by side. In a trial without the shield the p-to-n
-  coupling grew from 2.2 to 3.8 fF a node, which costs more than the 2.6 fF that the shield adds
-  to vss.
-- A column of dummy units stands after the last stage of each row, where the next slice would be.
-  Without it the p stubs of stages 3 and 7 lacked a neighbour and carried about 1.2 fF less.
-- trim0 to trim3 run on met3 lines along each tier's switch edge and join on met2 spines at the
-  right. Each slice ring is strapped on met1 to its stage's ring or to the outer ring, and the
-  shield ties join the stage rings across the gaps.
+- Both stubs leave the stage output on 2.1 um of met3 and rise on met4 at the stage edge, n
+  on the inner side and p on the outer side, then turn away from each other under the slices. The
+  p slice stands 1.4 um further out than the n slice, which makes up for outp sitting 1.4 um
+  further from the fold. Every node carries the same 22.6 um stub, and the build fails when the p
+  and n stubs differ by more than 0.05 um on any layer.
+- A vss shield on met4 runs up between the two stubs of a node as far as their turns, so that p
+  and n never run side by side. We tried it on met3. The node floor fell by 0.2 fF, but the p to
+  n coupling grew by 0.4 fF, which costs twice that.
+- trim0 to trim3 run on met3 lines along the slices' far edge and join on met2 spines at the
+  right. Each slice ring is strapped on met1 to the outer ring, and the shield ties join the stage
+  rings across the gaps and to the outer ring at the row ends.
 
-The extracted ring_vco puts 30.6 to 31.1 fF of wiring on every node, against 7.4 to 8.0 fF before
-the slices. Of that, 11.7 fF lies between the node and its own bottom plates, in parallel with the
-units, and about 3.2 fF comes from the slice's top plate pads. The slices add about 0.6 fF more to
-a p node than to an n node, the same on every stage, because the two stubs pass different
-surroundings. Magic's extraction rules give the MIM layer no parasitics and do not count it as a
-shield, so the met4 over each top plate appears to face the substrate. The figure
-ring_vco.wiring_fF now also holds every slice's bottom plates, switches and trim lines and is no
-node floor. The node capacitance must be read net by net from the extracted netlist.
+The extracted ring_vco puts a floor of 18.3 fF on every p node and 18.5 fF on every n node, against
+about 23.6 fF with the slices in two tiers and 7.5 fF before the slices. Another 11.7 fF lies
+between each node and its own bottom plates, in parallel with the units. Nodes 3 and 7, at the ends
+of the rows, carry up to 0.4 fF more (18.9 fF on n7). The link of node 3 runs 0.7 um from its
+partner across the fold, against 1.4 um along the rows, and p3 and n3 couple 0.18 fF more to each
+other. Magic's extraction rules give the MIM layer no parasitics and do not count it as a shield,
+so the met4 over each top plate appears to face the substrate. The figure ring_vco.wiring_fF also
+holds every slice's bottom plates, switches and trim lines and is no node floor. The node
+capacitance must be read net by net from the extracted netlist.
 
 Measured
 --------
