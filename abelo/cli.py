@@ -60,6 +60,9 @@ def size_block(args):
         print(f"abelo: trim {label}: fmax {worst['fmax_mhz']:.0f} MHz at {worst['fmax_at']}, "
               f"fmin {worst['fmin_mhz']:.0f} MHz at {worst['fmin_at']}, span {worst['span_mhz']:.0f} MHz at {worst['span_at']}, "
               f"spread {inequality['spread']:.3f} against {inequality['limit']:.3f} ({100 * inequality['margin']:+.0f} percent)")
+    if trim["span_refused"]:
+        print(f"abelo: the trim rows whole: {trim['span_refused']}")
+        print("abelo: sized instead to reach 500 MHz at every point; the span misses " + ", ".join(trim["span_misses"] or ["nothing"]))
     for miss in trim["misses_with_resistor_tc"]:
         print(f"abelo: with the resistor tc the ring misses {miss}")
 

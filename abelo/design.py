@@ -100,6 +100,8 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
                 "inequality": found["inequality"],
                 "inequality_with_resistor_tc": found["inequality_heated"],
                 "misses_with_resistor_tc": found["heated_misses"],
+                "span_misses": found["span_misses"],
+                "span_refused": found.get("span_refused"),
                 "margin": ring.FREQUENCY_MARGIN, "fmin_margin": ring.FMIN_MARGIN,
             },
             "points": point_figures(found["figures"]),

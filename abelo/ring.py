@@ -203,13 +203,14 @@ def worst(figures, bounds):
     }
 
 
-def shortfall(figures, bounds, margin=FREQUENCY_MARGIN, fmin_margin=FMIN_MARGIN):
-    """The bounds that the figures miss once the margins are taken off, as messages (empty when all hold)."""
+def shortfall(figures, bounds, margin=FREQUENCY_MARGIN, fmin_margin=FMIN_MARGIN, span=True):
+    """The bounds that the figures miss once the margins are taken off, as messages (empty when all
+    hold). Without span the width of the range is left out."""
     found = worst(figures, bounds)
     misses = []
     if found["fmax"].fmax_hz < bounds.fmax_hz * (1 + margin):
         misses.append(f"fmax {found['fmax'].fmax_hz / 1e6:.0f} MHz at {where(found['fmax'])}")
-    if found["span"].span_hz < bounds.span_hz * (1 + margin):
+    if span and found["span"].span_hz < bounds.span_hz * (1 + margin):
         misses.append(f"span {found['span'].span_hz / 1e6:.0f} MHz at {where(found['span'])}")
     if found["fmin"].fmin_hz > bounds.fmin_hz * (1 - fmin_margin):
         misses.append(f"fmin {found['fmin'].fmin_hz / 1e6:.0f} MHz at {where(found['fmin'])}")
@@ -231,14 +232,12 @@ def inequality(figures):
             "fastest": str(fast.point), "slowest": str(slow.point)}
 
 
-def check_inequality(figures):
-    """Refuse a trim that no ring current can fit between its fmin and span bounds."""
-    found = inequality(figures)
-    if found["margin"] < 0:
-        case = " with the resistor coefficient" if figures[0].heated else ""
-        raise SizingError(f"the trim can't cover the corners{case}: fmax spreads {found['spread']:.3f} times from "
-                          f"{found['slowest']} to {found['fastest']}, past the trim inequality's limit of {found['limit']:.3f}")
-    return found
+def inequality_miss(found):
+    """The trim inequality's verdict in words, or None where it holds."""
+    if found["margin"] >= 0:
+        return None
+    return (f"fmax spreads {found['spread']:.3f} times from {found['slowest']} to {found['fastest']}, past the trim "
+            f"inequality's limit of {found['limit']:.3f}")
 
 
 # SIZING
@@ -282,25 +281,29 @@ def workers(tables, jobs):
     return concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork"))
 
 
-def headroom_ratio(found, bounds, margin=FREQUENCY_MARGIN):
+def headroom_ratio(found, bounds, margin=FREQUENCY_MARGIN, span=True):
     """How far the slowest fmax and the narrowest span lie above their bounds with the margin, as a
     ratio: below 1 the ring needs more current, and the delay scales nearly with it."""
     picked = worst(found, bounds)
-    return min(picked["fmax"].fmax_hz / (bounds.fmax_hz * (1 + margin)),
-               picked["span"].span_hz / (bounds.span_hz * (1 + margin)))
+    ratios = [picked["fmax"].fmax_hz / (bounds.fmax_hz * (1 + margin))]
+    if span:
+        ratios.append(picked["span"].span_hz / (bounds.span_hz * (1 + margin)))
+    return min(ratios)
 
 
-def search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_fingers, margin=FREQUENCY_MARGIN, start=None, pool=None):
-    """The longest stage delay at the sizing point (so the least ring current) whose ring meets fmax and
-    span at every point. Frequencies scale nearly as the inverse of the delay, so each step scales the
-    delay by the ratio that the last one fell short or ran over, until it lands within SEARCH_TOLERANCE above."""
+def search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_fingers, margin=FREQUENCY_MARGIN, start=None, pool=None,
+           span=True):
+    """The longest stage delay at the sizing point (so the least ring current) whose ring meets fmax and,
+    with span, the span at every point. Frequencies scale nearly as the inverse of the delay, so each step
+    scales the delay by the ratio that the last one fell short or ran over, until it lands within
+    SEARCH_TOLERANCE above."""
     load_f = external_floor(tables, floor, switch_w)
     delay = start or 1 / (2 * stage.STAGES * 2 * bounds.fmax_hz)
     best = None
     for _ in range(SEARCH_STEPS):
         drawn, sizes = drawn_for(tables, swing, delay, load_f, bench_for, switch_w, pair_fingers)
         found = figures(tables, drawn, floor, points, pool)
-        ratio = headroom_ratio(found, bounds, margin)
+        ratio = headroom_ratio(found, bounds, margin, span)
         if ratio >= 1 and (best is None or delay > best[0]):
             best = (delay, (drawn, sizes), found)
         if 1 <= ratio <= 1 + SEARCH_TOLERANCE:
@@ -324,24 +327,30 @@ def switch_need(tables, found):
 
 def size(tables, swing, floor, bench_for, limits=LIMITS, freq_hz=None, margin=FREQUENCY_MARGIN, jobs=1):
     """Ring stage, bench bias and trim switch of least ring current that cover the trim rows with the
-    start-up margin, as the kit models the resistors. The same ring is then judged with the documented
-    temperature coefficient of res_xhigh_po, and what it misses there is reported. The pair's gm/ID rises from the plan's 10 until gm R holds at every point, because a wider pair costs
-    current. The switch follows fmax at every point, which follows the switch's own off capacitance, so
-    the two are iterated. Another LO frequency scales the rows' bounds, which the specification sets for
-    500 MHz."""
+    start-up margin, as the kit models the resistors. Where the trim inequality leaves no such ring, the
+    ring of least current that still reaches 500 MHz at every point (fmax above it, fmin below it) is
+    taken, and the span that it misses is reported. The same ring is then judged with the documented
+    temperature coefficient of res_xhigh_po, and what it misses there is reported too. Another LO
+    frequency scales the rows' bounds, which the specification sets for 500 MHz."""
     points, bounds = spec(limits)
     if freq_hz is not None:
         scale = freq_hz / bounds.fmax_hz
         bounds = Bounds(bounds.fmax_hz * scale, bounds.fmin_hz * scale, bounds.span_hz * scale)
     pool = workers(tables, jobs)
     try:
-        return _size(tables, swing, floor, bench_for, points, bounds, margin, pool)
+        try:
+            return _size(tables, swing, floor, bench_for, points, bounds, margin, pool, span=True)
+        except SizingError as error:
+            whole = str(error)
+        found = _size(tables, swing, floor, bench_for, points, bounds, margin, pool, span=False)
+        found["span_refused"] = whole
+        return found
     finally:
         if pool is not None:
             pool.shutdown()
 
 
-def _size(tables, swing, floor, bench_for, points, bounds, margin, pool):
+def _size(tables, swing, floor, bench_for, points, bounds, margin, pool, span):
     # FIRST GUESS of the switch: the highest on resistance at twice the fmax bound
     ohm_um = max(trim.switch_ohm_um(tables.get(DEVICE, corner, temp), min(stage.VDD_RANGE)) for corner, temp in tables.points(DEVICE))
     switch_w = trim.drawn_finger(trim.switch_finger(ohm_um, 2 * bounds.fmax_hz, "high"))
@@ -351,7 +360,8 @@ def _size(tables, swing, floor, bench_for, points, bounds, margin, pool):
     tried, delay = [], None
     for pair_fingers in PAIR_FINGERS:
         try:
-            delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_fingers, margin, delay, pool)
+            delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_fingers,
+                                                  margin, delay, pool, span)
         except SizingError as error:
             tried.append(f"with {pair_fingers} pair fingers: {error}")
             continue
@@ -361,8 +371,6 @@ def _size(tables, swing, floor, bench_for, points, bounds, margin, pool):
         tried.append(f"gm R {least.gain:.2f} at {where(least)} with {pair_fingers} pair fingers")
     else:
         raise SizingError("no pair keeps the start-up margin: " + "; ".join(tried))
-
-    check_inequality(found)
 
     # SWITCH AND RING together. A width that was tried and asked for more is not taken again, so a
     # round between two grid steps ends on the wider one.
@@ -374,13 +382,15 @@ def _size(tables, swing, floor, bench_for, points, bounds, margin, pool):
             break
         widths.add(wanted)
         switch_w = wanted
-        delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_fingers, margin, delay, pool)
+        delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_fingers,
+                                              margin, delay, pool, span)
     else:
         raise SizingError(f"the trim switch does not settle in {SWITCH_ROUNDS} rounds")
 
-    misses = shortfall(found, bounds, margin)
+    misses = shortfall(found, bounds, margin, span=span)
     if misses:
-        raise SizingError("no ring size covers the trim rows: " + ", ".join(misses))
+        bound = inequality_miss(inequality(found))
+        raise SizingError("no ring size covers the trim rows: " + ", ".join(misses) + (f"; {bound}" if bound else ""))
 
     # THE SAME RING with the documented resistor coefficient, which sign-off can't see
     warm = figures(tables, drawn, floor, points, pool, heated=True)
@@ -388,9 +398,10 @@ def _size(tables, swing, floor, bench_for, points, bounds, margin, pool):
     ron = ohm_um / (switch_w * max(trim.WEIGHTS))
     return {
         "drawn": drawn, "sizes": sizes, "figures": found, "heated": warm, "bounds": bounds, "tried": tried,
+        "span_misses": [miss for miss in shortfall(found, bounds, 0.0, 0.0) if miss.startswith("span")],
         "heated_misses": shortfall(warm, bounds, 0.0, 0.0),
         "switch": {"w_finger": switch_w, "ron_ohm": ron, "at": str(at.point), "fmax_hz": at.fmax_hz,
                    "ron_c_rad": ron * max(trim.WEIGHTS) * trim.unit_capacitance(at.point.cap) * 2 * math.pi * at.fmax_hz,
                    "msb_f": max(trim.WEIGHTS) * trim.unit_capacitance(at.point.cap)},
-        "inequality": check_inequality(found), "inequality_heated": inequality(warm),
+        "inequality": inequality(found), "inequality_heated": inequality(warm),
     }

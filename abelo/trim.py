@@ -10,7 +10,7 @@ UNIT_UM = 2.0               # cap_mim_m3_1 units drawn square
 WEIGHTS = (1, 2, 4, 8)      # units on trim[0] to trim[3]
 SWITCH_L = 0.15
 RON_OMEGA_C = 0.1           # largest Ron C of a branch, in radians at fmax
-MIN_FINGER_UM = 0.42
+MIN_FINGER_UM = 0.72      # narrowest switch whose source and drain buses fit beside the gate (layout/trim.py)
 
 
 def unit_capacitance(corner="nominal"):

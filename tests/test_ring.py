@@ -83,9 +83,9 @@ def test_ring_inequality_just_inside_and_just_past_its_limit():
     slow = figures(600e6, 100e6, node=node, switched=high)
     inside = figures(600e6 * limit * 0.999, 100e6, node=node, switched=low)
     past = figures(600e6 * limit * 1.001, 100e6, node=node, switched=low)
-    assert ring.check_inequality([slow, inside])["margin"] > 0
-    with pytest.raises(SizingError, match="past the trim inequality's limit of"):
-        ring.check_inequality([past, slow])
+    assert ring.inequality([slow, inside])["margin"] > 0
+    assert ring.inequality_miss(ring.inequality([slow, inside])) is None
+    assert "past the trim inequality's limit of" in ring.inequality_miss(ring.inequality([past, slow]))
 
 
 # ONE POINT
