@@ -70,7 +70,7 @@ def node_wiring(netlist, nodes=NODES):
     empty = [net for net, value in floor.items() if value <= 0]
     if empty:
         raise WiringError(f"{path}: no wiring on {', '.join(empty)}")
-    branches = max([len(value) for value in fringe.values()] + [len(value) for value in bottoms.values()])
+    branches = 1 + max([-1] + [k for table in (fringe, bottoms) for value in table.values() for k in value])
     return {net: (floor[net], [fringe[net].get(k, 0.0) for k in range(branches)],
                   [bottoms[net].get(k, 0.0) for k in range(branches)]) for net in nodes}
 

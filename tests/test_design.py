@@ -25,12 +25,18 @@ def test_ring_is_sized_for_the_trim_rows(sizes):
     assert predicted["ring_current_a"] == pytest.approx(8 * predicted["tail_a"])
     assert predicted["startup"]["least_gain"] >= stage.MARGIN_GAIN
     worst = trim["worst"]
-    assert worst["fmax_mhz"] >= 500 * 1.05 and worst["span_mhz"] >= 500 * 1.05 and worst["fmin_mhz"] <= 500 * 0.85
+    assert worst["fmax_mhz"] >= 500 * 1.05 and worst["fmin_mhz"] <= 500 * 0.85
     assert worst["least_gain"] >= stage.MARGIN_GAIN
     assert len(predicted["points"]) == len(predicted["points_with_resistor_tc"]) == 20
-    # the least current: the narrowest span sits within the search's 1 percent of its bound with the margin
-    assert min(worst["span_mhz"], worst["fmax_mhz"]) < 500 * 1.05 * 1.02
     assert trim["inequality"]["margin"] > 0 and "margin" in trim["inequality_with_resistor_tc"]
+    if trim["span_refused"]:
+        # the whole trim rows could not be met, so the ring reaches 500 MHz with the least current and
+        # the span that it misses is named
+        assert "no ring size covers the trim rows" in trim["span_refused"]
+        assert [miss.split()[0] for miss in trim["span_misses"]] == ["span"]
+        assert worst["fmax_mhz"] < 500 * 1.05 * 1.02
+    else:
+        assert worst["span_mhz"] >= 500 * 1.05 and min(worst["span_mhz"], worst["fmax_mhz"]) < 500 * 1.05 * 1.02
 
 
 def test_bench_bias_against_hand_calculation(sizes):

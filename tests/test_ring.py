@@ -107,7 +107,7 @@ def test_bench_current_follows_the_resistor_corner(tables, block_sizes):
     nominal = ring.bench_unit_current(table, bench, 1.0, "nominal")
     high = ring.bench_unit_current(table, bench, 1.0, "high")
     assert nominal == pytest.approx(bench["ibias_a"], rel=0.01)
-    vgs = table.lookup(1.0, 0.8, 0.0, "id", high / 2.0)["vgs"]
+    vgs = table.lookup(1.0, 0.8, 0.0, "id", high / stage.TAIL_FINGER_UM)["vgs"]
     ohms = kit.xhigh_po_ohms(bench["rbias"]["w"], bench["rbias"]["l"], "high")
     assert high == pytest.approx((bench["vbias"] - vgs) / ohms, rel=1e-5)
     assert high / nominal == pytest.approx(2000 / 2300, rel=0.03)

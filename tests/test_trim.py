@@ -39,8 +39,8 @@ def test_switch_finger_against_hand_calculation():
     # MSB of 8 units at the high corner: 8 x 11.2393 fF = 89.91 fF; Ron <= 0.1 / (2 pi 1 GHz 89.91 fF) = 177.0 Ohm;
     # 1000 Ohm um over 177.0 Ohm is 5.650 um for 8 fingers, 0.7062 um a finger
     assert trim.switch_finger(1000.0, 1e9, "high") == pytest.approx(0.70624, rel=1e-4)
-    assert trim.drawn_finger(0.70624) == pytest.approx(0.71)
-    assert trim.drawn_finger(0.1) == trim.MIN_FINGER_UM
+    assert trim.drawn_finger(1.20624) == pytest.approx(1.21)
+    assert trim.drawn_finger(0.70624) == trim.MIN_FINGER_UM == 0.72
 
 
 @pytest.mark.parametrize("ohm_um, fmax", [(0.0, 1e9), (1000.0, 0.0), (1000.0, float("nan"))])
@@ -111,8 +111,18 @@ def test_spread_below_one_fails():
         trim.inequality_margin(0.9, 3.0)
 
 
-def test_fringe_switches_with_its_branches():
-    # 3 fF of extracted fringe: all of it on with every switch, and a fifteenth a unit in series when off
-    assert trim.switched_capacitance("nominal", fringe=3e-15) == pytest.approx(15 * 9.245e-15 + 3e-15)
-    hand = sum((n * 9.245 + 3 * n / 15) * n * 0.9 / (n * 9.245 + 3 * n / 15 + n * 0.9) for n in (1, 2, 4, 8))
-    assert trim.off_capacitance(1.0, 0.9e-15, fringe=3e-15) * 1e15 == pytest.approx(hand, rel=1e-9)
+def test_fringe_and_plates_switch_with_their_branches():
+    # fringe of 0.2, 0.4, 0.8 and 1.6 fF: all of it on with every switch; when off, each branch's MIM and
+    # fringe in series with its drain (n fingers of 1 um at 0.9 fF/um) and its plate (1, 2, 3 and 4 fF)
+    fringe, plates = [0.2e-15, 0.4e-15, 0.8e-15, 1.6e-15], [1e-15, 2e-15, 3e-15, 4e-15]
+    assert trim.switched_capacitance("nominal", fringe=fringe) == pytest.approx(15 * 9.245e-15 + 3e-15)
+    hand = 0.0
+    for n, edge, plate in zip((1, 2, 4, 8), (0.2, 0.4, 0.8, 1.6), (1, 2, 3, 4)):
+        mim, below = n * 9.245 + edge, n * 0.9 + plate
+        hand += mim * below / (mim + below)
+    assert trim.off_capacitance(1.0, 0.9e-15, fringe=fringe, bottom=plates) * 1e15 == pytest.approx(hand, rel=1e-9)
+
+
+def test_branch_figures_of_the_wrong_count_fail():
+    with pytest.raises(SizingError, match="4 trim branches, but 3 fringe"):
+        trim.off_capacitance(1.0, 0.9e-15, fringe=[1e-15] * 3)

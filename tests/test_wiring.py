@@ -22,10 +22,14 @@ def committed(tmp_path, total=200.0):
 
 
 def test_node_wiring_against_hand_calculation():
+    # p0: 4 fF to vss and 1.5 fF to n0 in its floor, 0.4 and 0.9 fF of fringe to plates 0 and 3; plate 3
+    # carries 2 fF to vss and 0.5 fF to trim3, and the 0.7 fF between two plates of one slice is left out
     found = wiring.node_wiring(CASES / "ring_vco.spice")
-    assert found["p0"] == pytest.approx((4.0 + 1.5, 0.9 + 0.4))
-    assert found["n0"] == pytest.approx((5.5 + 1.5, 0.0))
-    assert found["n7"] == pytest.approx((8.0, 0.0))
+    floor, fringe, plates = found["p0"]
+    assert floor == pytest.approx(4.0 + 1.5)
+    assert fringe == pytest.approx([0.4, 0.0, 0.0, 0.9])
+    assert plates == pytest.approx([0.0, 0.0, 0.0, 2.5])
+    assert found["n0"][0] == pytest.approx(5.5 + 1.5) and found["n7"][0] == pytest.approx(8.0)
 
 
 def test_record_writes_the_run_with_its_figures(tmp_path):
@@ -34,7 +38,8 @@ def test_record_writes_the_run_with_its_figures(tmp_path):
     assert data["wiring_fF"] == pytest.approx(228.154)
     assert wiring.load(out)["run"] == "a named run"
     assert wiring.load(out)["node_fF"]["p0"] == pytest.approx(5.5)
-    assert wiring.load(out)["branch_fF"]["p0"] == pytest.approx(1.3)
+    assert wiring.load(out)["fringe_fF"]["p0"] == pytest.approx([0.4, 0.0, 0.0, 0.9])
+    assert wiring.load(out)["bottom_fF"]["p0"] == pytest.approx([0.0, 0.0, 0.0, 2.5])
 
 
 @pytest.mark.parametrize("now", [180.2, 219.8])
