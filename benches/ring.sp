@@ -63,14 +63,15 @@ set wr_vecnames
 set wr_nomsg
 
 * LENGTHS
-* Set from the convergence check (python -m abelo.convergence, doc/timing.rst), which rewrites
-* these lines. Only the measured window is saved, so the post script needs no lengths.
+* Set from the convergence check (python -m abelo.convergence, doc/timing.rst), which reruns copies
+* of the deck with these lines changed. Only the measured window is saved, so the post script needs
+* no lengths.
 let settle0 = 30n
 let window0 = 8n
 let maxstep0 = 8p
 let settle15 = 32n
 let window15 = 40n
-let maxstep15 = 32p
+let maxstep15 = 16p
 
 * Each run stops a third of a largest step past its window. Time points fall on whole or half
 * largest steps, and runs that stopped on one (80 and 96 ns at 8 ps, 64.002 ns at 4 ps) ended in

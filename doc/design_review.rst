@@ -32,8 +32,10 @@ Findings of the first review
        the two lines of one node never run side by side.
      - The ring bench on the extracted ring_vco (trim_fmax, every corner and extreme). The stage
        model counts the next gates, own drains and resistor itself (``tests/test_stage.py``,
-       ``test_node_capacitance_against_hand_calculation``). trim_span at ss_hi and the test that the
-       tool reads the extracted wiring come with the ring model of the trim bank.
+       ``test_node_capacitance_against_hand_calculation``). The ring model reads the extracted wiring
+       of every ring node back from the committed run (``tests/test_wiring.py``), and CI fails when
+       ring_vco.wiring_fF moves by more than 10 percent from it. The floor came out at about 74 fF a
+       node with the trim off, not 40 fF, and trim_span at ss_hi misses (doc/trim.rst).
    * - 2
      - The trim ratio does not cover the corner spread.
      - The kit grows each MIM edge by 0.15 +- 0.095 um, so a 1.33 um unit moves by +26 and -22.5
@@ -42,8 +44,16 @@ Findings of the first review
      - About 140 fF switched a node in units drawn 2 um square. The tool evaluates the trim
        inequality with the kit's expressions, with and without the coefficient, and reports the
        margin.
-     - Not built yet. The unit tests of the inequality and the trim rows come with the trim bank,
-       the coefficient with the resistor temperature study.
+     - ``tests/test_trim.py``: one unit at each capacitor corner against a hand calculation from
+       the kit's expressions (``test_unit_capacitance_against_hand_calculation``), the inequality
+       just inside and just past its limit (``test_inequality_just_inside_and_just_past_its_limit``),
+       the switch against a hand calculation and its on resistance against ngspice.
+       ``tests/test_ring.py``: the inequality on the ring's own figures and the worst points from
+       unequal values in either order. The ring model evaluates the inequality at the 20 points of
+       the trim rows, as the kit models the resistors and with the documented coefficient, and
+       reports both margins (doc/trim.rst). trim_fmax and trim_fmin pass on the extracted ring_vco
+       with its trim bank; trim_span does not, and stays on the pending list with its figures. The
+       resistor temperature study bench is not built yet.
    * - 3
      - The load resistor is too small for the step sigma, and a one-edge phase reading adds offset.
      - 3 kOhm in res_xhigh_po_0p69 has 0.66 um2 (5.7 percent mismatch), worth 0.85 degrees alone.
@@ -59,9 +69,8 @@ Findings of the first review
        (``test_load_resistor_follows_the_budget``, ``test_load_just_below_the_area_budget_takes_a_wider_resistor``,
        ``test_load_just_inside_the_area_budget_keeps_its_width``,
        ``test_load_takes_the_least_capacitance_in_either_order``,
-       ``test_resistor_too_small_for_the_budget_fails``). The ring stage of this release has a
-       res_xhigh_po_1p41 load 2.83 um long (3.99 um2, half length 1.42 um). step_sigma on ring_mc
-       and the half_length_load build come with the trim bank.
+       ``test_resistor_too_small_for_the_budget_fails``). step_sigma on ring_mc and the
+       half_length_load build come with the mismatch issue.
    * - 4
      - lo_bias runs out of headroom.
      - A pfet diode above an nfet pass device needs 1.03 V of VSG at ss_hi, which leaves at most
@@ -135,11 +144,11 @@ These cases were found by reading the plan and the specification. Each held for 
        its own codes 0 and 15 only to choose the nearest code.
      - The ring bench carries the bus capacitance extracted from lo_core, and the lo bench fails
        when its own code 0 and code 15 frequencies miss the three trim limits.
-     - Not built yet: the rule stands in the pending rows of trim_fmin and trim_span until the
-       trim bank and lo_core land. A one-off run of the ring bench on the extracted ring_vco at
-       ss_hi, 125 C and 1.62 V, with 20 fF more on every ring node, read fmax 730 MHz against
-       1466 MHz without it. fmax keeps its margin with such a bus, and the span waits for the trim
-       bank.
+     - The ring bench carries a 15 fF capacitor on every ring node, written in the deck as the
+       stand-in for the phase bus, and the ring model counts the same 15 fF
+       (``benches/ring.sp``, ``abelo/ring.py``). trim_fmax and trim_fmin pass with it on the
+       extracted ring_vco at every corner and extreme; trim_span misses and stays pending. The
+       extracted bus of lo_core and the lo bench's own check of codes 0 and 15 come with lo_core.
    * - 3
      - A ring that just meets the step sigma row misses the 2 degree code limit in about one part
        in five.

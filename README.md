@@ -19,14 +19,20 @@ abelo). `FREQ=...` sets another frequency. The flow is one way:
 | step | command | writes |
 |---|---|---|
 | tables | `abelo tables` (ngspice sweeps, one thread a run, over the cores) | build/tables/DEVICE_CORNER_TEMP.csv |
-| sizing | `abelo size --freq 500e6` | build/sizes/lo_core.json |
+| sizing | `abelo size --freq 500e6` (stage, ring and trim bank, from runs/ring_vco.wiring.json) | build/sizes/lo_core.json |
 | netlists | `python -m generators.CELL` (Hdl21) | build/netlist/CELL.spice |
 | layout | `python -m layout` (Magic Tcl, Magic's sky130 device generators) | build/mag, build/gds |
-| sign-off | `signoff run signoff/lo_core.toml` | build/signoff/lo_core/report.json |
+| sign-off | `signoff run signoff/lo_core.toml`, then `abelo wiring check` | build/signoff/lo_core/report.json |
 
 One stage can be sized on its own from a swing, a delay and a load:
 
     abelo size --swing 0.4 --delay 125e-12 --load 30e-15    # writes build/sizes/stage.json
+
+The ring model reads the extracted wiring of each ring node from runs/ring_vco.wiring.json, which
+names the signoff run that measured it. After a layout change, `make wiring RUN="..."` records the
+last run's figures, and `make sizes` sizes the ring again. `abelo wiring check` fails when a signoff
+run's ring_vco.wiring_fF differs from the committed figure by more than 10 percent. The trim bank and
+the ring model are described in doc/trim.rst.
 
 `make accuracy` holds the stage model against ngspice on a three-stage chain for three targets at
 tt, ss and ff, prints the table and fails past 15 percent. The model, its checks and its accuracy
@@ -48,14 +54,16 @@ signoff/pending, and is not a sign-off.
 
 | folder | holds |
 |---|---|
-| abelo/ | the sizing tool (gm/ID tables, stage model, LO core sizes, accuracy proof), the ngspice runner and the phase reading |
+| abelo/ | the sizing tool (gm/ID tables, stage model, ring and trim model, LO core sizes, accuracy proof), the ngspice runner and the phase reading |
 | generators/ | Hdl21 generators, one module a cell, and the parts of the benches that follow the sizes |
 | layout/ | Magic Tcl writers, placement, routing and the guard ring check |
 | benches/ | ngspice decks for signoff, and the chain deck of the accuracy proof |
 | signoff/ | lo_core.toml, the locked limits lo_core.limits.toml, and pending |
 | doc/ | design notes, the review table, timing |
+| runs/ | figures of signoff runs that the sizing reads, each naming its run |
 | tests/ | pytest, with tests/cases (own inputs), tests/fixtures (files from elsewhere) and tests/faults (planted bugs) |
 
 CI is `.ci/run`: it installs what it uses, makes both venvs, runs `make test`, sweeps the tables,
 sizes the block, runs `make accuracy`, builds every netlist and layout from source, runs
-`signoff run signoff/lo_core.toml` whole, prints signoff/pending and fails when sign-off fails.
+`signoff run signoff/lo_core.toml` whole and `abelo wiring check`, prints signoff/pending and fails
+when either fails.
