@@ -3,10 +3,11 @@ Ring oscillator cells
 
 The ring is eight cml_stage cells closed through a crossed link, so that the eight differential
 outputs and their complements give 16 phases 22.5 degrees apart. Each stage is an nfet_01v8 pair
-with res_xhigh_po_1p41 loads and an nfet tail on nbias. ring_vco ties every nbias to ibias, which
-also feeds a diode-connected mirror finger, so each tail carries eight times the current into ibias.
-The buses p[7:0] and n[7:0] are written bit by bit (p0 to p7) in netlists and labels, because
-ngspice can't use brackets in node names.
+with res_xhigh_po loads and an nfet tail on nbias, and every ring node carries a trim_bank slice
+(doc/trim.rst). ring_vco ties every nbias to ibias, which also feeds a diode-connected mirror finger
+as wide as one tail finger, so each tail carries the current into ibias once for every finger (five
+times at these sizes). The buses p[7:0] and n[7:0] are written bit by bit (p0 to p7) in netlists
+and labels, because ngspice can't use brackets in node names.
 
 Ports
 -----
@@ -41,7 +42,7 @@ Ports
    * - ring_vco
      - ibias
      - in
-     - current into the mirror finger, one eighth of each tail
+     - current into the mirror finger, one tail finger's share
    * - trim_bank
      - node
      - inout
@@ -65,12 +66,13 @@ on pk and trim_nk on nk.
 Sizes
 -----
 
-``abelo size --freq 500e6`` sizes the stage with the gm/ID stage model (doc/sizing.rst) for a
-125 ps delay, a 0.4 V swing and a planned external load of 30 fF a node. It takes a 4229 Ohm load
-(res_xhigh_po_1p41 drawn 2.83 um long, 3.99 um2), a 94.6 uA tail, a pair of two 2 um fingers a side
-at L 0.15 um (gm/ID 13.3, gm R 2.29 at tt), and a tail of six 2 um fingers at L 1 um. The model
-predicts fmax of 499 MHz at 38.0 fF a node. The first cut of the previous release took 2412 Ohm,
-166.7 uA and a 40 fF node floor from the planned operating point.
+``abelo size --freq 500e6`` sizes the stage, the bench bias and the trim switch with the ring model
+(doc/trim.rst), from the extracted wiring committed in runs/ring_vco.wiring.json. At the tree of
+commit 83a46ab it takes a 1600 Ohm load (res_xhigh_po_2p85 drawn 2.17 um long, 6.2 um2), a 249.9 uA
+tail of five 4 um fingers at L 1 um and gm/ID 6, a pair of four 2 um fingers a side at L 0.15 um
+(gm/ID 12.1, gm R 2.11 at tt and at least 1.71 at the 20 points of the trim rows), and switch fingers
+of 0.72 um. The ring draws 2.00 mA at tt, 27 C and 1.8 V. The tail fingers are 4 um wide, twice the
+swept width, to halve the devices of the extracted ring.
 
 Layout
 ------

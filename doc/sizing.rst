@@ -232,43 +232,10 @@ These are benchmarks, not timed tests.
 The ring built from these sizes
 -------------------------------
 
-``abelo size --freq 500e6`` sizes the ring stage for 125 ps with a planned external load of 30 fF a
-node: the plan's node floor of 40 fF with the trim off, less the 10 fF of next gates, own drains and
-resistor that the model now computes itself. It predicts fmax of 499 MHz at 38.0 fF a node, with
-gm R of at least 1.99 (ss, 125 C, 1.62 V) and a tail with 0.56 V across it at ss, 125 C and
-1.62 V, against the 0.34 V that it needs. The ring model of the trim bank replaces the planned load with the extracted
-wiring, the off trim branches and the bus stand-in.
-
-The ring bench on the extracted ring_vco (CI run of commit da547a9, 20 points) moved as follows
-against the first cut (CI run of commit 890fd3c):
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - first cut
-     - sized by the tool
-   * - load resistor
-     - 2412 Ohm, 1.6 um
-     - 4229 Ohm, 2.83 um
-   * - tail current of one stage
-     - 166.7 uA
-     - 94.6 uA
-   * - pair
-     - 2 fingers of 1.61 um a side
-     - 2 fingers of 2 um a side
-   * - fmax_mhz, least (ss_hi, 125 C, 1.62 V)
-     - 1466.2
-     - 857.0
-   * - fmax_mhz, greatest (ff_lo, -40 C, 1.98 V)
-     - 2230.7
-     - 1315.8
-   * - step_err_deg, worst
-     - 0.351
-     - 0.384
-   * - idd_ma of the bench
-     - not recorded
-     - 1.04 to 1.31
-
-The ring still runs 1.7 times faster than 500 MHz at its slowest point, because its nodes carry
-about 7 fF of wiring and the selector inputs, not the 30 fF planned with the trim bank.
+The stage model alone sized the ring stage of the previous release for a planned 30 fF a node, and
+that ring ran at 857 to 1316 MHz on the extracted ring_vco (CI run of commit da547a9), because it had
+no trim bank and no bus. The ring model now sizes the ring stage, the bench bias and the trim switch
+from the extracted wiring, the trim bank and the bus stand-in at every point of the trim rows; it is
+described with its results in doc/trim.rst. Against that ring's bench the stage model runs 7 to 14
+percent slow, more than the 1.3 to 6.8 percent of the chain proof, with the largest errors at the
+fast corners.

@@ -239,3 +239,63 @@ doubled runs at both points of the first two trials on commit 6f43da8, which sto
 past the window (64.002 and 68.002 ns at 4 ps). The deck therefore stops a third of a largest step
 past the window, and the check refuses lengths whose settling and window do not add up to a whole
 number of largest steps.
+
+Convergence on the extracted ring
+---------------------------------
+
+The check was run again on the extracted ring_vco with its sixteen trim slices, sized by the ring
+model (the tree of commit 83a46ab, 817 devices in the extracted netlist), with ``make convergence SCHEMATIC=``.
+The steps held far inside 0.05 degrees, but fmin at ff_lo, -40 C and 1.98 V moved by 0.130 percent
+against its doubled run, past the check's 0.1 percent. Code 15 with a 16 ps largest step
+(``python -m abelo.convergence --maxstep15 16p`` on the same run folders) passed, and the deck now
+takes it (commit dbe0168).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 14 16 16 20
+
+   * - point
+     - code
+     - largest step
+     - frequency (MHz)
+     - step difference (deg)
+     - frequency difference (%)
+   * - ss_hi, 125 C, 1.62 V
+     - 0
+     - 8 ps
+     - 577.221
+     - 0.0036
+     - 0.017
+   * - ss_hi, 125 C, 1.62 V
+     - 15
+     - 32 ps
+     - 189.847
+     - 0.0008
+     - 0.030
+   * - ss_hi, 125 C, 1.62 V
+     - 15
+     - 16 ps
+     - 189.897
+     - 0.0007
+     - 0.010
+   * - ff_lo, -40 C, 1.98 V
+     - 0
+     - 8 ps
+     - 891.357
+     - 0.0022
+     - 0.047
+   * - ff_lo, -40 C, 1.98 V
+     - 15
+     - 32 ps
+     - 365.954
+     - 0.0017
+     - 0.130
+   * - ff_lo, -40 C, 1.98 V
+     - 15
+     - 16 ps
+     - 366.418
+     - 0.0007
+     - 0.035
+
+One extracted two-code run took 44 to 46 s on one thread with 32 ps for code 15, and 53 to 54 s
+with 16 ps, each with four runs at once on the shared machine. The doubled runs took 143 to 187 s.
