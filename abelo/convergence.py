@@ -110,6 +110,11 @@ def compare(short, long):
     }
 
 
+def converged(worst):
+    """Steps and step error within STEP_LIMIT_DEG of the doubled run, and the frequency within FREQ_LIMIT."""
+    return max(worst["steps_deg"], worst["step_err_deg"]) <= STEP_LIMIT_DEG and worst["freq"] <= FREQ_LIMIT
+
+
 def describe(chosen, code):
     return (f"{chosen[f'settle{code}'] * 1e9:g} ns settling, {chosen[f'window{code}'] * 1e9:g} ns window, "
             f"{chosen[f'maxstep{code}'] * 1e12:g} ps largest step")
@@ -159,7 +164,7 @@ def main(argv=None):
         return 1
 
     print("\n".join(lines))
-    passed = max(worst["steps_deg"], worst["step_err_deg"]) <= STEP_LIMIT_DEG and worst["freq"] <= FREQ_LIMIT
+    passed = converged(worst)
     print(f"convergence: largest step difference {max(worst['steps_deg'], worst['step_err_deg']):.4f} deg "
           f"(at most {STEP_LIMIT_DEG}), largest frequency difference {100 * worst['freq']:.3f} % "
           f"(at most {100 * FREQ_LIMIT:g}): {'pass' if passed else 'FAIL'}")

@@ -15,9 +15,9 @@ DEVICE = stage.DEVICE
 LIMITS = "signoff/lo_core.limits.toml"
 ROWS = {"fmax": "trim_fmax", "fmin": "trim_fmin", "span": "trim_span"}
 CORNER_NAMES = {"high": "high", "low": "low", None: "nominal"}
-# The model's delays ran 1.3 to 6.8 percent long against ngspice on the chain, and the wiring moves
-# with every layout, so fmax and the span are met with this much to spare. The same long delays read
-# fmin low (9 percent against the extracted ring at ff_lo, -40 C, 1.62 V), so fmin keeps more.
+# The wiring moves with every layout, so fmax and the span are met with this much to spare. The
+# model's delays run long (the extracted ring of the tree of 83a46ab read fmax 7 to 14 and fmin 6 to
+# 10 percent above it at the 20 points), which is to spare for fmax and the span but not for fmin.
 FREQUENCY_MARGIN = 0.05
 FMIN_MARGIN = 0.15
 # The eight tails hang on one ibias node, which settles with their gate capacitance over the mirror's
@@ -40,7 +40,6 @@ class SpecPoint:
 
     def __str__(self):
         return f"{self.corner}, {self.temp:g} C, {self.vdd:g} V"
-
 
 
 @dataclass

@@ -47,3 +47,22 @@ def test_window_off_the_step_grid_fails():
 def test_folder_that_is_not_a_signoff_run_fails(tmp_path):
     with pytest.raises(convergence.ConvergenceError):
         convergence.prepare(tmp_path, tmp_path / "copy", convergence.lengths(DECK.read_text()))
+
+
+@pytest.mark.parametrize("worst, passed", [
+    ({"steps_deg": 0.0499, "step_err_deg": 0.01, "freq": 0.0009}, True),
+    ({"steps_deg": 0.0501, "step_err_deg": 0.01, "freq": 0.0009}, False),
+    ({"steps_deg": 0.01, "step_err_deg": 0.0501, "freq": 0.0009}, False),
+    ({"steps_deg": 0.01, "step_err_deg": 0.01, "freq": 0.0011}, False),
+])
+def test_limits_just_inside_and_just_past(worst, passed):
+    assert convergence.converged(worst) is passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_step_difference_in_either_order(order):
+    steps = [[22.5] * 16, [22.5] * 15 + [22.53]][::order]
+    short = {code: {"steps_deg": steps[0], "step_err_deg": 0.0, "freq_mhz": 500.0} for code in convergence.CODES}
+    long = {code: {"steps_deg": steps[1], "step_err_deg": 0.0, "freq_mhz": 500.5} for code in convergence.CODES}
+    found = convergence.compare(short, long)
+    assert all(value["steps_deg"] == pytest.approx(0.03) and value["freq"] == pytest.approx(0.5 / 500.5) for value in found.values())
