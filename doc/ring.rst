@@ -104,7 +104,8 @@ the MSB, d a dummy)::
   through the top dummy row, where the node port is.
 - Neighbouring units of one branch join their bottom plates with a met3 bridge across the gap.
   Each branch then drops through via2 to the fewest and shortest met2 tracks that reach every
-  bridged group, and its tracks meet on a met1 bus above the switches.
+  bridged group. A branch with two tracks joins them on a met1 bus in the row gap under the lower
+  track's top unit.
 - The dummy rows are joined on met4 to the dummy columns, whose met2 tracks tie every dummy to the
   guard ring. No vss track runs beside a bottom plate track.
 - Each branch has one switch finger as wide as its weight in sized fingers (0.73, 1.46, 2.92 and
@@ -113,9 +114,8 @@ the MSB, d a dummy)::
   schematic. LVS merges the schematic's m fingers and compares their total width.
 - The fingers are centred on one line inside a p+ guard ring as wide as the slice, which is also
   the cell's substrate tap. The narrowest finger sets the drain and source buses and must be at
-  least 0.72 um wide. Every drain riser keeps 0.4 um clear of the array tracks and 0.5 um of its
-  own branch's track, whose via1 pad meets the riser's on the same bus. Of the orders that fit,
-  the one with the shortest buses is used.
+  least 0.72 um wide. Each switch stands with its drain right under one track of its branch, so
+  that track runs straight down to the drain with no riser or bus of its own.
 
 ring_vco is 181.6 by 137.9 um. Stages 0 to 3 run left to right in the top row and stages 4 to 7
 are turned by 180 degrees and run back below, so that stage 3 drives stage 4 and stage 7 drives

@@ -11,16 +11,11 @@ PITCH_X = 3.6       # unit pitch, so that metal3 stays 1.4 um off the next MIM (
 PITCH_Y = 5.06      # the generator's own pitch along the bottom plate contact
 NODE_WIDTH = 0.3    # metal4 of the top plates
 TRACK_WIDTH = 0.2   # metal2 of the bottom plates under the array
-TRACK_CLEAR = 0.4   # track centre to a riser centre
-OWN_CLEAR = 0.5     # the same to a track of the riser's own branch, whose via1 pad meets the riser's on one bus
 DROP = 0.9          # via2 of a bottom plate, above the unit's origin
 FINGER_SPACE = 0.27  # diffusion to diffusion between switch fingers
 SIDE_CLEAR = 0.35   # switch finger box to the guard ring, at the ends of the row
-PLACE_STEP = 0.05   # grid of the switch positions tried
 TRACK_SPAN = 0.9    # tracks of one column spread this far either side of its centre
 BRIDGE = 0.5        # metal3 between the bottom plates of neighbouring units of one branch
-BUS_PITCH = 0.8     # metal1 bottom plate buses between the switches and the array
-BUS_FIRST = 0.6     # guard ring edge to the first bus
 TOP_MARGIN = 0.07   # array metal3 to the top edge
 
 
@@ -126,8 +121,6 @@ class Bank:
         self.ring_height = snap(self.y_finger + tallest.bbox[3] + CLEAR + RING_WIDTH)
         self.finger_pitch = snap(2 * tallest.half_diff + FINGER_SPACE)
 
-        # BUSES from the array tracks to the switch drains, one a branch, under the lowest dummy row
-        self.y_bus = [snap(self.ring_height + BUS_FIRST + index * BUS_PITCH) for index in range(len(self.weights))]
         self.y = [snap(self.ring_height + 0.2 + unit.half_y + index * PITCH_Y) for index in range(self.rows)]
         self.height = snap(self.y[-1] + unit.half_y + TOP_MARGIN)
         self.x_node = snap(self.x[self.columns // 2] + PITCH_X / 2)
@@ -143,7 +136,14 @@ class Bank:
             for index, net in enumerate(nets):
                 share = (index / (len(nets) - 1) - 0.5) * 2 if len(nets) > 1 else 0.0
                 self.offsets[column, net] = snap(share * TRACK_SPAN)
-        self.order, self.finger_x = self.switch_places()
+        self.order, self.finger_x, self.switch_column = self.switch_places()
+
+        # BUSES of branches with more than one track, in the row gap under the lowest track's top
+        self.y_bus = {}
+        for branch in range(len(self.weights)):
+            tops = [row for (_, net), row in self.tracks.items() if net == branch]
+            if len(tops) > 1:
+                self.y_bus[branch] = snap(self.y[min(tops)] - PITCH_Y / 2)
 
     def bridges(self):
         """Neighbouring units of one branch, whose bottom plates join on metal3 across the gap."""
@@ -181,37 +181,25 @@ class Bank:
         return snap(self.x[column] + self.offsets[column, net])
 
     def switch_places(self):
-        """Switches left to right and the x of each, so that every drain riser stands clear of the
-        tracks under the array. Of the orders tried, the one with the shortest bottom plate buses;
-        each switch takes the nearest free place to its tracks."""
-        strip = self.switches[0].strip
+        """Switches left to right, the x of each and the column of the track it stands under. Every
+        drain sits right under one of its branch's tracks, so the track comes straight down to it and
+        needs no bus. Of the choices that keep the finger pitch, the one with the widest spacing."""
         edge = RING_WIDTH + SIDE_CLEAR + self.switches[0].bbox[2]
-        steps = int((self.width - 2 * edge) / PLACE_STEP)
-        grid = [snap(edge + index * PLACE_STEP) for index in range(steps + 1)]
-
-        def clear(branch, x):
-            return all(abs(x + strip - self.track_x(column, net)) >= (OWN_CLEAR if net == branch else TRACK_CLEAR)
-                       for column, net in self.tracks)
-
-        def spread(branch, x):
-            mine = [self.track_x(column, net) for column, net in self.tracks if net == branch] + [x + strip]
-            return max(mine) - min(mine)
-
+        choices = [[(column, snap(self.track_x(column, net) - self.switches[net].strip)) for column, net in self.tracks if net == branch]
+                   for branch in range(len(self.weights))]
         best = None
-        for order in itertools.permutations(range(len(self.weights))):
-            places, last, span = {}, -math.inf, 0.0
-            for branch in order:
-                options = [x for x in grid if x >= last + self.finger_pitch - 1e-9 and clear(branch, x)]
-                if not options:
-                    break
-                places[branch] = last = min(options, key=lambda x: (round(spread(branch, x), 3), x))
-                span += spread(branch, last)
-            else:
-                if best is None or span < best[0] - 1e-9:
-                    best = span, list(order), places
+        for choice in itertools.product(*choices):
+            xs = sorted(x for _, x in choice)
+            if xs[0] < edge - 1e-9 or xs[-1] > self.width - edge + 1e-9:
+                continue
+            space = min(after - before for before, after in zip(xs, xs[1:]))
+            if space >= self.finger_pitch - 1e-9 and (best is None or space > best[0] + 1e-9):
+                best = space, choice
         if best is None:
-            raise ValueError("trim_bank: no order of the switches leaves every drain riser clear of the array tracks")
-        return best[1], best[2]
+            raise ValueError("trim_bank: no switch fits under a track of its branch at the finger pitch")
+        choice = best[1]
+        order = sorted(range(len(self.weights)), key=lambda branch: choice[branch][1])
+        return order, {branch: choice[branch][1] for branch in order}, {branch: choice[branch][0] for branch in order}
 
     def riser(self, branch):
         return snap(self.finger_x[branch] + self.switches[branch].strip)
@@ -278,16 +266,26 @@ def draw(sizes, name="trim_bank"):
         cell.wire("m4", [(first, y), (last, y)], NODE_WIDTH)
     cell.wire("m4", [(bank.x_node, bank.y[used_rows[0]] + unit.cap_y), (bank.x_node, h)], NODE_WIDTH)
 
-    # TRACKS down to the buses, and the vss tracks on to the guard ring
+    # TRACKS down to the switch drains or the buses, and the vss tracks on to the guard ring
     ring_centre = sum(RING_M1) / 2
+    y_drain, y_source = bank.y_finger + bank.offset, bank.y_finger - bank.offset
     for (column, net), row in bank.tracks.items():
         x = bank.track_x(column, net)
-        bottom = bank.ring_height - ring_centre if net == "vss" else bank.y_bus[net]
+        if net == "vss":
+            bottom = bank.ring_height - ring_centre
+        elif bank.switch_column[net] == column:
+            bottom = y_drain
+        else:
+            bottom = bank.y_bus[net]
         cell.wire("m2", [(x, bottom), (x, bank.y[row] + DROP)], TRACK_WIDTH)
-        cell.via1(x, bottom)
+        if net == "vss" or bottom == bank.y_bus.get(net):
+            cell.via1(x, bottom)
+    for branch, y in bank.y_bus.items():
+        xs = [bank.track_x(column, net) for column, net in bank.tracks if net == branch]
+        cell.via1(bank.riser(branch), y)
+        cell.wire("m1", [(min(xs), y), (max(xs), y)], VIA)
 
     # SWITCHES: source left, drain right, the gate pad below down to the trim port
-    y_drain, y_source = bank.y_finger + bank.offset, bank.y_finger - bank.offset
     for branch in bank.order:
         switch, x = bank.switches[branch], bank.finger_x[branch]
         y_gate = bank.y_finger - switch.gate
@@ -300,17 +298,9 @@ def draw(sizes, name="trim_bank"):
             cell.rect("m1", x - 0.18, pad - 0.13, x + 0.18, pad + 0.13)
         cell.via1(x, y_gate, metal1="horizontal")
         cell.wire("m2", [(x, 0), (x, y_gate)], BUS)
-        riser = bank.riser(branch)
-        cell.wire("m2", [(riser, y_drain), (riser, bank.y_bus[branch])], TRACK_WIDTH)
-        cell.via1(riser, bank.y_bus[branch])
     cell.wire("m2", [(left + ring_centre, y_source), (right - ring_centre, y_source)], BUS)
     cell.via1(left + ring_centre, y_source)
     cell.via1(right - ring_centre, y_source)
-
-    # BUSES on metal1 between the tracks and the risers of each branch
-    for branch, y in enumerate(bank.y_bus):
-        xs = [bank.track_x(column, net) for column, net in bank.tracks if net == branch] + [bank.riser(branch)]
-        cell.wire("m1", [(min(xs), y), (max(xs), y)], VIA)
 
     # PORTS
     cell.label("node", "m4", bank.x_node - NODE_WIDTH / 2, h - 0.5, bank.x_node + NODE_WIDTH / 2, h, index=1)

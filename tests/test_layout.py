@@ -78,12 +78,15 @@ def test_each_trim_branch_has_one_switch_finger_of_its_whole_width():
     assert all(after - before >= bank.finger_pitch - 1e-9 for before, after in zip(xs, xs[1:]))
 
 
-def test_switch_drains_keep_clear_of_the_array_tracks():
+def test_switch_drains_stand_under_their_own_tracks():
     bank = trim.Bank(TRIM)
     for branch in bank.order:
-        for column, net in bank.tracks:
-            gap = abs(bank.riser(branch) - bank.track_x(column, net))
-            assert gap >= (trim.OWN_CLEAR if net == branch else trim.TRACK_CLEAR) - 1e-9
+        column = bank.switch_column[branch]
+        assert (column, branch) in bank.tracks
+        assert bank.riser(branch) == bank.track_x(column, branch)
+    # only a branch with more than one track has a bus
+    counts = {branch: sum(net == branch for _, net in bank.tracks) for branch in bank.order}
+    assert sorted(bank.y_bus) == [branch for branch, count in counts.items() if count > 1]
 
 
 def test_trim_pattern_refuses_weights_that_do_not_pair():
