@@ -112,8 +112,9 @@ the MSB, d a dummy)::
   5.84 um), so a slice holds four transistors and the extracted ring 64 of them. With one finger
   a unit it held 240, and one run of the extracted ring took several times as long as one of the
   schematic. LVS merges the schematic's m fingers and compares their total width.
-- The fingers are centred on one line inside a p+ guard ring as wide as the slice, which is also
-  the cell's substrate tap. The narrowest finger sets the drain and source buses and must be at
+- The fingers share their top edge inside a p+ guard ring as wide as the slice, which is also
+  the cell's substrate tap, so every drain sits as close to the array as the widest finger's. The
+  narrowest finger sets the drain and source buses and must be at
   least 0.72 um wide. Each switch stands with its drain right under one track of its branch, so
   that track runs straight down to the drain with no riser or bus of its own.
 

@@ -112,12 +112,16 @@ class Bank:
         self.ring_x = (0.0, self.width)
         self.x = [snap(self.width / 2 + (column - (self.columns - 1) / 2) * PITCH_X) for column in range(self.columns)]
 
-        # SWITCH ROW inside the guard ring, every finger centred on one line
+        # SWITCH ROW inside the guard ring. The fingers share their top edge, so that the drains of
+        # the narrow ones sit as close to the array as the widest one's and the tracks stay short.
         self.y_finger = snap(RING_WIDTH + CLEAR + tallest.bbox[3])
+        self.y_centre = [snap(self.y_finger + tallest.gate - switch.gate) for switch in switches]
         # drain and source buses as far apart as the narrowest finger allows, the drain one next to the array
         self.offset = snap(smallest.w / 2 - 0.16)
         if self.offset < 0.2 or smallest.gate - self.offset < BUS + 0.14:
             raise ValueError(f"trim_bank: switch finger width {smallest.w} leaves no room for three buses")
+        middle = snap(self.y_finger + tallest.gate - smallest.gate)
+        self.y_drain, self.y_source = snap(middle + self.offset), snap(middle - self.offset)
         self.ring_height = snap(self.y_finger + tallest.bbox[3] + CLEAR + RING_WIDTH)
         self.finger_pitch = snap(2 * tallest.half_diff + FINGER_SPACE)
 
@@ -268,7 +272,7 @@ def draw(sizes, name="trim_bank"):
 
     # TRACKS down to the switch drains or the buses, and the vss tracks on to the guard ring
     ring_centre = sum(RING_M1) / 2
-    y_drain, y_source = bank.y_finger + bank.offset, bank.y_finger - bank.offset
+    y_drain, y_source = bank.y_drain, bank.y_source
     for (column, net), row in bank.tracks.items():
         x = bank.track_x(column, net)
         if net == "vss":
@@ -288,13 +292,14 @@ def draw(sizes, name="trim_bank"):
     # SWITCHES: source left, drain right, the gate pad below down to the trim port
     for branch in bank.order:
         switch, x = bank.switches[branch], bank.finger_x[branch]
-        y_gate = bank.y_finger - switch.gate
-        cell.place(f"switch{branch}", f"switch{branch}", x, bank.y_finger, switch.magic_box)
+        y = bank.y_centre[branch]
+        y_gate = y - switch.gate
+        cell.place(f"switch{branch}", f"switch{branch}", x, y, switch.magic_box)
         cell.via1(x - switch.strip, y_source)
         cell.via1(x + switch.strip, y_drain)
         # the generator's gate pads alone are under the metal1 minimum area
         for side in (1, -1):
-            pad = bank.y_finger + side * switch.gate
+            pad = y + side * switch.gate
             cell.rect("m1", x - 0.18, pad - 0.13, x + 0.18, pad + 0.13)
         cell.via1(x, y_gate, metal1="horizontal")
         cell.wire("m2", [(x, 0), (x, y_gate)], BUS)
