@@ -34,7 +34,7 @@ Findings of the first review
        model counts the next gates, own drains and resistor itself (``tests/test_stage.py``,
        ``test_node_capacitance_against_hand_calculation``). The ring model reads the extracted wiring
        of every ring node back from the committed run (``tests/test_wiring.py``), and CI fails when
-       ring_vco.wiring_fF moves by more than 10 percent from it. The floor came out at about 74 fF a
+       ring_vco.wiring_fF moves by more than 10 percent from it. The floor came out at about 75 fF a
        node with the trim off, not 40 fF, and trim_span at ss_hi misses (doc/trim.rst).
    * - 2
      - The trim ratio does not cover the corner spread.

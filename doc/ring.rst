@@ -67,12 +67,12 @@ Sizes
 -----
 
 ``abelo size --freq 500e6`` sizes the stage, the bench bias and the trim switch with the ring model
-(doc/trim.rst), from the extracted wiring committed in runs/ring_vco.wiring.json. At the tree of
-commit 83a46ab it takes a 1600 Ohm load (res_xhigh_po_2p85 drawn 2.17 um long, 6.2 um2), a 249.9 uA
-tail of five 4 um fingers at L 1 um and gm/ID 6, a pair of four 2 um fingers a side at L 0.15 um
-(gm/ID 12.1, gm R 2.11 at tt and at least 1.71 at the 20 points of the trim rows), and switch fingers
-of 0.72 um. The ring draws 2.00 mA at tt, 27 C and 1.8 V. The tail fingers are 4 um wide, twice the
-swept width, to halve the devices of the extracted ring.
+(doc/trim.rst), from the extracted wiring committed in runs/ring_vco.wiring.json. At commit d8310ba
+it takes a 1629 Ohm load (res_xhigh_po_2p85 drawn 2.21 um long, 6.3 um2), a 245.5 uA tail of five
+4 um fingers at L 1 um and gm/ID 6, a pair of four 2 um fingers a side at L 0.15 um (gm/ID 12.2, gm R
+2.13 at tt and at least 1.72 at the 20 points of the trim rows), and switch fingers of 0.72 um. The
+ring draws 1.96 mA at tt, 27 C and 1.8 V. The tail fingers are 4 um wide, twice the swept width, to
+halve the devices of the extracted ring.
 
 Layout
 ------

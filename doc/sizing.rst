@@ -126,7 +126,8 @@ and the drive is a differential square wave with the target's swing.
      - 20 fF
      - 2 pair fingers a side, res_xhigh_po_0p69 3.78 um (11922 Ohm), 29.4 uA
 
-From ``make accuracy`` in ``.ci/run`` on a clean clone of commit da547a9 (tool / ngspice / error):
+From ``make accuracy`` in ``.ci/run`` on a clean clone of commit d8310ba (tool / ngspice / error),
+with the tail in 4 um fingers:
 
 .. list-table::
    :header-rows: 1
@@ -138,52 +139,53 @@ From ``make accuracy`` in ``.ci/run`` on a clean clone of commit da547a9 (tool /
      - swing (mV)
    * - ring_500m
      - tt
-     - 125.3 / 118.9 / 5.4 %
-     - 2.293 / 2.227 / 3.0 %
-     - 395.7 / 401.4 / 1.4 %
+     - 125.3 / 121.9 / 2.8 %
+     - 2.293 / 2.229 / 2.9 %
+     - 395.7 / 397.5 / 0.4 %
    * - ring_500m
      - ss
-     - 126.8 / 121.0 / 4.8 %
-     - 2.257 / 2.186 / 3.3 %
-     - 395.7 / 399.2 / 0.9 %
+     - 126.8 / 120.9 / 4.9 %
+     - 2.257 / 2.189 / 3.1 %
+     - 395.7 / 399.7 / 1.0 %
    * - ring_500m
      - ff
-     - 124.0 / 119.4 / 3.8 %
-     - 2.321 / 2.261 / 2.7 %
-     - 395.7 / 402.1 / 1.6 %
+     - 124.0 / 119.3 / 3.9 %
+     - 2.321 / 2.261 / 2.6 %
+     - 395.7 / 401.8 / 1.5 %
    * - fast_1g
      - tt
-     - 62.5 / 59.9 / 4.4 %
-     - 2.021 / 1.929 / 4.8 %
-     - 445.1 / 447.8 / 0.6 %
+     - 62.5 / 59.8 / 4.5 %
+     - 2.021 / 1.932 / 4.6 %
+     - 445.1 / 448.7 / 0.8 %
    * - fast_1g
      - ss
-     - 63.5 / 61.2 / 3.7 %
-     - 1.970 / 1.876 / 5.0 %
-     - 444.8 / 444.8 / 0.0 %
+     - 63.5 / 61.2 / 3.8 %
+     - 1.970 / 1.880 / 4.8 %
+     - 444.8 / 446.2 / 0.3 %
    * - fast_1g
      - ff
-     - 61.6 / 58.5 / 5.2 %
-     - 2.069 / 1.979 / 4.6 %
-     - 445.3 / 450.5 / 1.2 %
+     - 61.6 / 58.5 / 5.3 %
+     - 2.069 / 1.980 / 4.5 %
+     - 445.3 / 451.0 / 1.3 %
    * - slow_250m
      - tt
-     - 250.4 / 235.6 / 6.3 %
-     - 2.619 / 2.591 / 1.1 %
-     - 346.2 / 354.2 / 2.3 %
+     - 250.4 / 235.2 / 6.4 %
+     - 2.619 / 2.592 / 1.0 %
+     - 346.2 / 353.4 / 2.1 %
    * - slow_250m
      - ss
-     - 252.3 / 249.1 / 1.3 %
-     - 2.603 / 2.567 / 1.4 %
-     - 346.2 / 350.3 / 1.2 %
+     - 252.3 / 238.1 / 5.9 %
+     - 2.603 / 2.570 / 1.3 %
+     - 346.2 / 352.2 / 1.7 %
    * - slow_250m
      - ff
-     - 248.8 / 232.9 / 6.8 %
-     - 2.611 / 2.595 / 0.6 %
-     - 346.1 / 355.8 / 2.7 %
+     - 248.8 / 232.5 / 7.0 %
+     - 2.611 / 2.594 / 0.7 %
+     - 346.1 / 354.7 / 2.4 %
 
-The worst errors are 6.8 percent in delay (slow_250m, ff), 5.0 percent in gain (fast_1g, ss) and
-2.7 percent in swing (slow_250m, ff), against a bound of 15 percent. Every predicted delay is longer
+The worst errors are 7.0 percent in delay (slow_250m, ff), 4.8 percent in gain (fast_1g, ss) and
+2.4 percent in swing (slow_250m, ff), against a bound of 15 percent. The CI runs of commits da547a9
+to 376ac81, with 2 um tail fingers, read 6.8, 5.0 and 2.7 percent. Every predicted delay is longer
 than the simulated one, so the model errs on the side of a slower ring. ``make accuracy`` fails past
 15 percent, and the unit tests run the same three targets on the committed slice.
 

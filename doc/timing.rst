@@ -299,3 +299,45 @@ takes it (commit dbe0168).
 
 One extracted two-code run took 44 to 46 s on one thread with 32 ps for code 15, and 53 to 54 s
 with 16 ps, each with four runs at once on the shared machine. The doubled runs took 143 to 187 s.
+
+Timing with the trim bank
+-------------------------
+
+The CI run of commit d8310ba on a clean clone with an empty HOME took 540 s on 8 cores. The ring
+bench now runs two codes on the extracted ring_vco with its sixteen trim slices (817 devices).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - step
+     - run
+     - time
+   * - pytest
+     - ``make test``, 216 tests, with one sizing of the block on the table slice and its layout
+     - 209 s
+   * - table sweep
+     - ``abelo tables``, 18 runs on 8 workers
+     - 22.7 s
+   * - sizing
+     - ``abelo size --freq 500e6``, the ring model over 20 points on 8 processes
+     - 35.2 s
+   * - one ring run
+     - two codes on the extracted ring_vco, one ngspice thread, measured in ``make convergence``
+       with four runs at once
+     - 53 to 54 s
+   * - the spec check
+     - 20 ring runs on 8 cores
+     - 169 s
+   * - all of ``.ci/run``
+     - packages, both venvs, pytest, tables, sizes, accuracy, netlists, layouts, ``signoff run``
+       and ``abelo wiring check``
+     - 540 s
+
+On the plan's 2-core machine we estimate about 25 minutes from these times: the 20 ring runs at
+about 54 s each over two cores take 9 minutes, pytest about 7 minutes (its sizing and its ngspice
+tests spread over the cores), the table sweep 77 to 85 s (measured with ``--jobs 2``), the sizing
+about 2 minutes (its ring model spreads over the cores), the accuracy proof about 3 minutes, and the
+venvs, layouts and the drawn checks about 3 minutes. These are estimates scaled from runs on this
+machine, not a run on two cores. The aim is 45 minutes and the limit 60, so the mismatch bench and
+the half_length_load fault (about 40 more ring runs) fit, though not with much to spare.

@@ -149,17 +149,18 @@ by more than 10 percent. The figure then has to be recorded again and the ring s
 Results
 -------
 
-The sizes of the tree of commit 83a46ab, from the wiring of the run that the committed file names:
-a res_xhigh_po_2p85 load 2.17 um long (1600 Ohm), a 249.9 uA tail of five 4 um fingers at L 1 um,
-four 2 um pair fingers a side at L 0.15 um, and switch fingers of 0.72 um (the narrowest whose
-buses fit; Ron C asks for 0.53 um at ss_hi, 125 C and 1.62 V). The ring draws 2.00 mA at the sizing
-point. Each node carries 76 fF with every switch off at tt, 27 C: 18.9 fF of extracted wiring, the
-15 fF bus stand-in, 2.8 fF of selector input, 23.4 fF from the off branches and 16.1 fF of its own
-stage and the next pair.
+``abelo size --freq 500e6`` at commit d8310ba, from the wiring of the run that the committed file
+names, takes a res_xhigh_po_2p85 load 2.21 um long (1629 Ohm), a 245.5 uA tail of five 4 um fingers
+at L 1 um, four 2 um pair fingers a side at L 0.15 um, and switch fingers of 0.72 um (the narrowest
+whose buses fit; Ron C asks for less, 0.074 rad at ss_hi, 125 C and 1.62 V with these). The ring draws
+1.96 mA at the sizing point (tt, 27 C, 1.8 V). Each node carries 75 fF with every switch off at
+that point: 18.9 fF of extracted wiring, the 15 fF bus stand-in, 2.8 fF of selector input, 22.1 fF
+from the off branches and 16.1 fF of its own stage and the next pair.
 
-With that floor the trim inequality leaves no ring that meets fmin and the span together, so the
-tool sized the ring to reach 500 MHz at every point and reports the span that it misses. The ring
-bench of ``signoff run signoff/lo_core.toml`` on that tree (20 points, extracted ring_vco) read,
+With that floor the trim inequality leaves no ring that meets fmin and the span together with the
+model's margins (spread 1.509 against a limit of 1.461 for the ring that would meet the span), so
+the tool sized the ring to reach 500 MHz at every point and reported the span that it misses. The
+ring bench of the CI run of commit d8310ba (``signoff run``, 20 points, extracted ring_vco) read,
 predicted / measured in MHz:
 
 .. list-table::
@@ -173,142 +174,152 @@ predicted / measured in MHz:
      - step_err_deg
      - code_err_deg
    * - tt, -40 C, 1.62 V
-     - 662 / 735.4
-     - 248 / 268.1
-     - 414 / 467.3
-     - 0.049
-     - 0.040
-   * - tt, -40 C, 1.98 V
-     - 667 / 748.7
-     - 249 / 271.0
-     - 418 / 477.7
-     - 0.051
-     - 0.038
-   * - tt, 125 C, 1.62 V
-     - 618 / 672.0
-     - 232 / 250.3
-     - 385 / 421.7
+     - 662 / 737.1
+     - 244 / 264.0
+     - 418 / 473.1
      - 0.052
-     - 0.035
-   * - tt, 125 C, 1.98 V
-     - 622 / 684.4
-     - 234 / 253.0
-     - 389 / 431.4
-     - 0.050
-     - 0.033
-   * - ss_hi, -40 C, 1.62 V
-     - 566 / 631.2
-     - 188 / 202.7
-     - 378 / 428.5
-     - 0.045
-     - 0.034
-   * - ss_hi, -40 C, 1.98 V
-     - 571 / 643.2
-     - 189 / 204.7
-     - 382 / 438.5
-     - 0.050
-     - 0.035
-   * - ss_hi, 125 C, 1.62 V
-     - 530 / 577.2
-     - 177 / 189.8
-     - 353 / 387.4
-     - 0.048
+     - 0.037
+   * - tt, -40 C, 1.98 V
+     - 667 / 750.6
+     - 245 / 266.8
+     - 422 / 483.8
+     - 0.053
      - 0.036
-   * - ss_hi, 125 C, 1.98 V
-     - 534 / 588.3
-     - 178 / 191.7
-     - 356 / 396.6
-     - 0.048
-     - 0.035
-   * - ss_lo, -40 C, 1.62 V
-     - 760 / 831.6
-     - 326 / 349.9
-     - 434 / 481.7
+   * - tt, 125 C, 1.62 V
+     - 618 / 673.4
+     - 229 / 246.4
+     - 389 / 427.0
+     - 0.051
+     - 0.033
+   * - tt, 125 C, 1.98 V
+     - 623 / 686.0
+     - 230 / 249.1
+     - 393 / 437.0
+     - 0.051
+     - 0.034
+   * - ss_hi, -40 C, 1.62 V
+     - 567 / 633.0
+     - 185 / 199.5
+     - 382 / 433.6
      - 0.050
+     - 0.036
+   * - ss_hi, -40 C, 1.98 V
+     - 572 / 645.3
+     - 186 / 201.4
+     - 386 / 443.8
+     - 0.051
+     - 0.037
+   * - ss_hi, 125 C, 1.62 V
+     - 530 / 578.8
+     - 174 / 186.8
+     - 356 / 392.0
+     - 0.050
+     - 0.038
+   * - ss_hi, 125 C, 1.98 V
+     - 535 / 590.1
+     - 175 / 188.7
+     - 360 / 401.4
+     - 0.049
+     - 0.039
+   * - ss_lo, -40 C, 1.62 V
+     - 759 / 832.7
+     - 321 / 344.7
+     - 438 / 487.9
+     - 0.047
      - 0.035
    * - ss_lo, -40 C, 1.98 V
-     - 767 / 847.7
-     - 328 / 353.8
-     - 438 / 493.9
-     - 0.050
-     - 0.033
+     - 766 / 848.9
+     - 323 / 348.5
+     - 443 / 500.4
+     - 0.051
+     - 0.036
    * - ss_lo, 125 C, 1.62 V
-     - 705 / 754.1
-     - 304 / 323.8
-     - 401 / 430.3
-     - 0.048
-     - 0.032
-   * - ss_lo, 125 C, 1.98 V
-     - 712 / 768.9
-     - 306 / 327.4
-     - 405 / 441.5
+     - 705 / 755.0
+     - 300 / 319.0
+     - 405 / 436.0
      - 0.050
-     - 0.032
-   * - ff_lo, -40 C, 1.62 V
-     - 792 / 876.5
-     - 333 / 362.0
-     - 459 / 514.6
-     - 0.051
-     - 0.036
-   * - ff_lo, -40 C, 1.98 V
-     - 797 / 891.4
-     - 334 / 366.0
-     - 463 / 525.4
-     - 0.053
-     - 0.038
-   * - ff_lo, 125 C, 1.62 V
-     - 736 / 798.6
-     - 311 / 336.5
-     - 425 / 462.2
+     - 0.033
+   * - ss_lo, 125 C, 1.98 V
+     - 711 / 770.0
+     - 301 / 322.6
+     - 410 / 447.4
      - 0.051
      - 0.033
-   * - ff_lo, 125 C, 1.98 V
-     - 741 / 812.9
-     - 312 / 340.4
-     - 428 / 472.5
-     - 0.051
-     - 0.034
-   * - ff_hi, -40 C, 1.62 V
-     - 590 / 662.9
-     - 192 / 208.9
-     - 398 / 454.0
-     - 0.052
-     - 0.037
-   * - ff_hi, -40 C, 1.98 V
-     - 594 / 674.1
-     - 192 / 211.1
-     - 401 / 463.1
+   * - ff_lo, -40 C, 1.62 V
+     - 791 / 877.9
+     - 327 / 356.6
+     - 464 / 521.4
      - 0.053
      - 0.037
-   * - ff_hi, 125 C, 1.62 V
-     - 550 / 606.8
-     - 180 / 195.8
-     - 370 / 411.0
+   * - ff_lo, -40 C, 1.98 V
+     - 797 / 892.9
+     - 329 / 360.5
+     - 468 / 532.4
+     - 0.061
      - 0.051
-     - 0.036
+   * - ff_lo, 125 C, 1.62 V
+     - 735 / 799.7
+     - 306 / 331.4
+     - 429 / 468.3
+     - 0.052
+     - 0.034
+   * - ff_lo, 125 C, 1.98 V
+     - 741 / 814.2
+     - 307 / 335.3
+     - 433 / 478.9
+     - 0.052
+     - 0.033
+   * - ff_hi, -40 C, 1.62 V
+     - 591 / 665.1
+     - 188 / 205.5
+     - 402 / 459.6
+     - 0.049
+     - 0.040
+   * - ff_hi, -40 C, 1.98 V
+     - 595 / 676.5
+     - 189 / 207.6
+     - 406 / 468.8
+     - 0.054
+     - 0.038
+   * - ff_hi, 125 C, 1.62 V
+     - 551 / 608.6
+     - 177 / 192.7
+     - 374 / 415.9
+     - 0.051
+     - 0.038
    * - ff_hi, 125 C, 1.98 V
-     - 554 / 617.8
-     - 181 / 198.0
-     - 374 / 419.8
-     - 0.050
-     - 0.035
+     - 555 / 619.8
+     - 178 / 194.8
+     - 377 / 424.9
+     - 0.051
+     - 0.040
 
-trim_fmax, trim_fmin and step_err pass at every point, and trim_span misses at 18 of 20. The model
-reads fmax 7 to 14 percent and fmin 6 to 10 percent below the bench, with the largest errors at
-the fast corners, so fmin's 15 percent margin holds and the span is worse on paper than on the
-bench. The bench's spread of fmax (577 to 891 MHz, 1.54) is close to the model's (1.51). The bench
-draws 2.10 to 2.77 mA (idd_ma of code 0, with the selector stand-ins and the bias).
+trim_fmax, trim_fmin and step_err pass at every point, and trim_span misses at 17 of 20 (392 MHz at
+ss_hi, 125 C, 1.62 V). The model reads fmax 7 to 14 percent and fmin 6 to 10 percent below the
+bench, with the largest errors at the fast corners, so fmin's 15 percent margin holds, and the span
+is worse in the model than on the bench. The bench's spread of fmax (579 to 893 MHz, 1.54) is close
+to the model's (1.50). The bench draws 2.07 to 2.73 mA (idd_ma of code 0, with the eight selector
+stand-ins at 50 uA each and the bias branch), 2.33 to 2.39 mA at the tt points.
 
 With the documented resistor coefficient the same ring would read fmax 492 MHz and a span of
-329 MHz at ss_hi, -40 C and 1.62 V, and the inequality's margin would be -15 percent against
-+5 percent as the kit models it.
+332 MHz at ss_hi, -40 C and 1.62 V in the model, and the inequality's margin would be -13 percent
+against +8 percent as the kit models it.
 
 What it would take
 ------------------
 
-The span at ss_hi, 125 C needs fmax there near 750 MHz, which would put fmin at ff_lo, -40 C near
-470 MHz on the bench, inside 500 MHz by about 6 percent, and the ring near 2.6 mA. The off branches
-are the part of the floor that the layout can most cut: their MIMs sit in series with 1.7, 5.2, 4.0
-and 8.0 fF of plate wiring to vss and the trim lines, where the switch drains alone would be 0.3 to
-2.5 fF. With the committed wiring but no plate wiring, ``abelo size`` finds a ring that meets the
-whole trim rows with the model's margins at 2.23 mA (span 528 MHz and fmin 370 MHz predicted).
+On the bench the span at ss_hi, 125 C is 0.677 of fmax there, fmin at ff_lo, -40 C is 0.404 of fmax
+there, and fmax spreads 1.543 times between the two. Scaling the same ring, the span reaches
+500 MHz with fmax near 740 MHz at ss_hi, which puts fmin at ff_lo near 461 MHz, 8 percent inside its
+bound, and the ring near 2.5 mA. That would leave about 0.5 mA of the 3 mA block budget for the
+selector and the bias, against the 0.75 mA planned for them, so it is not taken.
+
+The off branches are the part of the floor that the layout can most cut: their MIMs sit in series
+with 1.4, 3.8, 4.0 and 7.6 fF of plate wiring to vss and the trim lines, where the switch drains
+alone would be 0.3 to 2.5 fF. About 7.7 fF of the plate wiring is the metal3 plates themselves,
+mostly where units face the dummy ring. With the committed wiring but no plate wiring,
+``abelo size`` finds a ring that meets the whole trim rows with the model's margins at 2.23 mA
+(span 528 MHz and fmin 370 MHz predicted). A flipped unit, with the metal3 plates on the node and
+the top plates switched, was studied and not drawn: Magic's generator brings both plates up to
+metal4, and at the present pitch the top-plate nets of a common-centroid array can't all reach
+their switches on metal4.
