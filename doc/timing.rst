@@ -339,5 +339,7 @@ about 54 s each over two cores take 9 minutes, pytest about 7 minutes (its sizin
 tests spread over the cores), the table sweep 77 to 85 s (measured with ``--jobs 2``), the sizing
 about 2 minutes (its ring model spreads over the cores), the accuracy proof about 3 minutes, and the
 venvs, layouts and the drawn checks about 3 minutes. These are estimates scaled from runs on this
-machine, not a run on two cores. The aim is 45 minutes and the limit 60, so the mismatch bench and
-the half_length_load fault (about 40 more ring runs) fit, though not with much to spare.
+machine, not a run on two cores. The aim is 45 minutes and the limit 60. The mismatch bench
+(40 runs) and the half_length_load fault (step_err on a clean and a faulty copy, 40 runs) would add
+about 36 minutes at this rate, past the limit, so those runs will need a shorter bench than the
+ring rows take now.
