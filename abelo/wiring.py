@@ -77,6 +77,8 @@ def node_wiring(netlist, nodes=NODES):
 
 def record(report, netlist, run, out):
     """Write the committed wiring file from one signoff run."""
+    if not str(run).strip():
+        raise WiringError("the wiring file must name the run that measured it")
     data = {
         "generator": "abelo wiring record, from signoff's report.json and extracted netlist",
         "cell": CELL,

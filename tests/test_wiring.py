@@ -91,3 +91,9 @@ def test_check_command_fails_past_the_tolerance(tmp_path, capsys):
 def test_committed_wiring_names_its_run():
     data = wiring.load(ROOT / "runs" / "ring_vco.wiring.json")
     assert data["run"].startswith("signoff run")
+
+
+def test_record_without_a_run_fails(tmp_path):
+    with pytest.raises(wiring.WiringError, match="must name the run"):
+        wiring.record(report(tmp_path, 228.154), CASES / "ring_vco.spice", " ", tmp_path / "wiring.json")
+    assert not (tmp_path / "wiring.json").exists()
