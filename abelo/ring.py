@@ -1,6 +1,7 @@
 """Trimmed ring: fmax, fmin and span at every point of the trim rows, and the ring sizes of least current that cover 500 MHz."""
 
 import concurrent.futures
+import dataclasses
 import itertools
 import math
 import multiprocessing
@@ -142,6 +143,14 @@ class Figures:
         return self.fmax_hz - self.fmin_hz
 
 
+def node_load(table, floor, switch_w, cap="nominal"):
+    """What loads a node beside its stages with every branch off, and what turning every branch on
+    adds: the whole switched capacitance in place of the off branches' series terms."""
+    off = trim.off_capacitance(switch_w, trim.drain_f_per_um(table), cap, fringe=floor.fringe_f, bottom=floor.bottom_f)
+    external = floor.wiring_f + floor.bus_f + selector_input(table, floor) + off
+    return external, trim.switched_capacitance(cap, fringe=floor.fringe_f) - off
+
+
 def at_point(tables, drawn, floor, point, temperature=False):
     """fmax with every branch off and fmin with every branch on, at one point. With temperature, the
     load and bias resistors follow the documented coefficient of res_xhigh_po."""
@@ -151,13 +160,8 @@ def at_point(tables, drawn, floor, point, temperature=False):
     ohms = kit.xhigh_po_ohms(load["w"], load["l"], point.res, factor)
     tail = drawn.tail_fingers * bench_unit_current(table, drawn.bench, drawn.target.tail_l, point.res, factor)
 
-    # NODE: the external floor with the trim off; every branch on replaces the off branches by the
-    # whole switched capacitance
-    off = trim.off_capacitance(drawn.switch_w, trim.drain_f_per_um(table), point.cap, fringe=floor.fringe_f, bottom=floor.bottom_f)
-    switched = trim.switched_capacitance(point.cap, fringe=floor.fringe_f) - off
-    external = floor.wiring_f + floor.bus_f + selector_input(table, floor) + off
-    target = stage.Target(swing_v=drawn.target.swing_v, delay_s=drawn.target.delay_s, load_f=external,
-                          pair_l=drawn.target.pair_l, tail_l=drawn.target.tail_l, name=drawn.target.name)
+    external, switched = node_load(table, floor, drawn.switch_w, point.cap)
+    target = dataclasses.replace(drawn.target, load_f=external)
     sizes = stage.Sizes(target, ohms, tail, tail * ohms, drawn.pair_fingers, drawn.tail_fingers, load)
     stage.evaluate(table, sizes, point.vdd)
     cycles = 2 * stage.STAGES * sizes.kappa * ohms
@@ -241,13 +245,6 @@ def inequality_miss(found):
 
 # SIZING
 
-def external_floor(tables, floor, switch_w, point=stage.SIZING_POINT):
-    """The node floor beside the stages at the sizing point, with every branch off."""
-    table = tables.get(DEVICE, *point)
-    return (floor.wiring_f + floor.bus_f + selector_input(table, floor)
-            + trim.off_capacitance(switch_w, trim.drain_f_per_um(table), fringe=floor.fringe_f, bottom=floor.bottom_f))
-
-
 def drawn_for(tables, swing, delay, load_f, bench_for, switch_w, pair_fingers):
     sizes = stage.size(tables, stage.Target(swing_v=swing, delay_s=delay, load_f=load_f, tail_gmid=TAIL_GMID, name="ring stage"),
                        pair_fingers=pair_fingers)
@@ -296,7 +293,7 @@ def search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_finge
     with span, the span at every point. Frequencies scale nearly as the inverse of the delay, so each step
     scales the delay by the ratio that the last one fell short or ran over, until it lands within
     SEARCH_TOLERANCE above."""
-    load_f = external_floor(tables, floor, switch_w)
+    load_f = node_load(tables.get(DEVICE, *stage.SIZING_POINT), floor, switch_w)[0]
     delay = start or 1 / (2 * stage.STAGES * 2 * bounds.fmax_hz)
     best = None
     for _ in range(SEARCH_STEPS):
