@@ -18,7 +18,7 @@ WIDTH_UM = 2.0                 # swept finger width; the sizing draws fingers of
 VGS = (0.0, 1.8, 0.01)
 VDS = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.5, 1.8)
 VSB = (0.0, 0.4, 0.8, 1.2)
-QUANTITIES = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdd")
+QUANTITIES = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdd", "cjd")
 COLUMNS = ("l", "vds", "vsb", "vgs") + QUANTITIES
 
 # ngspice gives BSIM4's intrinsic charge derivatives (with the sign of dQg/dVs) and the overlap and
@@ -29,6 +29,7 @@ TERMINAL = {
     "cgs": (("cgso",), ("cgs",)),
     "cgd": (("cgdo",), ("cgd",)),
     "cdd": (("cdd", "cgdo", "capbd"), ()),
+    "cjd": (("capbd",), ()),
 }
 
 
@@ -253,7 +254,7 @@ class Table:
         def logarithmic(name):
             return float(np.exp(np.interp(place, axis, np.log(curve[name].to_numpy()[order]))))
 
-        found = {name: linear(name) for name in ("vgs", "cgg", "cgs", "cgd", "cdd")}
+        found = {name: linear(name) for name in ("vgs", "cgg", "cgs", "cgd", "cdd", "cjd")}
         found["gds"] = logarithmic("gds")
         if key == "gmid":
             found["id"] = logarithmic("id")

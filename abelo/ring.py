@@ -146,7 +146,8 @@ class Figures:
 def node_load(table, floor, switch_w, cap="nominal"):
     """What loads a node beside its stages with every branch off, and what turning every branch on
     adds: the whole switched capacitance in place of the off branches' series terms."""
-    off = trim.off_capacitance(switch_w, trim.drain_f_per_um(table), cap, fringe=floor.fringe_f, bottom=floor.bottom_f)
+    drains = [trim.drain_f_per_um(table, fingers) for fingers in trim.switch_fingers(switch_w)]
+    off = trim.off_capacitance(switch_w, drains, cap, fringe=floor.fringe_f, bottom=floor.bottom_f)
     external = floor.wiring_f + floor.bus_f + selector_input(table, floor) + off
     return external, trim.switched_capacitance(cap, fringe=floor.fringe_f) - off
 

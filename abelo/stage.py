@@ -27,6 +27,7 @@ STEER_POINTS = 61
 RING_STEP = 0.05            # time step of the normalised ring, in R C
 RING_SPAN = 100.0
 SETTLED = 0.01              # largest change of the ring's amplitude over its measured window
+PAIR_DRAIN_SHARE = 0.5      # pair fingers drawn two about each drain (layout/stage.py)
 # Tail and mirror fingers are drawn twice the swept width, which halves the devices of an extracted
 # ring. At L 1 um the current density of a 4 um finger is within a percent or two of a 2 um one.
 TAIL_FINGER_UM = 2 * WIDTH_UM
@@ -216,6 +217,11 @@ def large_signal_cgs(vgs, cgs, gate_swing):
     return float(np.trapezoid(cgs, vgs)) / gate_swing
 
 
+def own_drain(pair):
+    """Drain capacitance of the pair per um, with the junction that the shared drains leave."""
+    return pair["cdd"] - (1 - PAIR_DRAIN_SHARE) * pair["cjd"]
+
+
 def node_capacitance(target, pair, pair_fingers, load, cgs=None):
     """Capacitance on one output: the external load, the own drain with its Cgd seen twice (the gate
     moves the other way first), the next pair's gate with Cgs taken over the swing and Cgd once (its
@@ -223,7 +229,7 @@ def node_capacitance(target, pair, pair_fingers, load, cgs=None):
     width = pair_fingers * WIDTH_UM
     parts = {
         "load": target.load_f,
-        "own_drain": width * (pair["cdd"] + pair["cgd"]),
+        "own_drain": width * (own_drain(pair) + pair["cgd"]),
         "next_gate": width * (pair["cgg"] - pair["cgs"] + (pair["cgs"] if cgs is None else cgs)),
         "resistor": kit.xhigh_po_end_capacitance(load["w"], load["l"]),
     }
@@ -276,7 +282,7 @@ def solve(table, target, pair_fingers=None, tail_fingers=None, start=None):
     at_target = table.lookup(target.pair_l, *PAIR_BIAS, "gmid", target.pair_gmid)
     # Each farad on the node asks for current, and so for pair width, that brings this share of a farad
     # back. It is taken at the fastest delay over R C (ln 2, hard switching), so a refusal here is sure.
-    self_load = target.swing_v * math.log(2) * (at_target["cdd"] + 2 * at_target["cgd"] + at_target["cgg"]) / (2 * at_target["id"] * target.delay_s)
+    self_load = target.swing_v * math.log(2) * (own_drain(at_target) + 2 * at_target["cgd"] + at_target["cgg"]) / (2 * at_target["id"] * target.delay_s)
     beyond = (f"{target.name}: a delay of {target.delay_s * 1e12:.1f} ps is beyond the reach of {DEVICE} at "
               f"L {target.pair_l} um and gm/ID {target.pair_gmid:g}")
     if self_load >= REACH:

@@ -11,6 +11,7 @@ WEIGHTS = (1, 2, 4, 8)      # units on trim[0] to trim[3]
 SWITCH_L = 0.15
 RON_OMEGA_C = 0.1           # largest Ron C of a branch, in radians at fmax
 MIN_FINGER_UM = 0.72      # narrowest switch whose source and drain buses fit beside the gate (layout/trim.py)
+SHARED_FINGERS = 2          # fingers about one drain, where each is at least MIN_FINGER_UM wide
 
 
 def unit_capacitance(corner="nominal"):
@@ -38,10 +39,27 @@ def switch_ohm_um(table, vdd):
     return 1 / slope
 
 
-def drain_f_per_um(table):
-    """Drain capacitance of an off switch per um of width: junction and gate overlap at the table's least VDS."""
+def switch_fingers(finger_um, weights=WEIGHTS):
+    """Device fingers of each branch's switch. A branch wide enough is drawn as two fingers either side
+    of one drain, which halves the drain junction; a narrower one stays a single finger."""
+    return [SHARED_FINGERS if weight * finger_um / SHARED_FINGERS >= MIN_FINGER_UM - 1e-9 else 1 for weight in weights]
+
+
+def drain_share(fingers):
+    """Drain junction of a switch of this many fingers against the same width drawn as one finger."""
+    if fingers == 1:
+        return 1.0
+    if fingers > 1 and fingers % 2 == 0:
+        return 0.5
+    raise SizingError(f"a switch of {fingers} fingers has no drain shared by every finger pair")
+
+
+def drain_f_per_um(table, fingers=1):
+    """Drain capacitance of an off switch per um of width at the table's least VDS: gate overlap, the
+    intrinsic term, and the junction as far as the fingers' drains leave it."""
     vds = table.grid("vds", SWITCH_L)[0]
-    return float(table.at_vgs(SWITCH_L, vds, 0.0, [0.0], ("cdd",))["cdd"][0])
+    found = table.at_vgs(SWITCH_L, vds, 0.0, [0.0], ("cdd", "cjd"))
+    return float(found["cdd"][0] - (1 - drain_share(fingers)) * found["cjd"][0])
 
 
 def switch_finger(ohm_um, fmax_hz, corner, weights=WEIGHTS):
@@ -61,15 +79,18 @@ def drawn_finger(width):
 
 def off_capacitance(finger_um, drain_f_um, corner="nominal", weights=WEIGHTS, fringe=(), bottom=()):
     """What the branches add to the node with every switch off: each branch's MIM and fringe in series
-    with its switch drain and the rest of its bottom plate's extracted capacitance."""
+    with its switch drain and the rest of its bottom plate's extracted capacitance. drain_f_um is one
+    figure for every branch or one a branch."""
     unit = unit_capacitance(corner)
     fringe = list(fringe) or [0.0] * len(weights)
     bottom = list(bottom) or [0.0] * len(weights)
-    if len(fringe) != len(weights) or len(bottom) != len(weights):
-        raise SizingError(f"{len(weights)} trim branches, but {len(fringe)} fringe and {len(bottom)} bottom plate figures")
+    drains = list(drain_f_um) if isinstance(drain_f_um, (list, tuple)) else [drain_f_um] * len(weights)
+    if len(fringe) != len(weights) or len(bottom) != len(weights) or len(drains) != len(weights):
+        raise SizingError(f"{len(weights)} trim branches, but {len(fringe)} fringe, {len(bottom)} bottom plate "
+                          f"and {len(drains)} drain figures")
     total = 0.0
-    for weight, edge, plate in zip(weights, fringe, bottom):
-        mim, below = weight * unit + edge, weight * finger_um * drain_f_um + plate
+    for weight, edge, plate, drain in zip(weights, fringe, bottom, drains):
+        mim, below = weight * unit + edge, weight * finger_um * drain + plate
         total += mim * below / (mim + below)
     return total
 

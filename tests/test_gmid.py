@@ -107,7 +107,7 @@ def test_garbled_number_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     folder = damaged(tmp_path, lambda lines: [",".join(line.split(",")[:-1]) if not line.startswith("#") else line for line in lines])
-    with pytest.raises(TableError, match="no column cdd"):
+    with pytest.raises(TableError, match="no column cjd"):
         gmid.Tables(folder)
 
 
@@ -166,3 +166,14 @@ def test_table_capacitances_against_an_ac_run(typical, tmp_path):
     row = row[np.isclose(row["vgs"], 0.96)].iloc[0]
     for name in ("cgg", "cdd", "cgd"):
         assert row[name] == pytest.approx(found[name], rel=0.02), name
+
+
+def test_drain_junction_against_an_ac_run(typical, tmp_path):
+    # a second simulation: the drain current of the finger less that of one drawn without drain area
+    deck = tmp_path / "drain_junction.sp"
+    deck.write_text((CASES / "drain_junction.sp").read_text().replace("LIBRARY", str(gmid.kit_library())))
+    found = ngspice.run(deck, tmp_path, ["cjd"])
+    row = typical.curves[(0.15, 0.2, 0.0)]
+    row = row[np.isclose(row["vgs"], 0.0)].iloc[0]
+    assert row["cjd"] == pytest.approx(found["cjd"], rel=0.02)
+    assert 0.5 < row["cjd"] / row["cdd"] < 0.9

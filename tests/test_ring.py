@@ -95,7 +95,9 @@ def test_trim_on_scales_fmax_by_the_floor(tables, block_sizes):
     floor = ring.Floor(8e-15, 15e-15, 0.99, 10.0)
     found = ring.at_point(tables, drawn, floor, ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62))
     # fmin = fmax F / (F + C), with C the 15 units at the high corner less the off branches that they replace
-    off = trim.off_capacitance(drawn.switch_w, trim.drain_f_per_um(tables.get("nfet_01v8", "ss", 125)), "high")
+    table = tables.get("nfet_01v8", "ss", 125)
+    drains = [trim.drain_f_per_um(table, fingers) for fingers in trim.switch_fingers(drawn.switch_w)]
+    off = trim.off_capacitance(drawn.switch_w, drains, "high")
     assert found.switched_f == pytest.approx(15 * kit.mim_capacitance(2, 2, "high") - off)
     assert found.fmin_hz == pytest.approx(found.fmax_hz * found.node_off_f / (found.node_off_f + found.switched_f), rel=1e-9)
 

@@ -56,6 +56,32 @@ def test_off_capacitance_against_hand_calculation():
     assert hand == pytest.approx(15 * 9.245 * 0.9 / 10.145, rel=1e-9)
 
 
+def test_off_capacitance_takes_a_drain_figure_a_branch():
+    # the MSB's drain at half the others' changes only its own series term
+    drains = [0.9e-15, 0.9e-15, 0.9e-15, 0.45e-15]
+    hand = sum(n * 9.245 * n * d / (n * 9.245 + n * d) for n, d in zip((1, 2, 4, 8), (0.9, 0.9, 0.9, 0.45)))
+    assert trim.off_capacitance(1.0, drains) * 1e15 == pytest.approx(hand, rel=1e-9)
+    with pytest.raises(SizingError, match="3 drain"):
+        trim.off_capacitance(1.0, drains[:3])
+
+
+def test_wide_branches_share_their_drains():
+    # 0.72 um fingers: the LSB stays one finger, the others split in two of at least 0.72 um
+    assert trim.switch_fingers(0.72) == [1, 2, 2, 2]
+    assert trim.switch_fingers(0.71) == [1, 1, 2, 2]
+    assert trim.switch_fingers(1.44) == [2, 2, 2, 2]
+
+
+def test_shared_drain_halves_the_junction():
+    table = gmid.Tables(SLICE).get("nfet_01v8", "tt", 27)
+    single, shared = trim.drain_f_per_um(table, 1), trim.drain_f_per_um(table, 2)
+    junction = float(table.at_vgs(trim.SWITCH_L, 0.2, 0.0, [0.0], ("cjd",))["cjd"][0])
+    assert single - shared == pytest.approx(junction / 2, rel=1e-9)
+    assert trim.drain_share(4) == 0.5
+    with pytest.raises(SizingError, match="3 fingers"):
+        trim.drain_share(3)
+
+
 def test_switch_resistance_against_ngspice(tmp_path):
     # the table's straight-line reading near zero VDS against the kit's nfet at 10 mV, ss, 125 C, gate at 1.62 V
     tables = gmid.Tables(SLICE)
