@@ -110,14 +110,21 @@ the MSB, d a dummy)::
   track's top unit.
 - The dummy rows are joined on met4 to the dummy columns, whose met2 tracks tie every dummy to the
   guard ring. No vss track runs beside a bottom plate track.
-- Each branch has one switch finger as wide as its weight in sized fingers (0.73, 1.46, 2.92 and
-  5.84 um), so a slice holds four transistors and the extracted ring 64 of them. With one finger
-  a unit it held 240, and one run of the extracted ring took several times as long as one of the
-  schematic. LVS merges the schematic's m fingers and compares their total width.
-- The fingers share their top edge inside a p+ guard ring as wide as the slice, which is also
+- Each branch has one switch as wide as its weight in sized fingers, drawn as the number of fingers
+  that trim.switch.fingers of the sizes gives it (1 or 2). A two-finger switch has its drain strip
+  between the two gates and its sources outside, so its drain junction is about half that of one
+  finger of the same width. With fingers of 1, 2, 2 and 2 the switches are 0.72, 2 x 0.72,
+  2 x 1.44 and 2 x 2.88 um at 0.72 um sized fingers. The layout refuses sizes without the field.
+  With one device a unit a slice held 240 transistors, and one run of the extracted ring took
+  several times as long as one of the schematic. LVS merges the schematic's m fingers and compares
+  their total width.
+- At L 0.15 um the generator puts the poly contacts of two fingers on opposite sides, the left one
+  below and the right one above. A poly bar over the drain end joins the left gate to the right
+  contact, and the trim line comes in at the left contact.
+- The switches share their top edge inside a p+ guard ring as wide as the slice, which is also
   the cell's substrate tap, so every drain sits as close to the array as the widest finger's. The
-  narrowest finger sets the drain and source buses and must be at
-  least 0.72 um wide. Each switch stands with its drain right under one track of its branch, so
+  narrowest finger sets the drain and source buses and must be at least 0.72 um wide, with one
+  finger or two. Each switch stands with its drain right under one track of its branch, so
   that track runs straight down to the drain with no riser or bus of its own.
 
 ring_vco is 181.6 by 137.9 um. Stages 0 to 3 run left to right in the top row and stages 4 to 7

@@ -84,8 +84,8 @@ ngspice at 10 mV (``tests/test_trim.py``). Above the swept 1.8 V of gate the swi
 
 Each branch's switch keeps Ron C at most 0.1 / omega at fmax, with the MSB's eight units at the
 point's capacitor corner and the point's own fmax, gate voltage and process. The widest demand over
-the 20 points sets one finger width per unit, and the switch of branch k is drawn as one finger of
-weight x that width, so Ron C is the same on every branch. The switch follows fmax, and fmax follows
+the 20 points sets one finger width per unit, and the switch of branch k is drawn as weight x that
+width, split over trim.switch.fingers[k] fingers (1 or 2), so Ron C is the same on every branch. The switch follows fmax, and fmax follows
 the switch's off capacitance, so the two are iterated. A width that was tried and asked for more is
 not taken again, so a round between two grid steps ends on the wider one.
 

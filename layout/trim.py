@@ -12,7 +12,7 @@ PITCH_Y = 5.06      # the generator's own pitch along the bottom plate contact
 NODE_WIDTH = 0.3    # metal4 of the top plates
 TRACK_WIDTH = 0.2   # metal2 of the bottom plates under the array
 DROP = 0.9          # via2 of a bottom plate, above the unit's origin
-FINGER_SPACE = 0.27  # diffusion to diffusion between switch fingers
+FINGER_SPACE = 0.27  # diffusion to diffusion between switches
 SIDE_CLEAR = 0.35   # switch finger box to the guard ring, at the ends of the row
 TRACK_SPAN = 0.9    # tracks of one column spread this far either side of its centre
 BRIDGE = 0.5        # metal3 between the bottom plates of neighbouring units of one branch
@@ -57,6 +57,49 @@ class Unit:
         return dict(w=self.w, l=self.l, nx=1, ny=1)
 
 
+@dataclass
+class Switch(Finger):
+    """A branch switch of one or two fingers. Two fingers share the drain strip between their gates, and
+    at a short gate Magic's generator alternates their poly contacts, bottom on the left, top on the right."""
+    fingers: int = 1
+
+    @property
+    def step(self):
+        """Gate centre to the drain strip."""
+        return max(self.strip, 0.24) if self.fingers == 2 else self.strip
+
+    @property
+    def half_diff(self):
+        return self.fingers * self.step + 0.145
+
+    @property
+    def drain(self):
+        return 0.0 if self.fingers == 2 else self.strip
+
+    @property
+    def sources(self):
+        return [-2 * self.step, 2 * self.step] if self.fingers == 2 else [-self.strip]
+
+    @property
+    def pads(self):
+        """x of each gate contact and the side it is on."""
+        return [(-self.step, -1), (self.step, 1)] if self.fingers == 2 else [(0.0, 1), (0.0, -1)]
+
+    @property
+    def port(self):
+        """x of the bottom gate contact, where the trim line comes in."""
+        return -self.step if self.fingers == 2 else 0.0
+
+    @property
+    def bridge(self):
+        """Poly over the drain end that joins the left gate to the right gate's contact."""
+        reach = self.step + self.l / 2
+        return (-reach, self.w / 2 + 0.11, reach, self.w / 2 + 0.26)
+
+    def parameters(self):
+        return {**super().parameters(), "nf": self.fingers}
+
+
 def pattern(weights, columns=USED_COLUMNS):
     """Branch of every used unit, {(row, column): branch}. The LSB sits at the centre, and the
     pairs mirrored about it go to the branches in order of weight, nearest pairs first."""
@@ -90,9 +133,15 @@ class Bank:
         trim = sizes["trim"]
         self.unit = Unit(trim["unit"]["w"], trim["unit"]["l"])
         self.weights = list(trim["weights"])
-        # one finger a branch, as wide as its weight in sized fingers, so that the extracted ring stays small
+        # one device a branch, as wide as its weight in sized fingers, so that the extracted ring stays small
         switch = trim["switch"]
-        self.switches = [Finger(snap(weight * switch["w_finger"]), switch["l"]) for weight in self.weights]
+        if "fingers" not in switch:
+            raise ValueError("trim_bank: the sizes give no trim.switch.fingers (switch fingers of each branch)")
+        fingers = list(switch["fingers"])
+        if len(fingers) != len(self.weights) or any(count not in (1, 2) for count in fingers):
+            raise ValueError(f"trim_bank: trim.switch.fingers {fingers} is not 1 or 2 for each of {len(self.weights)} branches")
+        self.switches = [Switch(snap(weight * switch["w_finger"] / count), switch["l"], count)
+                         for weight, count in zip(self.weights, fingers)]
         used = pattern(self.weights)
         self.rows = max(row for row, _ in used) + 3
         self.columns = USED_COLUMNS + 2
@@ -123,7 +172,6 @@ class Bank:
         middle = snap(self.y_finger + tallest.gate - smallest.gate)
         self.y_drain, self.y_source = snap(middle + self.offset), snap(middle - self.offset)
         self.ring_height = snap(self.y_finger + tallest.bbox[3] + CLEAR + RING_WIDTH)
-        self.finger_pitch = snap(2 * tallest.half_diff + FINGER_SPACE)
 
         self.y = [snap(self.ring_height + 0.2 + unit.half_y + index * PITCH_Y) for index in range(self.rows)]
         self.height = snap(self.y[-1] + unit.half_y + TOP_MARGIN)
@@ -187,31 +235,32 @@ class Bank:
     def switch_places(self):
         """Switches left to right, the x of each and the column of the track it stands under. Every
         drain sits right under one of its branch's tracks, so the track comes straight down to it and
-        needs no bus. Of the choices that keep the finger pitch, the one with the widest spacing."""
-        edge = RING_WIDTH + SIDE_CLEAR + self.switches[0].bbox[2]
-        choices = [[(column, snap(self.track_x(column, net) - self.switches[net].strip)) for column, net in self.tracks if net == branch]
+        needs no bus. Of the choices that keep the switches apart, the one with the widest spacing."""
+        switches = self.switches
+        choices = [[(column, snap(self.track_x(column, net) - switches[net].drain)) for column, net in self.tracks if net == branch]
                    for branch in range(len(self.weights))]
         best = None
         for choice in itertools.product(*choices):
-            xs = sorted(x for _, x in choice)
-            if xs[0] < edge - 1e-9 or xs[-1] > self.width - edge + 1e-9:
+            boxes = sorted((x - switches[branch].half_diff, x + switches[branch].half_diff) for branch, (_, x) in enumerate(choice))
+            inside = RING_WIDTH + SIDE_CLEAR + 0.125
+            if boxes[0][0] < inside - 1e-9 or boxes[-1][1] > self.width - inside + 1e-9:
                 continue
-            space = min(after - before for before, after in zip(xs, xs[1:]))
-            if space >= self.finger_pitch - 1e-9 and (best is None or space > best[0] + 1e-9):
+            space = min(after[0] - before[1] for before, after in zip(boxes, boxes[1:]))
+            if space >= FINGER_SPACE - 1e-9 and (best is None or space > best[0] + 1e-9):
                 best = space, choice
         if best is None:
-            raise ValueError("trim_bank: no switch fits under a track of its branch at the finger pitch")
+            raise ValueError("trim_bank: no switch fits under a track of its branch")
         choice = best[1]
         order = sorted(range(len(self.weights)), key=lambda branch: choice[branch][1])
         return order, {branch: choice[branch][1] for branch in order}, {branch: choice[branch][0] for branch in order}
 
     def riser(self, branch):
-        return snap(self.finger_x[branch] + self.switches[branch].strip)
+        return snap(self.finger_x[branch] + self.switches[branch].drain)
 
     # PORTS in cell coordinates, for the ring
     def trim_ports(self):
         """x of each trim port on the bottom edge, by branch."""
-        return {branch: self.finger_x[branch] for branch in self.order}
+        return {branch: snap(self.finger_x[branch] + self.switches[branch].port) for branch in self.order}
 
     def node_port(self):
         return self.x_node, self.height
@@ -289,20 +338,26 @@ def draw(sizes, name="trim_bank"):
         cell.via1(bank.riser(branch), y)
         cell.wire("m1", [(min(xs), y), (max(xs), y)], VIA)
 
-    # SWITCHES: source left, drain right, the gate pad below down to the trim port
+    # SWITCHES: one finger has its source left and drain right, two have the drain between them;
+    # the bottom gate pad goes down to the trim port
+    ports = bank.trim_ports()
     for branch in bank.order:
         switch, x = bank.switches[branch], bank.finger_x[branch]
         y = bank.y_centre[branch]
         y_gate = y - switch.gate
         cell.place(f"switch{branch}", f"switch{branch}", x, y, switch.magic_box)
-        cell.via1(x - switch.strip, y_source)
-        cell.via1(x + switch.strip, y_drain)
+        for source in switch.sources:
+            cell.via1(x + source, y_source)
+        cell.via1(x + switch.drain, y_drain)
         # the generator's gate pads alone are under the metal1 minimum area
-        for side in (1, -1):
+        for offset, side in switch.pads:
             pad = y + side * switch.gate
-            cell.rect("m1", x - 0.18, pad - 0.13, x + 0.18, pad + 0.13)
-        cell.via1(x, y_gate, metal1="horizontal")
-        cell.wire("m2", [(x, 0), (x, y_gate)], BUS)
+            cell.rect("m1", x + offset - 0.18, pad - 0.13, x + offset + 0.18, pad + 0.13)
+        if switch.fingers == 2:
+            x1, y1, x2, y2 = switch.bridge
+            cell.rect("poly", x + x1, y + y1, x + x2, y + y2)
+        cell.via1(ports[branch], y_gate, metal1="horizontal")
+        cell.wire("m2", [(ports[branch], 0), (ports[branch], y_gate)], BUS)
     cell.wire("m2", [(left + ring_centre, y_source), (right - ring_centre, y_source)], BUS)
     cell.via1(left + ring_centre, y_source)
     cell.via1(right - ring_centre, y_source)

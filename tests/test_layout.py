@@ -60,7 +60,7 @@ def test_trim_units_are_common_centroid():
         assert sum(row for row, _ in places) / weight == 2 and sum(column for _, column in places) / weight == 1
 
 
-TRIM = {"trim": {"unit": {"w": 2.0, "l": 2.0}, "weights": [1, 2, 4, 8], "switch": {"w_finger": 0.73, "l": 0.15}}}
+TRIM = {"trim": {"unit": {"w": 2.0, "l": 2.0}, "weights": [1, 2, 4, 8], "switch": {"w_finger": 0.73, "l": 0.15, "fingers": [1, 2, 2, 2]}}}
 RING = {**TRIM, "stages": 8, "ring": {"mirror": {"fingers": 1, "w_finger": 4.0, "l": 1.0}},
         "stage": {"pair": {"fingers": 4, "w_finger": 2.0, "l": 0.15}, "tail": {"fingers": 10, "w_finger": 4.0, "l": 1.0},
                   "load": {"device": "res_xhigh_po_2p85", "w": 2.85, "l": 1.92}}}
@@ -70,12 +70,25 @@ def ring_frame():
     return ring.Ring(RING, stage.Stage(RING), trim.Bank(RING))
 
 
-def test_each_trim_branch_has_one_switch_finger_of_its_whole_width():
+def test_each_trim_branch_has_one_switch_of_its_whole_width():
     bank = trim.Bank(TRIM)
-    assert [switch.w for switch in bank.switches] == [0.73, 1.46, 2.92, 5.84]
+    assert [(switch.w, switch.fingers) for switch in bank.switches] == [(0.73, 1), (0.73, 2), (1.46, 2), (2.92, 2)]
     assert sorted(bank.order) == [0, 1, 2, 3] and len(set(bank.finger_x.values())) == 4
-    xs = [bank.finger_x[branch] for branch in bank.order]
-    assert all(after - before >= bank.finger_pitch - 1e-9 for before, after in zip(xs, xs[1:]))
+    boxes = [(bank.finger_x[branch] - bank.switches[branch].half_diff, bank.finger_x[branch] + bank.switches[branch].half_diff)
+             for branch in bank.order]
+    assert all(after[0] - before[1] >= trim.FINGER_SPACE - 1e-9 for before, after in zip(boxes, boxes[1:]))
+
+
+def test_two_finger_switch_has_its_drain_between_the_gates():
+    switch = trim.Bank(TRIM).switches[3]
+    assert switch.drain == 0 and switch.sources == [-0.48, 0.48] and switch.half_diff == pytest.approx(0.625)
+    assert switch.parameters()["nf"] == 2
+
+
+def test_sizes_without_switch_fingers_are_refused():
+    sizes = {"trim": {**TRIM["trim"], "switch": {"w_finger": 0.73, "l": 0.15}}}
+    with pytest.raises(ValueError, match=r"trim\.switch\.fingers"):
+        trim.Bank(sizes)
 
 
 def test_switch_drains_stand_under_their_own_tracks():
