@@ -85,7 +85,7 @@ another 0.17 fF, but the coupling to the neighbouring stage's node grew and the 
 0.1 fF. A p+ guard ring around the cell is also its substrate tap. Dummies have every terminal on
 one supply, so LVS drops them as shorted.
 
-trim_bank is 16.8 by 43.3 um. Its 15 units of cap_mim_m3_1 are drawn one at a time by Magic's
+trim_bank is 16.8 by 40.4 um. Its 15 units of cap_mim_m3_1 are drawn one at a time by Magic's
 generator, 2 um square and turned so that each bottom plate contact lies above its plate. The
 generator's own arrays join the bottom plates of a column, and we need four separate branches, so
 the units are placed and wired here. They stand in five rows of three inside a ring of 20 dummy
@@ -103,13 +103,27 @@ the MSB, d a dummy)::
     d d d d d
 
 - The top plates are joined on met4 by one line through each used row and a spine that leaves
-  through the top dummy row, where the node port is.
+  through the top dummy row, where the node port is. The spine in the column gap costs about
+  0.4 fF to vss between the used rows and 0.6 fF from the top row out. Most of the node's 3.2 fF
+  to vss in the slice is in the rows, where the extraction sees the met4 over each top plate face
+  the substrate.
+- We tried a met5 spine over the centre column, with a via4 under each top plate contact (via4
+  over the MIM contact cuts fails Magic's DRC, and there is just room between the contact and the
+  bottom plate contact of the unit below). It was DRC and LVS clean, but the node's capacitance
+  to vss in the slice rose from 3.2 to 4.6 fF. The extraction does not count the MIM as a shield,
+  so met5 at its 1.6 um minimum width faces the substrate over most of the column.
 - Neighbouring units of one branch join their bottom plates with a met3 bridge across the gap.
   Each branch then drops through via2 to the fewest and shortest met2 tracks that reach every
   bridged group. A branch with two tracks joins them on a met1 bus in the row gap under the lower
   track's top unit.
 - The dummy rows are joined on met4 to the dummy columns, whose met2 tracks tie every dummy to the
   guard ring. No vss track runs beside a bottom plate track.
+- The met2 tracks and the met1 bus hold about 6.8 fF of the 15.7 fF from the bottom plates of a
+  slice to vss, the plates 6.6 fF and the switch drains' wiring 2.3 fF. A track costs about
+  0.1 fF/um, because the extraction sees no metal3 over it under a MIM. Crossing the bottom dummy
+  row under its plates costs about 0.3 fF a track. We tried jogging the switch tracks into the
+  column gaps of that row instead, and every branch rose by 0.1 to 0.3 fF, because the tracks
+  then pass between two dummy plates and grow by 6.3 um in all.
 - Each branch has one switch as wide as its weight in sized fingers, drawn as the number of fingers
   that trim.switch.fingers of the sizes gives it (1 or 2). A two-finger switch has its drain strip
   between the two gates and its sources outside, so its drain junction is about half that of one
@@ -127,7 +141,7 @@ the MSB, d a dummy)::
   finger or two. Each switch stands with its drain right under one track of its branch, so
   that track runs straight down to the drain with no riser or bus of its own.
 
-ring_vco is 181.6 by 137.9 um. Stages 0 to 3 run left to right in the top row and stages 4 to 7
+ring_vco is 181.6 by 132.6 um. Stages 0 to 3 run left to right in the top row and stages 4 to 7
 are turned by 180 degrees and run back below, so that stage 3 drives stage 4 and stage 7 drives
 stage 0 straight across the fold. The ring wiring stays on li1, met1 and met2, and the trim stubs
 use met3 and met4. The layout build fails when a guard ring is missing or open, also round any of
