@@ -11,6 +11,7 @@ BUS = 0.26          # buses that carry via1 cuts
 PIN_INNER = 0.9     # inn and outn arms, from the side edge
 PIN_OUTER = 1.6     # inp and outp arms, from the side edge
 CROSS = 0.6         # inner pin's metal1 dip reaches this far past the outer arm
+ISLAND_GAP = 0.37   # diffusion to diffusion in the pair row
 
 
 @dataclass
@@ -44,6 +45,50 @@ class Finger:
 
     def parameters(self):
         return dict(w=self.w, l=self.l, nf=1, m=1, guard=0, topc=1, botc=1)
+
+
+@dataclass
+class Group:
+    """Two pair fingers on one island, source gate drain gate source, as Magic's generator draws nf=2,
+    about its origin. At L 0.15 the generator contacts the left gate at the bottom only and the right
+    gate at the top only."""
+    w: float
+    l: float
+
+    @property
+    def gate_offset(self):
+        return self.l / 2 + 0.165
+
+    @property
+    def source_offset(self):
+        return self.l + 0.33
+
+    @property
+    def half_diff(self):
+        return self.l + 0.475
+
+    @property
+    def gate(self):
+        return self.w / 2 + 0.275
+
+    @property
+    def bbox(self):
+        x, y = self.half_diff + 0.125, self.gate + 0.185
+        return (-x, -y, x, y)
+
+    @property
+    def magic_box(self):
+        x, y = self.half_diff, self.gate + 0.165
+        return (-x, -y, x, y)
+
+    def parameters(self):
+        return dict(w=self.w, l=self.l, nf=2, m=1, guard=0, topc=1, botc=1)
+
+
+def group_roles(groups):
+    """A B B A ... over the two-finger groups of both sides. With an odd count a side the last two
+    are A B, and the centroids stand a group pitch over the count apart."""
+    return ["A" if index % 4 in (0, 3) else "B" for index in range(2 * groups)]
 
 
 @dataclass
@@ -87,8 +132,9 @@ class Stage:
         stage = sizes["stage"]
         pair, tail, load = stage["pair"], stage["tail"], stage["load"]
         if pair["fingers"] % 2:
-            raise ValueError(f"cml_stage: {pair['fingers']} pair fingers a side cannot be common-centroid")
+            raise ValueError(f"cml_stage: {pair['fingers']} pair fingers a side do not make two-finger groups")
         self.pair = Finger(pair["w_finger"], pair["l"])
+        self.group = Group(pair["w_finger"], pair["l"])
         self.tail = Finger(tail["w_finger"], tail["l"])
         self.pair_fingers = pair["fingers"]
         self.tail_fingers = tail["fingers"]
@@ -101,21 +147,22 @@ class Stage:
     def place(self):
         pair, tail, longest = self.pair, self.tail, self.loads["dummy"]
 
-        # PAIR: dummy, then A B B A ..., then dummy
-        self.y_pair = snap(RING_WIDTH + CLEAR + pair.bbox[3])
+        # PAIR: dummy, then two-finger groups A B B A ..., then dummy
+        group = self.group
+        self.y_pair = snap(RING_WIDTH + CLEAR + group.bbox[3])
         self.track = snap(min(0.7, pair.w / 2 - VIA / 2 - 0.03))
         if self.track < BUS + 0.14:
             raise ValueError(f"cml_stage: pair finger width {pair.w} leaves no room for three buses")
         self.y_outer = snap(self.y_pair + self.track)
         self.y_inner = snap(self.y_pair - self.track)
         self.x_cross = PIN_OUTER + CROSS
-        pitch = snap(2 * pair.half_diff + 0.37)
-        first = snap(self.x_cross + VIA / 2 + 0.3 + pair.half_diff)
-        pattern = []
-        for index in range(self.pair_fingers):
-            pattern += ["A", "B"] if index % 2 == 0 else ["B", "A"]
-        self.pattern = ["dummy"] + pattern + ["dummy"]
-        self.pair_x = [snap(first + index * pitch) for index in range(len(self.pattern))]
+        self.pattern = ["dummy"] + group_roles(self.pair_fingers // 2) + ["dummy"]
+        halves = [pair.half_diff if role == "dummy" else group.half_diff for role in self.pattern]
+        x = snap(self.x_cross + VIA / 2 + 0.3 + halves[0])
+        self.pair_x = [x]
+        for before, after in zip(halves, halves[1:]):
+            x = snap(x + before + ISLAND_GAP + after)
+            self.pair_x.append(x)
 
         # LOADS: dummy, outp, outn, dummy, bottoms level just above the output buses
         self.x_tail_riser = snap(self.pair_x[-1] + pair.half_diff + 0.535)
@@ -144,17 +191,20 @@ class Stage:
         self.tail_x = [snap(start + index * tail_pitch) for index in range(self.tail_fingers)]
 
     def terminals(self):
-        """Drain x of the A and B pair fingers, and source x of all of them."""
-        half = len(self.pattern) // 2
+        """Drain x of the A and B groups, and source x of all of them."""
         drains, sources = {"A": [], "B": []}, []
-        for index, (role, x) in enumerate(zip(self.pattern, self.pair_x)):
-            if role == "dummy":
-                continue
-            strip = self.pair.strip
-            drain, source = (x - strip, x + strip) if index < half else (x + strip, x - strip)
-            drains[role].append(drain)
-            sources.append(source)
+        offset = self.group.source_offset
+        for role, x in zip(self.pattern, self.pair_x):
+            if role != "dummy":
+                drains[role].append(x)
+                sources += [snap(x - offset), snap(x + offset)]
         return drains, sources
+
+    def gate_pads(self, role):
+        """The pads that join the gate bus: A groups at the top, B groups at the bottom."""
+        group, side = self.group, 1 if role == "A" else -1
+        return [(snap(x + side * group.gate_offset), snap(self.y_pair + side * group.gate))
+                for other, x in zip(self.pattern, self.pair_x) if other == role]
 
     # PINS in cell coordinates, for the ring's links
     def pins(self):
@@ -169,12 +219,13 @@ def draw(sizes, name="cml_stage", load_lengths=None):
     """Draw one stage. load_lengths gives the outp and outn load lengths (default: the sized length)."""
     stage = Stage(sizes, load_lengths)
     cell = Drawing(name)
-    pair, tail = stage.pair, stage.tail
+    pair, group, tail = stage.pair, stage.group, stage.tail
     w, h = stage.width, stage.height
     pins = stage.pins()
 
     # DEVICES
-    cell.device("pair", NFET, **pair.parameters())
+    cell.device("pair", NFET, **group.parameters())
+    cell.device("pair_dummy", NFET, **pair.parameters())
     cell.device("tail", NFET, **tail.parameters())
     for net, load in stage.loads.items():
         cell.device(net, KIT + load.device, **load.parameters())
@@ -185,18 +236,25 @@ def draw(sizes, name="cml_stage", load_lengths=None):
     # PAIR FINGERS
     drains, sources = stage.terminals()
     for index, (role, x) in enumerate(zip(stage.pattern, stage.pair_x)):
-        cell.place("pair", f"pair_{index}", x, stage.y_pair, pair.magic_box)
         if role == "dummy":
+            cell.place("pair_dummy", f"pair_{index}", x, stage.y_pair, pair.magic_box)
             top = stage.y_pair + pair.gate + 0.115
             cell.rect("m1", x - pair.half_diff, stage.y_pair - pair.gate - 0.115, x + pair.half_diff, top)
             cell.rect("m1", x - 0.2, RING_M1[0], x + 0.2, stage.y_pair)
             continue
+        cell.place("pair", f"pair_{index}", x, stage.y_pair, group.magic_box)
         # the generator's gate pads alone are under the metal1 minimum area
         for side in (1, -1):
-            pad_y = stage.y_pair + side * pair.gate
-            cell.rect("m1", x - 0.18, pad_y - 0.13, x + 0.18, pad_y + 0.13)
-        gate_y = stage.y_pair + pair.gate if role == "A" else stage.y_pair - pair.gate
-        cell.via1(x, gate_y, metal1="horizontal")
+            pad_x, pad_y = x + side * group.gate_offset, stage.y_pair + side * group.gate
+            cell.rect("m1", pad_x - 0.18, pad_y - 0.13, pad_x + 0.18, pad_y + 0.13)
+        # poly from the far gate's end into the pad on the bus side, so that both gates are fed from it
+        side = 1 if role == "A" else -1
+        inner = stage.y_pair + side * (group.gate - 0.165)
+        outer = stage.y_pair + side * (group.gate - 0.015)
+        cell.rect("poly", x - side * (group.gate_offset + group.l / 2), inner, x + side * group.gate_offset, outer)
+    for role in ("A", "B"):
+        for pad in stage.gate_pads(role):
+            cell.via1(*pad, metal1="horizontal")
 
     # PAIR BUSES: the tail between outp (B drains) and outn (A drains), which are in anti-phase
     y_tail_bus = stage.y_pair
@@ -209,11 +267,11 @@ def draw(sizes, name="cml_stage", load_lengths=None):
     cell.wire("m2", [(min(sources), y_tail_bus), (stage.x_tail_riser, y_tail_bus)], BUS)
 
     # INPUTS: inp arm rises into the A gate bus, inn dips under it into the B gate bus
-    a_gates = [x for role, x in zip(stage.pattern, stage.pair_x) if role == "A"]
-    b_gates = [x for role, x in zip(stage.pattern, stage.pair_x) if role == "B"]
+    a_gates = [x for x, _ in stage.gate_pads("A")]
+    b_gates = [x for x, _ in stage.gate_pads("B")]
     x_inp, y_inp = pins["inp"]
     x_inn, y_inn = pins["inn"]
-    gate_top, gate_bottom = stage.y_pair + pair.gate, stage.y_pair - pair.gate
+    gate_top, gate_bottom = stage.y_pair + group.gate, stage.y_pair - group.gate
     cell.wire("m2", [(0, y_inp), (x_inp, y_inp)], PIN_WIDTH)
     cell.wire("m2", [(x_inp, 0), (x_inp, gate_top)], PIN_WIDTH)
     cell.wire("m2", [(x_inp, gate_top), (max(a_gates), gate_top)], BUS)
