@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from layout.draw import RING_M1, RING_WIDTH, VIA, Drawing, snap
@@ -51,9 +52,12 @@ class Finger:
 class Group:
     """Two pair fingers on one island, source gate drain gate source, as Magic's generator draws nf=2,
     about its origin. At L 0.15 the generator contacts the left gate at the bottom only and the right
-    gate at the top only."""
+    gate at the top only. The generator calls the shared middle diffusion the source and the outer two
+    the drain, so that its source via coverage sets our drain's metal1 and the other way round.
+    Unturned, the drain's metal1 covers only the top of the finger, the sources' only the middle."""
     w: float
     l: float
+    track: float = 0.7      # drain via above the middle
 
     @property
     def gate_offset(self):
@@ -82,7 +86,11 @@ class Group:
         return (-x, -y, x, y)
 
     def parameters(self):
-        return dict(w=self.w, l=self.l, nf=2, m=1, guard=0, topc=1, botc=1)
+        # mcon rows span the contact less 0.06 at each end, and metal1 runs 0.06 past the mcon
+        contact = self.w - 0.12
+        drain = math.ceil(100 * (contact / 2 - self.track + 0.2) / contact)
+        source = math.floor(100 * 2 * (self.track - 0.35) / contact)
+        return dict(w=self.w, l=self.l, nf=2, m=1, guard=0, topc=1, botc=1, viasrc=f"-{drain}", viadrn=source)
 
 
 def group_roles(groups):
@@ -155,6 +163,7 @@ class Stage:
             raise ValueError(f"cml_stage: pair finger width {pair.w} leaves no room for three buses")
         self.y_outer = snap(self.y_pair + self.track)
         self.y_inner = snap(self.y_pair - self.track)
+        group.track = self.track
         self.x_cross = PIN_OUTER + CROSS
         self.pattern = ["dummy"] + group_roles(self.pair_fingers // 2) + ["dummy"]
         halves = [pair.half_diff if role == "dummy" else group.half_diff for role in self.pattern]
@@ -242,7 +251,8 @@ def draw(sizes, name="cml_stage", load_lengths=None):
             cell.rect("m1", x - pair.half_diff, stage.y_pair - pair.gate - 0.115, x + pair.half_diff, top)
             cell.rect("m1", x - 0.2, RING_M1[0], x + 0.2, stage.y_pair)
             continue
-        cell.place("pair", f"pair_{index}", x, stage.y_pair, group.magic_box)
+        # A groups are turned over, so that their drain metal comes down to the outn track
+        cell.place("pair", f"pair_{index}", x, stage.y_pair, group.magic_box, 180 if role == "A" else None)
         # the generator's gate pads alone are under the metal1 minimum area
         for side in (1, -1):
             pad_x, pad_y = x + side * group.gate_offset, stage.y_pair + side * group.gate
