@@ -13,6 +13,7 @@ PIN_INNER = 0.9     # inn and outn arms, from the side edge
 PIN_OUTER = 1.6     # inp and outp arms, from the side edge
 CROSS = 0.6         # inner pin's metal1 dip reaches this far past the outer arm
 ISLAND_GAP = 0.37   # diffusion to diffusion in the pair row
+DIP = 0.45          # outp arm's metal1 dip, either side of the outn line
 
 
 @dataclass
@@ -94,9 +95,10 @@ class Group:
 
 
 def group_roles(groups):
-    """A B B A ... over the two-finger groups of both sides. With an odd count a side the last two
-    are A B, and the centroids stand a group pitch over the count apart."""
-    return ["A" if index % 4 in (0, 3) else "B" for index in range(2 * groups)]
+    """B A A B ... over the two-finger groups of both sides. B (outp) takes the outer groups, which
+    lengthens its bus by about as much as the outn load's riser is longer. With an odd count a side the last two
+    are B A, and the centroids stand a group pitch over the count apart."""
+    return ["B" if index % 4 in (0, 3) else "A" for index in range(2 * groups)]
 
 
 @dataclass
@@ -155,7 +157,7 @@ class Stage:
     def place(self):
         pair, tail, longest = self.pair, self.tail, self.loads["dummy"]
 
-        # PAIR: dummy, then two-finger groups A B B A ..., then dummy
+        # PAIR: dummy, then two-finger groups B A A B ..., then dummy
         group = self.group
         self.y_pair = snap(RING_WIDTH + CLEAR + group.bbox[3])
         self.track = snap(min(0.7, pair.w / 2 - VIA / 2 - 0.03))
@@ -293,17 +295,18 @@ def draw(sizes, name="cml_stage", load_lengths=None):
     cell.wire("m2", [(stage.x_cross, y_inn), (stage.x_cross, gate_bottom)], PIN_WIDTH)
     cell.wire("m2", [(stage.x_cross, gate_bottom), (max(b_gates), gate_bottom)], BUS)
 
-    # OUTPUTS: outp runs straight out, outn dips under the outp arm
+    # OUTPUTS: outn runs straight out, the outp arm dips under it, so that each ring node has one dip
     x_outp, y_outp = pins["outp"]
     x_outn, y_outn = pins["outn"]
-    x_out_cross = w - stage.x_cross
     cell.wire("m2", [(min(drains["B"]), y_outp), (x_outp, y_outp)], BUS)
     cell.wire("m2", [(x_outp, y_outp), (w, y_outp)], PIN_WIDTH)
-    cell.wire("m2", [(x_outp, 0), (x_outp, y_outp)], PIN_WIDTH)
-    cell.wire("m2", [(min(drains["A"]), y_outn), (x_out_cross, y_outn)], BUS)
-    cell.via1(x_out_cross, y_outn, metal1="horizontal")
-    cell.wire("m1", [(x_out_cross, y_outn), (x_outn, y_outn)], PIN_WIDTH)
-    cell.via1(x_outn, y_outn, metal1="horizontal")
+    above, below = y_outn + DIP, y_outn - DIP
+    cell.wire("m2", [(x_outp, above), (x_outp, y_outp)], PIN_WIDTH)
+    cell.via1(x_outp, above)
+    cell.wire("m1", [(x_outp, below), (x_outp, above)], PIN_WIDTH)
+    cell.via1(x_outp, below)
+    cell.wire("m2", [(x_outp, 0), (x_outp, below)], PIN_WIDTH)
+    cell.wire("m2", [(min(drains["A"]), y_outn), (x_outn, y_outn)], BUS)
     cell.wire("m2", [(x_outn, y_outn), (w, y_outn)], PIN_WIDTH)
     cell.wire("m2", [(x_outn, 0), (x_outn, y_outn)], PIN_WIDTH)
 
