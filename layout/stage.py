@@ -87,7 +87,8 @@ class Group:
         return (-x, -y, x, y)
 
     def parameters(self):
-        # mcon rows span the contact less 0.06 at each end, and metal1 runs 0.06 past the mcon
+        # coverage in percent of the contact (w less 0.12): the drain's reaches 0.2 below its track,
+        # the sources' stops 0.35 short of either output track
         contact = self.w - 0.12
         drain = math.ceil(100 * (contact / 2 - self.track + 0.2) / contact)
         source = math.floor(100 * 2 * (self.track - 0.35) / contact)
@@ -96,8 +97,8 @@ class Group:
 
 def group_roles(groups):
     """B A A B ... over the two-finger groups of both sides. B (outp) takes the outer groups, which
-    lengthens its bus by about as much as the outn load's riser is longer. With an odd count a side the last two
-    are B A, and the centroids stand a group pitch over the count apart."""
+    lengthens its bus by about as much as the outn load's riser is longer. With an odd count a side
+    the last two are B A, and the centroids stand a group pitch over the count apart."""
     return ["B" if index % 4 in (0, 3) else "A" for index in range(2 * groups)]
 
 

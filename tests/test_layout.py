@@ -70,6 +70,22 @@ def ring_frame():
     return ring.Ring(RING, stage.Stage(RING), trim.Bank(RING))
 
 
+@pytest.mark.parametrize("fingers", [4, 8])
+def test_pair_groups_share_drains_and_are_common_centroid(fingers):
+    sizes = {**RING, "stage": {**RING["stage"], "pair": {**RING["stage"]["pair"], "fingers": fingers}}}
+    cell = stage.Stage(sizes)
+    drains, sources = cell.terminals()
+    assert len(drains["A"]) == len(drains["B"]) == fingers // 2 and len(sources) == fingers * 2
+    assert sum(drains["A"]) == pytest.approx(sum(drains["B"]))
+    assert cell.pattern[0] == cell.pattern[-1] == "dummy"
+
+
+def test_pair_refuses_an_odd_finger_count():
+    sizes = {**RING, "stage": {**RING["stage"], "pair": {**RING["stage"]["pair"], "fingers": 3}}}
+    with pytest.raises(ValueError, match="two-finger groups"):
+        stage.Stage(sizes)
+
+
 def test_each_trim_branch_has_one_switch_finger_of_its_whole_width():
     bank = trim.Bank(TRIM)
     assert [switch.w for switch in bank.switches] == [0.73, 1.46, 2.92, 5.84]
