@@ -77,13 +77,22 @@ halve the devices of the extracted ring.
 Layout
 ------
 
-cml_stage is 29.4 by 16.2 um. The pair is one row of fingers (dummy, A B B A A B B A, dummy),
-beside it the loads (dummy, Rp, Rn, dummy), and the ten tail fingers form a row above. The outp
-and outn buses run 0.7 um either side of the tail bus. At 0.5 um they put 0.2 fF more on
-each node to the tail and 0.35 fF more between p and n. At 0.84 um the p to n coupling fell by
-another 0.17 fF, but the coupling to the neighbouring stage's node grew and the node floor rose by
-0.1 fF. A p+ guard ring around the cell is also its substrate tap. Dummies have every terminal on
-one supply, so LVS drops them as shorted.
+cml_stage is 27.1 by 16.5 um. The pair is one row of two-finger groups, each on its own island with
+the drain between its two gates (dummy, B A A B, dummy), beside it the loads (dummy, Rp, Rn,
+dummy), and the tail fingers form a row above. A shared drain extracts at 0.33 um2 and 2.33 um a
+finger against 0.58 um2 and 4.58 um for a finger of its own, so the drain junction falls to 0.57 of
+its area and 0.51 of its perimeter, not to exactly half. Magic's generator contacts the two gates
+of a group at opposite ends, so a poly strap joins them on the gate bus side. With an odd number of
+groups a side (2, 6, 10 fingers) the row ends in B A and the centroids of the two sides stand one
+group pitch divided by that number apart. The outp and outn buses run 0.7 um either side of the
+tail bus. At 0.5 um they put 0.2 fF more on each node to the tail and 0.35 fF more between p and n.
+At 0.84 um the p to n coupling fell by another 0.17 fF, but the coupling to the neighbouring
+stage's node grew and the node floor rose by 0.1 fF. Each drain carries metal1 only across its own
+track and each source only across the tail track, which took about 40 percent of the output to tail
+coupling away. outn runs straight to its pin on metal2 and the outp arm dips under it on metal1,
+while inn dips under the inp arm, so every ring node has one dip but p7, which has two. A p+ guard
+ring around the cell is also its substrate tap. Dummies have every terminal on one supply, so LVS
+drops them as shorted.
 
 trim_bank is 16.8 by 43.3 um. Its 15 units of cap_mim_m3_1 are drawn one at a time by Magic's
 generator, 2 um square and turned so that each bottom plate contact lies above its plate. The
