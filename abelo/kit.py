@@ -32,6 +32,13 @@ XHIGH_PO_TNOM = 25.0
 # corner (parameters_cap_*.spice)
 MIM_CORNERS = {"low": (1.78e-15, 0.055), "nominal": (2.0e-15, 0.15), "high": (2.23e-15, 0.245)}
 
+# NFET DRAINS
+# Magic's generator draws an end diffusion 0.29 um long and the diffusion between two gates 0.33 um,
+# so a drain shared by two fingers has 0.33 / 0.58 of the junction of two end drains
+END_DIFFUSION_UM = 0.29
+SHARED_DIFFUSION_UM = 0.33
+SHARED_DRAIN_SHARE = SHARED_DIFFUSION_UM / (2 * END_DIFFUSION_UM)
+
 # Matching budget and the half-length fault of the load resistor
 MIN_LOAD_AREA_UM2 = 1.8
 MIN_HALF_LENGTH_UM = 0.5

@@ -27,7 +27,7 @@ STEER_POINTS = 61
 RING_STEP = 0.05            # time step of the normalised ring, in R C
 RING_SPAN = 100.0
 SETTLED = 0.01              # largest change of the ring's amplitude over its measured window
-PAIR_DRAIN_SHARE = 0.5      # pair fingers drawn two about each drain (layout/stage.py)
+PAIR_DRAIN_SHARE = kit.SHARED_DRAIN_SHARE   # pair fingers drawn two about each drain (layout/stage.py)
 # Tail and mirror fingers are drawn twice the swept width, which halves the devices of an extracted
 # ring. At L 1 um the current density of a 4 um finger is within a percent or two of a 2 um one.
 TAIL_FINGER_UM = 2 * WIDTH_UM

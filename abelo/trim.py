@@ -50,7 +50,7 @@ def drain_share(fingers):
     if fingers == 1:
         return 1.0
     if fingers > 1 and fingers % 2 == 0:
-        return 0.5
+        return kit.SHARED_DRAIN_SHARE
     raise SizingError(f"a switch of {fingers} fingers has no drain shared by every finger pair")
 
 

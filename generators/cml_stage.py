@@ -15,8 +15,8 @@ def cml_stage(sizes):
         inp, inn, outp, outn, nbias, vdd, vss = h.Inouts(7)
         tail = h.Signal()
 
-        pair_p = devices.nfet(stage["pair"])(d=outn, g=inp, s=tail, b=vss)
-        pair_n = devices.nfet(stage["pair"])(d=outp, g=inn, s=tail, b=vss)
+        pair_p = devices.nfet(stage["pair"], shared=2)(d=outn, g=inp, s=tail, b=vss)
+        pair_n = devices.nfet(stage["pair"], shared=2)(d=outp, g=inn, s=tail, b=vss)
         load_p = devices.resistor(stage["load"])(p=vdd, n=outp, b=vss)
         load_n = devices.resistor(stage["load"])(p=vdd, n=outn, b=vss)
         source = devices.nfet(stage["tail"])(d=tail, g=nbias, s=vss, b=vss)

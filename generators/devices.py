@@ -33,10 +33,13 @@ def load_sizes(path):
     return json.loads(Path(path).read_text())
 
 
-def nfet(size, fingers=None):
-    """An nfet_01v8 with one instance a drawn finger, so the layout's fingers merge to it in LVS."""
+def nfet(size, fingers=None, shared=1):
+    """An nfet_01v8 with one instance a drawn finger, so the layout's fingers merge to it in LVS. With
+    shared=2 each instance is two fingers about one drain, as the layout draws them."""
     count = size["fingers"] if fingers is None else fingers
-    return primitives.NMOS_1p8V_STD(Sky130MosParams(w=size["w_finger"], l=size["l"], nf=1, m=count))
+    if count % shared:
+        raise ValueError(f"{count} fingers do not group by {shared}")
+    return primitives.NMOS_1p8V_STD(Sky130MosParams(w=shared * size["w_finger"], l=size["l"], nf=shared, m=count // shared))
 
 
 def mim(size, units):

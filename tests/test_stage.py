@@ -133,14 +133,15 @@ def test_large_signal_cgs_against_hand_calculation():
 
 
 def test_node_capacitance_against_hand_calculation():
-    # two 2 um fingers: own drain 4 (0.6 - 0.4 / 2 + 0.24) fF with half the junction, next gate
-    # 4 (1.2 - 0.8 + 0.5) fF, resistor end 0.5 x 0.106 x 1.354 x (2.99 + 2.08) fF
+    # two 2 um fingers: own drain 4 (0.6 - 0.4 (1 - 0.33 / 0.58) + 0.24) fF with the shared drain's
+    # junction, next gate 4 (1.2 - 0.8 + 0.5) fF, resistor end 0.5 x 0.106 x 1.354 x (2.99 + 2.08) fF
     pair = {"cdd": 0.6e-15, "cjd": 0.4e-15, "cgd": 0.24e-15, "cgg": 1.2e-15, "cgs": 0.8e-15}
     load = {"w": 1.41, "l": 2.99}
     total, parts = stage.node_capacitance(stage.Target(0.4, 125e-12, 30e-15), pair, 2, load, 0.5e-15)
-    assert parts["own_drain"] == pytest.approx(2.56e-15)
+    own = 4 * (0.6 - 0.4 * (1 - 0.33 / 0.58) + 0.24) * 1e-15
+    assert parts["own_drain"] == pytest.approx(own)
     assert parts["next_gate"] == pytest.approx(3.6e-15)
-    assert total == pytest.approx(30e-15 + 2.56e-15 + 3.6e-15 + 0.5 * 0.106e-15 * 1.354 * 5.07, rel=1e-6)
+    assert total == pytest.approx(30e-15 + own + 3.6e-15 + 0.5 * 0.106e-15 * 1.354 * 5.07, rel=1e-6)
 
 
 def test_ring_stage_meets_its_target(ring):

@@ -72,12 +72,14 @@ def test_wide_branches_share_their_drains():
     assert trim.switch_fingers(1.44) == [2, 2, 2, 2]
 
 
-def test_shared_drain_halves_the_junction():
+def test_shared_drain_cuts_the_junction():
     table = gmid.Tables(SLICE).get("nfet_01v8", "tt", 27)
     single, shared = trim.drain_f_per_um(table, 1), trim.drain_f_per_um(table, 2)
     junction = float(table.at_vgs(trim.SWITCH_L, 0.2, 0.0, [0.0], ("cjd",))["cjd"][0])
-    assert single - shared == pytest.approx(junction / 2, rel=1e-9)
-    assert trim.drain_share(4) == 0.5
+    # the extracted two-finger switch of 2 x 2.88 um has ad 0.95 um2 against 1.67 um2 as one finger
+    assert trim.drain_share(2) == pytest.approx(0.95 / 1.67, rel=0.01)
+    assert single - shared == pytest.approx(junction * (1 - trim.drain_share(2)), rel=1e-9)
+    assert trim.drain_share(4) == trim.drain_share(2)
     with pytest.raises(SizingError, match="3 fingers"):
         trim.drain_share(3)
 
