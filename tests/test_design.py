@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from abelo import cli, design, gmid, stage
+from abelo import cli, design, gmid, ring, stage
 from abelo.kit import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,7 +25,8 @@ def test_ring_is_sized_for_the_trim_rows(sizes):
     assert predicted["ring_current_a"] == pytest.approx(8 * predicted["tail_a"])
     assert predicted["startup"]["least_gain"] >= stage.MARGIN_GAIN
     worst = trim["worst"]
-    assert worst["fmax_mhz"] >= 500 * 1.05 and worst["fmin_mhz"] <= 500 * 0.85
+    high, low = 500 * (1 + ring.FREQUENCY_MARGIN), 500 * (1 - ring.FMIN_MARGIN)
+    assert worst["fmax_mhz"] >= high and worst["fmin_mhz"] <= low
     assert worst["least_gain"] >= stage.MARGIN_GAIN
     assert len(predicted["points"]) == len(predicted["points_with_resistor_tc"]) == 20
     assert trim["inequality"]["margin"] > 0 and "margin" in trim["inequality_with_resistor_tc"]
@@ -34,9 +35,9 @@ def test_ring_is_sized_for_the_trim_rows(sizes):
         # the span that it misses is named
         assert "no ring size covers the trim rows" in trim["span_refused"]
         assert [miss.split()[0] for miss in trim["span_misses"]] == ["span"]
-        assert worst["fmax_mhz"] < 500 * 1.05 * 1.02
+        assert worst["fmax_mhz"] < high * 1.02
     else:
-        assert worst["span_mhz"] >= 500 * 1.05 and min(worst["span_mhz"], worst["fmax_mhz"]) < 500 * 1.05 * 1.02
+        assert worst["span_mhz"] >= high and min(worst["span_mhz"], worst["fmax_mhz"]) < high * 1.02
 
 
 def test_bench_bias_against_hand_calculation(sizes):

@@ -49,7 +49,9 @@ def test_stage_devices_follow_the_sizes(netlists):
     assert found["xload_p"][:3] == ["vdd", "outp", "vss"] and found["xload_p"][3] == "sky130_fd_pr__" + stage["load"]["device"]
     assert f"l='{stage['load']['l']:g}'" in " ".join(found["xload_p"])
     assert found["xpair_p"][:4] == ["outn", "inp", "tail", "vss"]
-    assert f"m='{stage['pair']['fingers']}'" in " ".join(found["xpair_p"])
+    # the pair as two-finger groups about one drain, as the layout draws it
+    pair = " ".join(found["xpair_p"])
+    assert f"w='{2 * stage['pair']['w_finger']:g}'" in pair and "nf='2'" in pair and f"m='{stage['pair']['fingers'] // 2}'" in pair
     assert f"m='{stage['tail']['fingers']}'" in " ".join(found["xsource"])
 
 

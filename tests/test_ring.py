@@ -144,9 +144,11 @@ def drawn_from(sizes):
     (ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62), 857.0),
     (ring.SpecPoint("ff_lo", "ff", "low", "low", -40.0, 1.98), 1315.8),
 ])
-def test_model_against_the_extracted_ring_without_trim(tables, where, measured):
+def test_model_against_the_extracted_ring_without_trim(tables, where, measured, monkeypatch):
     # the ring of commit 376ac81 (4229 Ohm, 94.6 uA tails, two pair fingers, no trim bank and no bus) read
-    # 857.0 and 1315.8 MHz on the ring bench of its CI run, with 7.4 to 8.0 fF of extracted wiring a node
+    # 857.0 and 1315.8 MHz on the ring bench of its CI run, with 7.4 to 8.0 fF of extracted wiring a node;
+    # its pair fingers each had a drain of their own
+    monkeypatch.setattr(stage, "PAIR_DRAIN_SHARE", 1.0)
     target = stage.Target(swing_v=0.4, delay_s=125e-12, load_f=30e-15, name="ring stage")
     bench = {"ibias_a": 15.764e-6, "vbias": 3.3, "rbias": {"device": "res_xhigh_po_0p35", "w": 0.35, "l": 21.2}}
     drawn = ring.Drawn(target, {"device": "res_xhigh_po_1p41", "w": 1.41, "l": 2.83}, 2, 6, 94.6e-6, 4229.0, bench, 0.0)
