@@ -34,8 +34,9 @@ Findings of the first review
        model counts the next gates, own drains and resistor itself (``tests/test_stage.py``,
        ``test_node_capacitance_against_hand_calculation``). The ring model reads the extracted wiring
        of every ring node back from the committed run (``tests/test_wiring.py``), and CI fails when
-       ring_vco.wiring_fF moves by more than 10 percent from it. The floor came out at about 75 fF a
-       node with the trim off, not 40 fF, and trim_span at ss_hi misses (doc/trim.rst).
+       ring_vco.wiring_fF moves by more than 10 percent from it. The floor came out at 67 fF a node
+       with the trim off, not 40 fF, after the layout passes of doc/trim.rst (Node floor), and the
+       ring draws 2.40 mA at tt to meet the trim rows on it.
    * - 2
      - The trim ratio does not cover the corner spread.
      - The kit grows each MIM edge by 0.15 +- 0.095 um, so a 1.33 um unit moves by +26 and -22.5
@@ -51,9 +52,10 @@ Findings of the first review
        ``tests/test_ring.py``: the inequality on the ring's own figures and the worst points from
        unequal values in either order. The ring model evaluates the inequality at the 20 points of
        the trim rows, as the kit models the resistors and with the documented coefficient, and
-       reports both margins (doc/trim.rst). trim_fmax and trim_fmin pass on the extracted ring_vco
-       with its trim bank; trim_span does not, and stays on the pending list with its figures. The
-       resistor temperature study bench is not built yet.
+       reports both margins (doc/trim.rst). trim_fmax, trim_fmin and trim_span pass on the extracted
+       ring_vco with its trim bank at the 20 points (``signoff run`` on the tree of 324b04d), with a
+       narrowest span of 529 MHz at ss_hi, 125 C and 1.62 V. The resistor temperature study bench is
+       not built yet.
    * - 3
      - The load resistor is too small for the step sigma, and a one-edge phase reading adds offset.
      - 3 kOhm in res_xhigh_po_0p69 has 0.66 um2 (5.7 percent mismatch), worth 0.85 degrees alone.
@@ -146,9 +148,9 @@ These cases were found by reading the plan and the specification. Each held for 
        when its own code 0 and code 15 frequencies miss the three trim limits.
      - The ring bench carries a 15 fF capacitor on every ring node, written in the deck as the
        stand-in for the phase bus, and the ring model counts the same 15 fF
-       (``benches/ring.sp``, ``abelo/ring.py``). trim_fmax and trim_fmin pass with it on the
-       extracted ring_vco at every corner and extreme; trim_span misses and stays pending. The
-       extracted bus of lo_core and the lo bench's own check of codes 0 and 15 come with lo_core.
+       (``benches/ring.sp``, ``abelo/ring.py``). trim_fmax, trim_fmin and trim_span pass with it on
+       the extracted ring_vco at every corner and extreme. The extracted bus of lo_core and the lo
+       bench's own check of codes 0 and 15 come with lo_core.
    * - 3
      - A ring that just meets the step sigma row misses the 2 degree code limit in about one part
        in five.

@@ -67,17 +67,17 @@ Sizes
 -----
 
 ``abelo size --freq 500e6`` sizes the stage, the bench bias and the trim switch with the ring model
-(doc/trim.rst), from the extracted wiring committed in runs/ring_vco.wiring.json. At commit d8310ba
-it takes a 1629 Ohm load (res_xhigh_po_2p85 drawn 2.21 um long, 6.3 um2), a 245.5 uA tail of five
-4 um fingers at L 1 um and gm/ID 6, a pair of four 2 um fingers a side at L 0.15 um (gm/ID 12.2, gm R
-2.13 at tt and at least 1.72 at the 20 points of the trim rows), and switch fingers of 0.72 um. The
-ring draws 1.96 mA at tt, 27 C and 1.8 V. The tail fingers are 4 um wide, twice the swept width, to
-halve the devices of the extracted ring.
+(doc/trim.rst), from the extracted wiring committed in runs/ring_vco.wiring.json. At commit 324b04d
+it takes a 1336 Ohm load (res_xhigh_po_2p85 drawn 1.8 um long, 5.1 um2), a 299.5 uA tail of six
+4 um fingers at L 1 um and gm/ID 6, a pair of four 2 um fingers a side at L 0.15 um in two-finger
+groups (gm/ID 11.4, gm R 1.99 at tt and at least 1.60 at the 20 points of the trim rows), and switch
+fingers of 0.72 um. The ring draws 2.40 mA at tt, 27 C and 1.8 V. The tail fingers are 4 um wide,
+twice the swept width, to halve the devices of the extracted ring.
 
 Layout
 ------
 
-cml_stage is 27.1 by 16.5 um. The pair is one row of two-finger groups, each on its own island with
+cml_stage is 27.1 by 16.1 um. The pair is one row of two-finger groups, each on its own island with
 the drain between its two gates (dummy, B A A B, dummy), beside it the loads (dummy, Rp, Rn,
 dummy), and the tail fingers form a row above. A shared drain extracts at 0.33 um2 and 2.33 um a
 finger against 0.58 um2 and 4.58 um for a finger of its own, so the drain junction falls to 0.57 of
@@ -150,7 +150,7 @@ the MSB, d a dummy)::
   finger or two. Each switch stands with its drain right under one track of its branch, so
   that track runs straight down to the drain with no riser or bus of its own.
 
-ring_vco is 181.6 by 132.6 um. Stages 0 to 3 run left to right in the top row and stages 4 to 7
+ring_vco is 179.3 by 134.1 um. Stages 0 to 3 run left to right in the top row and stages 4 to 7
 are turned by 180 degrees and run back below, so that stage 3 drives stage 4 and stage 7 drives
 stage 0 straight across the fold. The ring wiring stays on li1, met1 and met2, and the trim stubs
 use met3 and met4. The layout build fails when a guard ring is missing or open, also round any of
@@ -174,11 +174,12 @@ slices a row at the array pitch set the column pitch to 36.0 um, so every link i
   right. Each slice ring is strapped on met1 to the outer ring, and the shield ties join the stage
   rings across the gaps and to the outer ring at the row ends.
 
-The extracted ring_vco puts a floor of 18.3 fF on every p node and 18.5 fF on every n node, against
-about 23.6 fF with the slices in two tiers and 7.5 fF before the slices. Another 11.7 fF lies
+The extracted ring_vco of commit 324b04d puts a floor of 14.6 to 15.1 fF on every node, against
+18.3 to 18.9 fF before the pair's drains were shared and the stage's metal cut back, about 23.6 fF
+with the slices in two tiers and 7.5 fF before the slices. Another 11.8 fF lies
 between each node and its own bottom plates, in parallel with the units. Nodes 3 and 7, at the ends
-of the rows, carry up to 0.4 fF more (18.9 fF on n7). The link of node 3 runs 0.7 um from its
-partner across the fold, against 1.4 um along the rows, and p3 and n3 couple 0.18 fF more to each
+of the rows, carry up to 0.5 fF more (15.1 fF on p7). The link of node 3 runs 0.7 um from its
+partner across the fold, against 1.4 um along the rows, and p3 and n3 couple 0.25 fF more to each
 other. Magic's extraction rules give the MIM layer no parasitics and do not count it as a shield,
 so the met4 over each top plate appears to face the substrate. The figure ring_vco.wiring_fF also
 holds every slice's bottom plates, switches and trim lines and is no node floor. The node

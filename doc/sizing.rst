@@ -37,8 +37,8 @@ The pair's gm/ID must let the swing steer the whole tail current, 2 sqrt(2) / (g
 swing, and its default of 10 allows swings down to 0.283 V. For a node capacitance C and a delay
 over R C (kappa), the load is R = t / (kappa C) and the tail current I = swing / R. The pair width
 follows from I at the target gm/ID. A continuous solution comes first. The width is then rounded to
-an even number of 2 um fingers a side (at least two, for the ABBA pattern) and R is solved again
-with that width. Each pass of the iteration evaluates the stage at the sizing point (tt, 27 C,
+an even number of 2 um fingers a side (at least two, drawn as two-finger groups about a shared
+drain, doc/ring.rst) and R is solved again with that width. Each pass of the iteration evaluates the stage at the sizing point (tt, 27 C,
 1.8 V):
 
 - The pair at balance has its gates and drains at vdd - swing / 2 and its source where its VGS,
@@ -126,8 +126,10 @@ and the drive is a differential square wave with the target's swing.
      - 20 fF
      - 2 pair fingers a side, res_xhigh_po_0p69 3.78 um (11922 Ohm), 29.4 uA
 
-From ``make accuracy`` in ``.ci/run`` on a clean clone of commit d8310ba (tool / ngspice / error),
-with the tail in 4 um fingers:
+From ``make accuracy`` in ``.ci/run`` on a clean clone of commit 324b04d (tool / ngspice / error),
+with the tail in 4 um fingers and the pair in two-finger groups about a shared drain, as the
+generator now writes it. The generator's two-finger devices take Hdl21's diffusion between the
+gates (0.29 um), a little under the 0.33 um that Magic draws and the model takes.
 
 .. list-table::
    :header-rows: 1
@@ -139,55 +141,55 @@ with the tail in 4 um fingers:
      - swing (mV)
    * - ring_500m
      - tt
-     - 125.3 / 121.9 / 2.8 %
-     - 2.293 / 2.229 / 2.9 %
-     - 395.7 / 397.5 / 0.4 %
+     - 125.1 / 118.7 / 5.4 %
+     - 2.304 / 2.240 / 2.8 %
+     - 395.8 / 401.7 / 1.5 %
    * - ring_500m
      - ss
-     - 126.8 / 120.9 / 4.9 %
-     - 2.257 / 2.189 / 3.1 %
-     - 395.7 / 399.7 / 1.0 %
+     - 126.2 / 120.4 / 4.9 %
+     - 2.269 / 2.201 / 3.1 %
+     - 395.7 / 400.1 / 1.1 %
    * - ring_500m
      - ff
-     - 124.0 / 119.3 / 3.9 %
-     - 2.321 / 2.261 / 2.6 %
-     - 395.7 / 401.8 / 1.5 %
+     - 124.1 / 117.1 / 6.1 %
+     - 2.332 / 2.273 / 2.6 %
+     - 395.7 / 403.3 / 1.9 %
    * - fast_1g
      - tt
-     - 62.5 / 59.8 / 4.5 %
-     - 2.021 / 1.932 / 4.6 %
-     - 445.1 / 448.7 / 0.8 %
+     - 62.6 / 59.9 / 4.4 %
+     - 2.040 / 1.951 / 4.6 %
+     - 445.1 / 449.1 / 0.9 %
    * - fast_1g
      - ss
-     - 63.5 / 61.2 / 3.8 %
-     - 1.970 / 1.880 / 4.8 %
-     - 444.8 / 446.2 / 0.3 %
+     - 63.3 / 61.1 / 3.7 %
+     - 1.989 / 1.899 / 4.7 %
+     - 444.9 / 446.8 / 0.4 %
    * - fast_1g
      - ff
-     - 61.6 / 58.5 / 5.3 %
-     - 2.069 / 1.980 / 4.5 %
-     - 445.3 / 451.0 / 1.3 %
+     - 61.8 / 58.8 / 5.2 %
+     - 2.087 / 1.999 / 4.4 %
+     - 445.3 / 451.2 / 1.3 %
    * - slow_250m
      - tt
-     - 250.4 / 235.2 / 6.4 %
-     - 2.619 / 2.592 / 1.0 %
-     - 346.2 / 353.4 / 2.1 %
+     - 250.5 / 235.5 / 6.4 %
+     - 2.630 / 2.604 / 1.0 %
+     - 346.2 / 353.7 / 2.1 %
    * - slow_250m
      - ss
-     - 252.3 / 238.1 / 5.9 %
-     - 2.603 / 2.570 / 1.3 %
-     - 346.2 / 352.2 / 1.7 %
+     - 251.5 / 237.6 / 5.9 %
+     - 2.615 / 2.582 / 1.3 %
+     - 346.2 / 352.6 / 1.8 %
    * - slow_250m
      - ff
-     - 248.8 / 232.5 / 7.0 %
-     - 2.611 / 2.594 / 0.7 %
-     - 346.1 / 354.7 / 2.4 %
+     - 249.9 / 233.8 / 6.9 %
+     - 2.621 / 2.606 / 0.6 %
+     - 346.1 / 354.8 / 2.4 %
 
-The worst errors are 7.0 percent in delay (slow_250m, ff), 4.8 percent in gain (fast_1g, ss) and
-2.4 percent in swing (slow_250m, ff), against a bound of 15 percent. The CI runs of commits da547a9
-to 376ac81, with 2 um tail fingers, read 6.8, 5.0 and 2.7 percent. Every predicted delay is longer
-than the simulated one, so the model errs on the side of a slower ring. ``make accuracy`` fails past
-15 percent, and the unit tests run the same three targets on the committed slice.
+The worst errors are 6.9 percent in delay (slow_250m, ff), 4.7 percent in gain (fast_1g, ss) and
+2.4 percent in swing (slow_250m, ff), against a bound of 15 percent. The CI run of commit d8310ba,
+with a drain of its own on every pair finger, read 7.0, 4.8 and 2.4 percent. Every predicted delay is
+longer than the simulated one, so the model errs on the side of a slower ring. ``make accuracy``
+fails past 15 percent, and the unit tests run the same three targets on the committed slice.
 
 How the model came to be
 ------------------------

@@ -303,8 +303,12 @@ with 16 ps, each with four runs at once on the shared machine. The doubled runs 
 Timing with the trim bank
 -------------------------
 
-The CI run of commit d8310ba on a clean clone with an empty HOME took 540 s on 8 cores. The ring
-bench now runs two codes on the extracted ring_vco with its sixteen trim slices (817 devices).
+The CI run of commit 324b04d on a clean clone with an empty HOME took 873 s on 8 cores, against
+540 s at commit d8310ba. The ring bench runs two codes on the extracted ring_vco with its sixteen
+trim slices (833 devices). Each ring run now takes about twice as long: the ring sized for the span
+runs at up to 1157 MHz and draws 2.40 mA against 893 MHz and 1.96 mA, and one run at tt, -40 C and
+1.62 V took 4767 time points (3.2 iterations each, 44.8 s) for code 0 and 4528 (37.8 s) for code 15,
+91 s in all, run alone on one thread.
 
 .. list-table::
    :header-rows: 1
@@ -314,32 +318,30 @@ bench now runs two codes on the extracted ring_vco with its sixteen trim slices 
      - run
      - time
    * - pytest
-     - ``make test``, 216 tests, with one sizing of the block on the table slice and its layout
-     - 209 s
+     - ``make test``, 226 tests, with one sizing of the block on the table slice and its layout
+     - 262 s
    * - table sweep
      - ``abelo tables``, 18 runs on 8 workers
-     - 22.7 s
+     - 36.2 s
    * - sizing
      - ``abelo size --freq 500e6``, the ring model over 20 points on 8 processes
-     - 35.2 s
+     - 32.9 s
    * - one ring run
-     - two codes on the extracted ring_vco, one ngspice thread, measured in ``make convergence``
-       with four runs at once
-     - 53 to 54 s
+     - two codes on the extracted ring_vco, one ngspice thread, run alone
+     - 91 s
    * - the spec check
      - 20 ring runs on 8 cores
-     - 169 s
+     - 385 s
    * - all of ``.ci/run``
      - packages, both venvs, pytest, tables, sizes, accuracy, netlists, layouts, ``signoff run``
        and ``abelo wiring check``
-     - 540 s
+     - 873 s
 
-On the plan's 2-core machine we estimate about 25 minutes from these times: the 20 ring runs at
-about 54 s each over two cores take 9 minutes, pytest about 7 minutes (its sizing and its ngspice
-tests spread over the cores), the table sweep 77 to 85 s (measured with ``--jobs 2``), the sizing
-about 2 minutes (its ring model spreads over the cores), the accuracy proof about 3 minutes, and the
-venvs, layouts and the drawn checks about 3 minutes. These are estimates scaled from runs on this
-machine, not a run on two cores. The aim is 45 minutes and the limit 60. The mismatch bench
-(40 runs) and the half_length_load fault (step_err on a clean and a faulty copy, 40 runs) would add
-about 36 minutes at this rate, past the limit, so those runs will need a shorter bench than the
-ring rows take now.
+On the plan's 2-core machine we estimate about 35 minutes from these times: the 20 ring runs at
+about 91 s each over two cores take 15 minutes, pytest about 9 minutes (its sizing and its ngspice
+tests spread over the cores), the table sweep 77 to 85 s (measured with ``--jobs 2`` at an earlier
+commit), the sizing about 2 minutes, the accuracy proof about 3 minutes, and the venvs, layouts and
+the drawn checks about 3 minutes. These are estimates scaled from runs on this machine, not a run on
+two cores. The aim is 45 minutes and the limit 60. The mismatch bench (40 runs) and the
+half_length_load fault (step_err on a clean and a faulty copy, 40 runs) would add about an hour at
+this rate, so those runs need a much shorter bench than the ring rows take now.

@@ -90,7 +90,9 @@ the switch's off capacitance, so the two are iterated. A width that was tried an
 not taken again, so a round between two grid steps ends on the wider one.
 
 With every switch off, each branch loads the node with its MIM and fringe in series with its switch
-drain (cdd of the tables at zero VGS) and its plate's extracted capacitance. With every switch on the
+drain and its plate's extracted capacitance. The drain is cdd of the tables at zero VGS. Where two
+fingers share one drain, its junction (the tables' cjd) is cut to 0.33 / 0.58 of two end drains,
+because Magic's generator draws the diffusion between two gates 0.33 um long and an end one 0.29 um. With every switch on the
 node carries the whole switched capacitance in place of those series terms.
 
 Ring model
@@ -114,15 +116,18 @@ Sizing
 ------
 
 ``abelo size --freq 500e6`` chooses the load resistor, the tail current and the pair so that at
-every point fmax and the span clear 500 MHz by 5 percent and fmin stays 15 percent below it. The
-stage model's delays ran long against the extracted ring, more at the fast corners (the model read
-fmin 9 percent low at ff_lo, -40 C, 1.62 V), so fmin keeps the larger margin. The pair starts at two
-fingers a side and widens until gm R is at least 1.5 at every point, because every finger costs
-current. For each pair the stage delay at the sizing point (tt, 27 C, 1.8 V) is scaled by the ratio
-by which the worst fmax or span missed or cleared its bound, until it clears it by less than 1
-percent. The result is the ring of least current that meets the trim rows with those margins.
+every point the model's fmax and span reach 500 MHz and its fmin stays 15 percent below it. The
+model's delays run long against the extracted ring (fmax 4 to 11 and fmin 6 to 10 percent below the
+bench in the run below), and that under-read is the only margin that fmax and the span get. A
+further 5 percent on them left no ring that also held fmin's margin. fmin gets no such cover from
+the model, so it keeps the larger margin. The pair starts at two fingers a side and widens until
+gm R is at least 1.5 at every point, because every finger costs current. For each pair the stage
+delay at the sizing point (tt, 27 C, 1.8 V) is scaled by the ratio by which the worst fmax or span
+missed or cleared its bound, until it clears it by less than 1 percent. The result is the ring of
+least current that meets the trim rows with those margins. Where no ring does, the tool takes the
+ring of least current that reaches 500 MHz at every point and reports the span that it misses.
 
-The tails sit at gm/ID 6. All 80 tail fingers hang on ibias, and at gm/ID 8 their gate capacitance
+The tails sit at gm/ID 6. All the tail fingers hang on ibias, and at gm/ID 8 their gate capacitance
 over the mirror's gm settled the bias in about 10 ns, so that the ring bench's windows saw the
 amplitude still falling.
 
@@ -149,19 +154,19 @@ by more than 10 percent. The figure then has to be recorded again and the ring s
 Results
 -------
 
-``abelo size --freq 500e6`` at commit d8310ba, from the wiring of the run that the committed file
-names, takes a res_xhigh_po_2p85 load 2.21 um long (1629 Ohm), a 245.5 uA tail of five 4 um fingers
-at L 1 um, four 2 um pair fingers a side at L 0.15 um, and switch fingers of 0.72 um (the narrowest
-whose buses fit; Ron C asks for less, 0.074 rad at ss_hi, 125 C and 1.62 V with these). The ring draws
-1.96 mA at the sizing point (tt, 27 C, 1.8 V). Each node carries 75 fF with every switch off at
-that point: 18.9 fF of extracted wiring, the 15 fF bus stand-in, 2.8 fF of selector input, 22.1 fF
-from the off branches and 16.1 fF of its own stage and the next pair.
+``abelo size --freq 500e6`` at commit 324b04d, from the wiring of the run that the committed file
+names, takes a res_xhigh_po_2p85 load 1.8 um long (1336 Ohm), a 299.5 uA tail of six 4 um fingers
+at L 1 um, four 2 um pair fingers a side at L 0.15 um in two-finger groups, and switch fingers of
+0.72 um (one finger on the LSB, two about a shared drain on the other branches; Ron C is 0.099 rad at
+ss_hi, 125 C and 1.62 V). The ring draws 2.40 mA at the sizing point (tt, 27 C, 1.8 V), which leaves
+0.60 mA of the block's 3 mA for the bias and one selector, against the 0.75 mA planned for them.
+Each node carries 67.3 fF with every switch off at that point: 15.1 fF of extracted wiring, the
+15 fF bus stand-in, 2.8 fF of selector input, 19.6 fF from the off branches and 14.8 fF of its own
+stage and the next pair. The trim inequality holds with a margin of 23 percent (spread 1.48 against
+a limit of 1.82).
 
-With that floor the trim inequality leaves no ring that meets fmin and the span together with the
-model's margins (spread 1.509 against a limit of 1.461 for the ring that would meet the span), so
-the tool sized the ring to reach 500 MHz at every point and reported the span that it misses. The
-ring bench of the CI run of commit d8310ba (``signoff run``, 20 points, extracted ring_vco) read,
-predicted / measured in MHz:
+The ring bench of ``signoff run signoff/lo_core.toml --only spec`` on the tree of 324b04d (20 points,
+extracted ring_vco) read, predicted / measured in MHz:
 
 .. list-table::
    :header-rows: 1
@@ -174,152 +179,157 @@ predicted / measured in MHz:
      - step_err_deg
      - code_err_deg
    * - tt, -40 C, 1.62 V
-     - 662 / 737.1
-     - 244 / 264.0
-     - 418 / 473.1
-     - 0.052
-     - 0.037
-   * - tt, -40 C, 1.98 V
-     - 667 / 750.6
-     - 245 / 266.8
-     - 422 / 483.8
-     - 0.053
-     - 0.036
-   * - tt, 125 C, 1.62 V
-     - 618 / 673.4
-     - 229 / 246.4
-     - 389 / 427.0
-     - 0.051
-     - 0.033
-   * - tt, 125 C, 1.98 V
-     - 623 / 686.0
-     - 230 / 249.1
-     - 393 / 437.0
-     - 0.051
-     - 0.034
-   * - ss_hi, -40 C, 1.62 V
-     - 567 / 633.0
-     - 185 / 199.5
-     - 382 / 433.6
-     - 0.050
-     - 0.036
-   * - ss_hi, -40 C, 1.98 V
-     - 572 / 645.3
-     - 186 / 201.4
-     - 386 / 443.8
-     - 0.051
-     - 0.037
-   * - ss_hi, 125 C, 1.62 V
-     - 530 / 578.8
-     - 174 / 186.8
-     - 356 / 392.0
-     - 0.050
-     - 0.038
-   * - ss_hi, 125 C, 1.98 V
-     - 535 / 590.1
-     - 175 / 188.7
-     - 360 / 401.4
-     - 0.049
-     - 0.039
-   * - ss_lo, -40 C, 1.62 V
-     - 759 / 832.7
-     - 321 / 344.7
-     - 438 / 487.9
+     - 887 / 962.3
+     - 301 / 325.3
+     - 586 / 637.0
+     - 0.083
      - 0.047
-     - 0.035
-   * - ss_lo, -40 C, 1.98 V
-     - 766 / 848.9
-     - 323 / 348.5
-     - 443 / 500.4
+   * - tt, -40 C, 1.98 V
+     - 893 / 979.3
+     - 302 / 328.6
+     - 591 / 650.7
+     - 0.086
      - 0.051
-     - 0.036
-   * - ss_lo, 125 C, 1.62 V
-     - 705 / 755.0
-     - 300 / 319.0
-     - 405 / 436.0
-     - 0.050
-     - 0.033
-   * - ss_lo, 125 C, 1.98 V
-     - 711 / 770.0
-     - 301 / 322.6
-     - 410 / 447.4
-     - 0.051
-     - 0.033
-   * - ff_lo, -40 C, 1.62 V
-     - 791 / 877.9
-     - 327 / 356.6
-     - 464 / 521.4
-     - 0.053
-     - 0.037
-   * - ff_lo, -40 C, 1.98 V
-     - 797 / 892.9
-     - 329 / 360.5
-     - 468 / 532.4
-     - 0.061
-     - 0.051
-   * - ff_lo, 125 C, 1.62 V
-     - 735 / 799.7
-     - 306 / 331.4
-     - 429 / 468.3
-     - 0.052
-     - 0.034
-   * - ff_lo, 125 C, 1.98 V
-     - 741 / 814.2
-     - 307 / 335.3
-     - 433 / 478.9
-     - 0.052
-     - 0.033
-   * - ff_hi, -40 C, 1.62 V
-     - 591 / 665.1
-     - 188 / 205.5
-     - 402 / 459.6
+   * - tt, 125 C, 1.62 V
+     - 827 / 878.2
+     - 282 / 303.1
+     - 545 / 575.1
+     - 0.084
+     - 0.046
+   * - tt, 125 C, 1.98 V
+     - 832 / 893.7
+     - 283 / 306.1
+     - 549 / 587.6
+     - 0.084
+     - 0.047
+   * - ss_hi, -40 C, 1.62 V
+     - 766 / 831.5
+     - 228 / 245.7
+     - 537 / 585.8
+     - 0.083
      - 0.049
-     - 0.040
+   * - ss_hi, -40 C, 1.98 V
+     - 772 / 847.0
+     - 229 / 248.0
+     - 542 / 599.0
+     - 0.085
+     - 0.049
+   * - ss_hi, 125 C, 1.62 V
+     - 715 / 758.5
+     - 214 / 229.6
+     - 500 / 528.9
+     - 0.082
+     - 0.048
+   * - ss_hi, 125 C, 1.98 V
+     - 720 / 772.5
+     - 215 / 231.7
+     - 505 / 540.9
+     - 0.083
+     - 0.047
+   * - ss_lo, -40 C, 1.62 V
+     - 1018 / 1084.5
+     - 397 / 424.8
+     - 621 / 659.7
+     - 0.083
+     - 0.048
+   * - ss_lo, -40 C, 1.98 V
+     - 1026 / 1105.1
+     - 399 / 429.2
+     - 627 / 675.9
+     - 0.085
+     - 0.049
+   * - ss_lo, 125 C, 1.62 V
+     - 942 / 981.0
+     - 369 / 391.8
+     - 573 / 589.1
+     - 0.084
+     - 0.045
+   * - ss_lo, 125 C, 1.98 V
+     - 949 / 999.6
+     - 371 / 395.9
+     - 578 / 603.6
+     - 0.084
+     - 0.045
+   * - ff_lo, -40 C, 1.62 V
+     - 1051 / 1138.1
+     - 405 / 439.6
+     - 646 / 698.6
+     - 0.086
+     - 0.053
+   * - ff_lo, -40 C, 1.98 V
+     - 1057 / 1156.8
+     - 407 / 444.2
+     - 651 / 712.6
+     - 0.087
+     - 0.061
+   * - ff_lo, 125 C, 1.62 V
+     - 976 / 1036.9
+     - 378 / 407.7
+     - 598 / 629.2
+     - 0.086
+     - 0.047
+   * - ff_lo, 125 C, 1.98 V
+     - 982 / 1054.4
+     - 379 / 412.1
+     - 602 / 642.3
+     - 0.085
+     - 0.048
+   * - ff_hi, -40 C, 1.62 V
+     - 789 / 868.7
+     - 232 / 253.2
+     - 557 / 615.5
+     - 0.088
+     - 0.053
    * - ff_hi, -40 C, 1.98 V
-     - 595 / 676.5
-     - 189 / 207.6
-     - 406 / 468.8
-     - 0.054
-     - 0.038
+     - 794 / 883.0
+     - 233 / 255.7
+     - 561 / 627.3
+     - 0.087
+     - 0.052
    * - ff_hi, 125 C, 1.62 V
-     - 551 / 608.6
-     - 177 / 192.7
-     - 374 / 415.9
-     - 0.051
-     - 0.038
+     - 736 / 794.8
+     - 218 / 236.9
+     - 518 / 558.0
+     - 0.084
+     - 0.046
    * - ff_hi, 125 C, 1.98 V
-     - 555 / 619.8
-     - 178 / 194.8
-     - 377 / 424.9
-     - 0.051
-     - 0.040
+     - 741 / 808.5
+     - 219 / 239.4
+     - 522 / 569.2
+     - 0.091
+     - 0.049
 
-trim_fmax, trim_fmin and step_err pass at every point, and trim_span misses at 17 of 20 (392 MHz at
-ss_hi, 125 C, 1.62 V). The model reads fmax 7 to 14 percent and fmin 6 to 10 percent below the
-bench, with the largest errors at the fast corners, so fmin's 15 percent margin holds, and the span
-is worse in the model than on the bench. The bench's spread of fmax (579 to 893 MHz, 1.54) is close
-to the model's (1.50). The bench draws 2.07 to 2.73 mA (idd_ma of code 0, with the eight selector
-stand-ins at 50 uA each and the bias branch), 2.33 to 2.39 mA at the tt points.
+trim_fmax, trim_fmin, trim_span and step_err pass at every point. The narrowest span is 528.9 MHz
+at ss_hi, 125 C, 1.62 V (500.4 predicted), the highest fmin 444.2 MHz at ff_lo, -40 C, 1.98 V (406.6
+predicted) and the lowest fmax 758.5 MHz at ss_hi, 125 C, 1.62 V (714.5 predicted). The model reads
+fmax 4 to 11 percent, fmin 6 to 10 percent and the span 3 to 12 percent below the bench. The bench
+draws 2.75 to 2.82 mA at the tt points (idd_ma of code 0, with the eight selector stand-ins at 50 uA
+each and the bias branch).
 
-With the documented resistor coefficient the same ring would read fmax 492 MHz and a span of
-332 MHz at ss_hi, -40 C and 1.62 V in the model, and the inequality's margin would be -13 percent
-against +8 percent as the kit models it.
+With the documented resistor coefficient the same ring would read a span of 468 MHz at ss_hi,
+-40 C and 1.62 V and gm R of 1.44 at ss_lo, 125 C and 1.62 V in the model, and the inequality's
+margin would be +0.7 percent against +23 percent as the kit models it.
 
-What it would take
-------------------
+Node floor
+----------
 
-On the bench the span at ss_hi, 125 C is 0.677 of fmax there, fmin at ff_lo, -40 C is 0.404 of fmax
-there, and fmax spreads 1.543 times between the two. Scaling the same ring, the span reaches
-500 MHz with fmax near 740 MHz at ss_hi, which puts fmin at ff_lo near 461 MHz, 8 percent inside its
-bound, and the ring near 2.5 mA. That would leave about 0.5 mA of the 3 mA block budget for the
-selector and the bias, against the 0.75 mA planned for them, so it is not taken.
+The first ring sized this way (commit d8310ba) carried 75 fF a node and could not meet the span
+within the budget. Three passes cut it to 67.3 fF:
 
-The off branches are the part of the floor that the layout can most cut: their MIMs sit in series
-with 1.4, 3.8, 4.0 and 7.6 fF of plate wiring to vss and the trim lines, where the switch drains
-alone would be 0.3 to 2.5 fF. About 7.7 fF of the plate wiring is the metal3 plates themselves,
-mostly where units face the dummy ring. With the committed wiring but no plate wiring,
-``abelo size`` finds a ring that meets the whole trim rows with the model's margins at 2.23 mA
-(span 528 MHz and fmin 370 MHz predicted). A flipped unit, with the metal3 plates on the node and
-the top plates switched, was studied and not drawn: Magic's generator brings both plates up to
-metal4, and at the present pitch the top-plate nets of a common-centroid array can't all reach
+- The pair's fingers were regrouped two about each drain, and the stage's drain and source metal was
+  cut back to its tracks. Each node's extracted wiring fell from 18.3 to 14.6 fF, most of it
+  coupling to the tail, and the pair's drain junction to 0.57 of what it was.
+- The wider switches were drawn as two fingers about one drain, which cut their drain junction to
+  0.57 and their plate wiring a little (16.8 to 16.1 fF a slice).
+- The model was given the shared drains (the tables now carry the drain junction, cjd), and the
+  margin on fmax and the span was dropped to the model's own under-read.
+
+Tried and dropped: a metal5 spine over the centre column raised the node's capacitance to vss in the
+slice from 3.2 to 4.6 fF, because the extraction sees the minimum-width metal5 face the substrate.
+The switch tracks jogged into the column gaps of the bottom dummy row added 0.1 to 0.3 fF a branch.
+Extracting the slice with parts of its wiring removed, of the 15.7 fF of plate capacitance to vss,
+6.6 fF is the plates themselves, 6.8 fF the
+tracks and the bus and 2.3 fF the switch drain wiring. A flipped unit, with the metal3 plates on the
+node and the top plates switched, was studied and not drawn: Magic's generator brings both plates up
+to metal4, and at the present pitch the top-plate nets of a common-centroid array can't all reach
 their switches on metal4.

@@ -50,14 +50,12 @@ class Finger:
 
 
 @dataclass
-class Group:
+class Group(Finger):
     """Two pair fingers on one island, source gate drain gate source, as Magic's generator draws nf=2,
     about its origin. At L 0.15 the generator contacts the left gate at the bottom only and the right
     gate at the top only. The generator calls the shared middle diffusion the source and the outer two
     the drain, so that its source via coverage sets our drain's metal1 and the other way round.
     Unturned, the drain's metal1 covers only the top of the finger, the sources' only the middle."""
-    w: float
-    l: float
     track: float = 0.7      # drain via above the middle
 
     @property
@@ -71,20 +69,6 @@ class Group:
     @property
     def half_diff(self):
         return self.l + 0.475
-
-    @property
-    def gate(self):
-        return self.w / 2 + 0.275
-
-    @property
-    def bbox(self):
-        x, y = self.half_diff + 0.125, self.gate + 0.185
-        return (-x, -y, x, y)
-
-    @property
-    def magic_box(self):
-        x, y = self.half_diff, self.gate + 0.165
-        return (-x, -y, x, y)
 
     def parameters(self):
         # coverage in percent of the contact (w less 0.12): the drain's reaches 0.2 below its track,

@@ -154,3 +154,24 @@ def test_model_against_the_extracted_ring_without_trim(tables, where, measured, 
     drawn = ring.Drawn(target, {"device": "res_xhigh_po_1p41", "w": 1.41, "l": 2.83}, 2, 6, 94.6e-6, 4229.0, bench, 0.0)
     found = ring.at_point(tables, drawn, ring.Floor(7.6e-15, 0.0, 0.99, 10.0), where)
     assert found.fmax_hz / 1e6 == pytest.approx(measured, rel=0.08)
+
+
+@pytest.mark.parametrize("where, figure, measured", [
+    (ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62), "fmax", 758.46),
+    (ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62), "span", 528.90),
+    (ring.SpecPoint("ff_lo", "ff", "low", "low", -40.0, 1.98), "fmin", 444.21),
+])
+def test_model_reads_low_against_the_extracted_trimmed_ring(tables, where, figure, measured):
+    # the ring of commit 324b04d (1336 Ohm, six 4 um tail fingers, four pair fingers a side in shared-drain
+    # groups, 0.72 um switch fingers, 15.055 fF of wiring on its heaviest node) on the ring bench of its CI
+    # run. fmax and the span get no margin beyond the model's low reading, so the model must stay below
+    # the bench, and not so far below that the ring spends much more current than it needs.
+    target = stage.Target(swing_v=0.4, delay_s=72.1e-12, load_f=52.4e-15, name="ring stage")
+    bench = {"ibias_a": 49.914e-6, "vbias": 3.3, "rbias": {"device": "res_xhigh_po_0p35", "w": 0.35, "l": 6.53}}
+    load = {"device": "res_xhigh_po_2p85", "w": 2.85, "l": 1.8}
+    drawn = ring.Drawn(target, load, 4, 6, 299.5e-6, 1335.6, bench, 0.72)
+    floor = ring.Floor(15.055e-15, 15e-15, 0.99, 10.0, (0.891e-15, 1.52e-15, 3.338e-15, 6.022e-15),
+                       (1.439e-15, 3.804e-15, 3.424e-15, 7.458e-15))
+    found = ring.at_point(tables, drawn, floor, where)
+    predicted = {"fmax": found.fmax_hz, "fmin": found.fmin_hz, "span": found.span_hz}[figure] / 1e6
+    assert 0.85 * measured < predicted < measured
