@@ -41,7 +41,7 @@ def switch_ohm_um(table, vdd):
 
 def switch_fingers(finger_um, weights=WEIGHTS):
     """Device fingers of each branch's switch. A branch wide enough is drawn as two fingers either side
-    of one drain, which halves the drain junction; a narrower one stays a single finger."""
+    of one drain, which cuts the drain junction; a narrower one stays a single finger."""
     return [SHARED_FINGERS if weight * finger_um / SHARED_FINGERS >= MIN_FINGER_UM - 1e-9 else 1 for weight in weights]
 
 

@@ -15,11 +15,13 @@ def trim_bank(sizes):
     bits = [bank.add(h.Inout(name=f"trim{k}")) for k in range(len(weights))]
     vss = bank.add(h.Inout(name="vss"))
 
-    # Top plates on the node, so the bottom plate's parasitic sits on the switch side
-    for k, weight in enumerate(weights):
+    # Top plates on the node, so the bottom plate's parasitic sits on the switch side. A switch of two
+    # fingers shares its drain, as the layout draws it.
+    for k, (weight, fingers) in enumerate(zip(weights, trim["switch"]["fingers"])):
         bottom = bank.add(h.Signal(name=f"bottom{k}"))
         bank.add(devices.mim(trim["unit"], weight)(c0=node, c1=bottom), name=f"cap{k}")
-        bank.add(devices.nfet(trim["switch"], weight)(d=bottom, g=bits[k], s=vss, b=vss), name=f"switch{k}")
+        switch = devices.nfet({**trim["switch"], "w_finger": weight * trim["switch"]["w_finger"] / fingers}, fingers, shared=fingers)
+        bank.add(switch(d=bottom, g=bits[k], s=vss, b=vss), name=f"switch{k}")
     return bank
 
 

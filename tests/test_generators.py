@@ -62,7 +62,7 @@ def test_every_ring_node_has_its_own_trim_slice(netlists):
     assert all(nodes[1:6] == ["trim0", "trim1", "trim2", "trim3", "vss"] for nodes in slices.values())
 
 
-def test_trim_branches_are_binary_with_one_switch_finger_a_unit(netlists):
+def test_trim_branches_are_binary_with_one_switch_of_their_whole_width(netlists):
     found = instances(netlists["trim_bank"])
     unit, switch = netlists["sizes"]["trim"]["unit"], netlists["sizes"]["trim"]["switch"]
     for k, weight in enumerate((1, 2, 4, 8)):
@@ -70,7 +70,9 @@ def test_trim_branches_are_binary_with_one_switch_finger_a_unit(netlists):
         assert found[f"xcap{k}"][:3] == ["node", f"bottom{k}", "sky130_fd_pr__cap_mim_m3_1"]
         assert f"w='{unit['w']}'" in cap and f"m='{weight}'" in cap
         assert found[f"xswitch{k}"][:4] == [f"bottom{k}", f"trim{k}", "vss", "vss"]
-        assert f"w='{switch['w_finger']:g}'" in fet and f"m='{weight}'" in fet
+        # one device of weight x w_finger, in two fingers about one drain where the sizes split it
+        fingers = switch["fingers"][k]
+        assert f"w='{weight * switch['w_finger']:g}'" in fet and f"nf='{fingers}'" in fet and "m='1'" in fet
 
 
 def test_ring_bench_carries_the_phase_bus_stand_in(netlists):
