@@ -300,6 +300,48 @@ takes it (commit dbe0168).
 One extracted two-code run took 44 to 46 s on one thread with 32 ps for code 15, and 53 to 54 s
 with 16 ps, each with four runs at once on the shared machine. The doubled runs took 143 to 187 s.
 
+The check was run once more on the ring sized for the span (the tree of 324b04d, ``make
+convergence SCHEMATIC=``), which runs up to 1157 MHz. It passed with the deck's lengths: the largest
+step difference was 0.012 degrees and the largest frequency difference 0.072 percent, both at ff_lo,
+-40 C and 1.98 V with code 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 14 16 16 20
+
+   * - point
+     - code
+     - largest step
+     - frequency (MHz)
+     - step difference (deg)
+     - frequency difference (%)
+   * - ss_hi, 125 C, 1.62 V
+     - 0
+     - 8 ps
+     - 758.458
+     - 0.0020
+     - 0.006
+   * - ss_hi, 125 C, 1.62 V
+     - 15
+     - 16 ps
+     - 229.559
+     - 0.0025
+     - 0.011
+   * - ff_lo, -40 C, 1.98 V
+     - 0
+     - 8 ps
+     - 1156.786
+     - 0.0120
+     - 0.072
+   * - ff_lo, -40 C, 1.98 V
+     - 15
+     - 16 ps
+     - 444.209
+     - 0.0011
+     - 0.047
+
+Each two-code run took 111 to 118 s and each doubled one about 380 s, two at once.
+
 Timing with the trim bank
 -------------------------
 
