@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 
 from layout.draw import RING_M1, RING_WIDTH, VIA, Drawing, snap
-from layout.stage import BUS, CLEAR, KIT, NFET, Finger
+from layout.stage import BUS, CLEAR, KIT, NFET, Finger, Group
 
 MIM = KIT + "cap_mim_m3_1"
 USED_COLUMNS = 3
@@ -64,13 +64,18 @@ class Switch(Finger):
     fingers: int = 1
 
     @property
+    def pair(self):
+        """The two-finger island as the stage's pair draws it."""
+        return Group(self.w, self.l)
+
+    @property
     def step(self):
         """Gate centre to the drain strip."""
-        return max(self.strip, 0.24) if self.fingers == 2 else self.strip
+        return self.pair.gate_offset if self.fingers == 2 else self.strip
 
     @property
     def half_diff(self):
-        return self.fingers * self.step + 0.145
+        return self.pair.half_diff if self.fingers == 2 else super().half_diff
 
     @property
     def drain(self):
@@ -78,7 +83,8 @@ class Switch(Finger):
 
     @property
     def sources(self):
-        return [-2 * self.step, 2 * self.step] if self.fingers == 2 else [-self.strip]
+        offset = self.pair.source_offset
+        return [-offset, offset] if self.fingers == 2 else [-self.strip]
 
     @property
     def pads(self):
