@@ -70,7 +70,12 @@ def ring_frame():
     return ring.Ring(RING, stage.Stage(RING), trim.Bank(RING))
 
 
-@pytest.mark.parametrize("fingers", [4, 8])
+# Listed miss: with an odd number of two-finger groups a side (2 or 6 fingers) the row ends in B A
+# and the two sides' centroids stand apart. The sizing may ask for those counts; the ring takes 4.
+ODD_GROUPS = pytest.mark.xfail(strict=True, reason="odd group count a side is not common-centroid")
+
+
+@pytest.mark.parametrize("fingers", [4, 8, pytest.param(2, marks=ODD_GROUPS), pytest.param(6, marks=ODD_GROUPS)])
 def test_pair_groups_share_drains_and_are_common_centroid(fingers):
     sizes = {**RING, "stage": {**RING["stage"], "pair": {**RING["stage"]["pair"], "fingers": fingers}}}
     cell = stage.Stage(sizes)
