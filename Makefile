@@ -70,7 +70,8 @@ signoff: $(NETLISTS) $(LAYOUTS)
 	$(VENV)/bin/abelo wiring check
 
 # RING BENCH LENGTHS
-# The ring deck at its slowest and fastest points against runs twice as long (doc/timing.rst).
+# The ring deck at its slowest and fastest points against runs at half its largest step and runs
+# with twice its settling and window (doc/timing.rst).
 # SCHEMATIC= runs it on the extracted ring. signoff sim fails on a missed spec row, which does not
 # bear on the lengths, so its verdict is ignored. A run folder that it did not write fails the check.
 SCHEMATIC ?= --schematic

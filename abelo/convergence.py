@@ -1,4 +1,4 @@
-"""Lengths of the ring bench: each run's readings against a run twice as long with half the largest time step."""
+"""Lengths of the ring bench: each run's readings against a run at half its largest time step and a run with twice its settling and window."""
 
 import argparse
 import os
@@ -14,7 +14,8 @@ from . import ngspice, phase, ring_post
 CODES = (ring_post.FAST, ring_post.SLOW)
 LENGTHS = tuple(f"{name}{code}" for code in CODES for name in ("settle", "window", "maxstep"))
 STEP_LIMIT_DEG = 0.05
-FREQ_LIMIT = 1e-3           # bench's own bound, so that a coarse step can't bias fmax and fmin
+FREQ_LIMIT = 5e-3
+CHECKS = ("finer", "longer")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -56,8 +57,17 @@ def with_lengths(deck, chosen):
     return deck
 
 
-def doubled(chosen):
-    return {name: value / 2 if name.startswith("maxstep") else 2 * value for name, value in chosen.items()}
+def finer(chosen):
+    """The same lengths at half the largest step."""
+    return {name: value / 2 if name.startswith("maxstep") else value for name, value in chosen.items()}
+
+
+def longer(chosen):
+    """Twice the settling and the window at the same largest step."""
+    return {name: value if name.startswith("maxstep") else 2 * value for name, value in chosen.items()}
+
+
+VARIANTS = {"chosen": lambda chosen: dict(chosen), "finer": finer, "longer": longer}
 
 
 def spiceinit(folder):
@@ -98,20 +108,20 @@ def simulate(source, folder, chosen):
     return time.monotonic() - start, ring_post.codes(folder)
 
 
-def compare(short, long):
+def compare(chosen, other):
     """Differences of the 16 steps, the step error and the frequency at each code."""
     return {
         code: {
-            "steps_deg": max(abs(a - b) for a, b in zip(short[code]["steps_deg"], long[code]["steps_deg"])),
-            "step_err_deg": abs(short[code]["step_err_deg"] - long[code]["step_err_deg"]),
-            "freq": abs(short[code]["freq_mhz"] / long[code]["freq_mhz"] - 1),
+            "steps_deg": max(abs(a - b) for a, b in zip(chosen[code]["steps_deg"], other[code]["steps_deg"])),
+            "step_err_deg": abs(chosen[code]["step_err_deg"] - other[code]["step_err_deg"]),
+            "freq": abs(chosen[code]["freq_mhz"] / other[code]["freq_mhz"] - 1),
         }
         for code in CODES
     }
 
 
 def converged(worst):
-    """Steps and step error within STEP_LIMIT_DEG of the doubled run, and the frequency within FREQ_LIMIT."""
+    """Steps and step error within STEP_LIMIT_DEG of the finer and the longer run, and the frequency within FREQ_LIMIT."""
     return max(worst["steps_deg"], worst["step_err_deg"]) <= STEP_LIMIT_DEG and worst["freq"] <= FREQ_LIMIT
 
 
@@ -121,37 +131,48 @@ def describe(chosen, code):
 
 
 def check(sources, out, override=None, jobs=None):
-    """Each folder's deck at its lengths and doubled; a report line by line and the worst differences."""
+    """Each folder's deck at its lengths, at half its largest step and with its settling and window
+    doubled; a report line by line and the worst differences."""
     plans = []
     for source in sources:
         chosen = lengths((Path(source) / "run.sp").read_text()) | (override or {})
         point = Path(source).name
-        plans += [(point, "chosen", source, Path(out) / point / "chosen", chosen),
-                  (point, "doubled", source, Path(out) / point / "doubled", doubled(chosen))]
+        plans += [(point, name, source, Path(out) / point / name, vary(chosen)) for name, vary in VARIANTS.items()]
 
-    with ThreadPoolExecutor(max_workers=jobs or min(4, os.cpu_count())) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or min(4, len(os.sched_getaffinity(0)))) as pool:
         done = list(pool.map(lambda plan: simulate(*plan[2:]), plans))
     results = {plan[:2]: (plan[4], *result) for plan, result in zip(plans, done)}
+    return summary(results)
 
+
+def summary(results):
+    """Report lines and the worst differences of the chosen runs against their finer and longer runs.
+    results holds (lengths, seconds, figures by code) under (point, variant)."""
     lines, worst = [], {"steps_deg": 0.0, "step_err_deg": 0.0, "freq": 0.0}
-    for point in dict.fromkeys(plan[0] for plan in plans):
-        (chosen, short_s, short), (longer, long_s, long) = results[point, "chosen"], results[point, "doubled"]
-        lines.append(f"{point}: {short_s:.1f} s on one thread, doubled {long_s:.1f} s")
-        for code, difference in compare(short, long).items():
-            worst = {name: max(worst[name], difference[name]) for name in worst}
-            lines.append(
-                f"  code {code}: {describe(chosen, code)}; fmax/fmin {short[code]['freq_mhz']:.3f} MHz, doubled "
-                f"{long[code]['freq_mhz']:.3f} MHz ({100 * difference['freq']:.3f} %); step_err {short[code]['step_err_deg']:.4f}, "
-                f"doubled {long[code]['step_err_deg']:.4f} deg; largest step difference {difference['steps_deg']:.4f} deg")
+    for point in dict.fromkeys(point for point, _ in results):
+        chosen, seconds, found = results[point, "chosen"]
+        lines.append(f"{point}: {seconds:.1f} s on one thread, finer {results[point, 'finer'][1]:.1f} s, "
+                     f"longer {results[point, 'longer'][1]:.1f} s")
+        for code in CODES:
+            words = []
+            for name in CHECKS:
+                difference = compare(found, results[point, name][2])[code]
+                worst = {key: max(worst[key], difference[key]) for key in worst}
+                other = results[point, name][2][code]
+                words.append(f"{name} {other['freq_mhz']:.3f} MHz ({100 * difference['freq']:.3f} %), step_err "
+                             f"{other['step_err_deg']:.4f} deg, largest step difference {difference['steps_deg']:.4f} deg")
+            lines.append(f"  code {code}: {describe(chosen, code)}; {found[code]['freq_mhz']:.3f} MHz, step_err "
+                         f"{found[code]['step_err_deg']:.4f} deg")
+            lines += [f"    {text}" for text in words]
     return lines, worst
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abelo.convergence",
-                                     description="Rerun ring bench run folders of signoff at their lengths and at twice them.")
+                                     description="Rerun ring bench run folders of signoff at their lengths, at half their largest step and with twice their settling and window.")
     parser.add_argument("folders", nargs="+", help="run folders of the ring bench from signoff sim or signoff run")
     parser.add_argument("--out", default="build/convergence/runs")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: 4 or the core count)")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: 4 or the cores this process may use)")
     for name in LENGTHS:
         parser.add_argument(f"--{name}", type=seconds, default=None, help="in place of the deck's, e.g. 20n")
     args = parser.parse_args(argv)

@@ -4,10 +4,18 @@
 * current follows the resistor corner as lo_bias will make it follow.
 .include build/netlist/ring_bench.spice
 
-* The supply ramps up from zero. Solved at full supply, the operating point at tt, -40 C and 1.62 V
-* once settled with 98 V on a ring node (the behavioural body of res_xhigh_po gives Newton a second,
-* unphysical root), and that ring never started.
-vdd vdd 0 pwl(0 0 1n {vdd})
+* The operating point is solved at full supply from nodesets at the balanced ring (every node half a
+* swing below vdd). Without them Newton once settled at tt, -40 C and 1.62 V with 98 V on a ring node,
+* a second and unphysical root of the behavioural body of res_xhigh_po, and that ring never started.
+* A supply ramp from zero avoided that root but kicked ibias up through the tails' gate-drain
+* capacitance, and the tail current then took 16 to 30 ns to settle.
+vdd vdd 0 {vdd}
+.param balance={vdd - 0.2}
+.nodeset v(ibias)=0.9
+.nodeset v(p0)={balance} v(p1)={balance} v(p2)={balance} v(p3)={balance}
+.nodeset v(p4)={balance} v(p5)={balance} v(p6)={balance} v(p7)={balance}
+.nodeset v(n0)={balance} v(n1)={balance} v(n2)={balance} v(n3)={balance}
+.nodeset v(n4)={balance} v(n5)={balance} v(n6)={balance} v(n7)={balance}
 vss vss 0 0
 vb vb 0 {vbias}
 xrb vb ibias vss sky130_fd_pr__res_xhigh_po_0p35 l={rbias_l}
@@ -53,8 +61,8 @@ cbus_n7 n7 vss {bus_f}
 
 * START-UP KICK
 * A .ic on ring nodes followed by a reset once left the ring stuck, so each run starts from a short
-* pull on p0 after the supply is up.
-ikick p0 vss pulse(0 50u 1.5n 20p 20p 200p 1)
+* pull on p0 out of the balanced operating point.
+ikick p0 vss pulse(0 50u 0.2n 20p 20p 200p 1)
 
 .control
 set num_threads=1
@@ -66,12 +74,12 @@ set wr_nomsg
 * Set from the convergence check (python -m abelo.convergence, doc/timing.rst), which reruns copies
 * of the deck with these lines changed. Only the measured window is saved, so the post script needs
 * no lengths.
-let settle0 = 30n
-let window0 = 8n
-let maxstep0 = 8p
-let settle15 = 32n
-let window15 = 40n
-let maxstep15 = 16p
+let settle0 = 8n
+let window0 = 6n
+let maxstep0 = 16p
+let settle15 = 8n
+let window15 = 16n
+let maxstep15 = 40p
 
 * Each run stops a third of a largest step past its window. Time points fall on whole or half
 * largest steps, and runs that stopped on one (80 and 96 ns at 8 ps, 64.002 ns at 4 ps) ended in

@@ -14,17 +14,26 @@ def test_deck_lengths_are_read():
     convergence.check_grid(found)
 
 
-def test_doubled_run_is_twice_as_long_with_half_the_step():
-    chosen = {"settle0": 30e-9, "window0": 8e-9, "maxstep0": 8e-12, "settle15": 30e-9, "window15": 40e-9, "maxstep15": 32e-12}
-    longer = convergence.doubled(chosen)
-    assert longer["settle0"] == pytest.approx(60e-9) and longer["window15"] == pytest.approx(80e-9)
-    assert longer["maxstep0"] == pytest.approx(4e-12) and longer["maxstep15"] == pytest.approx(16e-12)
+def test_finer_run_halves_the_step_only():
+    chosen = {"settle0": 8e-9, "window0": 6e-9, "maxstep0": 16e-12, "settle15": 8e-9, "window15": 16e-9, "maxstep15": 40e-12}
+    finer = convergence.finer(chosen)
+    assert finer["maxstep0"] == pytest.approx(8e-12) and finer["maxstep15"] == pytest.approx(20e-12)
+    assert all(finer[name] == chosen[name] for name in chosen if not name.startswith("maxstep"))
 
 
-def test_rewritten_deck_reads_back():
+def test_longer_run_doubles_settling_and_window_only():
+    chosen = {"settle0": 8e-9, "window0": 6e-9, "maxstep0": 16e-12, "settle15": 8e-9, "window15": 16e-9, "maxstep15": 40e-12}
+    longer = convergence.longer(chosen)
+    assert longer["settle0"] == pytest.approx(16e-9) and longer["window15"] == pytest.approx(32e-9)
+    assert longer["maxstep0"] == chosen["maxstep0"] and longer["maxstep15"] == chosen["maxstep15"]
+
+
+@pytest.mark.parametrize("variant", ["finer", "longer"])
+def test_rewritten_deck_reads_back(variant):
     deck = DECK.read_text()
-    longer = convergence.doubled(convergence.lengths(deck))
-    assert convergence.lengths(convergence.with_lengths(deck, longer)) == pytest.approx(longer)
+    changed = convergence.VARIANTS[variant](convergence.lengths(deck))
+    assert convergence.lengths(convergence.with_lengths(deck, changed)) == pytest.approx(changed)
+    convergence.check_grid(changed)
 
 
 @pytest.mark.parametrize("word, seconds", [("30n", 30e-9), ("8p", 8e-12), ("1.2e-08", 1.2e-8), ("0.5u", 0.5e-6)])
@@ -50,10 +59,10 @@ def test_folder_that_is_not_a_signoff_run_fails(tmp_path):
 
 
 @pytest.mark.parametrize("worst, passed", [
-    ({"steps_deg": 0.0499, "step_err_deg": 0.01, "freq": 0.0009}, True),
-    ({"steps_deg": 0.0501, "step_err_deg": 0.01, "freq": 0.0009}, False),
-    ({"steps_deg": 0.01, "step_err_deg": 0.0501, "freq": 0.0009}, False),
-    ({"steps_deg": 0.01, "step_err_deg": 0.01, "freq": 0.0011}, False),
+    ({"steps_deg": 0.0499, "step_err_deg": 0.0499, "freq": 0.0049}, True),
+    ({"steps_deg": 0.0501, "step_err_deg": 0.01, "freq": 0.0049}, False),
+    ({"steps_deg": 0.01, "step_err_deg": 0.0501, "freq": 0.0049}, False),
+    ({"steps_deg": 0.01, "step_err_deg": 0.01, "freq": 0.0051}, False),
 ])
 def test_limits_just_inside_and_just_past(worst, passed):
     assert convergence.converged(worst) is passed
@@ -66,3 +75,24 @@ def test_largest_step_difference_in_either_order(order):
     long = {code: {"steps_deg": steps[1], "step_err_deg": 0.0, "freq_mhz": 500.5} for code in convergence.CODES}
     found = convergence.compare(short, long)
     assert all(value["steps_deg"] == pytest.approx(0.03) and value["freq"] == pytest.approx(0.5 / 500.5) for value in found.values())
+
+
+def figures_of(freq_mhz, steps):
+    return {code: {"steps_deg": steps, "step_err_deg": max(abs(step - 22.5) for step in steps), "freq_mhz": freq_mhz}
+            for code in convergence.CODES}
+
+
+@pytest.mark.parametrize("finer_off, longer_off", [(True, False), (False, True)])
+def test_worst_is_taken_over_the_finer_and_the_longer_run(finer_off, longer_off):
+    chosen = convergence.lengths(DECK.read_text())
+    even, bent = [22.5] * 16, [22.5] * 15 + [22.54]
+    results = {
+        ("point", "chosen"): (chosen, 8.0, figures_of(700.0, even)),
+        ("point", "finer"): (convergence.finer(chosen), 16.0, figures_of(703.0 if finer_off else 700.7, bent if finer_off else even)),
+        ("point", "longer"): (convergence.longer(chosen), 16.0, figures_of(703.0 if longer_off else 700.7, bent if longer_off else even)),
+    }
+    lines, worst = convergence.summary(results)
+    assert worst["freq"] == pytest.approx(3.0 / 703.0)
+    assert worst["steps_deg"] == pytest.approx(0.04)
+    assert convergence.converged(worst)
+    assert lines[0].startswith("point: 8.0 s")

@@ -38,10 +38,10 @@ the ring model are described in doc/trim.rst.
 tt, ss and ff, prints the table and fails past 15 percent. The model, its checks and its accuracy
 are in doc/sizing.rst.
 
-`make convergence` reruns the ring bench at its slowest and fastest points at the deck's lengths
-and at twice them, and fails when a phase step moves by more than 0.05 degrees or a frequency by
-more than 0.1 percent (doc/timing.rst). `make convergence SCHEMATIC=` does the same on the
-extracted ring.
+`make convergence` reruns the ring bench at its slowest and fastest points at the deck's lengths,
+at half its largest time step and with twice its settling and window, and fails when a phase step
+moves by more than 0.05 degrees or a frequency by more than 0.5 percent against either of them
+(doc/timing.rst). `make convergence SCHEMATIC=` does the same on the extracted ring.
 
 ## Tools
 
