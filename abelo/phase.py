@@ -1,6 +1,7 @@
 """Phase and frequency of ring outputs from their zero crossings."""
 
 import numpy as np
+from scipy.optimize import brentq
 
 FLOOR_V = 0.05              # least amplitude that counts as oscillating
 SETTLED = 0.01              # largest change of amplitude between the halves of the window
@@ -11,7 +12,8 @@ class ReadingError(ValueError):
 
 
 def crossings(time, value, rising):
-    """Times at which value crosses zero in the given sense, by linear interpolation."""
+    """Times at which value crosses zero in the given sense, from the cubic through the two samples
+    either side of each crossing (linear at the ends of the record)."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
         raise ReadingError("time and value must be equal one-dimensional arrays of two points or more")
@@ -23,7 +25,18 @@ def crossings(time, value, rising):
     found = (before < 0) & (after >= 0) if rising else (before >= 0) & (after < 0)
     index = np.nonzero(found)[0]
     share = -before[index] / (after[index] - before[index])
-    return time[index] + share * (time[index + 1] - time[index])
+    linear = time[index] + share * (time[index + 1] - time[index])
+    # A line between samples misreads a curved edge: at 56 samples a period it moved single steps of
+    # the extracted ring by up to 0.06 degrees with the placement of the time grid.
+    return np.array([cubic(time, value, at) if 0 < at < len(time) - 2 else guess for at, guess in zip(index, linear)])
+
+
+def cubic(time, value, at):
+    """The root between samples at and at + 1 of the cubic through samples at - 1 to at + 2."""
+    width = time[at + 1] - time[at]
+    scaled = (time[at - 1:at + 3] - time[at]) / width
+    fit = np.polynomial.Polynomial.fit(scaled, value[at - 1:at + 3], 3, domain=[-1, 2], window=[-1, 2])
+    return float(time[at] + width * brentq(fit, 0.0, 1.0, xtol=1e-12))
 
 
 def period(time, value):

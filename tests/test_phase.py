@@ -89,3 +89,27 @@ def test_code_error_adds_the_steps_up_in_either_sense(errors, worst):
     time, outputs, _ = ring(errors=errors)
     _, phases = phase.ring_phases(time, outputs)
     assert phase.code_error(phases) == pytest.approx(worst, abs=0.01)
+
+
+def test_curved_edge_is_read_between_coarse_samples():
+    # a parabola through zero at t0, sampled 16 ps apart: the cubic through four samples is exact
+    step, t0 = 16e-12, 53.7e-12
+    time = np.arange(10) * step
+    value = (time - t0) / step + 0.4 * ((time - t0) / step) ** 2
+    found = phase.crossings(time, value, True)
+    assert found == pytest.approx([t0], abs=1e-6 * step)
+    share = -value[3] / (value[4] - value[3])
+    assert abs(time[3] + share * step - t0) > 1e-3 * step  # a line between samples misses it
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.25, 0.5, 0.75])
+def test_steps_do_not_follow_the_sample_grid(offset):
+    # edges bent by a shifted third harmonic, 56 samples a period as at the fastest ring point
+    points, cycles = 56, 8
+    time = (np.arange(cycles * points) + offset) / (points * FREQ)
+    outputs = []
+    for k in range(8):
+        angle = 2 * np.pi * FREQ * time - np.radians(STEP * k)
+        outputs.append(np.sin(angle) + 0.3 * np.sin(3 * angle + 1.0))
+    _, phases = phase.ring_phases(time, outputs)
+    assert phase.step_error(phases) < 0.005
