@@ -117,7 +117,7 @@ def prove(tables, out, targets=TARGETS, corners=CORNERS, jobs=None):
         for corner in corners:
             predicted = stage.at_point(tables.get(stage.DEVICE, corner, TEMP), sized)
             runs.append((target.name, corner, sized, predicted))
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         measured = list(pool.map(lambda run: run_one(run[2], run[1], Path(out) / f"{run[0]}_{run[1]}", library), runs))
     rows = []
     for (name, corner, _, predicted), simulated in zip(runs, measured):

@@ -22,7 +22,7 @@ def write_json(path, data):
 def tables(args):
     start = time.monotonic()
     written = gmid.sweep(args.out, jobs=args.jobs)
-    print(f"abelo: {len(written)} tables in {args.out}, {time.monotonic() - start:.1f} s on {args.jobs or os.cpu_count()} workers")
+    print(f"abelo: {len(written)} tables in {args.out}, {time.monotonic() - start:.1f} s on {args.jobs or len(os.sched_getaffinity(0))} workers")
 
 
 def table_slice(args):
@@ -47,7 +47,7 @@ def size_stage(args):
 
 def size_block(args):
     start = time.monotonic()
-    sizes = design.size(gmid.Tables(args.tables), args.freq, args.wiring, jobs=args.jobs or os.cpu_count())
+    sizes = design.size(gmid.Tables(args.tables), args.freq, args.wiring, jobs=args.jobs or len(os.sched_getaffinity(0)))
     write_json(args.out, sizes)
     predicted = sizes["predicted"]
     trim = predicted["trim"]

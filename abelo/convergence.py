@@ -129,7 +129,7 @@ def check(sources, out, override=None, jobs=None):
         plans += [(point, "chosen", source, Path(out) / point / "chosen", chosen),
                   (point, "doubled", source, Path(out) / point / "doubled", doubled(chosen))]
 
-    with ThreadPoolExecutor(max_workers=jobs or min(4, os.cpu_count())) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or min(4, len(os.sched_getaffinity(0)))) as pool:
         done = list(pool.map(lambda plan: simulate(*plan[2:]), plans))
     results = {plan[:2]: (plan[4], *result) for plan, result in zip(plans, done)}
 

@@ -130,7 +130,7 @@ def sweep(out, jobs=None, devices=tuple(DEVICES), corners=CORNERS, temps=TEMPS):
     """Run every sweep, one ngspice thread each, spread over the cores. Returns the table files."""
     library = kit_library()
     runs = [(device, corner, temp) for device in devices for corner in corners for temp in temps]
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         done = list(pool.map(lambda run: sweep_one(*run, out, library), runs))
     return [Path(out) / file_name(*run) for run in done]
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abelo import accuracy, gmid
+from abelo import accuracy, gmid, stage
 
 SLICE = Path(__file__).parent / "cases" / "gmid"
 
@@ -70,9 +70,21 @@ def test_inverted_stage_reads_half_a_period_late(tmp_path):
     assert accuracy.measure(tmp_path, period)[0] == pytest.approx(1.1e-9, rel=1e-3)
 
 
-def test_short_proof_on_the_slice(tmp_path):
-    # the three targets at tt, ss and ff, on the committed slice of the tables
-    rows = accuracy.prove(gmid.Tables(SLICE), tmp_path)
-    assert {(row["target"], row["corner"]) for row in rows} == {(target.name, corner) for target in accuracy.TARGETS
-                                                                for corner in ("tt", "ss", "ff")}
+@pytest.fixture(scope="module")
+def tables():
+    return gmid.Tables(SLICE)
+
+
+def test_short_proof_on_the_slice(tables, tmp_path):
+    # One chain run, enough to carry a sized stage through the generator, the deck and the reading.
+    # make accuracy runs every target at every corner on the full tables after the tests.
+    target = accuracy.TARGETS[0]
+    rows = accuracy.prove(tables, tmp_path, targets=(target,), corners=("tt",))
+    assert [(row["target"], row["corner"]) for row in rows] == [(target.name, "tt")]
     assert accuracy.misses(rows) == [], accuracy.table_text(rows)
+
+
+def test_chain_deck_takes_each_corner(tables):
+    sized = stage.size(tables, accuracy.TARGETS[0])
+    for corner in accuracy.CORNERS:
+        assert accuracy.params(sized, corner, "kit.lib").startswith(f".lib kit.lib {corner}\n.temp 27\n")

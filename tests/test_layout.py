@@ -16,15 +16,11 @@ LEFT_OUT = shutil.ignore_patterns(".git", "build", ".venv*", "__pycache__", ".py
 
 
 @pytest.fixture
-def project(tmp_path):
+def project(tmp_path, block_sizes_file):
     copy = tmp_path / "project"
     shutil.copytree(ROOT, copy, ignore=LEFT_OUT)
     (copy / SIZES).parent.mkdir(parents=True)
-    if (ROOT / SIZES).is_file():
-        shutil.copy(ROOT / SIZES, copy / SIZES)
-    else:
-        subprocess.run([sys.executable, "-m", "abelo.cli", "size", "--freq", "500e6", "--tables", "tests/cases/gmid", "--out", SIZES],
-                       cwd=copy, check=True)
+    shutil.copy(ROOT / SIZES if (ROOT / SIZES).is_file() else block_sizes_file, copy / SIZES)
     return copy
 
 
