@@ -85,7 +85,7 @@ def main(argv=None):
 
     sweep = commands.add_parser("tables", help="sweep the devices in ngspice into gm/ID tables")
     sweep.add_argument("--out", default=TABLES)
-    sweep.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the core count)")
+    sweep.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
     sweep.set_defaults(run=tables)
 
     cut = commands.add_parser("slice", help="write the small slice of the tables that the unit tests read")
@@ -101,7 +101,7 @@ def main(argv=None):
     sizing.add_argument("--load", type=float, help="one stage: load on each output in F")
     sizing.add_argument("--gmid", type=float, default=stage.Target.pair_gmid, help="one stage: gm/ID of the pair")
     sizing.add_argument("--wiring", default=design.WIRING, help="committed extracted wiring of ring_vco")
-    sizing.add_argument("--jobs", type=int, default=None, help="processes for the ring model (default: the core count)")
+    sizing.add_argument("--jobs", type=int, default=None, help="processes for the ring model (default: the cores this process may use)")
     sizing.add_argument("--out", default=None)
 
     extracted = commands.add_parser("wiring", help="record the extracted wiring of ring_vco, or check a run against it")
