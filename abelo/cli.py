@@ -6,7 +6,7 @@ import os
 import sys
 import time
 
-from . import design, files, gmid, stage, wiring
+from . import design, files, gmid, mismatch, stage, wiring
 from .kit import SizingError
 from .ngspice import SimulationError
 
@@ -65,6 +65,7 @@ def size_block(args):
         print("abelo: sized instead to reach 500 MHz at every point; the span misses " + ", ".join(trim["span_misses"] or ["nothing"]))
     for miss in trim["misses_with_resistor_tc"]:
         print(f"abelo: with the resistor tc the ring misses {miss}")
+    print(f"abelo: {mismatch.summary(sizes['mismatch'])}")
 
 
 def wiring_record(args):

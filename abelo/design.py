@@ -2,7 +2,7 @@
 
 import math
 
-from . import kit, ring, stage, trim, wiring
+from . import kit, mismatch, ring, stage, trim, wiring
 from .kit import SizingError
 
 SWING_V = 0.4
@@ -67,7 +67,7 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
     predicted = sizes.predicted()
     switch = found["switch"]
 
-    return {
+    block = {
         "generator": "abelo size, gm/ID stage model and ring model",
         "freq_hz": freq_hz,
         "stages": stage.STAGES,
@@ -76,7 +76,7 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
         "trim": {"unit": {"w": trim.UNIT_UM, "l": trim.UNIT_UM}, "weights": list(trim.WEIGHTS),
                  "switch": {"w_finger": switch["w_finger"], "l": trim.SWITCH_L,
                             "fingers": trim.switch_fingers(switch["w_finger"])}},
-        "selector": {"stage1_pair": {"w_finger": selector_w, "fingers": 1, "l": 0.15}},
+        "selector": {"stage1_pair": {"w_finger": selector_w, "fingers": 1, "l": 0.15}, "gmid": SELECTOR_GMID},
         "bench": drawn.bench,
         "target": {"swing_v": SWING_V, "delay_s": sizes.target.delay_s, "load_f": sizes.target.load_f,
                    "pair_gmid": sizes.target.pair_gmid, "tail_gmid": sizes.target.tail_gmid},
@@ -112,3 +112,5 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
                      "pair_gmid": round(point.pair["gmid"], 3), "tail_v": round(point.source_v, 4)}
                     for point in points],
     }
+    block["mismatch"] = mismatch.predict(tables, block, freq_hz)
+    return block

@@ -39,6 +39,17 @@ END_DIFFUSION_UM = 0.29
 SHARED_DIFFUSION_UM = 0.33
 SHARED_DRAIN_SHARE = SHARED_DIFFUSION_UM / (2 * END_DIFFUSION_UM)
 
+# MISMATCH
+# Coefficients of the kit's Monte Carlo mismatch (models_global.spice), each over the square root of
+# one instance's drawn size in um as the model expressions divide them. Every instance draws its own
+# values, so a device drawn as several instances averages them.
+XHIGH_PO_MISMATCH = 4.64e-2      # res_xhigh_po body, over sqrt(w l mult)
+POLY_HEAD_MISMATCH = 6.3e-2      # both heads of one instance together, over sqrt(w mult)
+NFET_VTH_MISMATCH_V = 3.356e-3   # nfet_01v8 threshold, over sqrt(l w mult)
+MIM_MISMATCH = 4.7e-3            # cap_mim_m3_1 area term, over sqrt(wc lc mult) with the edge growth
+# nfet_01v8 scales its threshold draw by (a / l + b)(a / w + b)(a / (w l) + b) in delvto
+NFET_VTH_GEOMETRY = ((0.008 * 8, 0.992), (0.035 * 7, 0.965), (0.001 * 56, 0.999))
+
 # Matching budget and the half-length fault of the load resistor
 MIN_LOAD_AREA_UM2 = 1.8
 MIN_HALF_LENGTH_UM = 0.5
@@ -76,15 +87,46 @@ def _effective_width(width):
     return width - WIDTH_LOSS_UM - 0.0672 * max(0.69 - width, 0.0)
 
 
-def xhigh_po_ohms(width, length, corner="nominal", body_factor=1.0):
-    """Resistance of one res_xhigh_po of drawn width and length in um, heads included, at a resistor
-    corner. body_factor scales the body alone (the documented temperature coefficient)."""
+def xhigh_po_parts(width, length, corner="nominal", body_factor=1.0):
+    """Body and both heads of one res_xhigh_po of drawn width and length in um, in Ohm."""
     if width <= 0 or length <= LENGTH_LOSS_UM:
         raise SizingError(f"res_xhigh_po of {width} x {length} um has no body")
     sheet, head_share = _corner(RESISTOR_CORNERS, corner, "resistor")
     effective = _effective_width(width)
     head = head_share * HEAD_OHM_UM / (width - WIDTH_LOSS_UM + 1.41 - 0.0672 * max(0.69 - width, 0.0))
-    return body_factor * sheet * (length - LENGTH_LOSS_UM) / effective + 2 * head
+    return body_factor * sheet * (length - LENGTH_LOSS_UM) / effective, 2 * head
+
+
+def xhigh_po_ohms(width, length, corner="nominal", body_factor=1.0):
+    """Resistance of one res_xhigh_po of drawn width and length in um, heads included, at a resistor
+    corner. body_factor scales the body alone (the documented temperature coefficient)."""
+    return sum(xhigh_po_parts(width, length, corner, body_factor))
+
+
+def xhigh_po_mismatch(width, length, corner="nominal"):
+    """Relative sigma of one res_xhigh_po instance's resistance, from its body and its heads."""
+    body, heads = xhigh_po_parts(width, length, corner)
+    body_sigma = body * XHIGH_PO_MISMATCH / math.sqrt(width * length)
+    head_sigma = heads * POLY_HEAD_MISMATCH / math.sqrt(width)
+    return math.hypot(body_sigma, head_sigma) / (body + heads)
+
+
+def nfet_vth_mismatch(width, length):
+    """Threshold sigma in V of one nfet_01v8 instance of total width and length in um."""
+    if width <= 0 or length <= 0:
+        raise SizingError(f"nfet_01v8 of {width} x {length} um has no channel")
+    geometry = 1.0
+    for (slope, floor), size in zip(NFET_VTH_GEOMETRY, (length, width, width * length)):
+        geometry *= slope / size + floor
+    return NFET_VTH_MISMATCH_V / math.sqrt(width * length) * geometry
+
+
+def mim_mismatch(width, length, corner="nominal"):
+    """Relative sigma of one cap_mim_m3_1 instance's capacitance."""
+    if width <= 0 or length <= 0:
+        raise SizingError(f"cap_mim_m3_1 of {width} x {length} um has no area")
+    _, edge = _corner(MIM_CORNERS, corner, "capacitor")
+    return MIM_MISMATCH / math.sqrt((width + edge) * (length + edge))
 
 
 def xhigh_po_temperature(temp):
