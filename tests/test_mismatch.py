@@ -273,7 +273,7 @@ def test_draw_is_fixed_by_its_seed():
 
 @pytest.mark.parametrize("offset, code", [(0.1e6, 6), (-0.1e6, 7)])
 def test_nearest_code_either_side_of_the_midpoint(offset, code):
-    # 1/f runs from 1 ns at code 0 to 2.5 ns at code 15, so codes 6 and 7 give 526.3 and 487.8 MHz
+    # 1/f runs from 1 ns at code 0 to 2.5 ns at code 15, so codes 6 and 7 give 625.0 and 588.2 MHz
     frequencies = mismatch.code_frequencies(1e9, 0.4e9, 16)
     assert frequencies[6:8] == pytest.approx([1e9 / 1.6, 1e9 / 1.7])
     middle = (frequencies[6] + frequencies[7]) / 2
