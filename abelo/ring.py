@@ -16,10 +16,11 @@ DEVICE = stage.DEVICE
 LIMITS = "signoff/lo_core.limits.toml"
 ROWS = {"fmax": "trim_fmax", "fmin": "trim_fmin", "span": "trim_span"}
 CORNER_NAMES = {"high": "high", "low": "low", None: "nominal"}
-# The model's delays run long (the extracted ring of commit 324b04d read fmax 4 to 11, the span 3 to 12
-# and fmin 6 to 10 percent above it at the 20 points), and that is all the margin fmax and the span
-# get: a 5 percent margin on top left no ring that also holds fmin. fmin gets no such cover from the
-# model, so it keeps 15 percent against the model's low reading and a wiring that moves with every layout.
+# The model's delays run long (the extracted ring of commit 324b04d, on the ring bench of commit a8dad09,
+# read fmax 1 to 9, the span -2 to 8 and fmin 6 to 10 percent above it at the 20 points, and 2.8, 1.0
+# and 8.9 percent above it where each binds), and that is all the margin fmax and the span get: a 5 percent
+# margin on top left no ring that also holds fmin. fmin gets no such cover from the model, so it keeps
+# 15 percent against the model's low reading and a wiring that moves with every layout.
 FREQUENCY_MARGIN = 0.0
 FMIN_MARGIN = 0.15
 # The eight tails hang on one ibias node, which settles with their gate capacitance over the mirror's

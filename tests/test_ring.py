@@ -157,15 +157,16 @@ def test_model_against_the_extracted_ring_without_trim(tables, where, measured, 
 
 
 @pytest.mark.parametrize("where, figure, measured", [
-    (ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62), "fmax", 758.46),
-    (ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62), "span", 528.90),
-    (ring.SpecPoint("ff_lo", "ff", "low", "low", -40.0, 1.98), "fmin", 444.21),
+    (ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62), "fmax", 734.81),
+    (ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62), "span", 505.34),
+    (ring.SpecPoint("ff_lo", "ff", "low", "low", -40.0, 1.98), "fmin", 442.87),
 ])
 def test_model_reads_low_against_the_extracted_trimmed_ring(tables, where, figure, measured):
     # the ring of commit 324b04d (1336 Ohm, six 4 um tail fingers, four pair fingers a side in shared-drain
-    # groups, 0.72 um switch fingers, 15.055 fF of wiring on its heaviest node) on the ring bench of its CI
-    # run. fmax and the span get no margin beyond the model's low reading, so the model must stay below
-    # the bench, and not so far below that the ring spends much more current than it needs.
+    # groups, 0.72 um switch fingers, 15.055 fF of wiring on its heaviest node) on the ring bench of
+    # commit a8dad09, which starts from the balanced operating point at full supply (signoff run of that
+    # commit). fmax and the span get no margin beyond the model's low reading, so the model must stay
+    # below the bench, and not so far below that the ring spends much more current than it needs.
     target = stage.Target(swing_v=0.4, delay_s=72.1e-12, load_f=52.4e-15, name="ring stage")
     bench = {"ibias_a": 49.914e-6, "vbias": 3.3, "rbias": {"device": "res_xhigh_po_0p35", "w": 0.35, "l": 6.53}}
     load = {"device": "res_xhigh_po_2p85", "w": 2.85, "l": 1.8}
