@@ -123,7 +123,7 @@ class Load:
 class Stage:
     """Placement of one CML stage. Cell coordinates have the fold side at y = 0."""
 
-    def __init__(self, sizes, load_lengths=None):
+    def __init__(self, sizes):
         stage = sizes["stage"]
         pair, tail, load = stage["pair"], stage["tail"], stage["load"]
         if pair["fingers"] % 2:
@@ -133,10 +133,7 @@ class Stage:
         self.tail = Finger(tail["w_finger"], tail["l"])
         self.pair_fingers = pair["fingers"]
         self.tail_fingers = tail["fingers"]
-        nominal = load["l"]
-        lengths = load_lengths or (nominal, nominal)
-        self.loads = {net: Load(load["device"], load["w"], length) for net, length in zip(("outp", "outn"), lengths)}
-        self.loads["dummy"] = Load(load["device"], load["w"], max(nominal, *lengths))
+        self.loads = {net: Load(load["device"], load["w"], load["l"]) for net in ("outp", "outn", "dummy")}
         self.place()
 
     def place(self):
@@ -211,9 +208,8 @@ class Stage:
         }
 
 
-def draw(sizes, name="cml_stage", load_lengths=None):
-    """Draw one stage. load_lengths gives the outp and outn load lengths (default: the sized length)."""
-    stage = Stage(sizes, load_lengths)
+def draw(sizes, name="cml_stage"):
+    stage = Stage(sizes)
     cell = Drawing(name)
     pair, group, tail = stage.pair, stage.group, stage.tail
     w, h = stage.width, stage.height
