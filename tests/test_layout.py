@@ -1,3 +1,5 @@
+import json
+import re
 import shutil
 import subprocess
 import sys
@@ -40,6 +42,8 @@ def test_clean_copy_passes_the_guard_ring_check(project):
         assert any(line.startswith(f"layout: {cell} ") and "guard ring closed" in line for line in lines), result.stdout
     # the outer ring, eight stages and sixteen trim slices
     assert any(line.startswith("layout: ring_vco ") and "25 guard rings closed" in line for line in lines), result.stdout
+    nominal = json.loads((project / SIZES).read_text())["stage"]["load"]["l"]
+    assert set(resistor_lengths(project / "build/mag", "ring_vco").values()) == {nominal}
 
 
 @pytest.mark.parametrize("patch, cell", [("no_guard_ring.patch", "cml_stage"), ("no_switch_guard_ring.patch", "trim_bank")])
@@ -48,6 +52,38 @@ def test_missing_guard_ring_fails_the_build(project, patch, cell):
     result = build_layout(project)
     assert result.returncode != 0
     assert f"guard ring check: {cell}: no closed p+ tap ring" in result.stderr
+
+
+def resistor_lengths(folder, cell, path=""):
+    """l of every res_xhigh_po under cell, by instance path, from the .mag files that the build wrote."""
+    text = (folder / f"{cell}.mag").read_text()
+    if "string gencell sky130_fd_pr__res_xhigh_po" in text:
+        return {path: float(re.search(r"^string parameters .*? l (\S+)", text, re.M).group(1))}
+    assert not re.search(r"^array ", text, re.M), f"{cell}.mag places an array, which is not read here"
+    found = {}
+    for child, instance in re.findall(r"^use (\S+)\s+(\S+)", text, re.M):
+        found.update(resistor_lengths(folder, child, f"{path}/{instance}"))
+    return found
+
+
+def test_half_length_load_patch_is_a_marked_layout_change():
+    text = (ROOT / "tests/faults/half_length_load.patch").read_text()
+    assert text.startswith("Deliberate test bug: ")
+    touched = re.findall(r"^\+\+\+ b/(\S+)", text, re.M)
+    assert touched and all(name.startswith("layout/") for name in touched)
+
+
+def test_half_length_load_draws_one_load_at_half_length(project):
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/half_length_load.patch")],
+                   cwd=project, check=True, capture_output=True)
+    result = build_layout(project)
+    assert result.returncode == 0, result.stderr
+    nominal = json.loads((project / SIZES).read_text())["stage"]["load"]["l"]
+    lengths = resistor_lengths(project / "build/mag", "ring_vco")
+    # four loads a stage, and stage 0's outp load is its load_1
+    assert len(lengths) == 32
+    assert {path for path, value in lengths.items() if value != nominal} == {"/stage0/load_1"}
+    assert lengths["/stage0/load_1"] == pytest.approx(nominal / 2)
 
 
 def test_trim_units_are_common_centroid():
