@@ -11,7 +11,7 @@ CELLS := cml_stage trim_bank ring_vco
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ring_bench.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv tables sizes wiring accuracy netlists layouts signoff convergence test clean
+.PHONY: all venv tables sizes wiring accuracy netlists layouts signoff convergence mc500 test clean
 
 all: signoff
 
@@ -79,6 +79,17 @@ convergence: $(VENV)/.done $(NETLISTS) $(if $(SCHEMATIC),,$(LAYOUTS))
 	-signoff sim signoff/lo_core.toml ring $(SCHEMATIC) --corner ss_hi --at temp=125 --at vdd=1.62 --out build/convergence/ss_hi
 	-signoff sim signoff/lo_core.toml ring $(SCHEMATIC) --corner ff_lo --at temp=-40 --at vdd=1.98 --out build/convergence/ff_lo
 	$(VENV)/bin/python -m abelo.convergence build/convergence/ss_hi/spec/ring/* build/convergence/ff_lo/spec/ring/*
+
+# MONTE CARLO
+# The ring_mc bench for SAMPLES samples on the extracted ring, against its first 40, which are the
+# samples of the step_sigma row. signoff sim fails when the row is missed, which must not stop the
+# statistics, so its verdict is ignored. It empties its folder first, so abelo.mc fails on a run
+# that wrote nothing.
+SAMPLES ?= 500
+
+mc500: $(VENV)/.done $(NETLISTS) $(LAYOUTS)
+	-signoff sim signoff/lo_core.toml ring_mc --samples $(SAMPLES) --out build/mc500
+	$(VENV)/bin/python -m abelo.mc build/mc500
 
 test: $(VENV)/.done $(HDL)/.done
 	$(VENV)/bin/python -m pytest -q

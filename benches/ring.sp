@@ -1,60 +1,6 @@
 * ring: ring_vco fed from a resistor bias, each output loaded by the selector's stage 1 input and the phase bus, at trim codes 0 and 15
 
-* Until lo_bias exists, ibias comes through a res_xhigh_po from an ideal voltage, so the tail
-* current follows the resistor corner as lo_bias will make it follow.
-.include build/netlist/ring_bench.spice
-
-* The supply ramps up from zero. Solved at full supply, the operating point at tt, -40 C and 1.62 V
-* once settled with 98 V on a ring node (the behavioural body of res_xhigh_po gives Newton a second,
-* unphysical root), and that ring never started.
-vdd vdd 0 pwl(0 0 1n {vdd})
-vss vss 0 0
-vb vb 0 {vbias}
-xrb vb ibias vss sky130_fd_pr__res_xhigh_po_0p35 l={rbias_l}
-
-xdut p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 trim0 trim1 trim2 trim3 ibias vdd vss ring_vco
-
-* TRIM CODE
-.param code=0
-vtrim0 trim0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
-vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vtrim3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-
-* SELECTOR INPUTS
-xload0 p0 n0 vdd vss sel_input
-xload1 p1 n1 vdd vss sel_input
-xload2 p2 n2 vdd vss sel_input
-xload3 p3 n3 vdd vss sel_input
-xload4 p4 n4 vdd vss sel_input
-xload5 p5 n5 vdd vss sel_input
-xload6 p6 n6 vdd vss sel_input
-xload7 p7 n7 vdd vss sel_input
-
-* PHASE BUS STAND-IN
-* An ideal bus_f (15 fF) from every ring node to vss stands in for the phase bus of lo_core in
-* this bench only. It goes when the bench holds the extracted lo_core.
-cbus_p0 p0 vss {bus_f}
-cbus_p1 p1 vss {bus_f}
-cbus_p2 p2 vss {bus_f}
-cbus_p3 p3 vss {bus_f}
-cbus_p4 p4 vss {bus_f}
-cbus_p5 p5 vss {bus_f}
-cbus_p6 p6 vss {bus_f}
-cbus_p7 p7 vss {bus_f}
-cbus_n0 n0 vss {bus_f}
-cbus_n1 n1 vss {bus_f}
-cbus_n2 n2 vss {bus_f}
-cbus_n3 n3 vss {bus_f}
-cbus_n4 n4 vss {bus_f}
-cbus_n5 n5 vss {bus_f}
-cbus_n6 n6 vss {bus_f}
-cbus_n7 n7 vss {bus_f}
-
-* START-UP KICK
-* A .ic on ring nodes followed by a reset once left the ring stuck, so each run starts from a short
-* pull on p0 after the supply is up.
-ikick p0 vss pulse(0 50u 1.5n 20p 20p 200p 1)
+.include benches/ring_circuit.sp
 
 .control
 set num_threads=1

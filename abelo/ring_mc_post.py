@@ -1,0 +1,88 @@
+"""Figures of one mismatch sample of the ring, read at the trim code that its deck found nearest 500 MHz."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import ngspice, phase, ring_post
+
+TARGET_MHZ = 500.0
+WAVEFORMS = "ring_mc.dat"
+LOG = "run.log"             # the deck's output in a signoff run folder
+SEARCH = ("freq0_mhz", "freq15_mhz", "search_code")
+
+# Stage 0 takes n7 on inp and p7 on inn, so its delay is the step from -d7 to d0, the last of
+# phase.steps. The step from d7 to -d0 (index 7) reads the same, because -dk is dk moved by 180 degrees.
+CROSSED = 15
+
+
+class SearchError(ValueError):
+    """Code search readings that give no code, or a deck code that disagrees with them."""
+
+
+def nearest_code(first_mhz, second_mhz, target_mhz=TARGET_MHZ, highest=ring_post.SLOW):
+    """The trim code nearest the target from the frequencies of codes 0 and highest, in either order.
+
+    The period is taken as linear in the code. Halves round up, as floor(x + 0.5) in the deck does.
+    """
+    fast, slow = max(first_mhz, second_mhz), min(first_mhz, second_mhz)
+    if not (math.isfinite(fast) and math.isfinite(slow) and slow > 0):
+        raise SearchError(f"frequencies {first_mhz} and {second_mhz} MHz can't give a code")
+    if not slow <= target_mhz <= fast or slow == fast:
+        raise SearchError(f"{target_mhz:g} MHz lies outside the trim range from {slow:.4f} to {fast:.4f} MHz")
+    share = (1 / target_mhz - 1 / fast) / (1 / slow - 1 / fast)
+    return math.floor(highest * share + 0.5)
+
+
+def search(folder):
+    """The deck's two frequencies and its code, from its log."""
+    path = Path(folder) / LOG
+    if not path.is_file():
+        raise SearchError(f"{path} is missing: no code search to check")
+    try:
+        found = ngspice.parse(path.read_text(errors="replace"), list(SEARCH))
+    except ngspice.SimulationError as error:
+        raise SearchError(f"{path}: {error}") from None
+    code = found["search_code"]
+    if code != int(code) or not 0 <= code <= ring_post.SLOW:
+        raise SearchError(f"{path}: search_code {code:g} is not a trim code")
+    return found["freq0_mhz"], found["freq15_mhz"], int(code)
+
+
+def figures(folder):
+    """step_deg, code_err_deg, freq_mhz and code of one run, with the deck's code held against nearest_code."""
+    fast_mhz, slow_mhz, code = search(folder)
+    expected = nearest_code(fast_mhz, slow_mhz)
+    if code != expected:
+        raise SearchError(f"the deck chose code {code}, but {fast_mhz:.4f} and {slow_mhz:.4f} MHz give code {expected}")
+
+    path = Path(folder) / WAVEFORMS
+    time, outputs = ring_post.read(path)
+    try:
+        found = ring_post.figures(time, outputs)
+    except phase.ReadingError as error:
+        raise phase.ReadingError(f"{path}: {error}") from None
+    return {
+        "step_deg": found["steps_deg"][CROSSED],
+        "code_err_deg": found["code_err_deg"],
+        "freq_mhz": found["freq_mhz"],
+        "code": code,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        found = figures(folder)
+    except (SearchError, phase.ReadingError) as error:
+        print(f"ring_mc_post: {error}", file=sys.stderr)
+        return 1
+    for name in ("step_deg", "code_err_deg", "freq_mhz"):
+        print(f"{name} = {found[name]:.4f}")
+    print(f"code = {found['code']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
