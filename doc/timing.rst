@@ -387,3 +387,98 @@ the drawn checks about 3 minutes. These are estimates scaled from runs on this m
 two cores. The aim is 45 minutes and the limit 60. The mismatch bench (40 runs) and the
 half_length_load fault (step_err on a clean and a faulty copy, 40 runs) would add about an hour at
 this rate, so those runs need a much shorter bench than the ring rows take now.
+
+Length of the mismatch bench
+----------------------------
+
+The ring_mc bench runs one mismatch sample at tt as three transients in one deck. Codes 0 and 15 run
+only to find the trim code nearest 500 MHz, so each settles 12 ns and reads the frequency of d0 over
+whole cycles of a short window (4 ns at a 32 ps largest step for code 0, 8 ns at 50 ps for code 15).
+The run at the chosen code settles 28 ns and saves 8.4 ns at 28 ps. We held these lengths on samples
+1 and 2 (seeds 1 and 2) of ``signoff sim signoff/lo_core.toml ring_mc`` with the deck of commit
+86b3942, rerun with ngspice from copies of their run folders with every largest step halved, with
+every settling and window doubled, and with both. The place of 500 MHz is 15 times the share of the
+period span that the search readings give, the figure that the deck rounds to a code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 14 14 14 12 12
+
+   * - change
+     - sample
+     - step_deg difference (deg)
+     - code 0 frequency (%)
+     - code 15 frequency (%)
+     - place of 500 MHz (codes)
+     - chosen code
+   * - none
+     - 1
+     -
+     -
+     -
+     - 6.603
+     - 7
+   * - largest steps halved
+     - 1
+     - 0.0020
+     - -0.62
+     - -0.19
+     - 6.648
+     - 7
+   * - settling and windows doubled
+     - 1
+     - 0.0003
+     - +0.57
+     - +0.30
+     - 6.547
+     - 7
+   * - both
+     - 1
+     - 0.0017
+     - -0.03
+     - +0.11
+     - 6.592
+     - 7
+   * - none
+     - 2
+     -
+     -
+     -
+     - 6.436
+     - 6
+   * - largest steps halved
+     - 2
+     - 0.0075
+     - -0.60
+     - -0.18
+     - 6.480
+     - 6
+   * - settling and windows doubled
+     - 2
+     - 0.0057
+     - +0.58
+     - +0.26
+     - 6.385
+     - 6
+   * - both
+     - 2
+     - 0.0085
+     - -0.01
+     - +0.08
+     - 6.429
+     - 6
+
+Frequencies are the deck's reading against the changed run's, in percent. step_deg moved by at most
+0.0085 degrees, inside the 0.05 degrees that the ring bench's check allows. The coarse step of the
+search reads code 0 about 0.6 percent low and the short settling about 0.6 percent high, so the two
+errors largely cancel, and each alone moves the place of 500 MHz by at most 0.055 codes. The
+frequency at the chosen code moved by at most 0.14 percent. A 40 ps step for the chosen code, tried
+with 30 ns of settling on sample 1, moved step_deg by 0.030 degrees against 20 ps, so that run keeps
+28 ps.
+
+One run took 18.2, 20.0 and 21.5 s of wall time on one thread, timed with ``time ngspice -b
+run.sp`` on a copy of the run folder of sample 1 while at most one other ngspice run and a few
+other processes of other work were on the 8-core machine (load average 4.7 to 6.3). ``signoff sim
+signoff/lo_core.toml ring_mc -j 4`` under ``taskset -c 4-7`` ran the 40 samples of step_sigma at
+commit 86b3942 in 207 s. At 20 s a run we expect the 40 runs to take about 7 minutes on the 2-core
+CI machine.
