@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import gmid, kit, phase, ring, stage
+from . import gmid, kit, phase, ring, stage, trim
 from .kit import SizingError
 
 POINT = ring.SpecPoint("tt", "tt", "nominal", "nominal", 27.0, stage.VDD)
@@ -98,16 +98,6 @@ def code_frequencies(fmax_hz, fmin_hz, codes):
     """Frequency of every code, with 1/f linear in the code from fmax at code 0 to fmin at the last."""
     last = codes - 1
     return [1 / (1 / fmax_hz + code / last * (1 / fmin_hz - 1 / fmax_hz)) for code in range(codes)]
-
-
-def nearest_code(fmax_hz, fmin_hz, freq_hz, codes):
-    """The code whose frequency lies nearest freq_hz (the lower of equals)."""
-    if not fmin_hz <= freq_hz <= fmax_hz:
-        raise SizingError(f"{freq_hz / 1e6:g} MHz lies outside the trim range at {POINT} "
-                          f"({fmin_hz / 1e6:.0f} to {fmax_hz / 1e6:.0f} MHz)")
-    frequencies = code_frequencies(fmax_hz, fmin_hz, codes)
-    code = min(range(codes), key=lambda index: abs(frequencies[index] - freq_hz))
-    return code, frequencies[code]
 
 
 def units_on(code, weights):
@@ -347,7 +337,11 @@ def predict(tables, sizes, freq_hz=None, samples=SAMPLES, seed=SEED):
     # CODE NEAREST THE FREQUENCY at tt
     figures = ring.at_point(tables, drawn, floor, POINT)
     codes = sum(weights) + 1
-    code, code_hz = nearest_code(figures.fmax_hz, figures.fmin_hz, freq_hz, codes)
+    try:
+        code = trim.nearest_code(figures.fmax_hz / 1e6, figures.fmin_hz / 1e6, freq_hz / 1e6, codes - 1)
+    except SizingError as error:
+        raise SizingError(f"{error} MHz at {POINT}") from None
+    code_hz = code_frequencies(figures.fmax_hz, figures.fmin_hz, codes)[code]
     node_f = figures.node_off_f + code / (codes - 1) * figures.switched_f
 
     # STAGE AT tt and its sensitivities

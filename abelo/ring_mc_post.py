@@ -1,11 +1,11 @@
 """Figures of one mismatch sample of the ring, read at the trim code that its deck found nearest 500 MHz."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
-from . import ngspice, phase, ring_post
+from . import ngspice, phase, ring_post, trim
+from .kit import SizingError
 
 TARGET_MHZ = 500.0
 WAVEFORMS = "ring_mc.dat"
@@ -19,20 +19,6 @@ CROSSED = 15
 
 class SearchError(ValueError):
     """Code search readings that give no code, or a deck code that disagrees with them."""
-
-
-def nearest_code(first_mhz, second_mhz, target_mhz=TARGET_MHZ, highest=ring_post.SLOW):
-    """The trim code nearest the target from the frequencies of codes 0 and highest, in either order.
-
-    The period is taken as linear in the code. Halves round up, as floor(x + 0.5) in the deck does.
-    """
-    fast, slow = max(first_mhz, second_mhz), min(first_mhz, second_mhz)
-    if not (math.isfinite(fast) and math.isfinite(slow) and slow > 0):
-        raise SearchError(f"frequencies {first_mhz} and {second_mhz} MHz can't give a code")
-    if not slow <= target_mhz <= fast or slow == fast:
-        raise SearchError(f"{target_mhz:g} MHz lies outside the trim range from {slow:.4f} to {fast:.4f} MHz")
-    share = (1 / target_mhz - 1 / fast) / (1 / slow - 1 / fast)
-    return math.floor(highest * share + 0.5)
 
 
 def search(folder):
@@ -51,9 +37,12 @@ def search(folder):
 
 
 def figures(folder):
-    """step_deg, code_err_deg, freq_mhz and code of one run, with the deck's code held against nearest_code."""
+    """step_deg, code_err_deg, freq_mhz and code of one run, with the deck's code held against trim.nearest_code."""
     fast_mhz, slow_mhz, code = search(folder)
-    expected = nearest_code(fast_mhz, slow_mhz)
+    try:
+        expected = trim.nearest_code(fast_mhz, slow_mhz, TARGET_MHZ, ring_post.SLOW)
+    except SizingError as error:
+        raise SearchError(f"{error} MHz") from None
     if code != expected:
         raise SearchError(f"the deck chose code {code}, but {fast_mhz:.4f} and {slow_mhz:.4f} MHz give code {expected}")
 

@@ -111,3 +111,16 @@ def inequality_margin(spread, limit):
     if not spread >= 1:
         raise SizingError(f"a spread of fmax of {spread} is below 1")
     return limit / spread - 1
+
+
+def nearest_code(first, second, target, highest):
+    """The trim code nearest the target from the frequencies of code 0 and code highest, given in either
+    order and in one unit. The period is taken as linear in the code, and halves round up, as
+    floor(x + 0.5) does in the ring_mc deck."""
+    fast, slow = max(first, second), min(first, second)
+    if not (math.isfinite(fast) and math.isfinite(slow) and slow > 0):
+        raise SizingError(f"frequencies {first} and {second} can't give a code")
+    if not slow <= target <= fast or slow == fast:
+        raise SizingError(f"{target:g} lies outside the trim range from {slow:.4f} to {fast:.4f}")
+    share = (1 / target - 1 / fast) / (1 / slow - 1 / fast)
+    return math.floor(highest * share + 0.5)

@@ -9,17 +9,17 @@ set wr_vecnames
 set wr_nomsg
 
 * LENGTHS
-* Codes 0 and 15 run only to find the code, so they take a coarser step and a shorter settling
-* than the run at the chosen code, whose window is saved. Each set was held against runs at half
-* the largest step and at twice the settling and window (Timing of the first extracted runs,
-* section Length of the mismatch bench).
-let settle0 = 12n
+* Codes 0 and 15 run only to find the code, so they take a coarser step and a shorter window than
+* the run at the chosen code, whose window is saved. Each set was held against runs at half the
+* largest step and at twice the settling and window (Timing of the first extracted runs, section
+* Length of the mismatch bench).
+let settle0 = 8n
 let window0 = 4n
 let maxstep0 = 32p
-let settle15 = 12n
-let window15 = 8n
+let settle15 = 8n
+let window15 = 12n
 let maxstep15 = 50p
-let settle = 28n
+let settle = 8.4n
 let window = 8.4n
 let maxstep = 28p
 

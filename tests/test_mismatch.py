@@ -271,18 +271,11 @@ def test_draw_is_fixed_by_its_seed():
 
 # TRIM CODE
 
-@pytest.mark.parametrize("offset, code", [(0.1e6, 6), (-0.1e6, 7)])
-def test_nearest_code_either_side_of_the_midpoint(offset, code):
+def test_code_frequencies_take_the_period_as_linear_in_the_code():
     # 1/f runs from 1 ns at code 0 to 2.5 ns at code 15, so codes 6 and 7 give 625.0 and 588.2 MHz
     frequencies = mismatch.code_frequencies(1e9, 0.4e9, 16)
     assert frequencies[6:8] == pytest.approx([1e9 / 1.6, 1e9 / 1.7])
-    middle = (frequencies[6] + frequencies[7]) / 2
-    assert mismatch.nearest_code(1e9, 0.4e9, middle + offset, 16) == (code, frequencies[code])
-
-
-def test_frequency_outside_the_trim_range_fails():
-    with pytest.raises(SizingError, match="outside the trim range"):
-        mismatch.nearest_code(1e9, 0.4e9, 1.1e9, 16)
+    assert frequencies[0] == pytest.approx(1e9) and frequencies[15] == pytest.approx(0.4e9)
 
 
 def test_units_on_follow_the_code():

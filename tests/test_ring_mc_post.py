@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from abelo import phase, ring_mc_post
+from abelo import phase, ring_mc_post, trim
+from abelo.kit import SizingError
 
 HEADER = "time " + " ".join(f"d{k}" for k in range(8))
 SEARCH = {"freq0_mhz": 1000.0, "freq15_mhz": 250.0, "search_code": 5}     # a third of the period span: code 5
@@ -38,39 +39,39 @@ def one_longer(index, longer=0.8):
 
 @pytest.mark.parametrize("first, second", [(1000.0, 250.0), (250.0, 1000.0)])
 def test_nearest_code_takes_the_readings_in_either_order(first, second):
-    assert ring_mc_post.nearest_code(first, second) == 5
+    assert trim.nearest_code(first, second, 500.0, 15) == 5
 
 
 @pytest.mark.parametrize("first, second, code", [(900.0, 300.0, 6), (300.0, 900.0, 6), (550.0, 480.0, 10), (480.0, 550.0, 10)])
 def test_nearest_code_on_unequal_frequencies(first, second, code):
-    assert ring_mc_post.nearest_code(first, second) == code
+    assert trim.nearest_code(first, second, 500.0, 15) == code
 
 
 def test_nearest_code_at_the_ends_of_the_range():
-    assert ring_mc_post.nearest_code(500.0, 300.0) == 0
-    assert ring_mc_post.nearest_code(700.0, 500.0) == 15
+    assert trim.nearest_code(500.0, 300.0, 500.0, 15) == 0
+    assert trim.nearest_code(700.0, 500.0, 500.0, 15) == 15
 
 
 @pytest.mark.parametrize("slow_ns, code", [(3.002, 7), (2.998, 8)])
 def test_code_changes_half_way_between_codes(slow_ns, code):
     # Codes 0 and 15 at 1 and 3 ns put 500 MHz at code 7.5
-    assert ring_mc_post.nearest_code(1000.0, 1e3 / slow_ns) == code
+    assert trim.nearest_code(1000.0, 1e3 / slow_ns, 500.0, 15) == code
 
 
 @pytest.mark.parametrize("first, second", [(499.9, 300.0), (300.0, 499.9), (900.0, 500.1), (500.1, 900.0)])
 def test_target_past_either_end_is_refused_naming_both_frequencies(first, second):
-    with pytest.raises(ring_mc_post.SearchError) as error:
-        ring_mc_post.nearest_code(first, second)
+    with pytest.raises(SizingError) as error:
+        trim.nearest_code(first, second, 500.0, 15)
     assert f"{first:.4f}" in str(error.value) and f"{second:.4f}" in str(error.value)
 
 
 def test_equal_or_unusable_frequencies_are_refused():
-    with pytest.raises(ring_mc_post.SearchError):
-        ring_mc_post.nearest_code(500.0, 500.0)
-    with pytest.raises(ring_mc_post.SearchError):
-        ring_mc_post.nearest_code(float("nan"), 300.0)
-    with pytest.raises(ring_mc_post.SearchError):
-        ring_mc_post.nearest_code(900.0, 0.0)
+    with pytest.raises(SizingError):
+        trim.nearest_code(500.0, 500.0, 500.0, 15)
+    with pytest.raises(SizingError):
+        trim.nearest_code(float("nan"), 300.0, 500.0, 15)
+    with pytest.raises(SizingError):
+        trim.nearest_code(900.0, 0.0, 500.0, 15)
 
 
 # CROSSED STEP
