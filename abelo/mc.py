@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import ngspice
+from . import files, ngspice
 
 ROW = "step_sigma"
 BENCH = "ring_mc"
@@ -106,12 +106,55 @@ def report(folder):
     return lines
 
 
+RECORDED = ("sample", "seed", "code", "step_deg", "code_err_deg")
+
+
+def record(folder, made_by, out):
+    """The figures of every sample as CSV, after the line that names the run that made them."""
+    if not made_by.strip():
+        raise MonteCarloError("a recorded file must name the run that made it")
+    found = samples(folder)
+    rows = [f"# written by python -m abelo.mc --record from {folder}; run: {made_by}", ",".join(RECORDED)]
+    for number, figures in sorted(found.items()):
+        if figures["seed"] is None:
+            raise MonteCarloError(f"sample {number}: its deck names no single seed")
+        rows.append(f"{number},{figures['seed']},{int(figures['code'])},{figures['step_deg']:.4f},{figures['code_err_deg']:.4f}")
+    files.write_text(out, "\n".join(rows) + "\n")
+    return len(found)
+
+
+def recorded(path):
+    """{figure: [values by sample]} of a file that record wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise MonteCarloError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    if not lines[0].startswith("# written by python -m abelo.mc --record") or "; run: " not in lines[0]:
+        raise MonteCarloError(f"{path}: the first line does not name the run that made it")
+    rows = list(csv.reader(line for line in lines[1:] if line.strip()))
+    if not rows or rows[0] != list(RECORDED):
+        raise MonteCarloError(f"{path}: columns {rows[0] if rows else []}, expected {list(RECORDED)}")
+    found = {name: [] for name in RECORDED}
+    for row in rows[1:]:
+        if len(row) != len(RECORDED) or not all(re.fullmatch(ngspice.NUMBER, word) for word in row):
+            raise MonteCarloError(f"{path}: can't read the row {row}")
+        for name, word in zip(RECORDED, row):
+            found[name].append(float(word))
+    if found["sample"] != [float(number) for number in range(1, len(rows))]:
+        raise MonteCarloError(f"{path}: samples are not numbered 1 to {len(rows) - 1}")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abelo.mc", description="Statistics of the ring_mc samples of a signoff run folder.")
     parser.add_argument("folder", help="the --out folder of signoff sim or signoff run")
+    parser.add_argument("--record", metavar="CSV", help="also write every sample's figures to this file")
+    parser.add_argument("--run", default="", help="with --record: the run that made the figures, as the file will name it")
     args = parser.parse_args(argv)
     try:
         lines = report(args.folder)
+        if args.record:
+            lines.append(f"wrote {args.record}: {record(args.folder, args.run, args.record)} samples")
     except MonteCarloError as error:
         print(f"mc: {error}", file=sys.stderr)
         return 1

@@ -133,9 +133,10 @@ tail's drain), the trim switches' thresholds (their Ron C is at most 0.1 radian)
 off (each in series with its switch drain and plate), the difference between the two nodes' MIM
 units (a side difference, and smaller than the loads'), the mirror input (common to every stage) and
 the selector's devices on each node. Differences of wiring between nodes are no mismatch and show in
-step_err_deg of the ring bench. The code is the model's, and the model reads fmax 4 to 11 percent
-below the bench, so the bench's own search can take a neighbouring code. Only the trim term moves
-with the code.
+step_err_deg of the ring bench. The code is the model's, found by the rule that the ring_mc deck
+uses (trim.nearest_code, the period linear in the code), but from the model's fmax and fmin, which
+read 1 to 10 percent below the bench, so the bench's own search can take a neighbouring code. Only
+the trim term moves with the code.
 
 Predicted
 ---------

@@ -388,97 +388,204 @@ two cores. The aim is 45 minutes and the limit 60. The mismatch bench (40 runs) 
 half_length_load fault (step_err on a clean and a faulty copy, 40 runs) would add about an hour at
 this rate, so those runs need a much shorter bench than the ring rows take now.
 
-Length of the mismatch bench
-----------------------------
+Ring benches from the balanced operating point
+----------------------------------------------
 
-The ring_mc bench runs one mismatch sample at tt as three transients in one deck. Codes 0 and 15 run
-only to find the trim code nearest 500 MHz, so each settles 12 ns and reads the frequency of d0 over
-whole cycles of a short window (4 ns at a 32 ps largest step for code 0, 8 ns at 50 ps for code 15).
-The run at the chosen code settles 28 ns and saves 8.4 ns at 28 ps. We held these lengths on samples
-1 and 2 (seeds 1 and 2) of ``signoff sim signoff/lo_core.toml ring_mc`` with the deck of commit
-86b3942, rerun with ngspice from copies of their run folders with every largest step halved, with
-every settling and window doubled, and with both. The place of 500 MHz is 15 times the share of the
-period span that the search readings give, the figure that the deck rounds to a code.
+Until commit a95adf0 every ring run started at zero supply, ramped vdd over 1 ns and kicked p0 at
+1.5 ns. The ramp pushed ibias up by about 55 mV through the gate-drain capacitance of the tails, and
+the tail current then fell back to its running value with a time constant of about 4 ns, which is
+what the 30 and 32 ns of settling waited for. The ramp also carried the bottom plates of the off
+trim branches up with their ring nodes. On a copy of the run folder of tt, -40 C and 1.62 V (commit
+c5ba690) the plate of the largest branch of p0 averaged 1.26 V from 16 to 20 ns into a ramped run,
+and 0.001 V (swinging by 0.17 V either way) in a run that starts from the operating point. In a
+running part the switch's leakage to vss takes that charge away long before the LO is used, so the
+ramped bench read the off branches' drain junctions reverse-biased and fmax 2.4 to 3.2 percent high.
+fmin, with every switch on, did not move.
+
+Both ring decks now include benches/ring_circuit.sp, which solves the operating point at full
+supply from nodesets on the balanced ring (every ring node 0.2 V below vdd, ibias at 0.9 V) and
+kicks p0 at 0.2 ns. The nodesets keep Newton off the unphysical root of the resistor body that the
+ramp once avoided. At tt, -40 C and 1.62 V the amplitude is within 0.2 percent of its final
+386.3 mV after 8 ns, where the ramped run was still 1.5 percent high at 14 ns.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 10 14 14 14 12 12
+   :widths: 34 22 22 22
 
-   * - change
-     - sample
-     - step_deg difference (deg)
-     - code 0 frequency (%)
-     - code 15 frequency (%)
-     - place of 500 MHz (codes)
-     - chosen code
-   * - none
-     - 1
-     -
-     -
-     -
-     - 6.603
-     - 7
-   * - largest steps halved
-     - 1
-     - 0.0020
-     - -0.62
-     - -0.19
-     - 6.648
-     - 7
-   * - settling and windows doubled
-     - 1
+   * - point
+     - ramped start, 8 and 16 ps (a95adf0)
+     - balanced start, 16 and 40 ps (a8dad09)
+     - change
+   * - fmax, ss_hi, 125 C, 1.62 V
+     - 758.46 MHz
+     - 734.81 MHz
+     - -3.1 percent
+   * - fmax, ff_lo, -40 C, 1.98 V
+     - 1156.79 MHz
+     - 1131.04 MHz
+     - -2.2 percent
+   * - fmin, ff_lo, -40 C, 1.98 V
+     - 444.21 MHz
+     - 442.87 MHz
+     - -0.3 percent
+   * - span, ss_hi, 125 C, 1.62 V
+     - 528.90 MHz
+     - 505.34 MHz
+     - -4.5 percent
+
+The figures of a8dad09 come from ``signoff run signoff/lo_core.toml`` at that commit, and those of
+a95adf0 from the same command on a95adf0 in this session. The narrowest span is now 505.3 MHz, 1.1
+percent above its bound, where it was 5.8 percent. The ring model reads the span there 1.0 percent
+below the bench (doc/trim.rst), so the sizing still errs on the safe side, but by less than we
+thought.
+
+The phase reading changed with the step. At a 16 ps step the 16 steps at ff_lo, -40 C and 1.62 V
+alternated by about 0.06 degrees, and step_err_deg read 0.139 against 0.075 at 20 ps, because a line
+between samples misreads a curved edge by an amount that depends on where the time points fall.
+Each crossing is now taken from the cubic through the two samples either side of it
+(abelo/phase.py), and the same two runs read 0.089 and 0.083 degrees.
+
+Check of the lengths
+^^^^^^^^^^^^^^^^^^^^
+
+``make convergence SCHEMATIC=`` reruns the ring deck at its slowest and fastest points on the
+extracted ring, once at half the largest step and once with twice the settling and window, and
+fails when a step moves by more than 0.05 degrees or a frequency by more than 0.5 percent against
+either. The frequency bound is what the rows' margins can carry: a step that reads fmax and the
+span 0.5 percent low costs the narrowest span about 2.5 MHz of its 5.3 MHz, and fmin keeps 11
+percent. We chose 8 ns of settling for both codes, windows of 6 and 16 ns (4.4 and 3.7 periods of
+the slowest point) and largest steps of 16 and 40 ps. At 20 ps code 0 at ff_lo read 0.39 percent
+below its finer run, close enough to the bound to take 16 ps. ``make convergence SCHEMATIC=`` at
+commit a8dad09:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 14 14 14 13 13
+
+   * - point
+     - code
+     - frequency (MHz)
+     - finer (%)
+     - longer (%)
+     - step, finer (deg)
+     - step, longer (deg)
+   * - ss_hi, 125 C, 1.62 V
+     - 0
+     - 734.813
+     - 0.084
+     - 0.035
+     - 0.0053
+     - 0.0049
+   * - ss_hi, 125 C, 1.62 V
+     - 15
+     - 229.472
+     - 0.053
+     - 0.016
+     - 0.0001
+     - 0.0143
+   * - ff_lo, -40 C, 1.98 V
+     - 0
+     - 1131.041
+     - 0.250
+     - 0.015
+     - 0.0161
+     - 0.0155
+   * - ff_lo, -40 C, 1.98 V
+     - 15
+     - 442.869
+     - 0.275
+     - 0.004
      - 0.0003
-     - +0.57
-     - +0.30
-     - 6.547
-     - 7
-   * - both
-     - 1
-     - 0.0017
-     - -0.03
-     - +0.11
-     - 6.592
-     - 7
-   * - none
-     - 2
-     -
-     -
-     -
+     - 0.0022
+
+The columns give the difference of the frequency and the largest difference of any of the 16
+steps against the run at half the largest step (finer) and the run with twice the settling and
+window (longer). The check passed with 0.275 percent and 0.0161 degrees.
+
+Length of the mismatch bench
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The ring_mc bench runs one mismatch sample at tt as three transients in one deck. Codes 0 and 15
+run only to find the trim code nearest 500 MHz, so they read the frequency of d0 over short windows
+at coarse steps (8 ns settling, then 4 ns at 32 ps for code 0 and 12 ns at 50 ps for code 15). The
+run at the chosen code settles 8.4 ns and saves 8.4 ns at 28 ps. We held these lengths on samples
+1 to 3 of ``signoff sim signoff/lo_core.toml ring_mc --samples 3`` at commit 262601c, rerun with
+ngspice from copies of their run folders once with every largest step halved and once with every
+settling and window doubled. The place of 500 MHz is 15 times the share of the period span that the
+two search readings give, the figure that the deck rounds to a code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 14 14 14 14
+
+   * - sample
+     - step_deg (deg)
+     - place of 500 MHz
+     - step_deg, finer (deg)
+     - step_deg, longer (deg)
+     - place, finer
+     - place, longer
+   * - 1
+     - 22.4419
+     - 6.438 (code 6)
+     - 0.0002
+     - 0.0009
+     - 6.483
      - 6.436
-     - 6
-   * - largest steps halved
-     - 2
-     - 0.0075
-     - -0.60
-     - -0.18
-     - 6.480
-     - 6
-   * - settling and windows doubled
-     - 2
-     - 0.0057
-     - +0.58
-     - +0.26
-     - 6.385
-     - 6
-   * - both
-     - 2
-     - 0.0085
-     - -0.01
-     - +0.08
-     - 6.429
-     - 6
+   * - 2
+     - 22.1946
+     - 6.273 (code 6)
+     - 0.0008
+     - 0.0015
+     - 6.317
+     - 6.270
+   * - 3
+     - 22.8138
+     - 6.558 (code 7)
+     - 0.0009
+     - 0.0021
+     - 6.604
+     - 6.554
 
-Frequencies are the deck's reading against the changed run's, in percent. step_deg moved by at most
-0.0085 degrees, inside the 0.05 degrees that the ring bench's check allows. The coarse step of the
-search reads code 0 about 0.6 percent low and the short settling about 0.6 percent high, so the two
-errors largely cancel, and each alone moves the place of 500 MHz by at most 0.055 codes. The
-frequency at the chosen code moved by at most 0.14 percent. A 40 ps step for the chosen code, tried
-with 30 ns of settling on sample 1, moved step_deg by 0.030 degrees against 20 ps, so that run keeps
-28 ps.
+No change moved the chosen code. The coarse step of the search reads code 0 about 0.6 percent and
+code 15 about 0.2 percent low, which moves the place of 500 MHz by at most 0.046 codes. The worst
+code error moved by at most 0.0073 degrees and the frequency at the chosen code by at most 0.14
+percent. The straight line of 1/f through codes 0 and 15 is not exact: sample 3 took code 7 at
+481.9 MHz, 18 MHz from 500 MHz, where code 6 reads about 505 MHz on the other samples. Only the
+trim term of the mismatch, 0.04 percent of the step's variance (doc/mismatch.rst), depends on the
+code.
 
-One run took 18.2, 20.0 and 21.5 s of wall time on one thread, timed with ``time ngspice -b
-run.sp`` on a copy of the run folder of sample 1 while at most one other ngspice run and a few
-other processes of other work were on the 8-core machine (load average 4.7 to 6.3). ``signoff sim
-signoff/lo_core.toml ring_mc -j 4`` under ``taskset -c 4-7`` ran the 40 samples of step_sigma at
-commit 86b3942 in 207 s. At 20 s a run we expect the 40 runs to take about 7 minutes on the 2-core
-CI machine.
+Times
+^^^^^
+
+One run alone on one thread, timed with ``/usr/bin/time ngspice -b run.sp`` on copies of signoff
+run folders of commit a8dad09 (ring) and 262601c (ring_mc) at 17:42 to 17:44 on this 8-core machine,
+with no other ngspice run and a load average of 1.2 to 2.6:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - run
+     - wall time
+     - processor time
+   * - ring, deck of a95adf0 (8 and 16 ps, 30 and 32 ns settling), tt, -40 C, 1.62 V
+     - 53.0 s
+     - 52.6 s
+   * - ring, this deck, tt, -40 C, 1.62 V
+     - 11.8 s
+     - 11.5 s
+   * - ring, this deck, ss_hi, 125 C, 1.62 V
+     - 9.7 s
+     - 9.4 s
+   * - ring, this deck, ff_lo, -40 C, 1.98 V
+     - 12.3 s
+     - 12.0 s
+   * - ring_mc, samples 1 and 2
+     - 11.6 and 11.9 s
+     - 11.3 and 11.6 s
+
+The same ring folder took 74 s alone in the trial of the architecture's CI section and 13 to 15 s
+for this deck earlier in this session with other work on the machine, so the shared host moves
+these figures by up to a factor of two. Every run stays under the 20 s of the ring budget and the
+25 s of the ring_mc budget.

@@ -117,7 +117,7 @@ Sizing
 
 ``abelo size --freq 500e6`` chooses the load resistor, the tail current and the pair so that at
 every point the model's fmax and span reach 500 MHz and its fmin stays 15 percent below it. The
-model's delays run long against the extracted ring (fmax 4 to 11 and fmin 6 to 10 percent below the
+model's delays run long against the extracted ring (fmax 1 to 9 and fmin 6 to 10 percent below the
 bench in the run below), and that under-read is the only margin that fmax and the span get. A
 further 5 percent on them left no ring that also held fmin's margin. fmin gets no such cover from
 the model, so it keeps the larger margin. The pair starts at two fingers a side and widens until

@@ -151,3 +151,37 @@ def test_sigma_other_than_signoff_s_fails(tmp_path, scale):
     write_values(tmp_path, scale * mc.statistics(steps, 22.5)["sigma"], 3)
     with pytest.raises(mc.MonteCarloError, match="signoff's step_sigma"):
         mc.report(tmp_path)
+
+
+# RECORDED SAMPLES
+
+def test_record_reads_back(tmp_path):
+    write_run(tmp_path, [22.3, 22.7, 22.5], [0.4, 0.6, 0.2])
+    out = tmp_path / "samples.csv"
+    assert mc.record(tmp_path, "signoff run at commit 0000000", out) == 3
+    assert out.read_text().startswith("# written by python -m abelo.mc --record")
+    found = mc.recorded(out)
+    assert found["step_deg"] == [22.3, 22.7, 22.5] and found["code_err_deg"] == [0.4, 0.6, 0.2]
+    assert found["seed"] == [1.0, 2.0, 3.0] and found["code"] == [7.0, 7.0, 7.0]
+
+
+def test_record_without_its_run_is_refused(tmp_path):
+    write_run(tmp_path, [22.3, 22.7], [0.4, 0.6])
+    with pytest.raises(mc.MonteCarloError, match="name the run"):
+        mc.record(tmp_path, " ", tmp_path / "samples.csv")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("sample,seed,code,step_deg,code_err_deg\n1,1,7,22.3,0.4\n", "name the run"),
+    ("# written by python -m abelo.mc --record from x; run: y\nsample,seed,step_deg\n1,1,22.3\n", "columns"),
+    ("# written by python -m abelo.mc --record from x; run: y\nsample,seed,code,step_deg,code_err_deg\n1,1,7,22.3x,0.4\n", "can't read"),
+    ("# written by python -m abelo.mc --record from x; run: y\nsample,seed,code,step_deg,code_err_deg\n1,1,7,22.3\n", "can't read"),
+    ("# written by python -m abelo.mc --record from x; run: y\nsample,seed,code,step_deg,code_err_deg\n2,2,7,22.3,0.4\n", "numbered"),
+])
+def test_missing_or_garbled_recorded_file_fails(tmp_path, text, message):
+    path = tmp_path / "samples.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(mc.MonteCarloError, match=message):
+        mc.recorded(path)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abelo import gmid, kit, mismatch, stage
+from abelo import gmid, kit, mc, mismatch, stage
 from abelo.kit import SizingError
 
 from conftest import SLICE
@@ -309,6 +309,37 @@ def test_summary_names_the_figures_and_the_target(block):
     line = mismatch.summary(block)
     assert "step sigma" in line and "worst code sigma" in line and "99 percent" in line
     assert ("meets" in line) == (block["yield"] >= 0.99)
+
+
+# AGAINST THE BENCH
+# runs/ring_mc.samples.csv holds the 40 samples of the step_sigma row on the extracted ring, as the
+# ring_mc bench read them in the signoff run that its first line names. A sigma of 40 samples is
+# known to about 11 percent, so a bound of 30 percent still catches a model off by a factor of 2.
+
+SAMPLES = Path(__file__).resolve().parents[1] / "runs" / "ring_mc.samples.csv"
+
+
+@pytest.fixture(scope="module")
+def measured():
+    return mc.recorded(SAMPLES)
+
+
+def test_step_sigma_against_the_40_samples(block, measured):
+    assert len(measured["step_deg"]) == 40
+    found = mc.statistics(measured["step_deg"], 22.5)["sigma"]
+    assert 0.7 < block["step_sigma_deg"] / found < 1.3
+
+
+def test_worst_code_error_against_the_40_samples(block, measured):
+    found = float(np.median(measured["code_err_deg"]))
+    assert 0.7 < block["worst_code_error"]["median_deg"] / found < 1.3
+    assert max(measured["code_err_deg"]) < mismatch.CODE_LIMIT_DEG - mismatch.SELECTOR_RESIDUAL_DEG
+
+
+def test_bound_catches_a_model_off_by_a_factor_of_two(block, measured):
+    found = mc.statistics(measured["step_deg"], 22.5)["sigma"]
+    for factor in (0.5, 2.0):
+        assert not 0.7 < factor * block["step_sigma_deg"] / found < 1.3
 
 
 # SIZES INPUT

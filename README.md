@@ -43,6 +43,18 @@ at half its largest time step and with twice its settling and window, and fails 
 moves by more than 0.05 degrees or a frequency by more than 0.5 percent against either of them
 (doc/timing.rst). `make convergence SCHEMATIC=` does the same on the extracted ring.
 
+`abelo size --freq` also predicts the mismatch sigma of the phase step and of every code from the
+kit's coefficients, and the share of parts whose every code stays within 2 degrees (doc/mismatch.rst).
+The ring_mc bench reads the step on the extracted ring for the step_sigma row, 40 samples in
+`signoff run`. `make mc500` runs the same bench for 500 samples and prints the mean, sigma and worst
+of the step and of the worst code error beside those of the first 40. `python -m abelo.mc FOLDER
+--record runs/ring_mc.samples.csv --run "..."` records a run's samples, which the tests hold the
+prediction against.
+
+The planted faults are patches in tests/faults that signoff applies to a copy of the project
+(`[[fault]]` entries in signoff/lo_core.toml). half_length_load draws one load resistor of stage 0 at
+half length and must fail the step_err row.
+
 ## Tools
 
 The project needs ngspice, Magic, netgen, KLayout, Python 3.11, the SKY130 kit under `$PDK_ROOT`
@@ -65,5 +77,6 @@ signoff/pending, and is not a sign-off.
 
 CI is `.ci/run`: it installs what it uses, makes both venvs, runs `make test`, sweeps the tables,
 sizes the block, runs `make accuracy`, builds every netlist and layout from source, runs
-`signoff run signoff/lo_core.toml` whole and `abelo wiring check`, prints signoff/pending and fails
-when either fails.
+`signoff run signoff/lo_core.toml` whole (with the half_length_load fault), `abelo wiring check` and
+`python -m abelo.mc build/signoff/lo_core` on the 40 step_sigma samples, prints signoff/pending and
+fails when any of them fails.
