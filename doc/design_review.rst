@@ -71,8 +71,20 @@ Findings of the first review
        (``test_load_resistor_follows_the_budget``, ``test_load_just_below_the_area_budget_takes_a_wider_resistor``,
        ``test_load_just_inside_the_area_budget_keeps_its_width``,
        ``test_load_takes_the_least_capacitance_in_either_order``,
-       ``test_resistor_too_small_for_the_budget_fails``). step_sigma on ring_mc and the
-       half_length_load build come with the mismatch issue.
+       ``test_resistor_too_small_for_the_budget_fails``). step_sigma on the ring_mc bench: the
+       step across the crossed link on the extracted ring_vco, 40 samples at tt at the trim code
+       that the run finds nearest 500 MHz, read a sigma of 0.242 degrees against the limit of 1
+       (``signoff run`` in CI), and ``make mc500`` read 0.225 degrees over 500 samples
+       (doc/mismatch.rst). abelo predicts 0.247 degrees from the kit's mismatch coefficients
+       (``tests/test_mismatch.py``: ``test_step_sigma_against_hand_calculation``,
+       ``test_side_difference_has_no_first_order_step_change``, which holds the mean of both edges
+       against the load and pair offsets, and ``test_step_sigma_against_the_40_samples``). The
+       half_length_load fault (``tests/faults/half_length_load.patch``, stage 0's outp load at
+       0.9 um against 1.8 um) is a ``[[fault]]`` on step_err in every CI run. The faulty ring kept
+       oscillating at all 20 points and read 2.45 to 2.68 degrees of step error (``signoff run
+       --only faults`` at commit 529fdec). ``tests/test_layout.py``
+       (``test_half_length_load_patch_is_a_marked_layout_change``,
+       ``test_half_length_load_draws_one_load_at_half_length``) holds the patch.
    * - 4
      - lo_bias runs out of headroom.
      - A pfet diode above an nfet pass device needs 1.03 V of VSG at ss_hi, which leaves at most
@@ -161,9 +173,14 @@ These cases were found by reading the plan and the specification. Each held for 
      - A mismatch run of lo_core reads the phase error and amplitude of every code against the
        existing limits, and the tool sizes the ring and selector for the accumulated error. The
        ring bench prints code_err_deg, the worst code of the ring alone.
-     - Not built yet: the rule stands in the pending row of sel_phase until lo_core lands. A
-       one-off run of the ring bench at tt, 27 C and 1.8 V on the extracted ring_vco, with the
-       kit's mismatch models and seeds 1 to 24, read a sigma of 0.31 degrees for the step across
-       the crossed link and a worst code error of 1.28 degrees (median 0.60) at fmax, about
-       1.79 GHz. The ring alone stays inside 2 degrees there, and the check at the trim code
-       nearest 500 MHz waits for the trim bank and lo_core.
+     - The ring's part is covered. ring_mc prints the worst code error of each sample
+       (code_err_deg) at the trim code nearest 500 MHz. Over the 40 samples of the step_sigma row
+       the worst was 0.830 degrees (median 0.428), and over the 500 samples of ``make mc500`` it was
+       1.162 degrees (median 0.420), so every sample kept every code within the 1.5 degrees left
+       after the selector's residual. abelo predicts the worst code error of a part from the same
+       model as the step (median 0.452 degrees, code 4 the worst with a sigma of 0.353) and 99.99
+       percent of parts within 1.5 degrees, against our target of 99 percent
+       (``test_worst_code_error_against_the_40_samples``,
+       ``test_yield_just_inside_and_just_past_the_target`` in ``tests/test_mismatch.py``). The
+       whole block's code errors, selector included, come with lo_core, and the rule stands in the
+       pending row of sel_phase until then.

@@ -141,8 +141,8 @@ the trim term moves with the code.
 Predicted
 ---------
 
-``abelo size --freq 500e6 --jobs 3`` at commit 159f50d, with the sizes of that commit (the ring of
-Trim bank and ring model, section Results), reads fmax 863 MHz and fmin 293 MHz at tt, 27 C and
+``abelo size --freq 500e6`` at commit 262601c (the sizes that ``make mc500`` built and ran, the ring
+of Trim bank and ring model, section Results) reads fmax 863 MHz and fmin 293 MHz at tt, 27 C and
 1.8 V and takes code 6 (485 MHz).
 
 .. list-table::
@@ -151,17 +151,17 @@ Trim bank and ring model, section Results), reads fmax 863 MHz and fmin 293 MHz 
    * - figure
      - predicted
    * - step sigma across the crossed link
-     - 0.246 deg
+     - 0.247 deg
    * - share of its variance
      - load 99.3, tail 0.7, trim 0.04, load sides and pair below 0.001 percent
    * - sigma of codes 1 to 7 (9 to 15 the same, code 8 zero)
-     - 0.246, 0.312, 0.342, 0.352, 0.342, 0.312, 0.246 deg
+     - 0.247, 0.313, 0.343, 0.353, 0.343, 0.313, 0.247 deg
    * - worst code error of a part, median and 90th percentile
-     - 0.451 and 0.728 deg
+     - 0.452 and 0.730 deg
    * - parts with every code within 1.5 deg
      - 99.99 percent (0.999935), against a target of 99
 
-``python -m abelo.mismatch build/sizes/lo_core.json --rings 400`` at the same commit drew 400
+``python -m abelo.mismatch build/sizes/lo_core.json --rings 400`` at commit 159f50d drew 400
 normalised rings with every source of every stage at once. Their crossed step has a sigma of
 0.2397 degrees, against 0.2402 from the first-order map on the same draws, and the first order
 leaves 0.0117 degrees rms of it out. That adds under 0.001 degrees to the step sigma in quadrature.
@@ -169,8 +169,12 @@ leaves 0.0117 degrees rms of it out. That adds under 0.001 degrees to the step s
 Measured
 --------
 
-The ring_mc bench will read the step across the crossed link on the extracted ring, one mismatch
-sample a run, with the worst code error of each sample.
+The ring_mc bench reads the step across the crossed link (the step from -d7 to d0) on the extracted
+ring at tt, 27 C and 1.8 V, one mismatch sample a run with seeds 1 and up, at the trim code that its
+own search puts nearest 500 MHz, and prints the worst code error of each sample as code_err_deg. The
+500 samples are ``make mc500`` at commit 262601c (14 minutes on 8 cores). signoff gives sample N seed
+N, so its first 40 samples are the 40 of the step_sigma row, and ``python -m abelo.mc`` reads them
+apart.
 
 .. list-table::
    :header-rows: 1
@@ -179,15 +183,41 @@ sample a run, with the worst code error of each sample.
      - predicted
      - 40 samples
      - 500 samples
+   * - step_deg, mean
+     - 22.5 deg
+     - 22.502 deg
+     - 22.491 deg
    * - step sigma
-     - 0.246 deg
+     - 0.247 deg
+     - 0.242 deg
+     - 0.225 deg
+   * - step_deg farthest from 22.5
      -
-     -
+     - 21.930 deg
+     - 21.815 deg
    * - worst code error, median
-     - 0.451 deg
+     - 0.452 deg
+     - 0.428 deg
+     - 0.420 deg
+   * - worst code error, 90th percentile
+     - 0.730 deg
+     - 0.737 deg
+     - 0.717 deg
+   * - worst code error, largest
      -
-     -
+     - 0.830 deg
+     - 1.162 deg
    * - parts with every code within 1.5 deg
      - 99.99 percent
-     -
-     -
+     - 40 of 40
+     - 500 of 500
+   * - trim code taken
+     - 6
+     - 6 or 7
+     - 6 (360), 7 (140)
+
+The model reads the step sigma 10 percent above the 500 samples, whose own sigma is known to about
+3 percent, and the median worst code error 8 percent above. Both sit well inside the 1 degree of the
+row and the 1.5 degrees of our code target. tests/test_mismatch.py holds the prediction against
+the 40 samples of the step_sigma row as recorded in runs/ring_mc.samples.csv, within 30 percent for
+the step sigma and for the median worst code error.

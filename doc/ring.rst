@@ -223,3 +223,50 @@ not the 30 fF planned with the trim bank. The step error is small but not yet a 
 With the same sizes, the ramped start moved it at ss_hi, -40 C and 1.62 V from 0.296 to
 0.395 degrees, so 20 ns of settling is short. The convergence check of the trimmed ring's bench
 will set the length.
+
+The ring benches now solve the operating point at full supply from nodesets on the balanced ring
+and kick p0 at 0.2 ns (Timing of the first extracted runs, section Ring benches from the balanced
+operating point). The nodesets keep Newton off the root with 98 V on a ring node.
+
+Planted fault: a load at half length
+------------------------------------
+
+The half_length_load fault (tests/faults/half_length_load.patch) draws the outp load of stage 0,
+the stage that stage 7 drives across the crossed link, at 0.9 um against the sized 1.8 um, in a
+second stage cell of the same footprint. signoff applies the patch to a copy of the project,
+rebuilds its layout and runs the step_err row on the extracted faulty ring. signoff's lvs flags the
+length as well. The first-cut ring, with every stage's outp load at half length, latched at a DC
+point, and a ring that stops on one short load would have too little gain margin against offset.
+The trimmed ring kept oscillating at all 20 points of the row, so its margin holds against this
+offset.
+
+In the CI run of commit 0e7a01b (``signoff run signoff/lo_core.toml``) the faulty ring read 2.45 to
+2.68 degrees of step error against 0.07 to 0.10 on the clean one, past the 1.5 degree limit at every
+point, and the faults check counts it caught. Its smallest output amplitude is 266 mV (ss_lo,
+125 C, 1.62 V), where the clean ring swings 350 mV. The shorter load halves the time constant and
+the swing of outp in stage 0, so stage 0's own step (from -d7 to d0) shrinks to about 19.8 degrees,
+and the smaller, offset output of stage 0 drives stage 1 less hard, whose step grows to about 23.7
+degrees (ss_hi, -40 C, 1.62 V, both codes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - points
+     - step_err_deg, faulty
+     - step_err_deg, clean
+   * - tt, four extremes
+     - 2.53 to 2.63
+     - 0.081 to 0.098
+   * - ss_hi, four extremes
+     - 2.59 to 2.68
+     - 0.080 to 0.095
+   * - ss_lo, four extremes
+     - 2.58 to 2.67
+     - 0.078 to 0.082
+   * - ff_lo, four extremes
+     - 2.45 to 2.58
+     - 0.084 to 0.100
+   * - ff_hi, four extremes
+     - 2.47 to 2.58
+     - 0.068 to 0.085

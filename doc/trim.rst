@@ -165,8 +165,10 @@ Each node carries 67.3 fF with every switch off at that point: 15.1 fF of extrac
 stage and the next pair. The trim inequality holds with a margin of 23 percent (spread 1.48 against
 a limit of 1.82).
 
-The ring bench of ``signoff run signoff/lo_core.toml --only spec`` on the tree of 324b04d (20 points,
-extracted ring_vco) read, predicted / measured in MHz:
+The ring bench of ``signoff run signoff/lo_core.toml`` at commit 0e7a01b (the ring of 324b04d, 20
+points, extracted ring_vco, each run from the balanced operating point of Timing of the first
+extracted runs, section Ring benches from the balanced operating point) read, predicted / measured
+in MHz:
 
 .. list-table::
    :header-rows: 1
@@ -179,132 +181,136 @@ extracted ring_vco) read, predicted / measured in MHz:
      - step_err_deg
      - code_err_deg
    * - tt, -40 C, 1.62 V
-     - 887 / 962.3
-     - 301 / 325.3
-     - 586 / 637.0
-     - 0.083
-     - 0.047
+     - 887 / 939.7
+     - 301 / 324.8
+     - 586 / 614.9
+     - 0.098
+     - 0.049
    * - tt, -40 C, 1.98 V
-     - 893 / 979.3
-     - 302 / 328.6
-     - 591 / 650.7
-     - 0.086
-     - 0.051
+     - 893 / 953.5
+     - 302 / 328.1
+     - 591 / 625.5
+     - 0.083
+     - 0.056
    * - tt, 125 C, 1.62 V
-     - 827 / 878.2
-     - 282 / 303.1
-     - 545 / 575.1
-     - 0.084
+     - 827 / 854.0
+     - 282 / 302.8
+     - 545 / 551.2
+     - 0.081
      - 0.046
    * - tt, 125 C, 1.98 V
-     - 832 / 893.7
-     - 283 / 306.1
-     - 549 / 587.6
-     - 0.084
-     - 0.047
+     - 832 / 866.5
+     - 283 / 305.8
+     - 549 / 560.7
+     - 0.081
+     - 0.045
    * - ss_hi, -40 C, 1.62 V
-     - 766 / 831.5
-     - 228 / 245.7
-     - 537 / 585.8
-     - 0.083
-     - 0.049
+     - 766 / 808.9
+     - 228 / 245.5
+     - 537 / 563.4
+     - 0.095
+     - 0.056
    * - ss_hi, -40 C, 1.98 V
-     - 772 / 847.0
-     - 229 / 248.0
-     - 542 / 599.0
-     - 0.085
-     - 0.049
+     - 772 / 821.3
+     - 229 / 247.8
+     - 542 / 573.5
+     - 0.083
+     - 0.050
    * - ss_hi, 125 C, 1.62 V
-     - 715 / 758.5
-     - 214 / 229.6
-     - 500 / 528.9
+     - 715 / 734.8
+     - 214 / 229.5
+     - 500 / 505.3
+     - 0.080
+     - 0.045
+   * - ss_hi, 125 C, 1.98 V
+     - 720 / 745.8
+     - 215 / 231.6
+     - 505 / 514.2
+     - 0.086
+     - 0.046
+   * - ss_lo, -40 C, 1.62 V
+     - 1018 / 1057.3
+     - 397 / 423.7
+     - 621 / 633.5
+     - 0.080
+     - 0.044
+   * - ss_lo, -40 C, 1.98 V
+     - 1026 / 1074.0
+     - 399 / 428.1
+     - 627 / 645.9
      - 0.082
      - 0.048
-   * - ss_hi, 125 C, 1.98 V
-     - 720 / 772.5
-     - 215 / 231.7
-     - 505 / 540.9
-     - 0.083
-     - 0.047
-   * - ss_lo, -40 C, 1.62 V
-     - 1018 / 1084.5
-     - 397 / 424.8
-     - 621 / 659.7
-     - 0.083
-     - 0.048
-   * - ss_lo, -40 C, 1.98 V
-     - 1026 / 1105.1
-     - 399 / 429.2
-     - 627 / 675.9
-     - 0.085
-     - 0.049
    * - ss_lo, 125 C, 1.62 V
-     - 942 / 981.0
-     - 369 / 391.8
-     - 573 / 589.1
-     - 0.084
+     - 942 / 953.3
+     - 369 / 391.4
+     - 573 / 561.9
+     - 0.082
      - 0.045
    * - ss_lo, 125 C, 1.98 V
-     - 949 / 999.6
-     - 371 / 395.9
-     - 578 / 603.6
-     - 0.084
+     - 949 / 968.2
+     - 371 / 395.4
+     - 578 / 572.8
+     - 0.078
      - 0.045
    * - ff_lo, -40 C, 1.62 V
-     - 1051 / 1138.1
-     - 405 / 439.6
-     - 646 / 698.6
-     - 0.086
-     - 0.053
-   * - ff_lo, -40 C, 1.98 V
-     - 1057 / 1156.8
-     - 407 / 444.2
-     - 651 / 712.6
-     - 0.087
-     - 0.061
-   * - ff_lo, 125 C, 1.62 V
-     - 976 / 1036.9
-     - 378 / 407.7
-     - 598 / 629.2
-     - 0.086
-     - 0.047
-   * - ff_lo, 125 C, 1.98 V
-     - 982 / 1054.4
-     - 379 / 412.1
-     - 602 / 642.3
-     - 0.085
+     - 1051 / 1115.4
+     - 405 / 438.3
+     - 646 / 677.1
+     - 0.089
      - 0.048
-   * - ff_hi, -40 C, 1.62 V
-     - 789 / 868.7
-     - 232 / 253.2
-     - 557 / 615.5
-     - 0.088
-     - 0.053
-   * - ff_hi, -40 C, 1.98 V
-     - 794 / 883.0
-     - 233 / 255.7
-     - 561 / 627.3
-     - 0.087
-     - 0.052
-   * - ff_hi, 125 C, 1.62 V
-     - 736 / 794.8
-     - 218 / 236.9
-     - 518 / 558.0
+   * - ff_lo, -40 C, 1.98 V
+     - 1057 / 1131.0
+     - 407 / 442.9
+     - 651 / 688.2
+     - 0.100
+     - 0.051
+   * - ff_lo, 125 C, 1.62 V
+     - 976 / 1012.2
+     - 378 / 407.0
+     - 598 / 605.2
+     - 0.084
+     - 0.045
+   * - ff_lo, 125 C, 1.98 V
+     - 982 / 1026.8
+     - 379 / 411.3
+     - 602 / 615.5
      - 0.084
      - 0.046
-   * - ff_hi, 125 C, 1.98 V
-     - 741 / 808.5
-     - 219 / 239.4
-     - 522 / 569.2
-     - 0.091
+   * - ff_hi, -40 C, 1.62 V
+     - 789 / 850.4
+     - 232 / 252.9
+     - 557 / 597.5
+     - 0.084
      - 0.049
+   * - ff_hi, -40 C, 1.98 V
+     - 794 / 862.3
+     - 233 / 255.5
+     - 561 / 606.8
+     - 0.085
+     - 0.049
+   * - ff_hi, 125 C, 1.62 V
+     - 736 / 774.3
+     - 218 / 236.7
+     - 518 / 537.6
+     - 0.082
+     - 0.061
+   * - ff_hi, 125 C, 1.98 V
+     - 741 / 785.6
+     - 219 / 239.2
+     - 522 / 546.3
+     - 0.068
+     - 0.046
 
-trim_fmax, trim_fmin, trim_span and step_err pass at every point. The narrowest span is 528.9 MHz
-at ss_hi, 125 C, 1.62 V (500.4 predicted), the highest fmin 444.2 MHz at ff_lo, -40 C, 1.98 V (406.6
-predicted) and the lowest fmax 758.5 MHz at ss_hi, 125 C, 1.62 V (714.5 predicted). The model reads
-fmax 4 to 11 percent, fmin 6 to 10 percent and the span 3 to 12 percent below the bench. The bench
-draws 2.75 to 2.82 mA at the tt points (idd_ma of code 0, with the eight selector stand-ins at 50 uA
-each and the bias branch).
+trim_fmax, trim_fmin, trim_span and step_err pass at every point. The narrowest span is 505.3 MHz
+at ss_hi, 125 C, 1.62 V (500.4 predicted), the highest fmin 442.9 MHz at ff_lo, -40 C, 1.98 V (406.6
+predicted) and the lowest fmax 734.8 MHz at ss_hi, 125 C, 1.62 V (714.5 predicted). The model reads
+fmax 1 to 9 percent and fmin 6 to 10 percent below the bench, and the span from 2 percent above to
+8 percent below it, 2 percent above at ss_lo, 125 C, where the span has 62 MHz to spare, and 1.0
+percent below at ss_hi, 125 C, 1.62 V, where it binds. Until commit a95adf0 the bench ramped the
+supply, which left the bottom plates of the off branches charged near vdd and read fmax 2 to 3
+percent higher (528.9 MHz of span at ss_hi, 125 C, 1.62 V on the tree of 324b04d). The bench draws
+2.75 to 2.82 mA at the tt points (idd_ma of code 0, with the eight selector stand-ins at 50 uA each
+and the bias branch).
 
 With the documented resistor coefficient the same ring would read a span of 468 MHz at ss_hi,
 -40 C and 1.62 V and gm R of 1.44 at ss_lo, 125 C and 1.62 V in the model, and the inequality's
