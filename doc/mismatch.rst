@@ -213,7 +213,7 @@ apart.
      - 500 of 500
    * - trim code taken
      - 6
-     - 6 or 7
+     - 6 (26), 7 (14)
      - 6 (360), 7 (140)
 
 The model reads the step sigma 10 percent above the 500 samples, whose own sigma is known to about
