@@ -123,8 +123,11 @@ Findings of the first review
      - Phase noise from the jitter of crossing times over 1 us, the lo trim code from two short
        runs, three settling and four measured cycles a code, faults counted at full cost, and the
        extracted runs timed at the first landing.
-     - The timing report (``doc/timing.rst``) of this release. ring_pn comes with the stretch
-       benches.
+     - The timing report (``doc/timing.rst``), which records the CI time of every release. A clean
+       clone of commit c536938 ran ``.ci/run`` in 848 s held to two cores (``taskset -c 0,1``),
+       with the ring rows, the 40 ring_mc samples and the half_length_load fault, after the ring
+       bench went from 53 to 12 s a run. ``make convergence`` holds the lengths and the largest
+       step. ring_pn comes with the stretch benches.
 
 Cases of the second review
 --------------------------

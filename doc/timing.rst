@@ -589,3 +589,39 @@ The same ring folder took 74 s alone in the trial of the architecture's CI secti
 for this deck earlier in this session with other work on the machine, so the shared host moves
 these figures by up to a factor of two. Every run stays under the 20 s of the ring budget and the
 25 s of the ring_mc budget.
+
+CI on two cores
+^^^^^^^^^^^^^^^
+
+``taskset -c 0,1 bash .ci/run`` on a clean clone of commit c536938 beside ../shared, with an empty
+HOME and no other work on the machine, ended with SIGNOFF OPEN (only pending rows failing) and
+exit 0 in 848 s, 14.1 minutes. pytest read the committed table slice and ran one chain run of the
+accuracy proof. The budgets are those of the architecture's CI table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - step
+     - measured on 2 cores
+     - budget on 2 cores
+   * - packages, venvs, pytest (116 s), table sweep (78 s), sizing (34 s), accuracy, netlists,
+       layouts
+     - 323 s
+     - 12 min
+   * - drc, lvs, pex, lef of three cells
+     - 25 s
+     - 3 min
+   * - spec: ring (20 runs) and ring_mc (40 runs)
+     - 350 s
+     - 13 min
+   * - faults: half_length_load, the faulty copy's layout and extraction and step_err on it
+     - 150 s
+     - 10 min
+   * - all of ``.ci/run``
+     - 848 s
+     - aim 45 min, limit 60 min
+
+The first line is the total less the lines that signoff timed, because the make steps print no
+times of their own apart from pytest, the sweep and the sizing. The benches of the selector and the
+whole block, and their faults, have the rest of the budget.
