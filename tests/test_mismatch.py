@@ -278,6 +278,11 @@ def test_code_frequencies_take_the_period_as_linear_in_the_code():
     assert frequencies[0] == pytest.approx(1e9) and frequencies[15] == pytest.approx(0.4e9)
 
 
+def test_frequency_outside_the_trim_range_is_refused(tables, block_sizes):
+    with pytest.raises(SizingError, match="outside the trim range .* MHz at tt, 27 C, 1.8 V"):
+        mismatch.predict(tables, block_sizes, freq_hz=2e9, samples=10)
+
+
 def test_units_on_follow_the_code():
     assert mismatch.units_on(6, (1, 2, 4, 8)) == 6
     assert mismatch.units_on(15, (1, 2, 4, 8)) == 15

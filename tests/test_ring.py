@@ -1,6 +1,6 @@
 import pytest
 
-from abelo import design, gmid, kit, ring, stage, trim
+from abelo import design, gmid, kit, mismatch, ring, stage, trim
 from abelo.kit import SizingError
 
 from conftest import ROOT, SLICE
@@ -91,7 +91,7 @@ def test_ring_inequality_just_inside_and_just_past_its_limit():
 # ONE POINT
 
 def test_trim_on_scales_fmax_by_the_floor(tables, block_sizes):
-    drawn = drawn_from(block_sizes)
+    drawn, _ = mismatch.drawn_from(block_sizes)
     floor = ring.Floor(8e-15, 15e-15, 0.99, 10.0)
     found = ring.at_point(tables, drawn, floor, ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62))
     # fmin = fmax F / (F + C), with C the 15 units at the high corner less the off branches that they replace
@@ -129,15 +129,6 @@ def test_switch_follows_the_point_that_asks_most(tables, order):
     cold.point = ring.SpecPoint("ff_lo", "ff", "low", "low", -40.0, 1.98)
     need = ring.switch_need(tables, [hot, cold][::order])
     assert need[2] is hot
-
-
-def drawn_from(sizes):
-    stage_sizes = sizes["stage"]
-    target = stage.Target(swing_v=0.4, delay_s=sizes["target"]["delay_s"], load_f=sizes["target"]["load_f"],
-                          pair_gmid=sizes["target"]["pair_gmid"], name="ring stage")
-    return ring.Drawn(target, stage_sizes["load"], stage_sizes["pair"]["fingers"], stage_sizes["tail"]["fingers"],
-                      sizes["predicted"]["tail_a"], sizes["predicted"]["load_ohm"], sizes["bench"],
-                      sizes["trim"]["switch"]["w_finger"])
 
 
 @pytest.mark.parametrize("where, measured", [
