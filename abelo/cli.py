@@ -6,7 +6,7 @@ import os
 import sys
 import time
 
-from . import design, files, gmid, mismatch, stage, wiring
+from . import bias, design, files, gmid, mismatch, stage, wiring
 from .kit import SizingError
 from .ngspice import SimulationError
 
@@ -47,7 +47,7 @@ def size_stage(args):
 
 def size_block(args):
     start = time.monotonic()
-    sizes = design.size(gmid.Tables(args.tables), args.freq, args.wiring, jobs=args.jobs or len(os.sched_getaffinity(0)))
+    sizes = design.size(gmid.Tables(args.tables), args.freq, args.wiring, jobs=args.jobs or len(os.sched_getaffinity(0)), vref=args.vref)
     write_json(args.out, sizes)
     predicted = sizes["predicted"]
     trim = predicted["trim"]
@@ -66,6 +66,12 @@ def size_block(args):
     for miss in trim["misses_with_resistor_tc"]:
         print(f"abelo: with the resistor tc the ring misses {miss}")
     print(f"abelo: {mismatch.summary(sizes['mismatch'])}")
+    found = predicted["bias"]
+    typical, least = found["tt"], found["headroom"]["least"]
+    print(f"abelo: lo_bias at tt: reference {typical['reference_a'] * 1e6:.1f} uA, ibias_ring {typical['ring_a'] * 1e6:.1f} uA, "
+          f"ibias_sel {typical['selector_a'] * 1e6:.1f} uA, OTA {typical['ota_a'] * 1e6:.1f} uA, {typical['supply_a'] * 1e6:.1f} uA "
+          f"from vdd with the copies; least headroom {least['margin'] * 1e3:.0f} mV on the {least['device']} at {least['at']}; "
+          f"unity gain near {found['ugf_hz'] / 1e6:.1f} MHz")
 
 
 def wiring_record(args):
@@ -102,6 +108,7 @@ def main(argv=None):
     sizing.add_argument("--load", type=float, help="one stage: load on each output in F")
     sizing.add_argument("--gmid", type=float, default=stage.Target.pair_gmid, help="one stage: gm/ID of the pair")
     sizing.add_argument("--wiring", default=design.WIRING, help="committed extracted wiring of ring_vco")
+    sizing.add_argument("--vref", type=float, default=bias.VREF_V, help="lo_bias reference voltage in V")
     sizing.add_argument("--jobs", type=int, default=None, help="processes for the ring model (default: the cores this process may use)")
     sizing.add_argument("--out", default=None)
 

@@ -2,27 +2,25 @@
 
 import math
 
-from . import kit, mismatch, ring, stage, trim, wiring
+from . import bias, kit, mismatch, ring, stage, trim, wiring
 from .kit import SizingError
 
 SWING_V = 0.4
 SELECTOR_PAIR_A = 50e-6
 SELECTOR_GMID = 10.0
-BENCH_VBIAS = 3.3
-BENCH_RES_DEVICE = "res_xhigh_po_0p35"
 # The phase bus of lo_core on every ring node, a stand-in until lo_core is extracted
 BUS_F = 15e-15
 WIRING = "runs/ring_vco.wiring.json"
 
 
-def bench_bias(table, sizes):
-    """ibias through a res_xhigh_po from an ideal voltage, so that it follows the resistor corner as lo_bias will."""
-    unit_a = sizes.tail_a / sizes.tail_fingers
-    mirror = table.lookup(sizes.target.tail_l, 0.8, 0.0, "id", unit_a / stage.TAIL_FINGER_UM)
-    width = kit.RESISTOR_WIDTHS[BENCH_RES_DEVICE]
-    ohms = (BENCH_VBIAS - mirror["vgs"]) / unit_a
-    return {"ibias_a": unit_a, "bus_f": BUS_F, "vbias": BENCH_VBIAS,
-            "rbias": {"device": BENCH_RES_DEVICE, "w": width, "l": round(kit.xhigh_po_length(width, ohms), 3)}}
+def ring_mirror(target):
+    """The ring's tail mirror input, one finger of a tail."""
+    return {"w_finger": stage.TAIL_FINGER_UM, "fingers": 1, "l": target.tail_l}
+
+
+def bias_for(tables, vref):
+    """lo_bias sized for a ring stage: the stage's tail current over its fingers into the ring's mirror input."""
+    return lambda sizes: bias.size(tables, sizes.tail_a / sizes.tail_fingers, ring_mirror(sizes.target), vref=vref)
 
 
 def selector_width(table):
@@ -46,7 +44,7 @@ def worst_figures(found, bounds):
             "least_gain": picked["gain"].gain, "gain_at": str(picked["gain"].point)}
 
 
-def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
+def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1, vref=bias.VREF_V):
     if freq_hz is None or not math.isfinite(freq_hz) or freq_hz <= 0:
         raise SizingError(f"frequency {freq_hz} Hz must be positive")
     table = tables.get(stage.DEVICE, *stage.SIZING_POINT)
@@ -59,7 +57,8 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
                        tuple(part * 1e-15 for part in fringe), tuple(part * 1e-15 for part in bottom))
 
     # RING AND TRIM
-    found = ring.size(tables, SWING_V, floor, lambda sizes: bench_bias(table, sizes), limits, freq_hz, jobs=jobs)
+    points_of_rows, _ = ring.spec(limits)
+    found = ring.size(tables, SWING_V, floor, bias_for(tables, vref), limits, freq_hz, jobs=jobs)
     drawn, sizes = found["drawn"], found["sizes"]
     points = stage.corners(tables, sizes)
     headroom = stage.check_headroom(points, SWING_V)
@@ -72,12 +71,13 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
         "freq_hz": freq_hz,
         "stages": stage.STAGES,
         "stage": sizes.as_dict(),
-        "ring": {"mirror": {"w_finger": stage.TAIL_FINGER_UM, "fingers": 1, "l": sizes.target.tail_l}},
+        "ring": {"mirror": ring_mirror(sizes.target)},
+        "bias": drawn.bias,
         "trim": {"unit": {"w": trim.UNIT_UM, "l": trim.UNIT_UM}, "weights": list(trim.WEIGHTS),
                  "switch": {"w_finger": switch["w_finger"], "l": trim.SWITCH_L,
                             "fingers": trim.switch_fingers(switch["w_finger"])}},
         "selector": {"stage1_pair": {"w_finger": selector_w, "fingers": 1, "l": 0.15}, "gmid": SELECTOR_GMID},
-        "bench": drawn.bench,
+        "bench": {"bus_f": BUS_F},
         "target": {"swing_v": SWING_V, "delay_s": sizes.target.delay_s, "load_f": sizes.target.load_f,
                    "pair_gmid": sizes.target.pair_gmid, "tail_gmid": sizes.target.tail_gmid},
         "wiring": {"file": wiring_path, "run": committed["run"], "wiring_fF": committed["wiring_fF"],
@@ -87,6 +87,7 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1):
             "node_parts_f": predicted["node_parts_f"],
             "fmax_hz": 1 / (2 * stage.STAGES * predicted["delay_s"]),
             "ring_current_a": sizes.tail_a * stage.STAGES,
+            "bias": bias.predict(tables, drawn.bias, points_of_rows, vref),
             "startup": {"least_gain": startup.gain, "gain_cos": startup.gain * math.cos(math.pi / stage.STAGES),
                         "at": f"{startup.corner}, {startup.temp} C, {startup.vdd} V"},
             "headroom": {"tail_v": headroom.source_v, "tail_vstar": headroom.tail_vstar,

@@ -10,10 +10,12 @@ import pandas as pd
 from . import files, ngspice
 from .kit import SizingError
 
-DEVICES = {"nfet_01v8": 1, "pfet_01v8": -1}
+DEVICES = {"nfet_01v8": 1, "pfet_01v8": -1, "pfet_01v8_lvt": -1}
+SWEPT = ("nfet_01v8", "pfet_01v8_lvt")   # the bias draws its pfets low-threshold, so pfet_01v8 is not swept
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)
 LENGTHS = (0.15, 0.5, 1.0)
+SHORTEST_UM = {"pfet_01v8_lvt": 0.35}
 WIDTH_UM = 2.0                 # swept finger width; the sizing draws fingers of this width
 VGS = (0.0, 1.8, 0.01)
 VDS = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.5, 1.8)
@@ -53,33 +55,39 @@ def file_name(device, corner, temp):
 
 # SWEEP DECK
 
+def lengths(device):
+    """The swept lengths that the kit allows for the device."""
+    return tuple(length for length in LENGTHS if length >= SHORTEST_UM.get(device, 0.0))
+
+
 def deck(device, corner, temp, library):
     sign = DEVICES[device]
+    swept = lengths(device)
     lines = [f"* gm/ID sweep of {device} at {corner}, {temp} C, {WIDTH_UM} um fingers",
              f".lib {library} {corner}",
              f".temp {temp}",
              "vd d 0 0", "vg g 0 0", "vb b 0 0"]
-    for index, length in enumerate(LENGTHS):
+    for index, length in enumerate(swept):
         # drain and source areas as the generators write them
         lines.append(f"xm{index} d g 0 b sky130_fd_pr__{device} w={WIDTH_UM} l={length} nf=1 "
                      f"ad={0.29 * WIDTH_UM:.4f} as={0.29 * WIDTH_UM:.4f} pd={2 * (WIDTH_UM + 0.29):.4f} "
                      f"ps={2 * (WIDTH_UM + 0.29):.4f} nrd={0.29 / WIDTH_UM:.4f} nrs={0.29 / WIDTH_UM:.4f}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set wr_nomsg"]
     names = ["cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd", "id", "gm", "gds"]
-    saved = [f"@m.xm{index}.msky130_fd_pr__{device}[{name}]" for index in range(len(LENGTHS)) for name in names]
+    saved = [f"@m.xm{index}.msky130_fd_pr__{device}[{name}]" for index in range(len(swept)) for name in names]
     lines.append("save " + " ".join(saved))
     start, stop, step = VGS
     for block, (vsb, vds) in enumerate((vsb, vds) for vsb in VSB for vds in VDS):
         lines += [f"alter vb dc={-sign * vsb}", f"alter vd dc={sign * vds}",
                   f"dc vg {sign * start} {sign * stop} {sign * step}"]
-        for index in range(len(LENGTHS)):
+        for index in range(len(swept)):
             device_name = f"@m.xm{index}.msky130_fd_pr__{device}"
             for name, (added, taken) in TERMINAL.items():
                 terms = [f"+ {device_name}[{part}]" for part in added] + [f"- {device_name}[{part}]" for part in taken]
                 lines.append(f"let {name}{index} = {' '.join(terms)[2:]}")
             for name in ("id", "gm", "gds"):
                 lines.append(f"let {name}{index} = abs({device_name}[{name}])")
-        vectors = " ".join(f"{name}{index}" for index in range(len(LENGTHS)) for name in QUANTITIES)
+        vectors = " ".join(f"{name}{index}" for index in range(len(swept)) for name in QUANTITIES)
         lines.append(f"wrdata block{block}.dat {vectors}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -87,17 +95,17 @@ def deck(device, corner, temp, library):
 
 def read_blocks(folder, device):
     """The run's wrdata blocks as one frame, per um of width, in magnitudes."""
-    sign = DEVICES[device]
+    sign, swept = DEVICES[device], lengths(device)
     frames = []
     for block, (vsb, vds) in enumerate((vsb, vds) for vsb in VSB for vds in VDS):
         path = folder / f"block{block}.dat"
         if not path.is_file():
             raise TableError(f"{path} is missing: the sweep wrote no data")
         raw = pd.read_csv(path, sep=r"\s+")
-        wanted = [f"{name}{index}" for index in range(len(LENGTHS)) for name in QUANTITIES]
+        wanted = [f"{name}{index}" for index in range(len(swept)) for name in QUANTITIES]
         if list(raw.columns[1:]) != wanted:
             raise TableError(f"{path}: columns {list(raw.columns)}")
-        for index, length in enumerate(LENGTHS):
+        for index, length in enumerate(swept):
             frame = pd.DataFrame({"l": length, "vds": vds, "vsb": vsb, "vgs": sign * raw.iloc[:, 0]})
             for name in QUANTITIES:
                 frame[name] = raw[f"{name}{index}"] / WIDTH_UM
@@ -126,7 +134,7 @@ def sweep_one(device, corner, temp, out, library):
     return device, corner, temp
 
 
-def sweep(out, jobs=None, devices=tuple(DEVICES), corners=CORNERS, temps=TEMPS):
+def sweep(out, jobs=None, devices=SWEPT, corners=CORNERS, temps=TEMPS):
     """Run every sweep, one ngspice thread each, spread over the cores. Returns the table files."""
     library = kit_library()
     runs = [(device, corner, temp) for device in devices for corner in corners for temp in temps]
@@ -269,7 +277,7 @@ class Table:
 class Tables:
     """Every table of a folder, by device, corner and temperature."""
 
-    def __init__(self, folder, devices=("nfet_01v8",)):
+    def __init__(self, folder, devices=SWEPT):
         self.folder = Path(folder)
         if not self.folder.is_dir():
             raise TableError(f"no gm/ID tables in {self.folder}: run 'abelo tables' first")

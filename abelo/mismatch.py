@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import gmid, kit, phase, ring, stage, trim
+from . import bias, gmid, kit, phase, ring, stage, trim
 from .kit import SizingError
 
 POINT = ring.SpecPoint("tt", "tt", "nominal", "nominal", 27.0, stage.VDD)
@@ -70,7 +70,7 @@ def _numbers(sizes, *keys):
 
 
 def drawn_from(sizes):
-    """The ring stage, bench bias, trim switch and node floor of a sizes JSON, as the ring model reads them."""
+    """The ring stage, lo_bias, trim switch and node floor of a sizes JSON, as the ring model reads them."""
     try:
         device = str(sizes["stage"]["load"]["device"])
     except (KeyError, TypeError):
@@ -80,11 +80,11 @@ def drawn_from(sizes):
                           load_f=_number(sizes, "target", "load_f"), pair_l=_number(sizes, "stage", "pair", "l"),
                           pair_gmid=_number(sizes, "target", "pair_gmid"), tail_l=_number(sizes, "stage", "tail", "l"),
                           tail_gmid=_number(sizes, "target", "tail_gmid"), name="ring stage")
-    bench = {"ibias_a": _number(sizes, "bench", "ibias_a"), "vbias": _number(sizes, "bench", "vbias"),
-             "rbias": {"w": _number(sizes, "bench", "rbias", "w"), "l": _number(sizes, "bench", "rbias", "l")}}
+    if not isinstance(sizes.get("bias"), dict):
+        raise SizingError("sizes: bias is missing")
     drawn = ring.Drawn(target, load_size, int(_number(sizes, "stage", "pair", "fingers")),
                        int(_number(sizes, "stage", "tail", "fingers")), _number(sizes, "predicted", "tail_a"),
-                       _number(sizes, "predicted", "load_ohm"), bench, _number(sizes, "trim", "switch", "w_finger"))
+                       _number(sizes, "predicted", "load_ohm"), sizes["bias"], _number(sizes, "trim", "switch", "w_finger"))
     floor = ring.Floor(_number(sizes, "wiring", "node_fF") * 1e-15, _number(sizes, "bench", "bus_f"),
                        _number(sizes, "selector", "stage1_pair", "w_finger"), _number(sizes, "selector", "gmid"),
                        tuple(part * 1e-15 for part in _numbers(sizes, "wiring", "fringe_fF")),
@@ -200,10 +200,10 @@ def steering_curve(table, sizes, scale=1.0):
 
 
 def stage_at_point(tables, drawn, point=POINT):
-    """The drawn ring stage at a point of the tables, with its bench bias, as the ring model takes it."""
+    """The drawn ring stage at a point of the tables, fed from lo_bias, as the ring model takes it."""
     table = tables.get(stage.DEVICE, point.process, int(point.temp))
     ohms = kit.xhigh_po_ohms(drawn.load["w"], drawn.load["l"], point.res)
-    tail = drawn.tail_fingers * ring.bench_unit_current(table, drawn.bench, drawn.target.tail_l, point.res)
+    tail = drawn.tail_fingers * bias.ring_current(tables, drawn.bias, point.process, point.temp, point.res, point.vdd)
     sizes = stage.Sizes(drawn.target, ohms, tail, tail * ohms, drawn.pair_fingers, drawn.tail_fingers, drawn.load)
     stage.evaluate(table, sizes, point.vdd)
     return table, sizes

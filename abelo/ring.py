@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, stage, trim
+from . import bias, kit, stage, trim
 from .kit import SizingError
 
 DEVICE = stage.DEVICE
@@ -106,20 +106,6 @@ def _listed(values, default):
 
 # ONE POINT
 
-def bench_unit_current(table, bench, tail_l, res, temp_factor=1.0):
-    """ibias of the ring bench: vbias less the mirror's VGS across the bias resistor, at a resistor corner."""
-    rbias = bench["rbias"]
-    ohms = kit.xhigh_po_ohms(rbias["w"], rbias["l"], res, temp_factor)
-    current = bench["ibias_a"]
-    for _ in range(30):
-        vgs = table.lookup(tail_l, 0.8, 0.0, "id", current / stage.TAIL_FINGER_UM)["vgs"]
-        moved = (bench["vbias"] - vgs) / ohms
-        if abs(moved - current) < 1e-6 * current:
-            return moved
-        current = moved
-    raise SizingError(f"the bench bias does not settle at {table.corner}, {table.temp} C")
-
-
 def selector_input(table, floor, pair_l=0.15):
     """Gate capacitance of the selector's stage 1 on one ring output: one pair that conducts at its
     gm/ID, and two held off by their tail switches, taken at zero VGS."""
@@ -161,7 +147,7 @@ def at_point(tables, drawn, floor, point, temperature=False):
     factor = kit.xhigh_po_temperature(point.temp) if temperature else 1.0
     load = drawn.load
     ohms = kit.xhigh_po_ohms(load["w"], load["l"], point.res, factor)
-    tail = drawn.tail_fingers * bench_unit_current(table, drawn.bench, drawn.target.tail_l, point.res, factor)
+    tail = drawn.tail_fingers * bias.ring_current(tables, drawn.bias, point.process, point.temp, point.res, point.vdd, factor)
 
     external, switched = node_load(table, floor, drawn.switch_w, point.cap)
     target = dataclasses.replace(drawn.target, load_f=external)
@@ -176,14 +162,14 @@ def at_point(tables, drawn, floor, point, temperature=False):
 
 @dataclass
 class Drawn:
-    """Drawn sizes of a ring stage with its bench bias and trim switch, as at_point reads them."""
+    """Drawn sizes of a ring stage with its lo_bias and trim switch, as at_point reads them."""
     target: stage.Target
     load: dict
     pair_fingers: int
     tail_fingers: int
     tail_a: float
     load_ohm: float
-    bench: dict
+    bias: dict
     switch_w: float
 
 
@@ -248,11 +234,11 @@ def inequality_miss(found):
 
 # SIZING
 
-def drawn_for(tables, swing, delay, load_f, bench_for, switch_w, pair_fingers):
+def drawn_for(tables, swing, delay, load_f, bias_for, switch_w, pair_fingers):
     sizes = stage.size(tables, stage.Target(swing_v=swing, delay_s=delay, load_f=load_f, tail_gmid=TAIL_GMID, name="ring stage"),
                        pair_fingers=pair_fingers)
     return Drawn(sizes.target, sizes.load, sizes.pair_fingers, sizes.tail_fingers, sizes.tail_a, sizes.load_ohm,
-                 bench_for(sizes), switch_w), sizes
+                 bias_for(sizes), switch_w), sizes
 
 
 _TABLES = None
@@ -290,7 +276,7 @@ def headroom_ratio(found, bounds, margin=FREQUENCY_MARGIN, span=True):
     return min(ratios)
 
 
-def search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_fingers, margin=FREQUENCY_MARGIN, start=None, pool=None,
+def search(tables, swing, floor, points, bounds, bias_for, switch_w, pair_fingers, margin=FREQUENCY_MARGIN, start=None, pool=None,
            span=True):
     """The longest stage delay at the sizing point (so the least ring current) whose ring meets fmax and,
     with span, the span at every point. Frequencies scale nearly as the inverse of the delay, so each step
@@ -300,7 +286,7 @@ def search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_finge
     delay = start or 1 / (2 * stage.STAGES * 2 * bounds.fmax_hz)
     best = None
     for _ in range(SEARCH_STEPS):
-        drawn, sizes = drawn_for(tables, swing, delay, load_f, bench_for, switch_w, pair_fingers)
+        drawn, sizes = drawn_for(tables, swing, delay, load_f, bias_for, switch_w, pair_fingers)
         found = figures(tables, drawn, floor, points, pool)
         ratio = headroom_ratio(found, bounds, margin, span)
         if ratio >= 1 and (best is None or delay > best[0]):
@@ -324,8 +310,8 @@ def switch_need(tables, found):
     return max(needs, key=lambda need: need[0])
 
 
-def size(tables, swing, floor, bench_for, limits=LIMITS, freq_hz=None, margin=FREQUENCY_MARGIN, jobs=1):
-    """Ring stage, bench bias and trim switch of least ring current that cover the trim rows with the
+def size(tables, swing, floor, bias_for, limits=LIMITS, freq_hz=None, margin=FREQUENCY_MARGIN, jobs=1):
+    """Ring stage, lo_bias and trim switch of least ring current that cover the trim rows with the
     start-up margin, as the kit models the resistors. Where the trim inequality leaves no such ring, the
     ring of least current that still reaches 500 MHz at every point (fmax above it, fmin below it) is
     taken, and the span that it misses is reported. The same ring is then judged with the documented
@@ -338,10 +324,10 @@ def size(tables, swing, floor, bench_for, limits=LIMITS, freq_hz=None, margin=FR
     pool = workers(tables, jobs)
     try:
         try:
-            return _size(tables, swing, floor, bench_for, points, bounds, margin, pool, span=True)
+            return _size(tables, swing, floor, bias_for, points, bounds, margin, pool, span=True)
         except SizingError as error:
             whole = str(error)
-        found = _size(tables, swing, floor, bench_for, points, bounds, margin, pool, span=False)
+        found = _size(tables, swing, floor, bias_for, points, bounds, margin, pool, span=False)
         found["span_refused"] = whole
         return found
     finally:
@@ -349,7 +335,7 @@ def size(tables, swing, floor, bench_for, limits=LIMITS, freq_hz=None, margin=FR
             pool.shutdown()
 
 
-def _size(tables, swing, floor, bench_for, points, bounds, margin, pool, span):
+def _size(tables, swing, floor, bias_for, points, bounds, margin, pool, span):
     # FIRST GUESS of the switch: the highest on resistance at twice the fmax bound
     ohm_um = max(trim.switch_ohm_um(tables.get(DEVICE, corner, temp), min(stage.VDD_RANGE)) for corner, temp in tables.points(DEVICE))
     switch_w = trim.drawn_finger(trim.switch_finger(ohm_um, 2 * bounds.fmax_hz, "high"))
@@ -359,7 +345,7 @@ def _size(tables, swing, floor, bench_for, points, bounds, margin, pool, span):
     tried, delay = [], None
     for pair_fingers in PAIR_FINGERS:
         try:
-            delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_fingers,
+            delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bias_for, switch_w, pair_fingers,
                                                   margin, delay, pool, span)
         except SizingError as error:
             tried.append(f"with {pair_fingers} pair fingers: {error}")
@@ -381,7 +367,7 @@ def _size(tables, swing, floor, bench_for, points, bounds, margin, pool, span):
             break
         widths.add(wanted)
         switch_w = wanted
-        delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bench_for, switch_w, pair_fingers,
+        delay, (drawn, sizes), found = search(tables, swing, floor, points, bounds, bias_for, switch_w, pair_fingers,
                                               margin, delay, pool, span)
     else:
         raise SizingError(f"the trim switch does not settle in {SWITCH_ROUNDS} rounds")

@@ -42,6 +42,14 @@ def nfet(size, fingers=None, shared=1):
     return primitives.NMOS_1p8V_STD(Sky130MosParams(w=shared * size["w_finger"], l=size["l"], nf=shared, m=count // shared))
 
 
+def pfet(size, fingers=None, shared=1):
+    """A pfet_01v8_lvt, one instance a drawn finger as nfet() writes them."""
+    count = size["fingers"] if fingers is None else fingers
+    if count % shared:
+        raise ValueError(f"{count} fingers do not group by {shared}")
+    return primitives.PMOS_1p8V_LOW(Sky130MosParams(w=shared * size["w_finger"], l=size["l"], nf=shared, m=count // shared))
+
+
 def mim(size, units):
     return MIM(MimParams(w=size["w"], l=size["l"], m=units))
 
