@@ -1,7 +1,5 @@
-* ring_vco fed from a resistor bias, each output loaded by the selector's stage 1 input and the phase bus
+* ring_vco fed from lo_bias, each output loaded by the selector's stage 1 input and the phase bus
 
-* Until lo_bias exists, ibias comes through a res_xhigh_po from an ideal voltage, so the tail
-* current follows the resistor corner as lo_bias will make it follow.
 .include build/netlist/ring_bench.spice
 
 * The operating point is solved at full supply from nodesets at the balanced ring (every node half a
@@ -17,8 +15,12 @@ vdd vdd 0 {vdd}
 .nodeset v(n0)={balance} v(n1)={balance} v(n2)={balance} v(n3)={balance}
 .nodeset v(n4)={balance} v(n5)={balance} v(n6)={balance} v(n7)={balance}
 vss vss 0 0
-vb vb 0 {vbias}
-xrb vb ibias vss sky130_fd_pr__res_xhigh_po_0p35 l={rbias_l}
+
+* BIAS
+* vref stands in for the chip's bandgap.
+vref vref 0 1.2
+xbias vref ibias ibias_sel vdd vss lo_bias
+xsel_mirror ibias_sel vss sel_mirror
 
 xdut p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 trim0 trim1 trim2 trim3 ibias vdd vss ring_vco
 
