@@ -306,21 +306,29 @@ class Tables:
 
 
 def slice_tables(source, out, command):
-    """A small part of the tables for the unit tests: nfet_01v8 at every corner and temperature, near the
-    bias points of a CML pair (L 0.15 um), its tail (L 1 um) and a trim switch (L 0.15 um at the least
-    VDS), on a 40 mV grid of vgs over the whole sweep."""
+    """A small part of the tables for the unit tests on a 40 mV grid of vgs over the whole sweep: nfet_01v8
+    at every corner and temperature near the bias points of a CML pair (L 0.15 um), its tail (L 1 um)
+    and a trim switch (L 0.15 um at the least VDS), and pfet_01v8_lvt at L 1 um without body bias, as
+    the bias draws it."""
     Path(out).mkdir(parents=True, exist_ok=True)
     written = []
-    for path in sorted(Path(source).glob("nfet_01v8_*.csv")):
-        frame = pd.read_csv(path, comment="#")
-        millivolts = np.round(frame["vgs"] * 1000).astype(int)
-        grid = millivolts % 40 == 0
-        pair = (frame["l"] == 0.15) & frame["vds"].isin([0.6, 0.8, 1.0, 1.2]) & frame["vsb"].isin([0.0, 0.4, 0.8, 1.2])
-        tail = (frame["l"] == 1.0) & frame["vds"].isin([0.4, 0.6, 0.8, 1.0, 1.2]) & (frame["vsb"] == 0.0)
-        switch = (frame["l"] == 0.15) & frame["vds"].isin([0.2, 0.4]) & (frame["vsb"] == 0.0)
-        target = Path(out) / path.name
-        write_csv(frame[grid & (pair | tail | switch)], target, comment=f"slice of {path.name}, made by: {command}", digits=5)
-        written.append(target)
-    if not written:
-        raise TableError(f"no nfet_01v8 tables in {source} to slice")
+    for device in SWEPT:
+        paths = sorted(Path(source).glob(f"{device}_*.csv"))
+        if not paths:
+            raise TableError(f"no {device} tables in {source} to slice")
+        for path in paths:
+            frame = pd.read_csv(path, comment="#")
+            millivolts = np.round(frame["vgs"] * 1000).astype(int)
+            grid = millivolts % 40 == 0
+            if device == "nfet_01v8":
+                pair = (frame["l"] == 0.15) & frame["vds"].isin([0.6, 0.8, 1.0, 1.2]) & frame["vsb"].isin([0.0, 0.4, 0.8, 1.2])
+                tail = (frame["l"] == 1.0) & frame["vds"].isin([0.4, 0.6, 0.8, 1.0, 1.2]) & (frame["vsb"] == 0.0)
+                switch = (frame["l"] == 0.15) & frame["vds"].isin([0.2, 0.4]) & (frame["vsb"] == 0.0)
+                bias = (frame["l"] == 1.0) & frame["vds"].isin([0.2, 0.4]) & frame["vsb"].isin([0.0, 0.4, 0.8])
+                kept = pair | tail | switch | bias
+            else:
+                kept = (frame["l"] == 1.0) & (frame["vsb"] == 0.0)
+            target = Path(out) / path.name
+            write_csv(frame[grid & kept], target, comment=f"slice of {path.name}, made by: {command}", digits=5)
+            written.append(target)
     return written

@@ -37,7 +37,7 @@ def search(folder):
 
 
 def figures(folder):
-    """step_deg, code_err_deg, freq_mhz and code of one run, with the deck's code held against trim.nearest_code."""
+    """step_deg, code_err_deg, freq_mhz, amp_mv and code of one run, with the deck's code held against trim.nearest_code."""
     fast_mhz, slow_mhz, code = search(folder)
     try:
         expected = trim.nearest_code(fast_mhz, slow_mhz, TARGET_MHZ, ring_post.SLOW)
@@ -56,6 +56,7 @@ def figures(folder):
         "step_deg": found["steps_deg"][CROSSED],
         "code_err_deg": found["code_err_deg"],
         "freq_mhz": found["freq_mhz"],
+        "amp_mv": found["amp_mv"],
         "code": code,
     }
 
@@ -67,7 +68,7 @@ def main():
     except (SearchError, phase.ReadingError) as error:
         print(f"ring_mc_post: {error}", file=sys.stderr)
         return 1
-    for name in ("step_deg", "code_err_deg", "freq_mhz"):
+    for name in ("step_deg", "code_err_deg", "freq_mhz", "amp_mv"):
         print(f"{name} = {found[name]:.4f}")
     print(f"code = {found['code']}")
     return 0

@@ -40,11 +40,11 @@ def test_ring_is_sized_for_the_trim_rows(sizes):
         assert worst["span_mhz"] >= high and min(worst["span_mhz"], worst["fmax_mhz"]) < high * 1.02
 
 
-def test_bench_bias_against_hand_calculation(sizes):
-    # ibias is one tail finger's share, and the bench resistor drops 3.3 V less the mirror's VGS
-    bench = sizes["bench"]
-    assert bench["ibias_a"] == pytest.approx(sizes["predicted"]["tail_a"] / sizes["stage"]["tail"]["fingers"])
-    assert bench["rbias"]["device"] == "res_xhigh_po_0p35"
+def test_ring_bias_is_one_tail_finger_share(sizes):
+    # the ring's copy of lo_bias feeds one tail finger's current into the mirror input at tt
+    typical = sizes["predicted"]["bias"]["tt"]
+    assert typical["ring_a"] == pytest.approx(sizes["predicted"]["tail_a"] / sizes["stage"]["tail"]["fingers"], rel=1e-3)
+    assert sizes["bias"]["ring_mirror"] == sizes["ring"]["mirror"]
 
 
 def test_sizes_hold_what_the_generators_and_layout_read(sizes):
@@ -52,6 +52,12 @@ def test_sizes_hold_what_the_generators_and_layout_read(sizes):
         assert set(sizes["stage"][part]) >= ({"device", "w", "l"} if part == "load" else {"w_finger", "fingers", "l"})
     assert sizes["ring"]["mirror"]["fingers"] == 1
     assert sizes["stages"] == 8
+    for part in ("pass", "copy_ring", "copy_sel", "pair", "load", "tail", "tail_bias"):
+        assert set(sizes["bias"][part]) == {"w_finger", "fingers", "l"}
+        assert sizes["bias"][part]["l"] >= 1.0
+    for part in ("rref", "tail_res", "comp_res"):
+        assert set(sizes["bias"][part]) >= {"device", "w", "l"}
+    assert sizes["bias"]["comp_cap"]["units"] >= 1
 
 
 @pytest.mark.parametrize("freq", [0, -5e8, None, float("nan")])

@@ -90,6 +90,20 @@ def test_ring_inequality_just_inside_and_just_past_its_limit():
 
 # ONE POINT
 
+def resistor_fed(monkeypatch, vbias, rbias_l, start_a):
+    """The rings held below ran on the ring bench's former bias, vbias through a res_xhigh_po_0p35 into
+    the mirror input, so the ring model takes that current law in place of lo_bias's."""
+    def current(tables, sizes, process, temp, res, vdd, factor=1.0):
+        table = tables.get("nfet_01v8", process, temp)
+        ohms = kit.xhigh_po_ohms(0.35, rbias_l, res, factor)
+        found = start_a
+        for _ in range(30):
+            vgs = table.lookup(1.0, 0.8, 0.0, "id", found / stage.TAIL_FINGER_UM)["vgs"]
+            found = (vbias - vgs) / ohms
+        return found
+    monkeypatch.setattr(ring.bias, "ring_current", current)
+
+
 def test_trim_on_scales_fmax_by_the_floor(tables, block_sizes):
     drawn, _ = mismatch.drawn_from(block_sizes)
     floor = ring.Floor(8e-15, 15e-15, 0.99, 10.0)
@@ -100,19 +114,6 @@ def test_trim_on_scales_fmax_by_the_floor(tables, block_sizes):
     off = trim.off_capacitance(drawn.switch_w, drains, "high")
     assert found.switched_f == pytest.approx(15 * kit.mim_capacitance(2, 2, "high") - off)
     assert found.fmin_hz == pytest.approx(found.fmax_hz * found.node_off_f / (found.node_off_f + found.switched_f), rel=1e-9)
-
-
-def test_bench_current_follows_the_resistor_corner(tables, block_sizes):
-    # ibias = (vbias - VGS) / Rbias, and at the high corner the body of the bias resistor is 2300 / 2000 of nominal
-    bench = block_sizes["bench"]
-    table = tables.get("nfet_01v8", "tt", 27)
-    nominal = ring.bench_unit_current(table, bench, 1.0, "nominal")
-    high = ring.bench_unit_current(table, bench, 1.0, "high")
-    assert nominal == pytest.approx(bench["ibias_a"], rel=0.01)
-    vgs = table.lookup(1.0, 0.8, 0.0, "id", high / stage.TAIL_FINGER_UM)["vgs"]
-    ohms = kit.xhigh_po_ohms(bench["rbias"]["w"], bench["rbias"]["l"], "high")
-    assert high == pytest.approx((bench["vbias"] - vgs) / ohms, rel=1e-5)
-    assert high / nominal == pytest.approx(2000 / 2300, rel=0.03)
 
 
 def test_resistor_temperature_factor_against_hand_calculation():
@@ -140,9 +141,9 @@ def test_model_against_the_extracted_ring_without_trim(tables, where, measured, 
     # 857.0 and 1315.8 MHz on the ring bench of its CI run, with 7.4 to 8.0 fF of extracted wiring a node;
     # its pair fingers each had a drain of their own
     monkeypatch.setattr(stage, "PAIR_DRAIN_SHARE", 1.0)
+    resistor_fed(monkeypatch, 3.3, 21.2, 15.764e-6)
     target = stage.Target(swing_v=0.4, delay_s=125e-12, load_f=30e-15, name="ring stage")
-    bench = {"ibias_a": 15.764e-6, "vbias": 3.3, "rbias": {"device": "res_xhigh_po_0p35", "w": 0.35, "l": 21.2}}
-    drawn = ring.Drawn(target, {"device": "res_xhigh_po_1p41", "w": 1.41, "l": 2.83}, 2, 6, 94.6e-6, 4229.0, bench, 0.0)
+    drawn = ring.Drawn(target, {"device": "res_xhigh_po_1p41", "w": 1.41, "l": 2.83}, 2, 6, 94.6e-6, 4229.0, {}, 0.0)
     found = ring.at_point(tables, drawn, ring.Floor(7.6e-15, 0.0, 0.99, 10.0), where)
     assert found.fmax_hz / 1e6 == pytest.approx(measured, rel=0.08)
 
@@ -152,16 +153,16 @@ def test_model_against_the_extracted_ring_without_trim(tables, where, measured, 
     (ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62), "span", 505.34),
     (ring.SpecPoint("ff_lo", "ff", "low", "low", -40.0, 1.98), "fmin", 442.87),
 ])
-def test_model_reads_low_against_the_extracted_trimmed_ring(tables, where, figure, measured):
+def test_model_reads_low_against_the_extracted_trimmed_ring(tables, where, figure, measured, monkeypatch):
     # the ring of commit 324b04d (1336 Ohm, six 4 um tail fingers, four pair fingers a side in shared-drain
     # groups, 0.72 um switch fingers, 15.055 fF of wiring on its heaviest node) on the ring bench of
     # commit a8dad09, which starts from the balanced operating point at full supply (signoff run of that
     # commit). fmax and the span get no margin beyond the model's low reading, so the model must stay
     # below the bench, and not so far below that the ring spends much more current than it needs.
+    resistor_fed(monkeypatch, 3.3, 6.53, 49.914e-6)
     target = stage.Target(swing_v=0.4, delay_s=72.1e-12, load_f=52.4e-15, name="ring stage")
-    bench = {"ibias_a": 49.914e-6, "vbias": 3.3, "rbias": {"device": "res_xhigh_po_0p35", "w": 0.35, "l": 6.53}}
     load = {"device": "res_xhigh_po_2p85", "w": 2.85, "l": 1.8}
-    drawn = ring.Drawn(target, load, 4, 6, 299.5e-6, 1335.6, bench, 0.72)
+    drawn = ring.Drawn(target, load, 4, 6, 299.5e-6, 1335.6, {}, 0.72)
     floor = ring.Floor(15.055e-15, 15e-15, 0.99, 10.0, (0.891e-15, 1.52e-15, 3.338e-15, 6.022e-15),
                        (1.439e-15, 3.804e-15, 3.424e-15, 7.458e-15))
     found = ring.at_point(tables, drawn, floor, where)

@@ -84,6 +84,8 @@ def test_step_across_the_crossed_connection_is_read(tmp_path, index):
     assert found["step_deg"] == pytest.approx(steps[7], abs=0.01)
     assert 0.4 < found["code_err_deg"] < 0.81
     assert found["freq_mhz"] == pytest.approx(500.0, rel=1e-4)
+    # half the differential peak-to-peak of a 0.38 V sine
+    assert found["amp_mv"] == pytest.approx(380.0, rel=1e-3)
     assert found["code"] == 5
 
 
@@ -100,7 +102,7 @@ def test_main_prints_every_figure_once(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert ring_mc_post.main() == 0
     lines = capsys.readouterr().out.strip().split("\n")
-    assert [line.split(" = ")[0] for line in lines] == ["step_deg", "code_err_deg", "freq_mhz", "code"]
+    assert [line.split(" = ")[0] for line in lines] == ["step_deg", "code_err_deg", "freq_mhz", "amp_mv", "code"]
     assert lines[-1] == "code = 5"
 
 
