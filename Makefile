@@ -8,10 +8,10 @@ SIZES := build/sizes/lo_core.json
 TABLES := build/tables/.done
 WIRING := runs/ring_vco.wiring.json
 CELLS := cml_stage trim_bank ring_vco
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lo_bias.spice build/netlist/ring_bench.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lo_bias.spice build/netlist/ring_bench.spice build/netlist/bias_bench.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv tables sizes wiring accuracy netlists layouts signoff convergence mc500 test clean
+.PHONY: all venv tables sizes wiring accuracy netlists layouts signoff convergence loopcheck biaslengths mc500 test clean
 
 all: signoff
 
@@ -80,6 +80,19 @@ convergence: $(VENV)/.done $(NETLISTS) $(if $(SCHEMATIC),,$(LAYOUTS))
 	-signoff sim signoff/lo_core.toml ring $(SCHEMATIC) --corner ss_hi --at temp=125 --at vdd=1.62 --out build/convergence/ss_hi
 	-signoff sim signoff/lo_core.toml ring $(SCHEMATIC) --corner ff_lo --at temp=-40 --at vdd=1.98 --out build/convergence/ff_lo
 	$(VENV)/bin/python -m abelo.convergence build/convergence/ss_hi/spec/ring/* build/convergence/ff_lo/spec/ring/*
+
+# BIAS BENCH CHECKS
+# The loop of lo_bias opened fully at tt on the schematic, held against the voltage injection of the
+# bias bench. Then the start-up at every point of the bias rows against runs at twice the length and
+# at half the largest step, in the run folders of a signoff sim of the bench, whose verdict is ignored.
+BIAS_JOBS ?= $(shell nproc)
+
+loopcheck: $(VENV)/.done build/netlist/lo_bias.spice build/netlist/bias_bench.spice
+	$(VENV)/bin/python -m abelo.bias_bench loopcheck build/netlist/lo_bias.spice --out build/loopcheck
+
+biaslengths: $(VENV)/.done build/netlist/lo_bias.spice build/netlist/bias_bench.spice
+	-signoff sim signoff/lo_core.toml bias --schematic -j $(BIAS_JOBS) --out build/biaslengths/sim
+	$(VENV)/bin/python -m abelo.bias_bench lengths build/biaslengths/sim/spec/bias/* --jobs $(BIAS_JOBS) --out build/biaslengths/runs
 
 # MONTE CARLO
 # The ring_mc bench for SAMPLES samples on the extracted ring, against its first 40, which are the
