@@ -128,7 +128,7 @@ def full_break(text):
 
 # DECKS
 
-def circuit(title, header, netlist, loads, reference):
+def circuit(title, header, netlist, loads, reference, rtop):
     return [
         f"* {title}",
         f".include {Path(header).resolve()}",
@@ -148,6 +148,11 @@ def circuit(title, header, netlist, loads, reference):
         "vsel ibias_sel sel_in 0",
         "xsel sel_in vss bias_sel_load",
         "",
+        "* Newton once settled at ss_hi, 125 C, 1.98 V with rtop at -120 V, an unphysical root of the",
+        "* behavioural body of res_xhigh_po, and the loop then had no gain. The nodeset holds rtop where",
+        "* the reference puts it.",
+        f".nodeset v(xbias.{NET})={rtop:g}",
+        "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -157,8 +162,11 @@ def circuit(title, header, netlist, loads, reference):
 
 
 def loop_deck(header, netlist, loads, out="loop.dat"):
-    lines = circuit("lo_bias loop gain with the loop opened at the OTA input on rtop", header, netlist, loads, f"{VREF_V:g}")
+    lines = circuit("lo_bias loop gain with the loop opened at the OTA input on rtop", header, netlist, loads, f"{VREF_V:g}", VREF_V)
     lines += [
+        "op",
+        f"let rtop_dc = v(xbias.{NET})",
+        "print rtop_dc",
         f"ac dec {DECADE_POINTS} {START_HZ:g} {STOP_HZ:g}",
         f"let rtop = v(xbias.{NET})",
         f"let broken = v(xbias.{BREAK})",
@@ -170,7 +178,7 @@ def loop_deck(header, netlist, loads, out="loop.dat"):
 
 
 def start_deck(header, netlist, loads, stop=STOP_S, step=STEP_S, out="start.dat"):
-    lines = circuit("lo_bias start-up on a vref ramp", header, netlist, loads, f"pwl(0 0 {RAMP_S:g} {VREF_V:g})")
+    lines = circuit("lo_bias start-up on a vref ramp", header, netlist, loads, f"pwl(0 0 {RAMP_S:g} {VREF_V:g})", 0.0)
     lines += [
         f"tran {step / 2:g} {stop:g} 0 {step:g}",
         "let ring = i(vring)",
@@ -194,12 +202,15 @@ def read_table(path, names):
     lines = [line for line in path.read_text().split("\n") if line.strip()]
     if not lines or lines[0].split() != names:
         raise BenchError(f"{path}: header {lines[0].split() if lines else []}, expected {names}")
+    rows = [line.split() for line in lines[1:]]
+    if len(rows) < 3:
+        raise BenchError(f"{path}: {len(rows)} rows, fewer than three")
+    if (ragged := next((index for index, row in enumerate(rows) if len(row) != len(names)), None)) is not None:
+        raise BenchError(f"{path}: row {ragged + 1} has {len(rows[ragged])} columns, not {len(names)}")
     try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]], dtype=float)
+        table = np.array([[float(word) for word in row] for row in rows])
     except ValueError as error:
         raise BenchError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[0] < 3 or table.shape[1] != len(names):
-        raise BenchError(f"{path}: {len(lines) - 1} rows, not three or more of {len(names)} columns")
     if not np.all(np.isfinite(table)):
         raise BenchError(f"{path}: a value that is not a number")
     if np.any(np.diff(table[:, 0]) <= 0):
@@ -297,7 +308,9 @@ def run_loop(folder, header, netlist, loads, opened=voltage_injection):
     text, _ = opened(Path(netlist).read_text())
     (folder / "opened.spice").write_text(text)
     (folder / "loop.sp").write_text(loop_deck(header, folder / "opened.spice", loads))
-    ngspice.run(folder / "loop.sp", folder, [], init=INIT)
+    rtop = ngspice.run(folder / "loop.sp", folder, ["rtop_dc"], init=INIT)["rtop_dc"]
+    if abs(rtop - VREF_V) > BAND * VREF_V:
+        raise BenchError(f"the opened loop's operating point has rtop at {rtop:.4g} V against vref {VREF_V:g} V; see {folder / 'ngspice.log'}")
     return margin(*read_loop(folder / "loop.dat"))
 
 
@@ -326,9 +339,9 @@ def report(found):
 
 
 def kit_header(folder, corner="tt"):
-    """Models of one corner at 27 C and 1.8 V, as signoff's header gives them: the lines of the kit
-    library's section with its includes made absolute. ngspice took 6 s to read the same models
-    through .lib, against 0.4 s through the includes."""
+    """Models of one corner at 27 C and 1.8 V, as signoff's header gives them. The kit library's
+    section is written out with its includes made absolute, because ngspice read the same models
+    through .lib in 6 s against 0.4 s."""
     library = kit_library()
     text = library.read_text().split("\n")
     try:
@@ -343,7 +356,7 @@ def kit_header(folder, corner="tt"):
 
 
 def check_loop(netlist, loads, folder, header=None):
-    """Both openings of the loop at one point, and the lines that report them."""
+    """Unity-gain frequency and phase margin of the loop opened by voltage injection and by the full break, at one point."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = header or kit_header(folder)
@@ -368,16 +381,19 @@ def check_lengths(folder, loads, out):
     return {name: run_start(out / folder.name / name, header, netlist, loads, *lengths) for name, lengths in runs.items()}
 
 
+def moves(deck, other):
+    """Change of start_us in seconds and largest relative change of a final current between two runs."""
+    currents = [abs(other[key] - deck[key]) / abs(deck[key]) if deck[key] else np.inf for key in ("ring_a", "sel_a", "supply_a")]
+    return abs(other["start_s"] - deck["start_s"]), max(currents)
+
+
 def lengths_hold(found):
-    """Names of the runs that move start_us by more than LENGTH_START_S or a final current by more than LENGTH_SHARE."""
+    """Names of the runs that move start_us by more than LENGTH_START_S or a final current by more than
+    LENGTH_SHARE, or in which the bias did not start or settle."""
     deck, moved = found["deck"], []
     for name in ("double_length", "half_step"):
-        other = found[name]
-        if deck["note"] or other["note"]:
-            moved.append(name)
-            continue
-        currents = [abs(other[key] / deck[key] - 1) for key in ("ring_a", "sel_a", "supply_a")]
-        if abs(other["start_s"] - deck["start_s"]) > LENGTH_START_S or max(currents) > LENGTH_SHARE:
+        start, current = moves(deck, found[name])
+        if deck["note"] or found[name]["note"] or start > LENGTH_START_S or current > LENGTH_SHARE:
             moved.append(name)
     return moved
 
@@ -412,8 +428,12 @@ def lengths(folders, loads, out, jobs):
     for folder, runs in zip(folders, found):
         moved = lengths_hold(runs)
         failed += bool(moved)
-        words = ", ".join(f"{name} {runs[name]['start_s'] * 1e6:.4f} us {runs[name]['ring_a'] * 1e6:.4f} uA" for name in runs)
-        print(f"bias_bench: {Path(folder).name}: {words}{'; moved: ' + ', '.join(moved) if moved else ''}")
+        deck = runs["deck"]
+        words = [f"start {deck['start_s'] * 1e6:.4f} us, ibias_ring {deck['ring_a'] * 1e6:.4f} uA"]
+        for name in ("double_length", "half_step"):
+            start, current = moves(deck, runs[name])
+            words.append(f"{name} moves start by {start * 1e9:.3f} ns and the currents by {current:.1e}")
+        print(f"bias_bench: {Path(folder).name}: {'; '.join(words)}{'; moved: ' + ', '.join(moved) if moved else ''}")
     return 1 if failed else 0
 
 
