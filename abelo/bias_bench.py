@@ -22,8 +22,10 @@ LOADS = Path("build/netlist/bias_bench.spice")
 INIT = ngspice.INIT + ["set numdgt=10"]
 
 # AC SWEEP
-# Voltage injection reads high once the pair's gate capacitance is no longer small against rtop: at
-# tt it leaves the full break above 100 MHz and crosses 0 dB again near 4 GHz, so the sweep stops at 1 GHz.
+# Voltage injection departs from the full break once the pair's gate capacitance is no longer small
+# against rtop. At tt (make loopcheck at b5196af) the two differ by 0.4 dB at 30 MHz and 30 dB at
+# 1 GHz, where |T| is back at -7 dB, and a sweep to 10 GHz read |T| above 1 again near 4 GHz. The
+# sweep therefore stops at 1 GHz.
 START_HZ = 1.0
 STOP_HZ = 1e9
 DECADE_POINTS = 50
@@ -32,6 +34,9 @@ BIG_HENRY = 1e9
 BIG_FARAD = 1.0
 
 # START-UP
+# Twice the length moved start_us by under 1 ps and the final currents by under 1e-11, and half the
+# largest step moved start_us by 0.01 ns at most, at every point of the bias rows on the schematic
+# (make biaslengths at b5196af).
 RAMP_S = 100e-9
 STOP_S = 3e-6
 STEP_S = 1e-9
