@@ -51,6 +51,14 @@ of the step and of the worst code error beside those of the first 40. `python -m
 --record runs/ring_mc.samples.csv --run "..."` records a run's samples, which the tests hold the
 prediction against.
 
+The bias bench of signoff (`python -m abelo.bias_bench`, bench "bias") reads the loop gain of
+lo_bias with a 0 V source carrying AC 1 between rtop and the gate of the OTA input on it, and the
+start-up of ibias_ring on a 100 ns vref ramp, with the ring's and the selector's mirror inputs on the
+ports (build/netlist/bias_bench.spice, from the sizes). `make loopcheck` opens the loop fully at tt
+instead, with a large inductor and capacitor, and fails when the two readings differ by more than
+2 degrees or 5 percent. `make biaslengths` reruns the start-up of every point at twice the length and
+at half the largest step.
+
 The planted faults are patches in tests/faults that signoff applies to a copy of the project
 (`[[fault]]` entries in signoff/lo_core.toml). half_length_load draws one load resistor of stage 0 at
 half length and must fail the step_err row.
