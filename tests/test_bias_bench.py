@@ -226,6 +226,20 @@ def test_bench_prints_the_run_length_when_the_bias_never_starts(tmp_path, monkey
     assert names == ["pm_deg", "ugf_mhz", "start_us", "ibias_ring_ua", "ibias_sel_ua", "idd_ua", "rtop_v"]
 
 
+def test_bench_fails_when_a_simulation_fails(tmp_path, monkeypatch, capsys):
+    def failed(*args, **kwargs):
+        raise bias_bench.ngspice.SimulationError("ngspice reported: Error: no such vector")
+    monkeypatch.setattr(bias_bench.ngspice, "run", failed)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "lo_bias_extracted.spice"))
+    loads = tmp_path / "loads.spice"
+    loads.write_text("")
+    assert bias_bench.main(["--loads", str(loads)]) == 1
+    captured = capsys.readouterr()
+    assert "no such vector" in captured.err and " = " not in captured.out
+
+
 def test_bench_outside_signoff_fails(tmp_path, monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
