@@ -142,11 +142,13 @@ class Drawing:
             self.tcl(f"port use {use}")
             self.tcl("port class inout")
 
-    def guard_ring(self, x1, y1, x2, y2):
-        """A p+ tap ring on vss whose outer edge is the given box, strapped on li and met1."""
-        for layer, (inner, outer) in (("psd", (0, RING_WIDTH)), ("li", RING_LI), ("m1", RING_M1)):
+    def guard_ring(self, x1, y1, x2, y2, tap="p"):
+        """A tap ring whose outer edge is the given box, strapped on li and met1: p+ on vss, or n+ on
+        vdd, which needs an nwell drawn round it."""
+        diffusion, contact = {"p": ("psd", "psc"), "n": ("nsd", "nsc")}[tap]
+        for layer, (inner, outer) in ((diffusion, (0, RING_WIDTH)), ("li", RING_LI), ("m1", RING_M1)):
             self.frame(layer, x1, y1, x2, y2, inner, outer)
-        for layer in ("psc", "mcon"):
+        for layer in (contact, "mcon"):
             self.frame(layer, x1, y1, x2, y2, *RING_TAP)
 
     def frame(self, layer, x1, y1, x2, y2, inner, outer):

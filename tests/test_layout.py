@@ -18,11 +18,12 @@ LEFT_OUT = shutil.ignore_patterns(".git", "build", ".venv*", "__pycache__", ".py
 
 
 @pytest.fixture
-def project(tmp_path, block_sizes_file):
+def project(tmp_path, request):
     copy = tmp_path / "project"
     shutil.copytree(ROOT, copy, ignore=LEFT_OUT)
     (copy / SIZES).parent.mkdir(parents=True)
-    shutil.copy(ROOT / SIZES if (ROOT / SIZES).is_file() else block_sizes_file, copy / SIZES)
+    # the session's sizing only when the work tree has no sizes of its own
+    shutil.copy(ROOT / SIZES if (ROOT / SIZES).is_file() else request.getfixturevalue("block_sizes_file"), copy / SIZES)
     return copy
 
 
@@ -207,16 +208,19 @@ def test_link_check_fails_on_a_longer_link():
         ring.check_links(routes, jogs)
 
 
-def ring_cell(layout, name, gap=False, ring=True, size=10000):
-    """One gate inside a square p+ tap ring, which a gap opens."""
+def ring_cell(layout, name, gap=False, ring=True, size=10000, tap="p", well=False):
+    """One gate inside a square tap ring (p+ or n+), which a gap opens. An nwell over the whole cell
+    makes the gate a pfet's."""
     cell = layout.create_cell(name)
     for layer, box in ((guard.POLY, (4000, 3000, 4150, 7000)), (guard.DIFF, (3000, 4000, 5200, 6000))):
         cell.shapes(layout.layer(*layer)).insert(db.Box(*box))
+    if well:
+        cell.shapes(layout.layer(*guard.NWELL)).insert(db.Box(-200, -200, size + 200, size + 200))
     if ring:
         strips = [(0, 0, size, 500), (0, size - 500, size, size), (0, 0, 500, size), (size - 500, 0, size, size)]
         if gap:
             strips[1] = (0, size - 500, 4000, size)
-        for layer in (guard.TAP, guard.PSDM):
+        for layer in (guard.TAP, guard.PSDM if tap == "p" else guard.NSDM):
             for box in strips:
                 cell.shapes(layout.layer(*layer)).insert(db.Box(*box))
     return cell
@@ -261,3 +265,58 @@ def test_children_in_their_own_rings_pass(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(guard.GuardRingError, match="cannot read"):
         guard.check("stage", gds=tmp_path / "none.gds")
+
+
+def test_pfet_gate_in_a_closed_n_ring_passes(tmp_path):
+    assert check_drawn(tmp_path, tap="n", well=True) == 1
+
+
+def test_pfet_gate_without_an_n_ring_fails(tmp_path):
+    with pytest.raises(guard.GuardRingError, match="no closed n\\+ tap ring around stage"):
+        check_drawn(tmp_path, well=True)
+
+
+def test_pfet_gate_in_an_open_n_ring_fails(tmp_path):
+    with pytest.raises(guard.GuardRingError, match="no closed n\\+ tap ring around stage"):
+        check_drawn(tmp_path, tap="n", well=True, gap=True)
+
+
+def test_nfet_gate_inside_only_an_n_ring_fails(tmp_path):
+    with pytest.raises(guard.GuardRingError, match="no closed p\\+ tap ring around stage"):
+        check_drawn(tmp_path, tap="n")
+
+
+def both_kinds(tmp_path, nfet_tap="p", pfet_tap="n"):
+    """An nfet in one ring and a pfet in an nwell and another ring, side by side."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("bias")
+    nfet = ring_cell(layout, "nfet", tap=nfet_tap)
+    pfet = ring_cell(layout, "pfet", tap=pfet_tap, well=True)
+    top.insert(db.CellInstArray(nfet.cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(pfet.cell_index(), db.Trans(20000, 0)))
+    path = tmp_path / "bias.gds"
+    layout.write(str(path))
+    return guard.check("bias", gds=path)
+
+
+def test_nfet_and_pfet_in_their_own_rings_pass(tmp_path):
+    assert both_kinds(tmp_path) == 2
+
+
+@pytest.mark.parametrize("taps, missing", [(("n", "n"), "p"), (("p", "p"), "n")])
+def test_either_ring_of_the_wrong_kind_fails(tmp_path, taps, missing):
+    with pytest.raises(guard.GuardRingError, match=f"no closed {missing}\\+ tap ring around bias \\(1 gates\\)$"):
+        both_kinds(tmp_path, *taps)
+
+
+def test_swapped_rings_fail_for_both_kinds(tmp_path):
+    with pytest.raises(guard.GuardRingError, match="no closed p\\+ tap ring .*, and no closed n\\+ tap ring"):
+        both_kinds(tmp_path, "n", "p")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "stage.gds"
+    path.write_bytes(b"not a gds stream")
+    with pytest.raises(guard.GuardRingError, match="cannot read"):
+        guard.check("stage", gds=path)
