@@ -7,8 +7,8 @@ HDL := .venv-hdl21
 SIZES := build/sizes/lo_core.json
 TABLES := build/tables/.done
 WIRING := runs/ring_vco.wiring.json
-CELLS := cml_stage trim_bank ring_vco
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lo_bias.spice build/netlist/ring_bench.spice
+CELLS := cml_stage trim_bank ring_vco lo_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ring_bench.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all venv tables sizes wiring accuracy netlists layouts signoff convergence mc500 test clean

@@ -3,10 +3,11 @@ import sys
 import time
 from pathlib import Path
 
-from layout import guard, magic, ring, stage, trim
+from layout import bias, guard, magic, ring, stage, trim
 
 STAGE = "cml_stage"
 SLICE = "trim_bank"
+BIAS = "lo_bias"
 
 
 def build(sizes_path):
@@ -36,6 +37,13 @@ def build(sizes_path):
     for k, wires in lengths.items():
         print(f"layout: link {k} -> {(k + 1) % placement.count}: p {wires['p']:.3f} um, n {wires['n']:.3f} um")
     print(f"layout: trim stub of every node: p {stubs['p']:.3f} um, n {stubs['n']:.3f} um")
+
+    # BIAS
+    placement, cell = bias.draw(sizes, BIAS)
+    seconds = magic.run(BIAS, cell.script(root))
+    rings = guard.check(BIAS)
+    print(f"layout: {BIAS} {placement.width:.3f} x {placement.height:.3f} um, Magic {seconds:.1f} s, "
+          f"{rings} guard rings closed")
 
 
 def main(argv=None):
