@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from layout.draw import RING_M1, RING_WIDTH, Drawing, snap
+from layout.draw import RING_LI, RING_M1, RING_WIDTH, Drawing, snap
 from layout.stage import BUS, CLEAR, KIT, NFET, Finger, Load
 
 PFET = KIT + "pfet_01v8_lvt"
@@ -226,14 +226,17 @@ class Bias:
         span = (self.columns - 1) * self.pitch_x + 2 * plate.half_x
         self.width = snap(max(below, span))
         left = snap((self.width - span) / 2 + plate.half_x)
+        # a narrower array moves over the compensation resistor, whose zero rises into a bottom plate
+        nearest = min((left + column * self.pitch_x for column in range(self.columns)), key=lambda x: abs(x - self.x_c))
+        if abs(nearest - self.x_c) >= plate.half_x - BRIDGE:
+            left = min(max(left + self.x_c - nearest, plate.half_x), self.width - span + plate.half_x)
         self.plate_x = [snap(left + column * self.pitch_x) for column in range(self.columns)]
         self.y_strap = snap(max(max(self.p_top, self.res_top) - STRAP_DROP, self.y_zero + 1.0))
         bottom = snap(self.y_strap + PAD_HALF + CAPM_CLEAR + plate.l / 2)
         self.plate_y = [snap(bottom + row * self.pitch_y) for row in range(self.rows)]
         self.height = snap(self.plate_y[-1] + plate.half_y)
         self.grid = [(row, column) for row in range(self.rows) for column in range(self.columns)][:self.units]
-        x_zero_ok = any(abs(x - self.x_c) < plate.half_x - BRIDGE for x in self.plate_x)
-        if not x_zero_ok:
+        if not any(abs(x - self.x_c) < plate.half_x - BRIDGE for x in self.plate_x):
             raise ValueError("lo_bias: the compensation resistor is not under a unit of the Miller capacitor")
 
     def terminals(self, roles, sides, strip):
@@ -267,11 +270,13 @@ def draw(sizes, name="lo_bias"):
         cell.device(resistor, KIT + device.device, **device.parameters())
     cell.device("plate", MIM, **bias.plate.parameters())
 
-    # GUARD RINGS: p+ round the nfets and round the resistors, joined along the bottom; n+ in the nwell round the pfets
+    # GUARD RINGS: p+ round the nfets and round the resistors, joined along the bottom
     cell.guard_ring(x0, IMPLANT, x1, bias.n_height)
     cell.guard_ring(bias.res_x, IMPLANT, bias.res_right, bias.res_top)
-    for layer, (low, high) in (("psd", (0, RING_WIDTH)), ("li", (0.05, 0.38)), ("m1", RING_M1)):
+    for layer, (low, high) in (("psd", (0, RING_WIDTH)), ("li", RING_LI), ("m1", RING_M1)):
         cell.rect(layer, x1 - RING_WIDTH, IMPLANT + low, bias.res_x + RING_WIDTH, IMPLANT + high)
+
+    # n+ ring round the pfets, in their nwell
     cell.guard_ring(x0, bias.y_ring, x1, bias.p_top, tap="n")
     cell.rect("nwell", x0 - WELL, bias.y_ring - WELL, x1 + WELL, bias.p_top + WELL)
 
@@ -439,7 +444,7 @@ def draw(sizes, name="lo_bias"):
     inner = {
         "rtop": ("m2", copies["A"]["drain"][0], tracks["rtop"]),
         "gate": ("m1", mirror_gates[0], y_gate_bar),
-        "mirror": ("m1", load_gates[0], y_mirror_bar),
+        "mirror": ("m1", load_gates[-1], y_mirror_bar),
         "tail": ("m2", min(tail_xs), y_n),
         "nbias": ("m1", tail_gates[0], y_nbias),
         "zero": ("m3", bias.x_c, bias.y_zero),

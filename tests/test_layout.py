@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout import guard, ring, stage, trim  # noqa: E402
+from layout import bias, guard, ring, stage, trim  # noqa: E402
 
 SIZES = "build/sizes/lo_core.json"
 LEFT_OUT = shutil.ignore_patterns(".git", "build", ".venv*", "__pycache__", ".pytest_cache")
@@ -39,16 +39,38 @@ def test_clean_copy_passes_the_guard_ring_check(project):
         assert any(line.startswith(f"layout: {cell} ") and "guard ring closed" in line for line in lines), result.stdout
     # the outer ring, eight stages and sixteen trim slices
     assert any(line.startswith("layout: ring_vco ") and "25 guard rings closed" in line for line in lines), result.stdout
-    nominal = json.loads((project / SIZES).read_text())["stage"]["load"]["l"]
-    assert set(resistor_lengths(project / "build/mag", "ring_vco").values()) == {nominal}
+    # the p+ ring round the OTA's nfets and the n+ ring round the pfets
+    assert any(line.startswith("layout: lo_bias ") and "2 guard rings closed" in line for line in lines), result.stdout
+    sizes = json.loads((project / SIZES).read_text())
+    assert set(resistor_lengths(project / "build/mag", "ring_vco").values()) == {sizes["stage"]["load"]["l"]}
+    sized = sizes["bias"]
+    rref = {f"/rref_{k}": sized["rref"]["l"] for k in range(sized["rref"]["segments"] + 2)}
+    assert resistor_lengths(project / "build/mag", "lo_bias") == {"/tail_res": sized["tail_res"]["l"],
+                                                                 "/comp_res": sized["comp_res"]["l"], **rref}
+    assert ports(project / "build/mag/lo_bias.mag") == ["vref", "ibias_ring", "ibias_sel", "vdd", "vss"]
 
 
-@pytest.mark.parametrize("patch, cell", [("no_guard_ring.patch", "cml_stage"), ("no_switch_guard_ring.patch", "trim_bank")])
-def test_missing_guard_ring_fails_the_build(project, patch, cell):
+def ports(path):
+    """Names of the port labels of a .mag file, by port number."""
+    found = re.findall(r"^flabel (\S+) .* (\S+)\nport (\d+) ", path.read_text(), re.M)
+    assert all(layer.startswith("metal") for layer, _, _ in found)
+    return [name for _, name, _ in sorted(found, key=lambda entry: int(entry[2]))]
+
+
+@pytest.mark.parametrize("patch, cell, tap", [("no_guard_ring.patch", "cml_stage", "p+"),
+                                             ("no_switch_guard_ring.patch", "trim_bank", "p+"),
+                                             ("no_pfet_guard_ring.patch", "lo_bias", "n+"),
+                                             ("no_ota_guard_ring.patch", "lo_bias", "p+")])
+def test_missing_guard_ring_fails_the_build(project, patch, cell, tap):
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / patch)], cwd=project, check=True, capture_output=True)
     result = build_layout(project)
     assert result.returncode != 0
-    assert f"guard ring check: {cell}: no closed p+ tap ring" in result.stderr
+    assert f"guard ring check: {cell}: no closed {tap} tap ring around {cell} " in result.stderr
+
+
+@pytest.mark.parametrize("patch", sorted(path.name for path in (ROOT / "tests/faults").glob("*.patch")))
+def test_every_planted_patch_says_it_is_a_test_bug(patch):
+    assert (ROOT / "tests/faults" / patch).read_text().startswith("Deliberate test bug: ")
 
 
 def resistor_lengths(folder, cell, path=""):
@@ -97,6 +119,80 @@ TRIM = {"trim": {"unit": {"w": 2.0, "l": 2.0}, "weights": [1, 2, 4, 8], "switch"
 RING = {**TRIM, "stages": 8, "ring": {"mirror": {"fingers": 1, "w_finger": 4.0, "l": 1.0}},
         "stage": {"pair": {"fingers": 4, "w_finger": 2.0, "l": 0.15}, "tail": {"fingers": 10, "w_finger": 4.0, "l": 1.0},
                   "load": {"device": "res_xhigh_po_2p85", "w": 2.85, "l": 1.92}}}
+
+
+BIAS = {"bias": {
+    "pass": {"fingers": 2, "l": 1.0, "w_finger": 9.11}, "copy_ring": {"fingers": 4, "l": 1.0, "w_finger": 9.11},
+    "copy_sel": {"fingers": 2, "l": 1.0, "w_finger": 9.11}, "load": {"fingers": 2, "l": 1.0, "w_finger": 1.83},
+    "pair": {"fingers": 2, "l": 1.0, "w_finger": 1.72}, "tail": {"fingers": 1, "l": 1.0, "w_finger": 2.4},
+    "tail_bias": {"fingers": 1, "l": 1.0, "w_finger": 2.4}, "tail_res": {"device": "res_xhigh_po_0p35", "l": 14.05, "w": 0.35},
+    "comp_res": {"device": "res_xhigh_po_0p35", "l": 0.87, "w": 0.35},
+    "rref": {"device": "res_xhigh_po_1p41", "l": 8.39, "segments": 4, "w": 1.41},
+    "comp_cap": {"l": 10.0, "units": 6, "w": 10.0}}}
+
+
+def bias_sizes(**changed):
+    return {"bias": {**BIAS["bias"], **changed}}
+
+
+def centroids(roles, xs):
+    return {role: sum(x for other, x in zip(roles, xs) if other == role) / roles.count(role) for role in set(roles) - {"dummy"}}
+
+
+def test_pass_device_and_copies_are_common_centroid_with_a_dummy_at_each_end():
+    cell = bias.Bias(BIAS)
+    assert cell.mirror_roles == ["dummy"] + list("BABCCBAB") + ["dummy"]
+    found = centroids(cell.mirror_roles, cell.x)
+    assert found["A"] == pytest.approx(found["B"]) and found["A"] == pytest.approx(found["C"])
+
+
+def test_pair_and_loads_are_abba_and_the_tail_stands_beside_its_diode():
+    cell = bias.Bias(BIAS)
+    assert cell.load_roles == ["dummy"] + list("ABBA") + ["dummy"]
+    assert cell.nfet_roles == ["dummy"] + list("ABBA") + ["dummy", "dummy", "T", "D", "dummy"]
+    for roles in (cell.load_roles, cell.nfet_roles[:6]):
+        found = centroids(roles, cell.x)
+        assert found["A"] == pytest.approx(found["B"])
+
+
+def test_every_matched_device_has_as_many_drains_left_as_right():
+    cell = bias.Bias(BIAS)
+    for roles, sides in ((cell.mirror_roles, cell.mirror_sides), (cell.load_roles, cell.load_sides),
+                         (cell.nfet_roles, cell.nfet_sides)):
+        for role in set(roles) & {"A", "B", "C"}:
+            assert sum(side for other, side in zip(roles, sides) if other == role) == 0
+
+
+@pytest.mark.parametrize("counts", [{"A": 2, "B": 4, "C": 2}, {"A": 4, "B": 2, "C": 2}, {"A": 2, "B": 2, "C": 6},
+                                    {"A": 4, "B": 4}, {"A": 6, "B": 2}, {"A": 2, "B": 6}])
+def test_mirrored_rows_of_other_counts_are_common_centroid(counts):
+    roles = bias.mirrored(counts)
+    assert roles == roles[::-1] and {role: roles.count(role) for role in counts} == counts
+    largest = max(counts, key=counts.get)
+    assert roles[0] == largest
+
+
+def test_an_odd_finger_count_is_refused():
+    with pytest.raises(ValueError, match="mirrored halves"):
+        bias.mirrored({"A": 2, "B": 3})
+    with pytest.raises(ValueError, match="mirrored halves"):
+        bias.Bias(bias_sizes(copy_sel={"fingers": 1, "l": 1.0, "w_finger": 9.11}))
+
+
+def test_copies_of_another_finger_width_are_refused():
+    with pytest.raises(ValueError, match="one finger size"):
+        bias.Bias(bias_sizes(copy_ring={"fingers": 4, "l": 1.0, "w_finger": 9.12}))
+    with pytest.raises(ValueError, match="one finger size"):
+        bias.Bias(bias_sizes(tail_bias={"fingers": 1, "l": 1.0, "w_finger": 2.5}))
+
+
+@pytest.mark.parametrize("units, grid", [(6, (2, 3)), (5, (2, 3)), (3, (1, 3)), (1, (1, 1))])
+def test_capacitor_units_fill_rows_as_wide_as_the_cell(units, grid):
+    cell = bias.Bias(bias_sizes(comp_cap={"l": 10.0, "units": units, "w": 10.0}))
+    assert (cell.rows, cell.columns) == grid and len(cell.grid) == units
+    assert cell.plate_x[0] - cell.plate.half_x >= 0 and cell.plate_x[-1] + cell.plate.half_x <= cell.width
+    # the top plate strap keeps its via's metal3 off the lowest capm
+    assert cell.plate_y[0] - cell.plate.l / 2 - (cell.y_strap + bias.PAD_HALF) >= bias.CAPM_CLEAR - 1e-9
 
 
 def ring_frame():
