@@ -55,8 +55,8 @@ the wires between them run straight up on met3.
   to vss and pfet dummies to vdd. LVS drops them as shorted devices.
 - rref's four segments stand side by side in series, rtop on the top of the first one and vss on the
   top of the last, with a dummy resistor at each end whose ends are shorted along its body to the
-  ring. The tail resistor stands between them and the nwell, its top end on vdd and its bottom end on
-  nbias. The compensation resistor stands above the middle of rref, below the capacitor.
+  ring. The tail resistor stands between them and the nwell, its top end on vdd and its bottom end
+  on nbias. The compensation resistor stands above the middle of rref, below the capacitor.
 - The capacitor is as many columns of 10 um units as the width below holds (two rows of three).
   Bottom plates are joined on met3, and a met3 tab takes them down to the compensation resistor.
   Top plates are joined on met4 and come down to one met4 strap below the array, which meets the
