@@ -3,10 +3,9 @@
 .include build/netlist/ring_bench.spice
 
 * The operating point is solved at full supply from nodesets at the balanced ring (every node half a
-* swing below vdd). Without them Newton once settled at tt, -40 C and 1.62 V with 98 V on a ring node,
-* a second and unphysical root of the behavioural body of res_xhigh_po, and that ring never started.
-* A supply ramp from zero avoided that root but kicked ibias up through the tails' gate-drain
-* capacitance, and the tail current then took 16 to 30 ns to settle.
+* swing below vdd). A supply ramp from zero kicked ibias up through the tails' gate-drain capacitance,
+* and the tail current then took 16 to 30 ns to settle. The decks check the point before each run,
+* because Newton can settle on a second, unphysical root of the behavioural body of res_xhigh_po.
 vdd vdd 0 {vdd}
 .param balance={vdd - 0.2}
 .nodeset v(ibias)=0.9

@@ -30,7 +30,21 @@ let stop15 = settle15 + window15 + maxstep15 / 3
 let stop = settle + window + maxstep / 3
 let target_mhz = 500
 
+* OPERATING POINT
+* Newton from the nodesets settled with 98 V on a ring node at tt, -40 C and 1.62 V, and with -3.2 V
+* on one at ss_lo, -40 C and 1.98 V in the half_length_load copy, second roots of the behavioural body
+* of res_xhigh_po on which the ring never starts. Source stepping found the balanced point there, but
+* it found such a root in one mismatch sample where Newton had not. So each run's point is taken by
+* Newton first and by source stepping when it lies outside the rails.
+
 * CODE 0
+op
+compose nodes values v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
+if vecmin(nodes) < 0 | vecmax(nodes) > v(vdd) + 0.1
+  echo "operating point outside the rails, taken again by source stepping"
+  option noopiter
+  option gminsteps=0
+end
 tran 1p $&stop0 $&settle0 $&maxstep0
 let d0 = v(p0) - v(n0)
 meas tran first0 when d0=0 rise=1
@@ -44,6 +58,13 @@ set plot0 = $curplot
 * The run keeps its mismatch sample across alterparam and reset.
 alterparam code=15
 reset
+op
+compose nodes values v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
+if vecmin(nodes) < 0 | vecmax(nodes) > v(vdd) + 0.1
+  echo "operating point outside the rails, taken again by source stepping"
+  option noopiter
+  option gminsteps=0
+end
 tran 1p $&stop15 $&settle15 $&maxstep15
 let d0 = v(p0) - v(n0)
 meas tran first15 when d0=0 rise=1
@@ -69,6 +90,13 @@ print freq0_mhz freq15_mhz search_code
 * CHOSEN CODE
 alterparam code=$&search_code
 reset
+op
+compose nodes values v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
+if vecmin(nodes) < 0 | vecmax(nodes) > v(vdd) + 0.1
+  echo "operating point outside the rails, taken again by source stepping"
+  option noopiter
+  option gminsteps=0
+end
 tran 1p $&stop $&settle $&maxstep
 let d0 = v(p0) - v(n0)
 let d1 = v(p1) - v(n1)
