@@ -102,3 +102,163 @@ V* = 2 / (gm/ID) across it:
 A request that misses one is refused with the device and the point, for example ``abelo size --freq
 500e6 --vref 1.3``: the pass device then has 0.294 V across it at ff_lo, 125 C and 1.62 V with
 vref at 1.326 V, and needs 0.371 V.
+
+The model's currents held against the extracted lo_bias on the bias bench at tt, 27 C and 1.8 V
+(``signoff sim signoff/lo_core.toml bias --corner tt --at temp=27 --at vdd=1.8`` at commit d8d560c):
+ibias_ring 49.9 uA predicted and 50.02 uA simulated, and 119.3 uA against 119.07 uA from vdd with
+both copies. Over the 20 points of the bias rows the bench reads ibias_ring from 43.40 uA (ss_hi,
+125 C, 1.98 V) to 59.34 uA (ff_lo, -40 C, 1.62 V), and the model 43.1 to 60.1 uA.
+
+Loop and start-up
+-----------------
+
+The bias bench (bench "bias", ``python -m abelo.bias_bench``) holds lo_bias with the ring's mirror
+input and the gates of its 48 tail fingers on ibias_ring, and a mirror input of the same size on
+ibias_sel. It opens the loop at the gate of the OTA input on rtop with a 0 V source that carries
+AC 1, and reads the loop gain as -v(rtop) over the gate's voltage. The unity-gain frequency is where
+the gain last falls through 1, and the phase margin is 180 degrees plus the phase there. The
+start-up run ramps vref from 0 to 1.2 V in 100 ns and reads the time after which ibias_ring stays
+within 1 percent of its final value. A bias whose rtop does not end within 1 percent of vref reads
+the run's length, 3 us, so a bias that never starts fails the row as a measured figure.
+
+We hold the loop to a phase margin of 60 degrees and the start-up to 1 us at every corner and at
+each pairing of the supply and temperature extremes. Both are rows of the project
+(signoff/lo_core.toml), not of the specification.
+
+Extracted lo_bias, ``signoff run signoff/lo_core.toml`` at commit d8d560c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temp (C)
+     - vdd (V)
+     - phase margin (deg)
+     - unity gain (MHz)
+     - start-up (us)
+     - ibias_ring (uA)
+   * - tt
+     - -40 / 125
+     - 1.62
+     - 91.3 / 84.8
+     - 7.83 / 5.60
+     - 0.439 / 0.403
+     - 50.59 / 50.45
+   * - tt
+     - -40 / 125
+     - 1.98
+     - 92.2 / 84.3
+     - 10.15 / 7.08
+     - 0.346 / 0.328
+     - 50.18 / 49.77
+   * - ss_hi
+     - -40 / 125
+     - 1.62
+     - 94.0 / 87.1
+     - 6.22 / 4.51
+     - 0.551 / 0.518
+     - 44.11 / 43.91
+   * - ss_hi
+     - -40 / 125
+     - 1.98
+     - 95.7 / 86.9
+     - 8.13 / 5.73
+     - 0.429 / 0.417
+     - 43.79 / 43.40
+   * - ss_lo
+     - -40 / 125
+     - 1.62
+     - 89.7 / 83.7
+     - 9.50 / 6.74
+     - 0.362 / 0.346
+     - 59.10 / 58.98
+   * - ss_lo
+     - -40 / 125
+     - 1.98
+     - 90.2 / 82.8
+     - 12.31 / 8.56
+     - 0.288 / 0.284
+     - 58.65 / 58.19
+   * - ff_lo
+     - -40 / 125
+     - 1.62
+     - 87.8 / 82.3
+     - 9.98 / 6.98
+     - 0.346 / 0.310
+     - 59.34 / 59.32
+   * - ff_lo
+     - -40 / 125
+     - 1.98
+     - 87.9 / 81.3
+     - 12.84 / 8.80
+     - 0.277 / 0.257
+     - 58.79 / 58.35
+   * - ff_hi
+     - -40 / 125
+     - 1.62
+     - 92.5 / 85.8
+     - 6.52 / 4.67
+     - 0.525 / 0.463
+     - 44.26 / 44.10
+   * - ff_hi
+     - -40 / 125
+     - 1.98
+     - 93.7 / 85.5
+     - 8.46 / 5.87
+     - 0.412 / 0.375
+     - 43.88 / 43.51
+
+The least margin is 81.3 degrees at ff_lo, 125 C and 1.98 V, where the OTA's tail current is
+highest, and the longest start-up is 0.551 us at ss_hi, -40 C and 1.62 V, where it is lowest. At tt,
+27 C and 1.8 V the same bench reads 87.9 degrees, 7.64 MHz and 0.384 us (the run above). The model
+puts the unity gain near 9.7 MHz at tt from the pair's gm over the Miller capacitor.
+
+The reading of the loop is held twice. ``tests/test_bias_bench.py`` reads a two-pole loop gain of
+known margin within 0.5 degree and 2 percent of its unity-gain frequency. ``make loopcheck`` opens
+the loop at tt on the schematic fully instead, with a 1 GH inductor from rtop to the gate and a 1 F
+capacitor from the gate to the source, and read 88.375 degrees and 8.053 MHz against 88.379 degrees
+and 8.025 MHz by voltage injection (commit b5196af). ``make biaslengths`` reruns the start-up at
+every point at twice the run's length and at half its largest step, and moved start_us by 0.01 ns
+at most (commit b5196af, schematic).
+
+The ring on lo_bias
+-------------------
+
+The ring and ring_mc benches feed ring_vco from lo_bias with a 1.2 V vref, in place of the
+res_xhigh_po from 3.3 V that stood in for it. Every ring row still holds on the extracted cells
+(commit d8d560c): fmax at least 735.3 MHz and the span at least 505.7 MHz at ss_hi, 125 C and 1.62 V,
+fmin at most 442.7 MHz at ff_lo, -40 C and 1.98 V, step_err at most 0.101 degrees, and a step sigma
+of 0.238 degrees over 40 samples.
+
+amp_mv of the ring bench over its 20 points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bias
+     - run
+     - least (mV)
+     - greatest (mV)
+     - spread across the five corners at one temperature and supply (mV)
+   * - res_xhigh_po from 3.3 V
+     - CI run of commit e6eb0c7
+     - 349.9 (ss_lo, 125 C, 1.62 V)
+     - 400.2 (ff_hi, -40 C, 1.98 V)
+     - 16.2 to 32.8
+   * - lo_bias
+     - commit d8d560c
+     - 358.5 (ss_lo, 125 C, 1.62 V)
+     - 396.9 (ff_hi, -40 C, 1.98 V)
+     - 8.5 to 20.7
+
+The resistor ratio takes out most of the spread across corners at one temperature and supply. What
+is left follows temperature, 12 to 23 mV lower at 125 C than at -40 C at one corner and supply, and
+the supply, 4 to 7 mV higher at 1.98 V than at 1.62 V. We have not run a bench that separates their
+causes. The kit's model of res_xhigh_po has no temperature coefficient, so the drop with temperature
+does not come from the resistors.
+
+Layout
+------
+
+lo_bias is drawn 39.4 um by 44.7 um (1759.5 um2) and is clean in DRC, LVS and extraction in every
+``signoff run`` since commit c2a8767. Its placement is described in lo_bias layout.

@@ -92,7 +92,20 @@ Findings of the first review
        selector output, against 378 mV.
      - A pfet pass device from vdd into Rref with the mirrors on its gate, an nfet-input OTA, VREF
        of 1.2 V within 2 percent, compensation, and mirrors with L of 1 um or more.
-     - Not built yet. sel_amp_window at ss_hi and the bias bench come with lo_bias.
+     - lo_bias as planned, with pfet_01v8_lvt for the pass device, its copies and the OTA's load,
+       because a pfet_01v8 needs 1.3 to 1.4 V of VSG at ss and -40 C and an nfet-input OTA's output
+       can't reach its gate (Reference-to-current bias). abelo checks every device of the stack at
+       the 20 points of the ring's rows with vref at both ends of its 2 percent
+       (``tests/test_bias.py``: ``test_headroom_just_inside_and_just_past_its_limit``,
+       ``test_least_headroom_from_unequal_values_in_either_order``,
+       ``test_the_stack_holds_at_every_point``,
+       ``test_a_reference_beyond_the_headroom_is_refused_by_device_and_corner``, and the currents
+       against a hand calculation in ``test_reference_current_against_hand_calculation``); the
+       least margin is 64 mV, on the pass device at ff_lo, 125 C and 1.62 V. The bias bench on the
+       extracted lo_bias (rows bias_pm and bias_start of signoff/lo_core.toml, ``signoff run`` of
+       commit d8d560c) read a phase margin of at least 81.3 degrees and a start-up of at most
+       0.551 us at the 20 points, and ibias_ring 44.11 uA at ss_hi, -40 C and 1.62 V against
+       50.02 uA at tt. sel_amp_window at ss_hi comes with the selector.
    * - 5
      - Feedthrough of idle stage 1 pairs pulls the phase of each code.
      - 0.49 fF of Cgd on eight pairs whose ring phasors do not cancel injects 5.6 percent of the
@@ -105,9 +118,15 @@ Findings of the first review
      - An ideal bias current in the ring bench flatters the trim rows.
      - With a fixed current the swing is 0.46 V at ss_hi and 0.34 V at ff_lo, so fmax and span read
        high and fmin low at the corners that bind them.
-     - The ring bench feeds ibias through a res_xhigh_po from an ideal voltage until lo_bias exists,
-       so the tail current follows the resistor corner.
-     - The ring bench (``benches/ring.sp``) from this release.
+     - The ring benches feed ring_vco from lo_bias, so the tail current follows vref / Rref. Until
+       lo_bias existed they fed ibias through a res_xhigh_po from an ideal voltage.
+     - The ring and ring_mc benches (``benches/ring_circuit.sp``) hold the extracted lo_bias and
+       ring_vco. Their ideal elements are vref, vdd, the trim levels, the start-up kick, the 15 fF
+       bus stand-in and the 50 uA tail of the selector stand-in. Every ring row holds on them (``signoff run`` of commit d8d560c). The ring model takes each point's tail
+       current from the bias model (``tests/test_ring.py``,
+       ``test_model_reads_low_against_the_ring_fed_from_lo_bias``). amp_mv spreads 358.5 to
+       396.9 mV over the 20 points on lo_bias against 349.9 to 400.2 mV on the resistor-fed bias
+       (Reference-to-current bias, section The ring on lo_bias).
    * - 7
      - dummy_pair_removed can't break the amplitude row, and its miss had no place to stand.
      - Both selector stages switch fully, so one missing dummy pair moves the amplitude by under

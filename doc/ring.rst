@@ -66,15 +66,16 @@ on pk and trim_nk on nk.
 Sizes
 -----
 
-``abelo size --freq 500e6`` sizes the stage, the bench bias and the trim switch with the ring model
-(doc/trim.rst), from the extracted wiring committed in runs/ring_vco.wiring.json. At commit 324b04d
-it takes a 1336 Ohm load (res_xhigh_po_2p85 drawn 1.8 um long, 5.1 um2), a 299.5 uA tail of six
-4 um fingers at L 1 um and gm/ID 6, a pair of four 2 um fingers a side at L 0.15 um in two-finger
-groups (gm/ID 11.4, gm R 1.99 at tt and at least 1.60 at the 20 points of the trim rows), and switch
-fingers of 0.72 um. The ring draws 2.40 mA at tt, 27 C and 1.8 V. The tail fingers are 4 um wide,
-twice the swept width, to halve the devices of the extracted ring. The same command predicts the
-mismatch sigma of the phase steps and the share of parts whose every code holds (Mismatch of the
-phase steps).
+``abelo size --freq 500e6`` sizes the stage, lo_bias (Reference-to-current bias) and the trim switch
+with the ring model (Trim bank and ring model), from the extracted wiring committed in
+runs/ring_vco.wiring.json. At commit 324b04d it took a 1336 Ohm load (res_xhigh_po_2p85 drawn 1.8 um
+long, 5.1 um2), a 299.5 uA tail of six 4 um fingers at L 1 um and gm/ID 6, a pair of four 2 um
+fingers a side at L 0.15 um in two-finger groups (gm/ID 11.4, gm R 1.99 at tt and at least 1.60 at
+the 20 points of the trim rows), and switch fingers of 0.72 um. The ring draws 2.40 mA at tt, 27 C
+and 1.8 V. The tail fingers are 4 um wide, twice the swept width, to halve the devices of the
+extracted ring. The same command predicts the mismatch sigma of the phase steps and the share of
+parts whose every code holds (Mismatch of the phase steps). The ring's sizes did not move when
+lo_bias took the place of the resistor-fed bias of the ring bench.
 
 Layout
 ------

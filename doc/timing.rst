@@ -502,6 +502,10 @@ The columns give the difference of the frequency and the largest difference of a
 steps against the run at half the largest step (finer) and the run with twice the settling and
 window (longer). The check passed with 0.275 percent and 0.0161 degrees.
 
+With the ring fed from the extracted lo_bias and the operating point checked before each run, the
+same check on the tree of commit d8d560c read 0.084, 0.053, 0.250 and 0.274 percent finer and at
+most 0.0161 degrees, and passed at the same lengths.
+
 Length of the mismatch bench
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 

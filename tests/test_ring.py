@@ -1,6 +1,6 @@
 import pytest
 
-from abelo import design, gmid, kit, mismatch, ring, stage, trim
+from abelo import bias, design, gmid, kit, mismatch, ring, stage, trim
 from abelo.kit import SizingError
 
 from conftest import ROOT, SLICE
@@ -163,6 +163,25 @@ def test_model_reads_low_against_the_extracted_trimmed_ring(tables, where, figur
     target = stage.Target(swing_v=0.4, delay_s=72.1e-12, load_f=52.4e-15, name="ring stage")
     load = {"device": "res_xhigh_po_2p85", "w": 2.85, "l": 1.8}
     drawn = ring.Drawn(target, load, 4, 6, 299.5e-6, 1335.6, {}, 0.72)
+    floor = ring.Floor(15.055e-15, 15e-15, 0.99, 10.0, (0.891e-15, 1.52e-15, 3.338e-15, 6.022e-15),
+                       (1.439e-15, 3.804e-15, 3.424e-15, 7.458e-15))
+    found = ring.at_point(tables, drawn, floor, where)
+    predicted = {"fmax": found.fmax_hz, "fmin": found.fmin_hz, "span": found.span_hz}[figure] / 1e6
+    assert 0.85 * measured < predicted < measured
+
+
+@pytest.mark.parametrize("where, figure, measured", [
+    (ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62), "fmax", 735.27),
+    (ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62), "span", 505.67),
+    (ring.SpecPoint("ff_lo", "ff", "low", "low", -40.0, 1.98), "fmin", 442.73),
+])
+def test_model_reads_low_against_the_ring_fed_from_lo_bias(tables, where, figure, measured):
+    # the same ring and wiring fed from the extracted lo_bias (signoff run of commit d8d560c), with
+    # lo_bias sized from the ring's tail as abelo size sizes it
+    target = stage.Target(swing_v=0.4, delay_s=72.1e-12, load_f=52.4e-15, name="ring stage")
+    load = {"device": "res_xhigh_po_2p85", "w": 2.85, "l": 1.8}
+    feed = bias.size(tables, 299.5e-6 / 6, {"w_finger": 4.0, "fingers": 1, "l": 1.0})
+    drawn = ring.Drawn(target, load, 4, 6, 299.5e-6, 1335.6, feed, 0.72)
     floor = ring.Floor(15.055e-15, 15e-15, 0.99, 10.0, (0.891e-15, 1.52e-15, 3.338e-15, 6.022e-15),
                        (1.439e-15, 3.804e-15, 3.424e-15, 7.458e-15))
     found = ring.at_point(tables, drawn, floor, where)

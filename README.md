@@ -19,7 +19,7 @@ abelo). `FREQ=...` sets another frequency. The flow is one way:
 | step | command | writes |
 |---|---|---|
 | tables | `abelo tables` (ngspice sweeps, one thread a run, over the cores) | build/tables/DEVICE_CORNER_TEMP.csv |
-| sizing | `abelo size --freq 500e6` (stage, ring and trim bank, from runs/ring_vco.wiring.json) | build/sizes/lo_core.json |
+| sizing | `abelo size --freq 500e6` (stage, ring, trim bank and lo_bias, from runs/ring_vco.wiring.json) | build/sizes/lo_core.json |
 | netlists | `python -m generators.CELL` (Hdl21) | build/netlist/CELL.spice |
 | layout | `python -m layout` (Magic Tcl, Magic's sky130 device generators) | build/mag, build/gds |
 | sign-off | `signoff run signoff/lo_core.toml`, then `abelo wiring check` | build/signoff/lo_core/report.json |
