@@ -283,11 +283,9 @@ def draw(sizes, name="lo_bias"):
     # NFET ROW
     y_n, track = bias.y_n, bias.track
     nfets = bias.terminals(bias.nfet_roles, bias.nfet_sides, pair.strip)
-    for index, (role, finger, x) in enumerate(zip(bias.nfet_roles, bias.nfet_fingers, bias.x)):
-        cell.place("tail" if finger is tail else "pair", f"nfet_{index}", x, y_n, finger.magic_box)
-        if role == "dummy":
-            cover(cell, finger, x, y_n)
-            cell.rect("m1", x - 0.2, IMPLANT + RING_M1[0], x + 0.2, y_n)
+    names = ["tail" if finger is tail else "pair" for finger in bias.nfet_fingers]
+    for x in place_row(cell, "nfet", names, bias.nfet_fingers, bias.nfet_roles, bias.x, y_n):
+        cell.rect("m1", x - 0.2, IMPLANT + RING_M1[0], x + 0.2, y_n)
     a_gates, b_gates = nfets["A"]["gate"], nfets["B"]["gate"]
     for x in a_gates:
         cell.via1(x, y_n + pair.gate, metal1="horizontal")
@@ -317,17 +315,13 @@ def draw(sizes, name="lo_bias"):
     # LOAD ROW: one gate bar on mirror, the rtop side's drains down into it
     y_l = bias.y_l
     loads = bias.terminals(bias.load_roles, bias.load_sides, load.strip)
-    for index, (role, x) in enumerate(zip(bias.load_roles, bias.x)):
-        cell.place("load", f"load_{index}", x, y_l, load.magic_box)
-        if role == "dummy":
-            cover(cell, load, x, y_l)
+    load_dummies = place_row(cell, "load", ["load"] * len(bias.x), [load] * len(bias.x), bias.load_roles, bias.x, y_l)
     y_mirror_bar = snap(y_l - load.gate)
     load_gates = loads["A"]["gate"] + loads["B"]["gate"]
     cell.rect("m1", min(load_gates) - load.strip - 0.115, y_mirror_bar - 0.115,
               max(load_gates) + load.strip + 0.115, y_mirror_bar + 0.115)
     for x in loads["A"]["drain"]:
         cell.rect("m1", x - 0.115, y_mirror_bar, x + 0.115, y_l)
-    load_dummies = [x for role, x in zip(bias.load_roles, bias.x) if role == "dummy"]
     y_load_vdd, y_load_gate = snap(y_l + bias.load_track), snap(y_l - bias.load_track)
     load_vdd = loads["A"]["source"] + loads["B"]["source"] + load_dummies
     cell.wire("m2", [(left_rail, y_load_vdd), (right_rail, y_load_vdd)], BUS)
@@ -341,15 +335,11 @@ def draw(sizes, name="lo_bias"):
     # MIRROR ROW: the pass device and its copies, one gate bar on gate below them
     y_m = bias.y_m
     copies = bias.terminals(bias.mirror_roles, bias.mirror_sides, mirror.strip)
-    for index, (role, x) in enumerate(zip(bias.mirror_roles, bias.x)):
-        cell.place("mirror", f"mirror_{index}", x, y_m, mirror.magic_box)
-        if role == "dummy":
-            cover(cell, mirror, x, y_m)
+    mirror_dummies = place_row(cell, "mirror", ["mirror"] * len(bias.x), [mirror] * len(bias.x), bias.mirror_roles, bias.x, y_m)
     y_gate_bar = snap(y_m - mirror.gate)
     mirror_gates = [x for entry in copies.values() for x in entry["gate"]]
     cell.rect("m1", min(mirror_gates) - 0.48, y_gate_bar - 0.115, max(mirror_gates) + 0.48, y_gate_bar + 0.115)
     tracks = bias.mirror_tracks
-    mirror_dummies = [x for role, x in zip(bias.mirror_roles, bias.x) if role == "dummy"]
     mirror_vdd = [x for entry in copies.values() for x in entry["source"]] + mirror_dummies
     routes = {
         "vdd": (mirror_vdd + [left_rail], [left_rail, bias.x_t], mirror_vdd + [left_rail, right_rail]),
@@ -452,6 +442,17 @@ def draw(sizes, name="lo_bias"):
     for net, (layer, x, y) in inner.items():
         cell.label(net, layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     return bias, cell
+
+
+def place_row(cell, prefix, devices, fingers, roles, xs, y):
+    """One row of fingers, metal1 over each dummy. Returns the dummies' x."""
+    dummies = []
+    for index, (device, finger, role, x) in enumerate(zip(devices, fingers, roles, xs)):
+        cell.place(device, f"{prefix}_{index}", x, y, finger.magic_box)
+        if role == "dummy":
+            cover(cell, finger, x, y)
+            dummies.append(x)
+    return dummies
 
 
 def cover(cell, finger, x, y):
