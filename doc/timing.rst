@@ -629,3 +629,9 @@ accuracy proof. The budgets are those of the architecture's CI table.
 The first line is the total less the lines that signoff timed, because the make steps print no
 times of their own apart from pytest, the sweep and the sizing. The benches of the selector and the
 whole block, and their faults, have the rest of the budget.
+
+With lo_bias, its bias bench (20 runs of about 3 s alone) and the ring benches fed from it, the same
+command on a clean clone of commit 49af926 ended with SIGNOFF OPEN and exit 0 in 816 s: pytest 83 s,
+the sweep of nfet_01v8 and pfet_01v8_lvt 46 s, sizing 23 s, drc, lvs, pex and lef of four cells
+25 s, spec 408 s (ring, ring_mc and bias) and faults 158 s. A clean clone of commit bf0ca7a, held
+to cores 2 and 3 while the first run still used cores 0 and 1, took 953 s (spec 488 s).
