@@ -200,27 +200,10 @@ def start_deck(header, netlist, loads, stop=STOP_S, step=STEP_S, out="start.dat"
 # READING
 
 def read_table(path, names):
-    """Columns of a wrdata file with one scale and the given header, as floats."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing: the deck wrote no output")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines or lines[0].split() != names:
-        raise BenchError(f"{path}: header {lines[0].split() if lines else []}, expected {names}")
-    rows = [line.split() for line in lines[1:]]
-    if len(rows) < 3:
-        raise BenchError(f"{path}: {len(rows)} rows, fewer than three")
-    if (ragged := next((index for index, row in enumerate(rows) if len(row) != len(names)), None)) is not None:
-        raise BenchError(f"{path}: row {ragged + 1} has {len(rows[ragged])} columns, not {len(names)}")
     try:
-        table = np.array([[float(word) for word in row] for row in rows])
-    except ValueError as error:
-        raise BenchError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: a value that is not a number")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise BenchError(f"{path}: {names[0]} does not increase")
-    return table
+        return ngspice.read_wrdata(path, names)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_loop(path):

@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 TROUBLE = re.compile(r"(?im)^\s*(error\b|fatal\b|.*\bfailed!|.*timestep too small|.*simulation\(s\) aborted|.*unable to open)")
@@ -51,3 +53,27 @@ def run(deck, folder, names, minutes=MINUTES, init=INIT):
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode} on {deck}; see {folder / 'ngspice.log'}")
     return parse(text, [name.lower() for name in names])
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file with one scale and the given header, as floats, with the scale increasing."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing: the deck wrote no output")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if not lines or lines[0].split() != names:
+        raise SimulationError(f"{path}: header columns {lines[0].split() if lines else []}, expected {names}")
+    rows = [line.split() for line in lines[1:]]
+    if len(rows) < 3:
+        raise SimulationError(f"{path}: {len(rows)} rows, fewer than three")
+    if (ragged := next((index for index, row in enumerate(rows) if len(row) != len(names)), None)) is not None:
+        raise SimulationError(f"{path}: rows of unequal length, row {ragged + 1} has {len(rows[ragged])} columns, not {len(names)}")
+    try:
+        table = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: a value that is not a number")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise SimulationError(f"{path}: {names[0]} does not increase")
+    return table

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import phase
+from . import ngspice, phase
 
 STAGES = 8
 FAST, SLOW = 0, 15          # every trim bit low, every bit high
@@ -14,20 +14,10 @@ FAST, SLOW = 0, 15          # every trim bit low, every bit high
 
 def read(path, stages=STAGES):
     """Columns time, d0..d(N-1) with a header line, as ngspice's wrdata writes them with one scale."""
-    path = Path(path)
-    if not path.is_file():
-        raise phase.ReadingError(f"{path} is missing: the deck wrote no waveforms")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    wanted = ["time"] + [f"d{k}" for k in range(stages)]
-    if names != wanted:
-        raise phase.ReadingError(f"{path}: columns {names}, expected {wanted}")
     try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise phase.ReadingError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(wanted):
-        raise phase.ReadingError(f"{path}: rows of unequal length")
+        table = ngspice.read_wrdata(path, ["time"] + [f"d{k}" for k in range(stages)])
+    except ngspice.SimulationError as error:
+        raise phase.ReadingError(str(error)) from None
     return table[:, 0], [table[:, k + 1] for k in range(stages)]
 
 
