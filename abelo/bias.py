@@ -36,7 +36,6 @@ RREF_DEVICE = "res_xhigh_po_1p41"
 RREF_SEGMENTS = 4
 TAIL_RES_DEVICE = "res_xhigh_po_0p35"
 COMP_RES_DEVICE = "res_xhigh_po_0p35"
-SETTLE = 1e-6
 ROUNDS = 50
 
 
@@ -104,11 +103,9 @@ def resistor_ohms(size, res="nominal", factor=1.0):
 
 # ONE POINT
 
-def at_point(nfet, pfet, sizes, res, vdd, vref=VREF_V, factor=1.0, point="", ring_mirror=None, selector_mirror=None):
+def at_point(nfet, pfet, sizes, res, vdd, vref=VREF_V, factor=1.0, point=""):
     """Currents and node voltages of lo_bias at one corner, temperature and supply. The OTA's offset
     is left out: the loop holds rtop at vref."""
-    ring_mirror = ring_mirror or sizes["ring_mirror"]
-    selector_mirror = selector_mirror or sizes["selector_mirror"]
     rref = resistor_ohms(sizes["rref"], res, factor)
     reference = vref / rref
     passing = sizes["pass"]
@@ -118,7 +115,7 @@ def at_point(nfet, pfet, sizes, res, vdd, vref=VREF_V, factor=1.0, point="", rin
     vsg = found["vgs"]
 
     copies = {}
-    for name, size, mirror in (("ring", sizes["copy_ring"], ring_mirror), ("selector", sizes["copy_sel"], selector_mirror)):
+    for name, size, mirror in (("ring", sizes["copy_ring"], sizes["ring_mirror"]), ("selector", sizes["copy_sel"], sizes["selector_mirror"])):
         current = reference * size["fingers"] / passing["fingers"]
         for _ in range(ROUNDS):
             gate = diode(nfet, mirror, current)["vgs"]
@@ -173,7 +170,7 @@ def at_point(nfet, pfet, sizes, res, vdd, vref=VREF_V, factor=1.0, point="", rin
     ]
     return {
         "point": point, "vref_v": vref, "rref_ohm": rref, "reference_a": reference,
-        "ring_a": copies["ring"]["a"], "selector_a": copies["selector"]["a"], "ota_a": tail, "tail_bias_a": tail,
+        "ring_a": copies["ring"]["a"], "selector_a": copies["selector"]["a"], "ota_a": tail,
         "supply_a": reference + copies["ring"]["a"] + copies["selector"]["a"] + 2 * tail,
         "own_a": reference + 2 * tail,
         "gate_v": gate_v, "mirror_v": mirror_v, "tail_v": source, "ring_gate_v": copies["ring"]["vgs"],
@@ -194,9 +191,9 @@ def _finger(total, fingers):
     return kit.grid_up(total / fingers)
 
 
-def size(tables, ring_a, ring_mirror, selector_a=None, selector_mirror=None, vref=VREF_V):
-    """Sizes of lo_bias that give ring_a into the ring's mirror input at tt, and selector_a (the
-    reference by default) into the selector's."""
+def size(tables, ring_a, ring_mirror, selector_mirror=None, vref=VREF_V):
+    """Sizes of lo_bias that give ring_a into the ring's mirror input at tt and the reference current
+    into the selector's, whose mirror input is the ring's until the selector is sized."""
     if vref is None or not math.isfinite(vref) or vref <= 0:
         raise SizingError(f"vref of {vref} V must be positive")
     if ring_a is None or not math.isfinite(ring_a) or ring_a <= 0:
@@ -240,8 +237,6 @@ def size(tables, ring_a, ring_mirror, selector_a=None, selector_mirror=None, vre
         ohms *= found["ring_a"] / ring_a
     else:
         raise SizingError("the reference resistor does not settle")
-    if selector_a is not None and abs(found["selector_a"] / selector_a - 1) > 0.05:
-        raise SizingError(f"the selector copy gives {found['selector_a'] * 1e6:.1f} uA against {selector_a * 1e6:.1f} uA asked")
 
     # COMPENSATION
     unit = kit.mim_capacitance(COMP_UNIT_UM, COMP_UNIT_UM)
