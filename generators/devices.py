@@ -50,6 +50,12 @@ def pfet(size, fingers=None, shared=1):
     return primitives.PMOS_1p8V_LOW(Sky130MosParams(w=shared * size["w_finger"], l=size["l"], nf=shared, m=count // shared))
 
 
+def pfet_standard(size, fingers=None):
+    """A pfet_01v8 of standard threshold, for the selector's logic."""
+    count = size["fingers"] if fingers is None else fingers
+    return primitives.PMOS_1p8V_STD(Sky130MosParams(w=size["w_finger"], l=size["l"], nf=1, m=count))
+
+
 def mim(size, units):
     return MIM(MimParams(w=size["w"], l=size["l"], m=units))
 
