@@ -72,6 +72,14 @@ def size_block(args):
           f"ibias_sel {typical['selector_a'] * 1e6:.1f} uA, OTA {typical['ota_a'] * 1e6:.1f} uA, {typical['supply_a'] * 1e6:.1f} uA "
           f"from vdd with the copies; least headroom {least['margin'] * 1e3:.0f} mV on the {least['device']} at {least['at']}; "
           f"unity gain near {found['ugf_hz'] / 1e6:.1f} MHz")
+    picked, shares = predicted["selector"], predicted["lo_core"]
+    amps = {item["corner"]: item["amp_mv"] for item in picked["corners"]}
+    print(f"abelo: selector at tt: stage 1 {picked['stage1_a'] * 1e6:.1f} uA (8 pairs), stage 2 {picked['stage2_a'] * 1e6:.1f} uA "
+          f"(2 sign pairs), stage 1 swing {picked['stage1_swing_v']:.2f} V; amp_mv " + ", ".join(f"{name} {value:.1f}" for name, value in amps.items())
+          + f"; worst pull {max(item['pull_deg'] for item in picked['corners']):.3f} deg")
+    print(f"abelo: lo_core at tt: ring {shares['ring_a'] * 1e3:.3f} mA, lo_bias {shares['bias_a'] * 1e3:.3f} mA, selector stage 1 "
+          f"{shares['selector_stage1_a'] * 1e3:.3f} mA, stage 2 {shares['selector_stage2_a'] * 1e3:.3f} mA, "
+          f"{shares['total_a'] * 1e3:.3f} mA in all")
 
 
 def wiring_record(args):

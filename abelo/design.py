@@ -1,13 +1,16 @@
 """Sizes of the LO core for one frequency: the ring stage from the stage model, and the parts that follow it."""
 
+import dataclasses
 import math
 
-from . import bias, kit, mismatch, ring, stage, trim, wiring
+from . import bias, kit, mismatch, ring, selector, stage, trim, wiring
 from .kit import SizingError
 
 SWING_V = 0.4
+# The first stand-in for the selector's stage 1 input, until the selector is sized on the ring
 SELECTOR_PAIR_A = 50e-6
 SELECTOR_GMID = 10.0
+SELECTOR_ROUNDS = 4
 # The phase bus of lo_core on every ring node, a stand-in until lo_core is extracted
 BUS_F = 15e-15
 WIRING = "runs/ring_vco.wiring.json"
@@ -19,8 +22,31 @@ def ring_mirror(target):
 
 
 def bias_for(tables, vref):
-    """lo_bias sized for a ring stage: the stage's tail current over its fingers into the ring's mirror input."""
-    return lambda sizes: bias.size(tables, sizes.tail_a / sizes.tail_fingers, ring_mirror(sizes.target), vref=vref)
+    """lo_bias sized for a ring stage: the stage's tail current over its fingers into the ring's mirror
+    input, and its reference into the selector's."""
+    table = tables.get(stage.DEVICE, *stage.SIZING_POINT)
+
+    def sized(sizes):
+        ring_a = sizes.tail_a / sizes.tail_fingers
+        mirror = selector.mirror_size(table, ring_a / bias.RING_COPY * bias.SELECTOR_COPY)
+        return bias.size(tables, ring_a, ring_mirror(sizes.target), mirror, vref=vref)
+    return sized
+
+
+def currents_at_tt(sizes, bias_found, chosen, currents):
+    """Each part's supply current at tt and the block's, as the models predict them."""
+    picked = selector.predicted(chosen, currents)
+    parts = {"ring_a": sizes.tail_a * stage.STAGES, "bias_a": bias_found["tt"]["supply_a"],
+             "selector_stage1_a": picked["stage1_a"], "selector_stage2_a": picked["stage2_a"]}
+    return parts | {"total_a": sum(parts.values())}
+
+
+def size_selector(tables, drawn, floor, corners, freq_hz):
+    """The selector sized on the ring's drive and lo_bias's ibias_sel at every corner."""
+    drives = {corner.name: selector.ring_drive(tables, drawn, floor, corner, freq_hz) for corner in corners}
+    currents = {corner.name: bias.at_point(tables.get(bias.NFET, corner.process, corner.temp), tables.get(bias.PFET, corner.process, corner.temp),
+                                           drawn.bias, corner.res, corner.vdd, point=str(corner))["selector_a"] for corner in corners}
+    return selector.size(tables, drives, currents, corners, drawn.bias["selector_mirror"]), currents
 
 
 def selector_width(table):
@@ -56,15 +82,27 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1, vref=b
     floor = ring.Floor(nodes[heaviest] * 1e-15, BUS_F, selector_w, SELECTOR_GMID,
                        tuple(part * 1e-15 for part in fringe), tuple(part * 1e-15 for part in bottom))
 
-    # RING AND TRIM
+    # RING AND SELECTOR, in turn until the selector's stage 1 input on the ring stops moving
     points_of_rows, _ = ring.spec(limits)
-    found = ring.size(tables, SWING_V, floor, bias_for(tables, vref), limits, freq_hz, jobs=jobs)
-    drawn, sizes = found["drawn"], found["sizes"]
+    corners = selector.corners(limits)
+    for _ in range(SELECTOR_ROUNDS):
+        found = ring.size(tables, SWING_V, floor, bias_for(tables, vref), limits, freq_hz, jobs=jobs)
+        drawn, sizes = found["drawn"], found["sizes"]
+        chosen, currents = size_selector(tables, drawn, floor, corners, freq_hz)
+        first = chosen["sizes"]["stage1"]
+        moved = dataclasses.replace(floor, selector_w=first["pair"]["w_finger"] * first["pair"]["fingers"], selector_gmid=first["gmid"],
+                                    neutral_w=first["neutraliser"]["w_finger"] * first["neutraliser"]["fingers"])
+        if moved == floor:
+            break
+        floor = moved
+    else:
+        raise SizingError(f"the selector's stage 1 input on the ring does not settle in {SELECTOR_ROUNDS} rounds")
     points = stage.corners(tables, sizes)
     headroom = stage.check_headroom(points, SWING_V)
     startup = stage.check_startup(points)
     predicted = sizes.predicted()
     switch = found["switch"]
+    bias_found = bias.predict(tables, drawn.bias, points_of_rows, vref)
 
     block = {
         "generator": "abelo size, gm/ID stage model and ring model",
@@ -76,7 +114,7 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1, vref=b
         "trim": {"unit": {"w": trim.UNIT_UM, "l": trim.UNIT_UM}, "weights": list(trim.WEIGHTS),
                  "switch": {"w_finger": switch["w_finger"], "l": trim.SWITCH_L,
                             "fingers": trim.switch_fingers(switch["w_finger"])}},
-        "selector": {"stage1_pair": {"w_finger": selector_w, "fingers": 1, "l": 0.15}, "gmid": SELECTOR_GMID},
+        "selector": chosen["sizes"],
         "bench": {"bus_f": BUS_F},
         "target": {"swing_v": SWING_V, "delay_s": sizes.target.delay_s, "load_f": sizes.target.load_f,
                    "pair_gmid": sizes.target.pair_gmid, "tail_gmid": sizes.target.tail_gmid},
@@ -87,7 +125,9 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1, vref=b
             "node_parts_f": predicted["node_parts_f"],
             "fmax_hz": 1 / (2 * stage.STAGES * predicted["delay_s"]),
             "ring_current_a": sizes.tail_a * stage.STAGES,
-            "bias": bias.predict(tables, drawn.bias, points_of_rows, vref),
+            "bias": bias_found,
+            "selector": selector.predicted(chosen, currents),
+            "lo_core": currents_at_tt(sizes, bias_found, chosen, currents),
             "startup": {"least_gain": startup.gain, "gain_cos": startup.gain * math.cos(math.pi / stage.STAGES),
                         "at": f"{startup.corner}, {startup.temp} C, {startup.vdd} V"},
             "headroom": {"tail_v": headroom.source_v, "tail_vstar": headroom.tail_vstar,

@@ -86,9 +86,11 @@ def drawn_from(sizes):
                        int(_number(sizes, "stage", "tail", "fingers")), _number(sizes, "predicted", "tail_a"),
                        _number(sizes, "predicted", "load_ohm"), sizes["bias"], _number(sizes, "trim", "switch", "w_finger"))
     floor = ring.Floor(_number(sizes, "wiring", "node_fF") * 1e-15, _number(sizes, "bench", "bus_f"),
-                       _number(sizes, "selector", "stage1_pair", "w_finger"), _number(sizes, "selector", "gmid"),
+                       _number(sizes, "selector", "stage1", "pair", "w_finger") * _number(sizes, "selector", "stage1", "pair", "fingers"),
+                       _number(sizes, "selector", "stage1", "gmid"),
                        tuple(part * 1e-15 for part in _numbers(sizes, "wiring", "fringe_fF")),
-                       tuple(part * 1e-15 for part in _numbers(sizes, "wiring", "bottom_fF")))
+                       tuple(part * 1e-15 for part in _numbers(sizes, "wiring", "bottom_fF")),
+                       _number(sizes, "selector", "stage1", "neutraliser", "w_finger") * _number(sizes, "selector", "stage1", "neutraliser", "fingers"))
     return drawn, floor
 
 

@@ -55,13 +55,15 @@ class Bounds:
 @dataclass
 class Floor:
     """What loads each ring node beside the stages: extracted wiring, the phase bus stand-in and the
-    selector input, and the extracted fringe from the node to its trim branches' bottom plates."""
+    selector input (a side of each stage 1 pair and its neutraliser, in um), and the extracted fringe
+    from the node to its trim branches' bottom plates."""
     wiring_f: float
     bus_f: float
     selector_w: float
     selector_gmid: float
     fringe_f: tuple = ()
     bottom_f: tuple = ()
+    neutral_w: float = 0.0
 
 
 # SPECIFICATION
@@ -108,10 +110,11 @@ def _listed(values, default):
 
 def selector_input(table, floor, pair_l=0.15):
     """Gate capacitance of the selector's stage 1 on one ring output: one pair that conducts at its
-    gm/ID, and two held off by their tail switches, taken at zero VGS."""
+    gm/ID, two held off by their tail switches and the three neutralisers, which stay off, taken at
+    zero VGS."""
     on = table.lookup(pair_l, *stage.PAIR_BIAS, "gmid", floor.selector_gmid)
-    off = table.at_vgs(pair_l, stage.PAIR_BIAS[0], stage.PAIR_BIAS[1], [0.0], ("cgg",))["cgg"][0]
-    return floor.selector_w * (on["cgg"] + 2 * float(off))
+    off = float(table.at_vgs(pair_l, stage.PAIR_BIAS[0], stage.PAIR_BIAS[1], [0.0], ("cgg",))["cgg"][0])
+    return floor.selector_w * (on["cgg"] + 2 * off) + 3 * floor.neutral_w * off
 
 
 @dataclass
@@ -143,6 +146,11 @@ def node_load(table, floor, switch_w, cap="nominal"):
 def at_point(tables, drawn, floor, point, temperature=False):
     """fmax with every branch off and fmin with every branch on, at one point. With temperature, the
     load and bias resistors follow the documented coefficient of res_xhigh_po."""
+    return solved(tables, drawn, floor, point, temperature)[0]
+
+
+def solved(tables, drawn, floor, point, temperature=False):
+    """at_point with the stage as the model solved it there."""
     table = tables.get(DEVICE, point.process, point.temp)
     factor = kit.xhigh_po_temperature(point.temp) if temperature else 1.0
     load = drawn.load
@@ -155,7 +163,7 @@ def at_point(tables, drawn, floor, point, temperature=False):
     stage.evaluate(table, sizes, point.vdd)
     cycles = 2 * stage.STAGES * sizes.kappa * ohms
     return Figures(point, temperature, 1 / (cycles * sizes.node_f), 1 / (cycles * (sizes.node_f + switched)),
-                   sizes.node_f, switched, sizes.point.gain, tail, ohms)
+                   sizes.node_f, switched, sizes.point.gain, tail, ohms), sizes
 
 
 # THE WHOLE TRIM RANGE

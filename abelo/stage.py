@@ -177,6 +177,13 @@ def steering(table, target, sizes, point, vdd=VDD):
 def ring_response(inputs, share, stages=STAGES, step=RING_STEP, span=RING_SPAN):
     """Stage delay over R C and output amplitude over I R of a ring of first-order stages with the
     given steering, from its normalised equations dv/dt = share(v_before) - v solved by Runge-Kutta."""
+    delay, amplitude, _ = ring_wave(inputs, share, stages, step, span)
+    return delay, amplitude
+
+
+def ring_wave(inputs, share, stages=STAGES, step=RING_STEP, span=RING_SPAN):
+    """ring_response with the first stage's output over its last whole cycle, from a rising zero
+    crossing, as (time over R C, output over I R)."""
     phases = np.arange(stages)
     state = 0.5 * np.cos(np.pi * phases / stages)   # the wave the ring settles into
 
@@ -208,7 +215,8 @@ def ring_response(inputs, share, stages=STAGES, step=RING_STEP, span=RING_SPAN):
         raise SizingError(f"the normalised ring has not settled: its amplitude moves from {earlier:.3f} to {later:.3f} of I R")
     crossings = time[rising] - first[rising] * step / (first[rising + 1] - first[rising])
     period = (crossings[-1] - crossings[0]) / (len(crossings) - 1)
-    return period / (2 * stages), amplitude
+    cycle = (time >= crossings[-2]) & (time <= crossings[-1])
+    return period / (2 * stages), amplitude, (time[cycle] - crossings[-2], first[cycle])
 
 
 def large_signal_cgs(vgs, cgs, gate_swing):
