@@ -120,6 +120,18 @@ def corners(path=LIMITS):
     return found
 
 
+# CODES
+
+def select_word(code, phases=PHASES):
+    """Select lines of a code: I takes ring index c (pair c mod 8, inverted by the sign stage from 8
+    on), and Q leads it by 90 degrees, ring index c - 4 mod 16."""
+    if not isinstance(code, int) or not 0 <= code < 2 * phases:
+        raise SizingError(f"code {code} is not one of 0 to {2 * phases - 1}")
+    quadrature = (code + 3 * phases // 2) % (2 * phases)
+    return {"sel_i": [int(k == code % phases) for k in range(phases)], "sel_q": [int(k == quadrature % phases) for k in range(phases)],
+            "sign_i": int(code >= phases), "sign_q": int(quadrature >= phases)}
+
+
 # DEVICES
 
 class PairCurves:
@@ -130,8 +142,13 @@ class PairCurves:
     NAMES = ("id", "gm", "cgg", "cgs", "cgd", "cdd")
 
     def __init__(self, table, length=PAIR_L):
-        self.vds = np.array(table.grid("vds", length))
+        length = float(length)
         self.vsb = np.array(table.grid("vsb", length))
+        # the drain voltages swept at every body bias (a table slice may hold others at one only)
+        self.vds = np.array([drain for drain in table.grid("vds", length)
+                             if all((length, float(drain), float(body)) in table.whole for body in self.vsb)])
+        if len(self.vds) < 2:
+            raise SizingError(f"{table.source}: too few drain voltages swept at every body bias at l {length}")
         curves = [[table.whole[(float(length), float(drain), float(body))] for body in self.vsb] for drain in self.vds]
         self.vgs = curves[0][0]["vgs"]
         if any(len(curve["vgs"]) != len(self.vgs) or not np.allclose(curve["vgs"], self.vgs) for row in curves for curve in row):
@@ -237,9 +254,8 @@ def _balance(table, density, common_v, drain_v):
 
 def idle(table, drain_v, source_v=0.4):
     """Quantities per um of a pair held off by its tail switch, at zero VGS."""
-    vds = min(max(drain_v - source_v, table.grid("vds", PAIR_L)[0]), table.grid("vds", PAIR_L)[-1])
-    return {name: float(value[0]) for name, value in
-            table.at_vgs(PAIR_L, vds, stage.body_bias(table, PAIR_L, source_v), [0.0], ("cgg", "cgd", "cgs", "cdd")).items()}
+    curves = curves_of(table)
+    return {name: float(curves.quantity(name, 0.0, drain_v - source_v, source_v)) for name in ("cgg", "cgd", "cgs", "cdd")}
 
 
 def width(size):
