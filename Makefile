@@ -7,7 +7,7 @@ HDL := .venv-hdl21
 SIZES := build/sizes/lo_core.json
 TABLES := build/tables/.done
 WIRING := runs/ring_vco.wiring.json
-CELLS := cml_stage trim_bank ring_vco lo_bias
+CELLS := cml_stage trim_bank ring_vco lo_bias phase_sel
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ring_bench.spice build/netlist/bias_bench.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 

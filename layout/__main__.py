@@ -3,11 +3,12 @@ import sys
 import time
 from pathlib import Path
 
-from layout import bias, guard, magic, ring, stage, trim
+from layout import bias, guard, magic, ring, selector, stage, trim
 
 STAGE = "cml_stage"
 SLICE = "trim_bank"
 BIAS = "lo_bias"
+SELECTOR = "phase_sel"
 
 
 def build(sizes_path):
@@ -44,6 +45,19 @@ def build(sizes_path):
     rings = guard.check(BIAS)
     print(f"layout: {BIAS} {placement.width:.3f} x {placement.height:.3f} um, Magic {seconds:.1f} s, "
           f"{rings} guard rings closed")
+
+    # SELECTOR: the phase group, sign and logic blocks, then the top cell
+    placement, cells = selector.draw(sizes, SELECTOR)
+    seconds = 0.0
+    for cell in cells[:-1]:
+        seconds += magic.run(cell.cell, cell.script(root))
+        guard.check(cell.cell)
+    seconds += magic.run(SELECTOR, cells[-1].script(root, children=selector.CHILDREN))
+    rings = guard.check(SELECTOR, children=set(selector.CHILDREN))
+    print(f"layout: {SELECTOR} {placement.width:.3f} x {placement.height:.3f} um, Magic {seconds:.1f} s, "
+          f"{rings} guard rings closed")
+    lengths = placement.stem_lengths()
+    print(f"layout: summing stems from the tree roots: p {lengths['p']:.3f} um, n {lengths['n']:.3f} um")
 
 
 def main(argv=None):
