@@ -401,6 +401,7 @@ def draw_group(group, name="sel_group"):
     row = Row(group.slots, group.edge, 1, group.levels, RING_M1[0], name="group", widths=widths, up=up)
     for fet in row.fets():
         cell.device(fet.key, fet.generator, **fet.parameters())
+
     # GUARD RING: rows stack on their shared strip, which carries the contacts of the row above only,
     # because Magic refuses contacts that overlap between cells
     w, h = group.width, group.height

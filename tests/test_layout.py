@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout import bias, guard, ring, stage, trim  # noqa: E402
+from layout import bias, guard, ring, selector, stage, trim  # noqa: E402
 
 SIZES = "build/sizes/lo_core.json"
 LEFT_OUT = shutil.ignore_patterns(".git", "build", ".venv*", "__pycache__", ".pytest_cache")
@@ -48,6 +48,27 @@ def test_clean_copy_passes_the_guard_ring_check(project):
     assert resistor_lengths(project / "build/mag", "lo_bias") == {"/tail_res": sized["tail_res"]["l"],
                                                                  "/comp_res": sized["comp_res"]["l"], **rref}
     assert ports(project / "build/mag/lo_bias.mag") == ["vref", "ibias_ring", "ibias_sel", "vdd", "vss"]
+    # the outer p+ ring and the logic's n+ ring, eight phase groups, two sign blocks and the logic's p+ ring
+    assert any(line.startswith("layout: phase_sel ") and "14 guard rings closed" in line for line in lines), result.stdout
+    assert any(re.fullmatch(r"layout: summing stems from the tree roots: p (\S+) um, n \1 um", line) for line in lines), result.stdout
+    first, second = sizes["selector"]["stage1"]["load"]["l"], sizes["selector"]["stage2"]["load"]["l"]
+    loads = {f"/sign_{bank}/res_{k}": first if k >= 4 else second for bank in "iq" for k in range(8)}
+    assert resistor_lengths(project / "build/mag", "phase_sel") == loads
+    assert ports(project / "build/mag/phase_sel.mag") == SELECTOR_PORTS
+    # the phase bus ends on the bottom edge in phase order, no p line beside its own n line
+    bus = sorted((x, name) for name, x, y in label_places(project / "build/mag/phase_sel.mag") if re.fullmatch(r"[pn]\d", name))
+    assert [name for _, name in bus] == [f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)]
+    assert all(y == 0 for name, x, y in label_places(project / "build/mag/phase_sel.mag") if re.fullmatch(r"[pn]\d", name))
+    assert (project / "build/mag/phase_sel.mag").read_text().count("use sel_group ") == 8
+
+
+SELECTOR_PORTS = ([f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)] + [f"sel_i{k}" for k in range(8)]
+                  + [f"sel_q{k}" for k in range(8)] + ["sign_i", "sign_q", "ibias", "lo_ip", "lo_in", "lo_qp", "lo_qn", "vdd", "vss"])
+
+
+def label_places(path):
+    """(name, x, y) of the lower left corner of every label of a .mag file, in its own units."""
+    return [(name, int(x), int(y)) for x, y, name in re.findall(r"^flabel \S+ (-?\d+) (-?\d+) .* (\S+)$", path.read_text(), re.M)]
 
 
 def ports(path):
@@ -60,7 +81,8 @@ def ports(path):
 @pytest.mark.parametrize("patch, cell, tap", [("no_guard_ring.patch", "cml_stage", "p+"),
                                              ("no_switch_guard_ring.patch", "trim_bank", "p+"),
                                              ("no_pfet_guard_ring.patch", "lo_bias", "n+"),
-                                             ("no_ota_guard_ring.patch", "lo_bias", "p+")])
+                                             ("no_ota_guard_ring.patch", "lo_bias", "p+"),
+                                             ("no_sel_guard_ring.patch", "sel_group", "p+")])
 def test_missing_guard_ring_fails_the_build(project, patch, cell, tap):
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / patch)], cwd=project, check=True, capture_output=True)
     result = build_layout(project)
@@ -416,3 +438,169 @@ def test_garbled_file_fails(tmp_path):
     path.write_bytes(b"not a gds stream")
     with pytest.raises(guard.GuardRingError, match="cannot read"):
         guard.check("stage", gds=path)
+
+
+# PHASE SELECTOR
+SEL = {"selector": {
+    "stage1": {"pair": {"w_finger": 0.84, "fingers": 2, "l": 0.15}, "neutraliser": {"w_finger": 0.84, "fingers": 2, "l": 0.15},
+               "switch": {"w_finger": 1.0, "fingers": 1, "l": 0.15}, "tail": {"w_finger": 2.0, "fingers": 6, "l": 1.0},
+               "load": {"device": "res_xhigh_po_1p41", "w": 1.41, "l": 9.0}},
+    "stage2": {"pair": {"w_finger": 2.6, "fingers": 2, "l": 0.15}, "switch": {"w_finger": 2.0, "fingers": 2, "l": 0.15},
+               "tail": {"w_finger": 2.0, "fingers": 16, "l": 1.0}, "load": {"device": "res_xhigh_po_1p41", "w": 1.41, "l": 2.7}},
+    "mirror": {"w_finger": 2.0, "fingers": 4, "l": 1.0},
+    "logic": {"nfet": {"w_finger": 0.42, "fingers": 1, "l": 0.15}, "pfet": {"w_finger": 0.84, "fingers": 1, "l": 0.15}}}}
+
+
+def sel_sizes(**first):
+    """The selector's sizes with some stage 1 devices changed, each a {key: value} over the original."""
+    stage1 = {name: {**size, **first.get(name, {})} for name, size in SEL["selector"]["stage1"].items()}
+    return {"selector": {**SEL["selector"], "stage1": stage1}}
+
+
+def pair_centroids(group, bank):
+    slots = group.sections["pi"] if bank == "i" else [slot for slot in group.slots if "_d" in slot.left + slot.right and slot.role in selector.FINGER_NETS]
+    return centroids([slot.role for slot in slots if slot.role in selector.FINGER_NETS], [slot.x for slot in slots if slot.role in selector.FINGER_NETS])
+
+
+# Listed miss: one finger, or an odd number, of a device a side cannot share a centroid with its twin in one row;
+# the odd fingers stand at the centre of the pattern
+ODD_FINGERS = pytest.mark.xfail(strict=True, reason="an odd finger count a side is not common-centroid")
+
+
+@pytest.mark.parametrize("pair, neutraliser", [(2, 2), (4, 2), (4, 4), (2, 0), pytest.param(1, 1, marks=ODD_FINGERS),
+                                               pytest.param(3, 2, marks=ODD_FINGERS), pytest.param(2, 1, marks=ODD_FINGERS)])
+def test_stage1_pairs_are_common_centroid_with_a_dummy_at_each_end(pair, neutraliser):
+    group = selector.Group(sel_sizes(pair={"fingers": pair}, neutraliser={"fingers": neutraliser}))
+    for bank in "id":
+        found = pair_centroids(group, bank)
+        assert len(set(round(value, 6) for value in found.values())) == 1, found
+    roles = [slot.role for slot in group.sections["pi"]]
+    assert roles[roles.index("S") + 1] == "dummy" and roles[-1] == "dummy"
+    assert sum(role in selector.FINGER_NETS for role in roles) == 2 * (pair + neutraliser)
+
+
+def test_q_half_of_a_phase_group_mirrors_the_i_half():
+    group = selector.Group(SEL)
+    slots = sorted(group.slots, key=lambda slot: slot.x)
+    i_pair = [slot for slot in slots if slot.role in selector.FINGER_NETS and "_i" in slot.left + slot.right]
+    q_pair = [slot for slot in slots if slot.role in selector.FINGER_NETS and "_q" in slot.left + slot.right]
+    assert [group.mirror(slot.x) for slot in i_pair] == [slot.x for slot in reversed(q_pair)]
+    assert [slot.role for slot in i_pair] == [slot.role for slot in reversed(q_pair)]
+    assert group.width == pytest.approx(2 * group.axis)
+
+
+def test_outn_drains_stand_outside_the_outp_drains():
+    group = selector.Group(SEL)
+    contacts = list(selector.Row(group.sections["pi"], 0, 1, {}, 0).contacts())
+    outp = [x for net, x in contacts if net == "outp_i"]
+    outn = [x for net, x in contacts if net == "outn_i"]
+    assert not any(min(outp) < x < max(outp) for x in outn)
+
+
+@pytest.mark.parametrize("counts", [{"A": 4, "B": 2}, {"A": 2, "B": 4}, {"A": 2, "NB": 2, "B": 2, "NA": 2}])
+def test_mirrored_pattern_puts_the_largest_device_at_the_ends(counts):
+    roles = selector.mirrored(counts)
+    assert roles == roles[::-1] and {role: roles.count(role) for role in counts} == counts
+    largest = max(counts, key=counts.get)
+    assert roles[0] == largest
+    assert centroids(roles, range(len(roles))) == {role: pytest.approx((len(roles) - 1) / 2) for role in counts}
+
+
+def test_summing_tree_gives_every_pair_the_same_path_to_the_root():
+    leaves = [3.0 + 6.4 * k for k in range(8)]
+    segments, root = selector.tree_levels(leaves)
+    assert root == pytest.approx((leaves[0] + leaves[-1]) / 2)
+    # from each leaf, up each level's segment that ends at the node below to its midpoint
+    for leaf in leaves:
+        node, path = leaf, 0.0
+        for level in range(3):
+            low, high = next((low, high) for other, low, high in segments if other == level and node in (low, high))
+            path, node = path + (high - low) / 2, selector.snap((low + high) / 2)
+        assert node == root and path == pytest.approx(3.5 * 6.4)
+    assert sorted({level for level, _, _ in segments}) == [0, 1, 2]
+
+
+def test_summing_tree_refuses_a_count_that_does_not_halve():
+    with pytest.raises(ValueError, match="balanced binary tree"):
+        selector.tree_levels([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+
+
+@pytest.mark.parametrize("changed", [{}, {"pair": {"fingers": 4}, "neutraliser": {"fingers": 1}},
+                                     {"tail": {"fingers": 2}}, {"switch": {"w_finger": 2.5}}])
+def test_summing_stems_carry_the_same_wire(changed):
+    placement = selector.Selector({"selector": {**SEL["selector"], "stage1": sel_sizes(**changed)["selector"]["stage1"]}})
+    lengths = placement.stem_lengths()
+    assert lengths["p"] == pytest.approx(lengths["n"], abs=0.01)
+    # the two trees of a pair keep apart
+    group = placement.group
+    assert min(group.tree_x["n"]) - max(group.tree_x["p"]) >= 2 * selector.LINE - 1e-9
+
+
+def test_phase_bus_is_in_phase_order_over_the_dummy_pair():
+    group = selector.Group(SEL)
+    assert group.bus_x == sorted(group.bus_x) and len(group.bus_x) == 18
+    assert group.bus_x[0] - group.x_bias_d >= selector.LINE and group.mirror(group.bus_x[-1]) - group.x_bias_d >= selector.LINE
+    assert group.bus_x[-1] - group.bus_x[0] == pytest.approx(17 * selector.LINE)
+
+
+def test_select_lines_fit_over_a_narrow_tail():
+    group = selector.Group(sel_sizes(tail={"fingers": 2}))
+    assert group.select_x[0] - selector.LINE_WIDTH / 2 >= selector.RING_WIDTH
+    assert group.select_x[-1] <= group.sections["ti"][-1].x + group.tail.half_diff
+
+
+@pytest.mark.parametrize("first, message", [({"neutraliser": {"fingers": 3}}, "more neutraliser fingers"),
+                                            ({"tail": {"fingers": 1}}, "cannot stand either side")])
+def test_group_refuses_sizes_it_cannot_draw(first, message):
+    with pytest.raises(ValueError, match=message):
+        selector.Group(sel_sizes(**first))
+
+
+def test_group_accepts_a_neutraliser_as_large_as_the_pair():
+    assert selector.Group(sel_sizes(neutraliser={"fingers": 2})).roles.count("NA") == 2
+
+
+def test_missing_or_garbled_selector_sizes_fail():
+    with pytest.raises(KeyError):
+        selector.Group({"selector": {"stage1": {}}})
+    with pytest.raises(KeyError):
+        selector.Selector({"stage": {}})
+    with pytest.raises(ValueError):
+        selector.Group(sel_sizes(pair={"fingers": 0}, neutraliser={"fingers": 0}))
+
+
+def test_logic_refuses_more_than_one_finger():
+    sizes = {"selector": {**SEL["selector"], "logic": {**SEL["selector"]["logic"], "pfet": {"w_finger": 0.84, "fingers": 2, "l": 0.15}}}}
+    with pytest.raises(ValueError, match="one finger"):
+        selector.Logic(sizes)
+
+
+def test_risers_a_riser_space_apart_pass_and_closer_ones_fail():
+    selector.check_risers({"a": (1.0, 0.0, 5.0), "b": (1.0 + selector.RISER_SPACE, 0.0, 5.0)}, "cell")
+    selector.check_risers({"a": (1.0, 0.0, 5.0), "b": (1.2, 6.0, 9.0)}, "cell")
+    with pytest.raises(ValueError, match="risers a and b stand 0.795 um apart"):
+        selector.check_risers({"a": (1.0, 0.0, 5.0), "b": (1.795, 0.0, 5.0)}, "cell")
+    with pytest.raises(ValueError, match="risers a and b"):
+        selector.check_risers({"b": (1.795, 2.0, 3.0), "a": (1.0, 0.0, 5.0)}, "cell")
+
+
+@pytest.mark.parametrize("shift, fails", [(0.0, False), (-0.01, True)])
+def test_logic_risers_keep_clear_of_the_select_lines(shift, fails):
+    placement = selector.Selector(SEL)
+    pins = [x for gate in placement.logic.gates for x in gate["inputs"] + [gate["output"]]] + [placement.logic.x_bias, placement.logic.x_vdd]
+    # the logic's leftmost riser right at the least distance from the left select lines, or just short of it
+    low = placement.x_array + max(placement.group.select_x) + selector.RISER_SPACE
+    placement.x_logic = low - min(pins) + shift
+    if fails:
+        with pytest.raises(ValueError, match="over the select lines"):
+            placement.check()
+    else:
+        placement.check()
+
+
+def test_a_track_behind_a_gate_contact_is_refused():
+    fet = selector.Fet(0.84, 0.15)
+    row = selector.Row([selector.Slot(fet, 1.0, "g", "d", "s", "A")], 2.0, 1, {"g": 2.5, "d": 1.5, "s": 1.0}, 0.2)
+    cell = selector.Drawing("cell")
+    with pytest.raises(ValueError, match="the g track at 2.5 um is behind a gate contact"):
+        row.draw(cell)
