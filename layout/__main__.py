@@ -56,8 +56,12 @@ def build(sizes_path):
     rings = guard.check(SELECTOR, children=set(selector.CHILDREN))
     print(f"layout: {SELECTOR} {placement.width:.3f} x {placement.height:.3f} um, Magic {seconds:.1f} s, "
           f"{rings} guard rings closed")
+    for net, (wire, path) in placement.tree_lengths().items():
+        print(f"layout: summing tree {net}: {wire:.3f} um, {path:.3f} um from every pair to the root")
     lengths = placement.stem_lengths()
     print(f"layout: summing stems from the tree roots: p {lengths['p']:.3f} um, n {lengths['n']:.3f} um")
+    bus, track = placement.bus_lengths()
+    print(f"layout: phase bus: every line {bus:.3f} um, and {track:.3f} um in its row")
 
 
 def main(argv=None):

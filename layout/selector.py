@@ -887,6 +887,23 @@ class Selector:
     def stem_lengths(self):
         return {net: sum(length(points) for _, points in self.stem(net)) for net in ("p", "n")}
 
+    def tree_lengths(self):
+        """Met4 of each tree, with its jogs between levels, and the path from every leaf to its root."""
+        found = {}
+        for net, (segments, root) in self.trees.items():
+            xs = self.group.tree_x[net]
+            wire = sum(high - low for _, low, high in segments)
+            wire += sum(abs(xs[level + 1] - xs[level]) for level, _, _ in segments if level + 1 < len(xs))
+            path = self.group.pitch * (len(self.leaves[net]) - 1) / 2 + abs(xs[-1] - xs[0])
+            found[net] = (snap(wire), snap(path))
+        return found
+
+    def bus_lengths(self):
+        """Met4 of every phase bus line, and the met2 track it drops to in its row."""
+        group = self.group
+        gates = [slot.x for slot in group.slots if slot.gate in ("inp", "inn")]
+        return snap(self.y_rows[-1] + group.height - RING_WIDTH), snap(max(gates) - min(gates))
+
 
 CHILDREN = ("sel_group", "sel_sign", "sel_logic")
 

@@ -520,6 +520,21 @@ def test_summing_tree_gives_every_pair_the_same_path_to_the_root():
     assert sorted({level for level, _, _ in segments}) == [0, 1, 2]
 
 
+def test_tree_and_bus_lengths_follow_the_row_pitch():
+    placement = selector.Selector(SEL)
+    pitch, line = placement.group.pitch, selector.LINE
+    for wire, path in placement.tree_lengths().values():
+        # levels of one, two and four pitches, joined by six jogs of a line pitch
+        assert wire == pytest.approx(12 * pitch + 6 * line, abs=0.005)
+        assert path == pytest.approx(3.5 * pitch + 2 * line, abs=0.005)
+    # every bus line from the bottom edge to the top row, and a row's track from the I pair's first gate to
+    # the Q pair's last
+    bus, track = placement.bus_lengths()
+    assert bus == pytest.approx(placement.y_rows[-1] + pitch)
+    first = min(slot.x for slot in placement.group.sections["pi"] if slot.role in selector.FINGER_NETS)
+    assert track == pytest.approx(placement.group.mirror(first) - first)
+
+
 def test_summing_tree_refuses_a_count_that_does_not_halve():
     with pytest.raises(ValueError, match="balanced binary tree"):
         selector.tree_levels([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
