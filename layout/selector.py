@@ -778,6 +778,9 @@ class Mirrored:
     def stack(self, x, y, low, high):
         self.cell.stack(self.x(x), y, low, high)
 
+    def label(self, name, layer, x1, y1, x2, y2, **options):
+        self.cell.label(name, layer, self.x(x1), y1, self.x(x2), y2, **options)
+
 
 def via3_on_lines(cell, x, y):
     """A via3 between a vertical metal3 line and a metal4 line, with pads no wider than its tile needs;
@@ -1081,10 +1084,8 @@ def draw_selector(sizes, name="phase_sel"):
     for bank, side in zip("iq", sides):
         for net, level in (("p", sign.u[0]), ("n", sign.u[2])):
             y = selector.y_sign + level
-            side.wire("m2", [(selector.x_sign, y), (RING_WIDTH + MARGIN / 2, y)], BUS)
-            x1, x2 = sorted((side.x(RING_WIDTH + MARGIN / 2) if side is not cell else RING_WIDTH + MARGIN / 2,
-                             side.x(RING_WIDTH + MARGIN / 2 + 0.5) if side is not cell else RING_WIDTH + MARGIN / 2 + 0.5))
-            cell.label(f"lo_{bank}{net}", "m2", x1, y - BUS / 2, x2, y + BUS / 2, index=index)
+            side.wire("m2", [(selector.x_sign, y), (left, y)], BUS)
+            side.label(f"lo_{bank}{net}", "m2", left, y - BUS / 2, left + 0.5, y + BUS / 2, index=index)
             index += 1
     y = selector.band["vdd"]
     cell.label("vdd", "m4", selector.axis - 0.25, y - 0.15, selector.axis + 0.25, y + 0.15, use="power", index=index)
