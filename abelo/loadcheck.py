@@ -17,6 +17,7 @@ STATES = tuple(range(CODES)) + (None,)      # None: every select low
 OUTPUTS = ("lo_ip", "lo_in", "lo_qp", "lo_qn")
 QUADRATURE = 12                             # ring index of Q less that of I, mod 16: Q leads by 90 degrees
 FREQ_HZ = 500e6
+DRIVE_V = 0.5                               # AC amplitude on each output of the driven stage
 BELOW_VDD = 0.2                             # ring output common mode under vdd
 IBIAS_A = 25e-6
 BANKS = {"i": "I pair", "q": "Q pair", "d": "dummy pair"}
@@ -87,9 +88,11 @@ def cell_ports(text, cell=CELL):
 # DECK
 # One copy of the cell, whose select lines follow vdd through gains of 0 or 1 that the control
 # section sets state by state. Seventeen copies in one circuit took ngspice 5 minutes at tt, 4 of
-# them for a deck with a single AC run, where one copy takes under 2 s for all 16 runs. Each run's
-# plot is destroyed once printed, because with every plot kept ngspice slowed to 1.9 s a state by
-# the last one.
+# them for a deck with a single AC run. Each run's plot is destroyed once printed, because with
+# every plot kept ngspice slowed to 1.9 s a state by the last one.
+# The two outputs of a stage are driven together in anti-phase, as the ring drives them, so the
+# conducting pair's common source is an AC ground and its whole gate capacitance is seen. Driven
+# one output at a time, that source follows the gate and only about half of it shows.
 
 def vector(state, name):
     return f"c_{tag(state)}_{name}"
@@ -107,7 +110,8 @@ def deck(header, netlist, cell=CELL, freq=FREQ_HZ):
         "vdd vdd 0 {vdd}",
         f"iibias vdd ibias {IBIAS_A:g}",
     ]
-    lines += [f"v{name} {name} 0 dc {{vdd-{BELOW_VDD:g}}} ac 0" for name in INPUTS]
+    lines += [f"vp{phase} p{phase} 0 dc {{vdd-{BELOW_VDD:g}}} ac 0" for phase in range(PHASES)]
+    lines += [f"vn{phase} n{phase} 0 dc {{vdd-{BELOW_VDD:g}}} ac 0 180" for phase in range(PHASES)]
     lines += [f"e{name} {name} 0 vdd 0 0" for name in selects(None)]
     lines += [f"c{name} {name} 0 {{cload}}" for name in OUTPUTS]
 
@@ -115,15 +119,14 @@ def deck(header, netlist, cell=CELL, freq=FREQ_HZ):
     for state in STATES:
         lines += ["", f"* {label(state).upper()}"]
         lines += [f"alter e{name} gain={int(high)}" for name, high in selects(state).items()]
-        for name in INPUTS:
-            lines += [
-                f"alter v{name} ac=1",
-                f"ac lin 1 {freq:g} {freq:g}",
-                f"let {vector(state, name)} = -imag(i(v{name})) / (2 * pi * {freq:g}) * 1e15",
-                f"print {vector(state, name)}",
-                f"alter v{name} ac=0",
-                "destroy all",
-            ]
+        for phase in range(PHASES):
+            stage = (f"p{phase}", f"n{phase}")
+            lines += [f"alter v{name} acmag={DRIVE_V:g}" for name in stage]
+            lines += [f"ac lin 1 {freq:g} {freq:g}"]
+            lines += [f"let {vector(state, name)} = -imag(i(v{name}) / v({name})) / (2 * pi * {freq:g}) * 1e15" for name in stage]
+            lines += [f"print {vector(state, name)}" for name in stage]
+            lines += [f"alter v{name} acmag=0" for name in stage]
+            lines += ["destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -12,10 +12,11 @@ HEADER = CASES / "load_header.spice"
 
 
 def expected(name, state):
-    """Capacitance of one input of load_cell in fF: 5 fF to vss, 2 fF from p3 to n3, and the capacitors
-    that the selects switch in (0.25 fF on p3 by sel_i3, 0.4 fF on n5 by sel_q5, 0.1 fF on n0 by sign_i
-    and 0.1 fF on p6 by sign_q)."""
-    value = 5.0 + (2.0 if name in ("p3", "n3") else 0.0)
+    """Capacitance of one input of load_cell in fF, with its stage driven in anti-phase: 5 fF to vss,
+    twice the 2 fF from p3 to n3, the 1 fF from p1 to n2 of another stage, and the capacitors that the
+    selects switch in (0.25 fF on p3 by sel_i3, 0.4 fF on n5 by sel_q5, 0.1 fF on n0 by sign_i and
+    0.1 fF on p6 by sign_q)."""
+    value = 5.0 + {"p3": 4.0, "n3": 4.0, "p1": 1.0, "n2": 1.0}.get(name, 0.0)
     if state is None:
         return value
     quadrature = (state + 12) % 16
@@ -74,6 +75,23 @@ def test_capacitors_read_as_the_hand_calculation(measured):
     for name in INPUTS:
         for state in STATES:
             assert measured[name][state] == pytest.approx(expected(name, state), abs=1e-6), (name, state)
+
+
+def test_capacitor_across_a_stage_reads_twice_its_value(measured):
+    assert measured["p3"][None] - measured["p4"][None] == pytest.approx(4.0, abs=1e-6)
+    assert measured["n3"][None] - measured["n4"][None] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_capacitor_between_stages_reads_its_value(measured):
+    assert measured["p1"][None] == pytest.approx(6.0, abs=1e-6)
+    assert measured["n2"][None] == pytest.approx(6.0, abs=1e-6)
+
+
+def test_stage_outputs_are_driven_in_anti_phase():
+    text = loadcheck.deck(HEADER, CELL)
+    assert "vp3 p3 0 dc {vdd-0.2} ac 0\n" in text and "vn3 n3 0 dc {vdd-0.2} ac 0 180\n" in text
+    assert "alter vp3 acmag=0.5\nalter vn3 acmag=0.5\nac lin 1 5e+08 5e+08\n" in text
+    assert text.count("ac lin") == 8 * 17
 
 
 def test_spreads_and_worst_input_of_the_capacitors(measured):

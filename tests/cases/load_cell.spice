@@ -19,6 +19,7 @@ cn5 n5 vss 5f
 cn6 n6 vss 5f
 cn7 n7 vss 5f
 cpair3 p3 n3 2f
+cacross p1 n2 1f
 
 * SWITCHED
 * Each select line sets the conductance of a behavioural resistor in series with its capacitor, which
