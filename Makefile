@@ -7,6 +7,7 @@ HDL := .venv-hdl21
 SIZES := build/sizes/lo_core.json
 TABLES := build/tables/.done
 WIRING := runs/ring_vco.wiring.json
+SELECTOR_WIRING := runs/phase_sel.wiring.json
 CELLS := cml_stage trim_bank ring_vco lo_bias phase_sel
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ring_bench.spice build/netlist/bias_bench.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -39,12 +40,13 @@ $(TABLES): $(VENV)/.done abelo/gmid.py abelo/ngspice.py
 
 sizes: $(SIZES)
 
-$(SIZES): $(VENV)/.done $(TABLES) $(wildcard abelo/*.py) $(WIRING) signoff/lo_core.limits.toml
+$(SIZES): $(VENV)/.done $(TABLES) $(wildcard abelo/*.py) $(WIRING) $(SELECTOR_WIRING) signoff/lo_core.limits.toml
 	$(VENV)/bin/abelo size --freq $(FREQ) --out $@
 
-# the extracted wiring that the ring model reads, taken from the last signoff run: make wiring RUN="..."
+# the extracted wiring that the ring and selector models read, taken from the last signoff run: make wiring RUN="..."
 wiring:
 	$(VENV)/bin/abelo wiring record --run "$(RUN)" --out $(WIRING)
+	$(VENV)/bin/abelo wiring record --cell phase_sel --run "$(RUN)" --out $(SELECTOR_WIRING)
 
 # the stage model against ngspice on a three-stage chain, three targets at tt, ss and ff
 accuracy: $(VENV)/.done $(HDL)/.done $(TABLES)
@@ -68,6 +70,7 @@ $(LAYOUTS) &: $(SIZES) $(wildcard layout/*.py)
 signoff: $(NETLISTS) $(LAYOUTS)
 	signoff run signoff/lo_core.toml
 	$(VENV)/bin/abelo wiring check
+	$(VENV)/bin/abelo wiring check --cell phase_sel
 
 # RING BENCH LENGTHS
 # The ring deck at its slowest and fastest points against runs at half its largest step and runs

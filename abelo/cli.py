@@ -13,6 +13,7 @@ from .ngspice import SimulationError
 TABLES = "build/tables"
 REPORT = "build/signoff/lo_core/report.json"
 EXTRACTED = "build/signoff/lo_core/netlists/ring_vco.spice"
+SELECTOR_EXTRACTED = "build/signoff/lo_core/netlists/phase_sel.spice"
 
 
 def write_json(path, data):
@@ -47,7 +48,8 @@ def size_stage(args):
 
 def size_block(args):
     start = time.monotonic()
-    sizes = design.size(gmid.Tables(args.tables), args.freq, args.wiring, jobs=args.jobs or len(os.sched_getaffinity(0)), vref=args.vref)
+    sizes = design.size(gmid.Tables(args.tables), args.freq, args.wiring, jobs=args.jobs or len(os.sched_getaffinity(0)), vref=args.vref,
+                        selector_wiring=args.selector_wiring)
     write_json(args.out, sizes)
     predicted = sizes["predicted"]
     trim = predicted["trim"]
@@ -83,14 +85,23 @@ def size_block(args):
 
 
 def wiring_record(args):
-    data = wiring.record(args.report, args.netlist, args.made_by, args.out)
-    print(f"abelo: wrote {args.out}: {data['cell']}.wiring_fF {data['wiring_fF']:.2f}, "
+    if args.cell == wiring.SELECTOR:
+        netlist, out = args.netlist or SELECTOR_EXTRACTED, args.out or design.SELECTOR_WIRING
+        data = wiring.record_selector(args.report, netlist, args.made_by, out)
+        print(f"abelo: wrote {out}: {data['cell']}.wiring_fF {data['wiring_fF']:.2f}, summing nodes "
+              f"{min(data['summing_fF'].values()):.2f} to {max(data['summing_fF'].values()):.2f} fF, outputs "
+              f"{min(data['output_fF'].values()):.2f} to {max(data['output_fF'].values()):.2f} fF")
+        return
+    netlist, out = args.netlist or EXTRACTED, args.out or design.WIRING
+    data = wiring.record(args.report, netlist, args.made_by, out)
+    print(f"abelo: wrote {out}: {data['cell']}.wiring_fF {data['wiring_fF']:.2f}, "
           f"ring nodes {min(data['node_fF'].values()):.2f} to {max(data['node_fF'].values()):.2f} fF")
 
 
 def wiring_check(args):
-    before, now, change = wiring.compare(args.committed, args.report)
-    print(f"abelo: {wiring.CELL}.wiring_fF {now:.2f} fF against {before:.2f} fF committed ({100 * change:+.1f} percent, "
+    committed = args.committed or (design.SELECTOR_WIRING if args.cell == wiring.SELECTOR else design.WIRING)
+    before, now, change = wiring.compare(committed, args.report, cell=args.cell)
+    print(f"abelo: {args.cell}.wiring_fF {now:.2f} fF against {before:.2f} fF committed ({100 * change:+.1f} percent, "
           f"within {100 * wiring.TOLERANCE:.0f})")
 
 
@@ -116,21 +127,24 @@ def main(argv=None):
     sizing.add_argument("--load", type=float, help="one stage: load on each output in F")
     sizing.add_argument("--gmid", type=float, default=stage.Target.pair_gmid, help="one stage: gm/ID of the pair")
     sizing.add_argument("--wiring", default=design.WIRING, help="committed extracted wiring of ring_vco")
+    sizing.add_argument("--selector-wiring", default=design.SELECTOR_WIRING, help="committed extracted wiring of phase_sel")
     sizing.add_argument("--vref", type=float, default=bias.VREF_V, help="lo_bias reference voltage in V")
     sizing.add_argument("--jobs", type=int, default=None, help="processes for the ring model (default: the cores this process may use)")
     sizing.add_argument("--out", default=None)
 
-    extracted = commands.add_parser("wiring", help="record the extracted wiring of ring_vco, or check a run against it")
+    extracted = commands.add_parser("wiring", help="record the extracted wiring of ring_vco or phase_sel, or check a run against it")
     steps = extracted.add_subparsers(dest="step", required=True)
     keep = steps.add_parser("record", help="write the committed wiring file from a signoff run")
+    keep.add_argument("--cell", choices=(wiring.CELL, wiring.SELECTOR), default=wiring.CELL)
     keep.add_argument("--report", default=REPORT)
-    keep.add_argument("--netlist", default=EXTRACTED)
+    keep.add_argument("--netlist", default=None)
     keep.add_argument("--run", dest="made_by", required=True, help="the run that made the figures, as the file will name it")
-    keep.add_argument("--out", default=design.WIRING)
+    keep.add_argument("--out", default=None)
     keep.set_defaults(run_step=wiring_record)
     check = steps.add_parser("check", help="fail when a signoff run's wiring differs from the committed one by more than 10 percent")
+    check.add_argument("--cell", choices=(wiring.CELL, wiring.SELECTOR), default=wiring.CELL)
     check.add_argument("--report", default=REPORT)
-    check.add_argument("--committed", default=design.WIRING)
+    check.add_argument("--committed", default=None)
     check.set_defaults(run_step=wiring_check)
     args = parser.parse_args(argv)
     if args.command == "wiring":

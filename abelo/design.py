@@ -14,6 +14,7 @@ SELECTOR_ROUNDS = 4
 # The phase bus of lo_core on every ring node, a stand-in until lo_core is extracted
 BUS_F = 15e-15
 WIRING = "runs/ring_vco.wiring.json"
+SELECTOR_WIRING = "runs/phase_sel.wiring.json"
 
 
 def ring_mirror(target):
@@ -41,12 +42,18 @@ def currents_at_tt(sizes, bias_found, chosen, currents):
     return parts | {"total_a": sum(parts.values())}
 
 
-def size_selector(tables, drawn, floor, corners, freq_hz):
+def selector_wire(path):
+    """The heaviest summing node and output of the committed extracted phase_sel."""
+    committed = wiring.load_selector(path)
+    return selector.Wire(max(committed["summing_fF"].values()) * 1e-15, max(committed["output_fF"].values()) * 1e-15), committed
+
+
+def size_selector(tables, drawn, floor, corners, freq_hz, wire):
     """The selector sized on the ring's drive and lo_bias's ibias_sel at every corner."""
     drives = {corner.name: selector.ring_drive(tables, drawn, floor, corner, freq_hz) for corner in corners}
     currents = {corner.name: bias.at_point(tables.get(bias.NFET, corner.process, corner.temp), tables.get(bias.PFET, corner.process, corner.temp),
                                            drawn.bias, corner.res, corner.vdd, point=str(corner))["selector_a"] for corner in corners}
-    return selector.size(tables, drives, currents, corners, drawn.bias["selector_mirror"]), currents
+    return selector.size(tables, drives, currents, corners, drawn.bias["selector_mirror"], wire), currents
 
 
 def selector_width(table):
@@ -70,7 +77,7 @@ def worst_figures(found, bounds):
             "least_gain": picked["gain"].gain, "gain_at": str(picked["gain"].point)}
 
 
-def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1, vref=bias.VREF_V):
+def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1, vref=bias.VREF_V, selector_wiring=SELECTOR_WIRING):
     if freq_hz is None or not math.isfinite(freq_hz) or freq_hz <= 0:
         raise SizingError(f"frequency {freq_hz} Hz must be positive")
     table = tables.get(stage.DEVICE, *stage.SIZING_POINT)
@@ -83,12 +90,13 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1, vref=b
                        tuple(part * 1e-15 for part in fringe), tuple(part * 1e-15 for part in bottom))
 
     # RING AND SELECTOR, in turn until the selector's stage 1 input on the ring stops moving
+    wire, committed_selector = selector_wire(selector_wiring)
     points_of_rows, _ = ring.spec(limits)
     corners = selector.corners(limits)
     for _ in range(SELECTOR_ROUNDS):
         found = ring.size(tables, SWING_V, floor, bias_for(tables, vref), limits, freq_hz, jobs=jobs)
         drawn, sizes = found["drawn"], found["sizes"]
-        chosen, currents = size_selector(tables, drawn, floor, corners, freq_hz)
+        chosen, currents = size_selector(tables, drawn, floor, corners, freq_hz, wire)
         first = chosen["sizes"]["stage1"]
         moved = dataclasses.replace(floor, selector_w=first["pair"]["w_finger"] * first["pair"]["fingers"], selector_gmid=first["gmid"],
                                     neutral_w=first["neutraliser"]["w_finger"] * first["neutraliser"]["fingers"])
@@ -120,6 +128,8 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1, vref=b
                    "pair_gmid": sizes.target.pair_gmid, "tail_gmid": sizes.target.tail_gmid},
         "wiring": {"file": wiring_path, "run": committed["run"], "wiring_fF": committed["wiring_fF"],
                    "node": heaviest, "node_fF": nodes[heaviest], "fringe_fF": fringe, "bottom_fF": bottom},
+        "selector_wiring": {"file": selector_wiring, "run": committed_selector["run"], "wiring_fF": committed_selector["wiring_fF"],
+                            "summing_fF": wire.summing_f * 1e15, "output_fF": wire.output_f * 1e15},
         "predicted": {
             **{name: value for name, value in predicted.items() if name != "node_parts_f"},
             "node_parts_f": predicted["node_parts_f"],

@@ -6,8 +6,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import ngspice
+from . import ngspice, selector
 from .bias_bench import logical_lines
+from .kit import SizingError
 
 CELL = "phase_sel"
 PHASES = 8
@@ -15,7 +16,6 @@ CODES = 16
 INPUTS = tuple(f"p{k}" for k in range(PHASES)) + tuple(f"n{k}" for k in range(PHASES))
 STATES = tuple(range(CODES)) + (None,)      # None: every select low
 OUTPUTS = ("lo_ip", "lo_in", "lo_qp", "lo_qn")
-QUADRATURE = 12                             # ring index of Q less that of I, mod 16: Q leads by 90 degrees
 FREQ_HZ = 500e6
 DRIVE_V = 0.5                               # AC amplitude on each output of the driven stage
 BELOW_VDD = 0.2                             # ring output common mode under vdd
@@ -42,17 +42,17 @@ def label(state):
 
 
 def selects(state):
-    """Levels of sel_i0..7, sel_q0..7, sign_i and sign_q, as {port: high}."""
+    """Levels of sel_i0..7, sel_q0..7, sign_i and sign_q, as {port: high}, from the code table."""
     levels = {f"sel_{bank}{k}": False for bank in "iq" for k in range(PHASES)} | {"sign_i": False, "sign_q": False}
     if state is None:
         return levels
-    if not 0 <= state < CODES:
-        raise LoadError(f"code {state} is outside 0 to {CODES - 1}")
-    quadrature = (state + QUADRATURE) % CODES
-    levels[f"sel_i{state % PHASES}"] = True
-    levels[f"sel_q{quadrature % PHASES}"] = True
-    levels["sign_i"] = state >= PHASES
-    levels["sign_q"] = quadrature >= PHASES
+    try:
+        word = selector.select_word(state)
+    except SizingError as error:
+        raise LoadError(str(error)) from None
+    for bank in "iq":
+        levels.update({f"sel_{bank}{k}": bool(level) for k, level in enumerate(word[f"sel_{bank}"])})
+        levels[f"sign_{bank}"] = bool(word[f"sign_{bank}"])
     return levels
 
 

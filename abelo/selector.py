@@ -34,10 +34,6 @@ MIN_WIDTH_UM = 0.42
 MIRROR_GMID = 8.0
 LOGIC = {"nfet": {"w_finger": 0.42, "fingers": 1, "l": 0.15}, "pfet": {"w_finger": 0.84, "fingers": 1, "l": 0.15}}
 
-# Wiring on each summing node (the balanced tree of eight pairs and the run to the sign pairs) and on
-# each output, estimates until phase_sel is extracted
-TREE_F = 4e-15
-OUTPUT_WIRE_F = 2e-15
 
 # SEARCH
 STAGE1_UNITS = range(2, 17)
@@ -338,9 +334,17 @@ def stage_currents(sizes, ibias_a):
     return sizes["stage1"]["tail"]["fingers"] * unit, sizes["stage2"]["tail"]["fingers"] * unit
 
 
-def evaluate(tables, sizes, corner, drive, ibias_a, shares=None):
+@dataclass(frozen=True)
+class Wire:
+    """Extracted wiring on a summing node and on an output, as their differential signal sees it."""
+    summing_f: float = 0.0
+    output_f: float = 0.0
+
+
+def evaluate(tables, sizes, corner, drive, ibias_a, wire=Wire()):
     """The chain at one corner: the selected stage 1 pair steered by the ring, its summing node,
-    stage 2 steered by that node, and the output with cload, each in its periodic steady state."""
+    stage 2 steered by that node, and the output with cload, each in its periodic steady state.
+    Without wire the nodes carry the devices alone, as the schematic does."""
     first, second = sizes["stage1"], sizes["stage2"]
     table = tables.get(DEVICE, corner.process, corner.temp)
     vdd = corner.vdd
@@ -363,17 +367,17 @@ def evaluate(tables, sizes, corner, drive, ibias_a, shares=None):
     node1 = (PHASES * width1 * (on1["cdd"] + (PHASES - 1) * off1["cdd"]) / PHASES
              + PHASES * neutral * blocked["cgs"] + PHASES * neutral * (off1["cdd"] - off1["cgd"])
              + width2 * (on2["cgg"] + off2["cgg"])
-             + kit.xhigh_po_end_capacitance(first["load"]["w"], first["load"]["l"]) + TREE_F)
+             + kit.xhigh_po_end_capacitance(first["load"]["w"], first["load"]["l"]) + wire.summing_f)
     node2 = (corner.cload + width2 * (on2["cdd"] + off2["cdd"])
-             + kit.xhigh_po_end_capacitance(second["load"]["w"], second["load"]["l"]) + OUTPUT_WIRE_F)
+             + kit.xhigh_po_end_capacitance(second["load"]["w"], second["load"]["l"]) + wire.output_f)
     tau1, tau2 = r1 * node1, r2 * node2
 
     # CHAIN over one period
     ring = drive.amplitude_v * drive.shape
-    inputs1, share1 = shares[0] if shares else steering(table, width1, current1, drive.common_v, summing_v)
+    inputs1, share1 = steering(table, width1, current1, drive.common_v, summing_v)
     drive1 = current1 * r1 * np.interp(ring, inputs1, share1)
     out1 = settle(drive1, tau1, period)
-    inputs2, share2 = shares[1] if shares else steering(table, width2, current2, summing_v, output_v)
+    inputs2, share2 = steering(table, width2, current2, summing_v, output_v)
     drive2 = current2 * r2 * np.interp(out1, inputs2, share2)
     out2 = settle(drive2, tau2, period)
 
@@ -532,12 +536,11 @@ def neutralise(tables, sizes, points, drives, currents):
     return sizes
 
 
-def judge(tables, sizes, points, drives, currents):
-    found = [evaluate(tables, sizes, corner, drives[corner.name], currents[corner.name]) for corner in points]
-    return found
+def judge(tables, sizes, points, drives, currents, wire):
+    return [evaluate(tables, sizes, corner, drives[corner.name], currents[corner.name], wire) for corner in points]
 
 
-def try_candidate(tables, candidate, mirror, points, drives, currents, window=WINDOW_V):
+def try_candidate(tables, candidate, mirror, points, drives, currents, wire=Wire(), window=WINDOW_V):
     """Sizes and figures of a candidate with its stage 2 load set to centre the window, or the reason it fails."""
     least_ring = min(drive.amplitude_v for drive in drives.values())
     gmid1 = rounded_gmid(gmid_for(least_ring))
@@ -546,7 +549,7 @@ def try_candidate(tables, candidate, mirror, points, drives, currents, window=WI
     try:
         for _ in range(2):
             sizes = neutralise(tables, sizes_for(tables, candidate, mirror, gmid1, gmid2, swing2, points), points, drives, currents)
-            found = judge(tables, sizes, points, drives, currents)
+            found = judge(tables, sizes, points, drives, currents, wire)
             amps = [item.stage2_amp_v for item in found]
             # centring the window can't mend a spread wider than the window, and the load barely moves it
             if max(amps) / min(amps) > SPREAD_REJECT * window[1] / window[0]:
@@ -556,7 +559,7 @@ def try_candidate(tables, candidate, mirror, points, drives, currents, window=WI
             swing2 *= centre / math.sqrt(min(amps) * max(amps))
             gmid2 = rounded_gmid(gmid_for(min(item.stage1_amp_v for item in found)))
         sizes = neutralise(tables, sizes_for(tables, candidate, mirror, gmid1, gmid2, swing2, points), points, drives, currents)
-        found = judge(tables, sizes, points, drives, currents)
+        found = judge(tables, sizes, points, drives, currents, wire)
     except (SizingError, ValueError) as error:
         return None, None, str(error)
     miss = window_miss(found, window)
@@ -570,7 +573,7 @@ def try_candidate(tables, candidate, mirror, points, drives, currents, window=WI
     return sizes, found, None
 
 
-def size(tables, drives, currents, points, mirror, window=WINDOW_V, most_a=None):
+def size(tables, drives, currents, points, mirror, wire=Wire(), window=WINDOW_V, most_a=None):
     """Sizes of least selector current at tt that hold the amplitude window, the pull and the headroom
     at every corner. drives and currents hold the ring's drive and ibias_sel at each corner, by name,
     and mirror is the mirror input that lo_bias was sized for. With most_a, a selector that needs more
@@ -585,7 +588,7 @@ def size(tables, drives, currents, points, mirror, window=WINDOW_V, most_a=None)
         if most_a is not None and candidate.current_a > most_a:
             break
         tried += 1
-        sizes, found, reason = try_candidate(tables, candidate, mirror, points, drives, currents, window)
+        sizes, found, reason = try_candidate(tables, candidate, mirror, points, drives, currents, wire, window)
         if reason is None:
             return {"sizes": sizes, "figures": found, "candidate": candidate, "tried": tried}
         if found is not None:

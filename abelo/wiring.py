@@ -1,4 +1,4 @@
-"""Extracted wiring of ring_vco: read from signoff's report and extracted netlist, committed with its run, and compared with a new run."""
+"""Extracted wiring of ring_vco and phase_sel: read from signoff's report and extracted netlists, committed with its run, and compared with a new run."""
 
 import json
 import math
@@ -9,6 +9,8 @@ from . import files
 from .kit import SizingError
 
 CELL = "ring_vco"
+SELECTOR = "phase_sel"
+SELECTOR_PAIRS = {"summing": (("si_p", "si_n"), ("sq_p", "sq_n")), "output": (("lo_ip", "lo_in"), ("lo_qp", "lo_qn"))}
 TOLERANCE = 0.10
 NODES = tuple(f"{side}{k}" for side in "pn" for k in range(8))
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
@@ -93,6 +95,71 @@ def record(report, netlist, run, out):
     return data
 
 
+def differential_wiring(netlist, pairs):
+    """The extracted capacitance of each net of a differential pair, in fF, as the pair's differential
+    signal sees it: its capacitors to every other net, and the one to its partner twice, because the
+    partner moves the other way."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise WiringError(f"{path} is missing: no extracted netlist")
+    partner = {net: other for pair in pairs for net, other in (pair, pair[::-1])}
+    found = dict.fromkeys(partner, 0.0)
+    lines = 0
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line[:1] in ("C", "c"):
+            continue
+        match = CAPACITOR.match(line)
+        if not match:
+            raise WiringError(f"{path}:{number}: unreadable capacitor line {line!r}")
+        try:
+            value = float(match[3]) * 1e15
+        except ValueError:
+            raise WiringError(f"{path}:{number}: capacitance {match[3]!r} is not a number") from None
+        lines += 1
+        for net, other in ((match[1], match[2]), (match[2], match[1])):
+            if net in found:
+                found[net] += 2 * value if partner[net] == other else value
+    if not lines:
+        raise WiringError(f"{path}: no extracted capacitors")
+    empty = [net for net, value in found.items() if value <= 0]
+    if empty:
+        raise WiringError(f"{path}: no wiring on {', '.join(empty)}")
+    return found
+
+
+def record_selector(report, netlist, run, out):
+    """Write the committed wiring file of phase_sel from one signoff run."""
+    if not str(run).strip():
+        raise WiringError("the wiring file must name the run that measured it")
+    data = {
+        "generator": "abelo wiring record --cell phase_sel, from signoff's report.json and extracted netlist",
+        "cell": SELECTOR,
+        "run": run,
+        "wiring_fF": round(report_figure(report, SELECTOR), 3),
+    }
+    for kind, pairs in SELECTOR_PAIRS.items():
+        data[f"{kind}_fF"] = {net: round(value, 3) for net, value in differential_wiring(netlist, pairs).items()}
+    files.write_text(out, json.dumps(data, indent=2) + "\n")
+    return data
+
+
+def load_selector(path):
+    """The committed wiring of phase_sel: the run, the cell's total and each summing and output net's
+    differential capacitance, in fF."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        found = {"run": str(data["run"]), "wiring_fF": float(data["wiring_fF"])}
+        for kind, pairs in SELECTOR_PAIRS.items():
+            found[f"{kind}_fF"] = {net: float(data[f"{kind}_fF"][net]) for pair in pairs for net in pair}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise WiringError(f"{path}: no committed wiring to read ({error})") from None
+    values = [found["wiring_fF"]] + [value for kind in SELECTOR_PAIRS for value in found[f"{kind}_fF"].values()]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise WiringError(f"{path}: a wiring figure is not a positive number")
+    return found
+
+
 def load(path):
     """The committed wiring: the run, the cell's total and each ring node's share, in fF."""
     path = Path(path)
@@ -111,12 +178,12 @@ def load(path):
     return {"run": run, "wiring_fF": total, "node_fF": nodes, "fringe_fF": fringes, "bottom_fF": bottoms}
 
 
-def compare(committed, report, tolerance=TOLERANCE):
+def compare(committed, report, tolerance=TOLERANCE, cell=CELL):
     """The committed total against the one just extracted; a difference past the tolerance fails."""
-    before = load(committed)["wiring_fF"]
-    now = report_figure(report)
+    before = (load_selector if cell == SELECTOR else load)(committed)["wiring_fF"]
+    now = report_figure(report, cell)
     change = now / before - 1
     if abs(change) > tolerance:
-        raise WiringError(f"{CELL}.wiring_fF is {now:.2f} fF against {before:.2f} fF committed in {committed} "
+        raise WiringError(f"{cell}.wiring_fF is {now:.2f} fF against {before:.2f} fF committed in {committed} "
                           f"({100 * change:+.1f} percent, past {100 * tolerance:.0f}): record the new run and size again")
     return before, now, change

@@ -65,7 +65,7 @@ def test_one_pair_of_three_conducts_on_every_phase():
 
 
 def test_code_out_of_range_fails():
-    with pytest.raises(LoadError, match="outside"):
+    with pytest.raises(LoadError, match="not one of 0 to 15"):
         loadcheck.selects(16)
 
 
