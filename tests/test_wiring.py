@@ -97,3 +97,44 @@ def test_record_without_a_run_fails(tmp_path):
     with pytest.raises(wiring.WiringError, match="must name the run"):
         wiring.record(report(tmp_path, 228.154), CASES / "ring_vco.spice", " ", tmp_path / "wiring.json")
     assert not (tmp_path / "wiring.json").exists()
+
+
+# PHASE_SEL
+
+def test_differential_wiring_counts_the_partner_twice():
+    found = wiring.differential_wiring(CASES / "phase_sel.spice", wiring.SELECTOR_PAIRS["summing"])
+    # si_p: 3.0 to vss, 0.1 to lo_ip and twice the 1.5 to si_n; si_n: 4.0 + 0.5 + 2 x 1.5
+    assert found["si_p"] == pytest.approx(3.0 + 0.1 + 2 * 1.5)
+    assert found["si_n"] == pytest.approx(4.0 + 0.5 + 2 * 1.5)
+    assert found["sq_p"] == pytest.approx(3.5 + 2 * 1.0) and found["sq_n"] == pytest.approx(3.5 + 2 * 1.0)
+
+
+def test_selector_record_and_check(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"figures": {"phase_sel.wiring_fF": 50.0}}))
+    out = tmp_path / "phase_sel.wiring.json"
+    data = wiring.record_selector(path, CASES / "phase_sel.spice", "a named run", out)
+    assert data["output_fF"]["lo_in"] == pytest.approx(2.0 + 2 * 0.25)
+    assert wiring.load_selector(out)["summing_fF"]["si_n"] == pytest.approx(7.5)
+    path.write_text(json.dumps({"figures": {"phase_sel.wiring_fF": 55.1}}))
+    with pytest.raises(wiring.WiringError, match="phase_sel.wiring_fF is 55.10 fF"):
+        wiring.compare(out, path, cell=wiring.SELECTOR)
+    path.write_text(json.dumps({"figures": {"phase_sel.wiring_fF": 54.9}}))
+    assert wiring.compare(out, path, cell=wiring.SELECTOR)[1] == pytest.approx(54.9)
+
+
+def test_selector_wiring_without_a_net_or_with_a_garbled_line_fails(tmp_path):
+    text = (CASES / "phase_sel.spice").read_text()
+    missing = tmp_path / "missing.spice"
+    missing.write_text("\n".join(line for line in text.split("\n") if "sq_" not in line))
+    with pytest.raises(wiring.WiringError, match="no wiring on sq_p, sq_n"):
+        wiring.differential_wiring(missing, wiring.SELECTOR_PAIRS["summing"])
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(text.replace("C4 sq_p vss 3.5e-15", "C4 sq_p vss 3.5x"))
+    with pytest.raises(wiring.WiringError, match="not a number"):
+        wiring.differential_wiring(garbled, wiring.SELECTOR_PAIRS["summing"])
+    with pytest.raises(wiring.WiringError, match="missing"):
+        wiring.differential_wiring(tmp_path / "none.spice", wiring.SELECTOR_PAIRS["summing"])
+    (tmp_path / "bad.json").write_text(json.dumps({"run": "x", "wiring_fF": 10.0, "summing_fF": {}}))
+    with pytest.raises(wiring.WiringError):
+        wiring.load_selector(tmp_path / "bad.json")
