@@ -30,11 +30,13 @@ let stop15 = settle15 + window15 + maxstep15 / 3
 * on one at ss_lo, -40 C and 1.98 V in the half_length_load copy, second roots of the behavioural body
 * of res_xhigh_po on which the ring never starts. Source stepping found the balanced point there, but
 * it found such a root in one mismatch sample where Newton had not. So each run's point is taken by
-* Newton first and by source stepping when it lies outside the rails.
+* Newton first and by source stepping when it lies outside the rails. The reference resistor's nodes
+* are checked too: at ss_hi, -40 C and 1.62 V Newton once left rtop at 2.9 V and Rref's taps at
+* -78 to 42 V with every ring node at vdd and the pass device off.
 
 * CODE 0
 op
-compose nodes values v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
+compose nodes values v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(xbias.rtop) v(xbias.rref1) v(xbias.rref2) v(xbias.rref3)
 if vecmin(nodes) < 0 | vecmax(nodes) > v(vdd) + 0.1
   echo "operating point outside the rails, taken again by source stepping"
   option noopiter
@@ -58,7 +60,7 @@ wrdata ring0.dat d0 d1 d2 d3 d4 d5 d6 d7
 alterparam code=15
 reset
 op
-compose nodes values v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
+compose nodes values v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(xbias.rtop) v(xbias.rref1) v(xbias.rref2) v(xbias.rref3)
 if vecmin(nodes) < 0 | vecmax(nodes) > v(vdd) + 0.1
   echo "operating point outside the rails, taken again by source stepping"
   option noopiter

@@ -35,11 +35,11 @@ let target_mhz = 500
 * on one at ss_lo, -40 C and 1.98 V in the half_length_load copy, second roots of the behavioural body
 * of res_xhigh_po on which the ring never starts. Source stepping found the balanced point there, but
 * it found such a root in one mismatch sample where Newton had not. So each run's point is taken by
-* Newton first and by source stepping when it lies outside the rails.
+* Newton first and by source stepping when it or the reference resistor lies outside the rails.
 
 * CODE 0
 op
-compose nodes values v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
+compose nodes values v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(xbias.rtop) v(xbias.rref1) v(xbias.rref2) v(xbias.rref3)
 if vecmin(nodes) < 0 | vecmax(nodes) > v(vdd) + 0.1
   echo "operating point outside the rails, taken again by source stepping"
   option noopiter
@@ -59,7 +59,7 @@ set plot0 = $curplot
 alterparam code=15
 reset
 op
-compose nodes values v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
+compose nodes values v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(xbias.rtop) v(xbias.rref1) v(xbias.rref2) v(xbias.rref3)
 if vecmin(nodes) < 0 | vecmax(nodes) > v(vdd) + 0.1
   echo "operating point outside the rails, taken again by source stepping"
   option noopiter
@@ -91,7 +91,7 @@ print freq0_mhz freq15_mhz search_code
 alterparam code=$&search_code
 reset
 op
-compose nodes values v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
+compose nodes values v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(xbias.rtop) v(xbias.rref1) v(xbias.rref2) v(xbias.rref3)
 if vecmin(nodes) < 0 | vecmax(nodes) > v(vdd) + 0.1
   echo "operating point outside the rails, taken again by source stepping"
   option noopiter
