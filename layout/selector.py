@@ -1,15 +1,16 @@
+import itertools
 import math
 from dataclasses import dataclass, replace
 
 from layout.bias import Resistor
-from layout.draw import RING_LI, RING_M1, RING_TAP, RING_WIDTH, VIA, VIA2, VIA3, Drawing, length, snap
+from layout.draw import GRID, RING_LI, RING_M1, RING_TAP, RING_WIDTH, VIA, VIA2, VIA3, Drawing, length, snap
 from layout.stage import BUS, CLEAR, KIT, NFET
 
 PFET = KIT + "pfet_01v8"
 
 LEVEL = 0.42        # metal2 track pitch above and below a row of fingers, past a via2 landing
 FIRST = 0.25        # diffusion edge to the first track below it
-NODE_FIRST = 0.4    # diffusion edge to a summing node's track, which keeps it off the gates' poly ends
+NODE_FIRST = 0.4    # diffusion edge of the tails and switches to the tail track, clear of their gates' poly ends
 NODE_WIDTH = 0.14   # metal2 of a summing node's track between its vias
 PN_SPACE = 1.0      # a ring phase's p track to its n track, and the n track to the static tracks above it
 DIFF_GAP = 0.3      # diffusion to diffusion between fingers
@@ -112,30 +113,6 @@ class Slot:
         return self.role == "dummy"
 
 
-def mirrored(counts):
-    """A row of fingers mirrored about its centre, {name: fingers} in order of preference. Each half
-    takes half of every even count, the device with most fingers every other place from the outer end.
-    An odd count leaves one finger, and those stand at the centre in the given order, so they share
-    no centroid."""
-    halves = {name: count // 2 for name, count in counts.items()}
-    middle = [name for name, count in counts.items() if count % 2]
-    order = sorted(halves, key=lambda name: -halves[name])
-    largest, others = order[0], [name for name in order[1:] for _ in range(halves[name])]
-    left, half = halves[largest], []
-    while left or others:
-        if left:
-            half.append(largest)
-            left -= 1
-        if others:
-            half.append(others.pop(0))
-    return half + middle + half[::-1]
-
-
-def facing(roles):
-    """+1 where a finger's drain is on its right. Each half of a mirrored row faces its centre."""
-    return [1 if index < len(roles) / 2 else -1 for index in range(len(roles))]
-
-
 class Row:
     """Fingers that share the diffusion edge away from their contacts (edge), their contacts on side,
     and metal2 tracks: gates connect to tracks on the contact side, sources and drains to tracks on
@@ -162,9 +139,9 @@ class Row:
                 yield slot.left, snap(slot.x - slot.fet.strip)
                 yield slot.right, snap(slot.x + slot.fet.strip)
 
-    def draw(self, cell, ends=None):
+    def draw(self, cell, ends=None, tracks=True):
         """Fingers, their contacts and gates down or up to their tracks, and every track from its first to
-        its last via, or to the x values given for it in ends."""
+        its last via, or to the x values given for it in ends. Returns {net: [x of its vias]}."""
         side, edge = self.side, self.edge
         vias = {}
         for index, slot in enumerate(self.slots):
@@ -208,84 +185,205 @@ class Row:
                 cell.rect("m1", x - 0.145, pad, x + 0.145, y)
                 cell.via1(x, y)
             vias.setdefault(slot.gate, []).append(x)
-        for net, xs in vias.items():
+        for net, xs in vias.items() if tracks else ():
             xs = xs + list((ends or {}).get(net, ()))
             cell.wire("m2", [(min(xs), self.levels[net]), (max(xs), self.levels[net])], self.widths.get(net, BUS))
         return vias
 
 
+# NETS of the sign pairs' fingers: gate, drain, source; pair a keeps the sign, pair b crosses its drains
+SIGN_NETS = {"Aa": ("inp", "outn", "common_a"), "Ba": ("inn", "outp", "common_a"),
+             "Ab": ("inp", "outp", "common_b"), "Bb": ("inn", "outn", "common_b")}
+
 # NETS of a stage 1 pair's fingers: gate, drain, source
 FINGER_NETS = {"A": ("inp", "outn", "common"), "B": ("inn", "outp", "common"),
                "NA": ("inp", "outp", "vdd"), "NB": ("inn", "outn", "vdd")}
+TURNED = {"A": "NA", "NA": "A", "B": "NB", "NB": "B"}  # same gate, drain on the other summing node
 BUS_LINES = 18      # p0 to p7 and n0 to n7 with a dummy line at each end
 SELECT_LINES = 12   # over each outer tail: eight selects of its bank and four of the dummy bank
+
+# SHARED DIFFUSION of a pair's fingers
+CONTACT = 0.17      # licon and mcon
+CONTACT_GAP = 0.06  # licon to gate, and diffusion past a licon
+HEAD_OVER = 0.08    # poly and li past a gate's licon
+ENDCAP = 0.13       # poly past the diffusion
+POLY_SPACE = 0.21
+RISER = 0.14        # metal1 from a source or drain, which passes between two gate vias
+M1_SPACE = 0.14
+SUMMING_SPACE = 0.8  # a pair's outer summing track to its inner one
+INNER_GAP = 0.25    # a pair's diffusion to its inner summing track, which leaves no metal1 notch between via and licon
+
+
+def shared_pitch(fet, between=True):
+    """Gate to gate on a shared diffusion: a licon between two gates and two gate contacts side by side,
+    and where sources leave past the gates (between), a source's metal1 between two gate vias with a
+    grid step to spare either side."""
+    head = max(fet.l, CONTACT) + 2 * HEAD_OVER
+    metal = VIA + 2 * M1_SPACE + RISER + 2 * GRID if between else VIA + M1_SPACE
+    return snap(max(fet.l + 2 * CONTACT_GAP + CONTACT, head + POLY_SPACE, metal))
+
+
+def reach(step):
+    """An end gate's centre to the end of its diffusion, whose licon stands half a pitch out."""
+    return snap(step / 2 + CONTACT / 2 + CONTACT_GAP)
+
+
+def ends(role, side, nets=None):
+    """The nets left and right of a finger whose drain is on the side given (+1 right)."""
+    _, drain, source = (nets or FINGER_NETS)[role]
+    return (source, drain) if side > 0 else (drain, source)
+
+
+def orientations(roles, nets):
+    """Drain sides for fingers in a row, each turned to share its left net with its neighbour's right
+    one where it can; both ways where it cannot."""
+    found = [[]]
+    for index, role in enumerate(roles):
+        grown = []
+        for sides in found:
+            previous = ends(roles[index - 1], sides[-1], nets)[1] if sides else None
+            options = [side for side in (1, -1) if ends(role, side, nets)[0] == previous]
+            grown += [sides + [side] for side in options or (1, -1)]
+        found = grown
+    return found
+
+
+def chain(counts, nets=None, keys=("outp", "outn")):
+    """Fingers on shared diffusion, left to right, as (role, drain side). The left half is a walk over
+    the drain and source nets in which each finger joins its own two, and the right half is its mirror
+    image, so every device is common-centroid. An odd count leaves a finger at the centre. Of the walks
+    with fewest breaks in the diffusion, the one with sources at its ends and then the nets of keys
+    nearest the centre, in their order, is taken: drains, or gates where keys name gates."""
+    nets = nets or FINGER_NETS
+    half = [role for role in counts for _ in range(counts[role] // 2)]
+    middle = [role for role in counts if counts[role] % 2]
+    if not half and not middle:
+        raise ValueError("phase_sel: a pair without fingers")
+    best = None
+    for left in sorted(set(itertools.permutations(half))):
+        for centre in sorted(set(itertools.permutations(middle))):
+            roles = list(left + centre)
+            for sides in orientations(roles, nets):
+                fingers = list(zip(roles, sides))
+                fingers += [(role, -side) for role, side in reversed(fingers[:len(left)])]
+                score = chain_score(fingers, nets, keys)
+                if best is None or score < best[0]:
+                    best = (score, fingers)
+    return best[1]
+
+
+def chain_score(fingers, nets, keys):
+    """Breaks in the diffusion, drains at its ends, then how far the nets of keys stand from the centre,
+    in fingers."""
+    sides = [ends(role, side, nets) for role, side in fingers]
+    breaks = sum(1 for (_, right), (left, _) in zip(sides, sides[1:]) if right != left)
+    centre = (len(fingers) - 1) / 2
+    span = {key: 0.0 for key in keys}
+    drains = {drain for _, drain, _ in nets.values()}
+    for index, ((left, right), (role, _)) in enumerate(zip(sides, fingers)):
+        for net, position in ((left, index - 0.5), (right, index + 0.5), (nets[role][0], index)):
+            if net in span:
+                span[net] = max(span[net], abs(position - centre))
+    outside = sum(net in drains for net in (sides[0][0], sides[-1][1]))
+    return (breaks, outside) + tuple(span[key] for key in keys)
 
 
 def mirror_slot(slot, axis):
     return Slot(slot.fet, snap(2 * axis - slot.x), slot.gate, slot.right, slot.left, slot.role)
 
 
+def shared(slot):
+    return slot.role in FINGER_NETS or slot.role in SIGN_NETS
+
+
+def runs(slots, step):
+    """Runs of pair fingers on one diffusion among slots, left to right."""
+    found = []
+    for previous, slot in zip([None] + list(slots), slots):
+        if not shared(slot):
+            continue
+        if previous is not None and shared(previous) and previous.right == slot.left and abs(slot.x - previous.x - step) < 1e-6:
+            found[-1].append(slot)
+        else:
+            found.append([slot])
+    return found
+
+
+def spacing(a, b, step):
+    """Centre to centre of two neighbouring fingers: one pitch on the same diffusion, a diffusion gap
+    where the shared diffusion breaks or meets a finger of its own. A finger of its own may step its
+    contact's metal1 out towards the shared diffusion's last via."""
+    if shared(a) and shared(b):
+        return step if a.right == b.left else snap(2 * reach(step) + DIFF_GAP)
+    if shared(a) or shared(b):
+        strip, other = (a, b) if shared(a) else (b, a)
+        metal = step / 2 + VIA + M1_SPACE + STEP_OUT
+        return snap(max(reach(step) + DIFF_GAP + other.fet.half_diff, metal))
+    return pitch(a.fet, b.fet)
+
+
 class Group:
     """One ring phase's three stage 1 pairs in one row inside one p+ ring. Left to right: the I tail
     and switch, the I pair, half the dummy tail, the dummy pair with its switch at the centre, the
-    other half of the dummy tail, the Q pair, switch and tail. The right half mirrors the left about
-    the dummy switch, so the I and Q pairs and their trees are mirror images; with an odd dummy tail
-    the right half leaves its outer place empty. Cell coordinates have the ring's outer corner at the
-    origin."""
+    other half of the dummy tail, the Q pair, switch and tail. Each pair's fingers share one diffusion
+    between two dummy fingers. The right half mirrors the left about the dummy switch, so the I and Q
+    pairs and their trees are mirror images; with an odd dummy tail the right half leaves its outer
+    place empty. A turned group has every pair's drains on the other summing node, behind the same
+    gates. Cell coordinates have the ring's outer corner at the origin."""
 
-    def __init__(self, sizes):
+    def __init__(self, sizes, turned=False):
         first = sizes["selector"]["stage1"]
         self.pair = Fet(first["pair"]["w_finger"], first["pair"]["l"])
         self.neutral = Fet(first["neutraliser"]["w_finger"], first["neutraliser"]["l"])
         self.switch = Fet(first["switch"]["w_finger"], first["switch"]["l"])
         self.tail = Fet(first["tail"]["w_finger"], first["tail"]["l"])
-        # in this order, with as many neutraliser fingers as pair fingers, each half runs A NB B NA from
-        # its end: the outn drains stand outside the outp ones and no outn contact passes under the outp track
-        self.fingers = {"A": first["pair"]["fingers"], "NB": first["neutraliser"]["fingers"],
-                        "B": first["pair"]["fingers"], "NA": first["neutraliser"]["fingers"]}
+        counts = {"A": first["pair"]["fingers"], "B": first["pair"]["fingers"],
+                  "NA": first["neutraliser"]["fingers"], "NB": first["neutraliser"]["fingers"]}
         self.switches = first["switch"]["fingers"]
         self.tails = first["tail"]["fingers"]
-        if first["neutraliser"]["fingers"] > first["pair"]["fingers"]:
-            raise ValueError("phase_sel: more neutraliser fingers than pair fingers a side")
+        if counts["NA"] and (self.neutral.w, self.neutral.l) != (self.pair.w, self.pair.l):
+            raise ValueError("phase_sel: a neutraliser shares its pair's diffusion, so it needs the pair's finger width and length")
         if self.tails < 2:
             raise ValueError(f"phase_sel: {self.tails} stage 1 tail finger cannot stand either side of the dummy pair")
-        self.roles = mirrored(self.fingers)
+        if turned and counts["NA"] != counts["A"]:
+            raise ValueError("phase_sel: a turned group needs as many neutraliser fingers as pair fingers")
+        self.turned = turned
+        fingers = chain(counts)
+        self.chain = [(TURNED[role], side) for role, side in fingers] if turned else fingers
+        self.roles = [role for role, _ in self.chain]
+        self.step = shared_pitch(self.pair)
         self.place()
 
-    def fet(self, role):
-        return self.neutral if role in ("NA", "NB") else self.pair
-
-    def cc(self, bank, roles, sides):
-        """Slots of a section's pair and neutraliser fingers, their drains facing sides."""
+    def cc(self, bank, fingers):
+        """Slots of a bank's pair and neutraliser fingers, as (role, drain side)."""
         slots = []
-        for role, side in zip(roles, sides):
+        for role, side in fingers:
             gate, drain, source = FINGER_NETS[role]
             if bank == "d" and drain != "common":
                 drain = "vdd_d"
             drain, source = (f"{net}_{bank}" if net in ("outp", "outn", "common") else net for net in (drain, source))
             left, right = (source, drain) if side > 0 else (drain, source)
-            slots.append(Slot(self.fet(role), 0, gate, left, right, role))
+            slots.append(Slot(self.pair, 0, gate, left, right, role))
         return slots
 
     def left_half(self, bus_gap, outer):
         """Slots from the I tail to the dummy pair's left half, placed from the ring, by section. outer
         widens the I tail's place for its select lines, bus_gap the dummy pair's place for the phase bus."""
         pair, switch, tail = self.pair, self.switch, self.tail
-        roles, sides = self.roles, facing(self.roles)
-        half = len(roles) // 2
+        half = len(self.chain) // 2
         sections = [
             [Slot(tail, 0, "ibias_i", "vss", "tail_i", "T") for _ in range(self.tails)],
             [Slot(switch, 0, "sel_i", "tail_i", "common_i", "S") for _ in range(self.switches)]
-            + [Slot(pair, 0)] + self.cc("i", roles, sides) + [Slot(pair, 0)],
+            + [Slot(pair, 0)] + self.cc("i", self.chain) + [Slot(pair, 0)],
             [Slot(tail, 0, "ibias_d", "vss", "tail_d", "TD") for _ in range((self.tails + 1) // 2)],
-            [Slot(pair, 0)] + self.cc("d", roles[:half], sides[:half]),
+            [Slot(pair, 0)] + self.cc("d", self.chain[:half]),
         ]
         gaps = [GROUP_GAP, GROUP_GAP, GROUP_GAP + bus_gap]
         slots, x, previous = [], snap(RING_WIDTH + CLEAR + outer + tail.half_diff), None
         for index, section in enumerate(sections):
             for slot in section:
                 if previous is not None:
-                    x = snap(x + pitch(previous.fet, slot.fet) + (gaps[index - 1] if slot is section[0] else 0))
+                    x = snap(x + spacing(previous, slot, self.step) + (gaps[index - 1] if slot is section[0] else 0))
                 slot.x = x
                 slots.append(slot)
                 previous = slot
@@ -294,12 +392,11 @@ class Group:
     def centre(self, sections):
         """The axis: the middle of the dummy switches after the dummy pair's left half."""
         last, switch = sections[3][-1], self.switch
-        return snap(last.x + pitch(last.fet, switch) + (self.switches - 1) * pitch(switch, switch) / 2)
+        return snap(last.x + spacing(last, Slot(switch, 0, role="S"), self.step) + (self.switches - 1) * pitch(switch, switch) / 2)
 
     def place(self):
-        switch, tail = self.switch, self.tail
-        roles, sides = self.roles, facing(self.roles)
-        half = len(roles) // 2
+        pair, switch, tail = self.pair, self.switch, self.tail
+        half = len(self.chain) // 2
 
         # WIDTHS: the I tail carries its bank's selects and half the dummy selects on metal3, the dummy
         # pair the phase bus on metal4 with a line pitch to spare either side
@@ -322,49 +419,59 @@ class Group:
                 slot.gate = {"ibias_i": "ibias_q", "sel_i": "sel_q", "ibias_d": "ibias_e"}.get(slot.gate, slot.gate)
                 slot.left, slot.right = (net[:-2] + "_q" if net.endswith("_i") else net for net in (slot.left, slot.right))
             right.append(mirrored_section)
-        # the dummy pair's right half keeps its own roles, and an odd dummy tail leaves its outer place empty
-        places = [slot for slot in right[0] if slot.role in FINGER_NETS]
-        for slot, own in zip(places, self.cc("d", roles[half:], sides[half:])):
-            slot.fet, slot.gate, slot.left, slot.right, slot.role = own.fet, own.gate, own.left, own.right, own.role
+        # the dummy pair's right half keeps its own fingers, from the switch out, and an odd dummy tail
+        # leaves its outer place empty
+        own = self.cc("d", self.chain[half:])
+        x = centre[-1].x
+        previous = centre[-1]
+        for slot in own:
+            x = snap(x + spacing(previous, slot, self.step))
+            slot.x, previous = x, slot
+        end = right[0][-1]
+        right[0] = own + [Slot(pair, snap(x + spacing(previous, end, self.step)))]
         if self.tails % 2:
             right[1].pop()
         self.slots = slots + centre + [slot for section in right for slot in section]
         self.sections = {"ti": sections[0], "pi": sections[1], "tdl": sections[2], "dummy": sections[3]}
         self.width = snap(2 * axis)
 
-        # LEVELS below the fingers: the outputs, a space apart, and the tails on the first. The sources
-        # leave upwards past the gates, so no output track has a source beside it. Above: the p gates, the
-        # n gates a space higher, the common sources and the tail bias a space higher again, vdd, and
-        # the dummy select
-        self.b = [snap(RING_M1[1] + RING_CLEAR + VIA / 2 + PN_SPACE * (1 - index)) for index in range(2)]
-        self.edge = snap(self.b[0] + NODE_FIRST)
-        widest = max(self.pair.w, self.neutral.w, switch.w)
-        self.t1 = snap(self.edge + widest + self.pair.pad_gap)
+        # LEVELS: below the pairs the outer summing track, then the inner one; the tails and switches
+        # stand a space over the tail track. Above: the p gates, the n gates a space higher, the common
+        # sources and the tail bias a space higher again, vdd and the dummy select. The sources leave
+        # upwards, so no summing track has a source beside it
+        self.b_outer = snap(RING_M1[1] + RING_CLEAR + VIA / 2)
+        self.b_inner = snap(self.b_outer + SUMMING_SPACE)
+        self.edge = snap(self.b_outer + NODE_FIRST)
+        self.pair_edge = snap(self.b_inner + INNER_GAP)
+        self.t1 = self.pair.pad(self.pair_edge)
         self.t2 = snap(self.t1 + PN_SPACE)
-        self.t3 = snap(max(tail.pad(self.edge), self.t2 + PN_SPACE))
+        # the I and Q switches take their selects out sideways on their gate contacts' level, the dummy
+        # switch over the tail bias and vdd
+        self.t_switch = switch.pad(self.edge)
+        self.t3 = snap(max(tail.pad(self.edge), self.t2 + PN_SPACE, self.t_switch + LEVEL))
         self.t_vdd = snap(self.t3 + LEVEL)
         self.t_sel = snap(self.t_vdd + LEVEL)
         self.t_bias = self.t3
-        # the I and Q switches take their selects out sideways on the p track's level, the dummy switch over
-        # the tail bias and vdd
-        self.t_switch = self.t1
         self.height = snap(self.t_sel + VIA / 2 + RING_CLEAR + RING_M1[1])
         self.pitch = snap(self.height - RING_WIDTH)
-        self.levels = {"vdd": self.t_vdd, "vdd_d": self.b[1], "inp": self.t1, "inn": self.t2, "sel_i": self.t_switch,
+        inner, outer = ("outn", "outp") if self.turned else ("outp", "outn")
+        self.outer = outer
+        self.levels = {"vdd": self.t_vdd, "vdd_d": self.t_vdd, "inp": self.t1, "inn": self.t2, "sel_i": self.t_switch,
                        "sel_q": self.t_switch, "sel_d": self.t_sel}
         for bank in ("i", "q", "d"):
-            self.levels.update({f"outp_{bank}": self.b[0], f"tail_{bank}": self.b[0], f"common_{bank}": self.t3,
-                                f"outn_{bank}": self.b[1]})
+            self.levels.update({f"{inner}_{bank}": self.b_inner, f"{outer}_{bank}": self.b_outer,
+                                f"tail_{bank}": self.b_outer, f"common_{bank}": self.t3})
         for name in ("ibias_i", "ibias_q", "ibias_d", "ibias_e"):
             self.levels[name] = self.t_bias
 
-        # TREES over the I pair, as far apart as its output strips allow: the p tree from the first outp
-        # strip and the n tree from the last outn strip, or further right, each stepping left a level at a time
-        contacts = list(Row(self.sections["pi"], 0, 1, {}, 0).contacts())
-        first_p = min(x for net, x in contacts if net == "outp_i")
-        last_n = max(max(x for net, x in contacts if net == "outn_i"), first_p + 4 * LINE)
+        # TREES over the I pair: the leaves on the inner drains that stand furthest apart, at least two lines
+        # apart, the p tree stepping left a level at a time and the n tree right. A turned group's inner
+        # drains stand where the plain group's do, so every row's leaves line up
+        plain = ("outn_i",) if self.turned else ("outp_i",)
+        inner_x = sorted(x for net, x in self.regions(self.sections["pi"]) if net in plain)
+        first_p, last_n = inner_x[0], max(inner_x[-1], inner_x[0] + 2 * LINE)
         self.tree_x = {"p": [snap(first_p - step * LINE) for step in range(3)],
-                       "n": [snap(last_n - step * LINE) for step in range(3)]}
+                       "n": [snap(last_n + step * LINE) for step in range(3)]}
         tails_d = self.sections["tdl"]
         self.x_bias_d = snap((tails_d[0].x + tails_d[-1].x) / 2)
         self.bus_x = [snap(axis + (index - (BUS_LINES - 1) / 2) * LINE) for index in range(BUS_LINES)]
@@ -377,29 +484,91 @@ class Group:
     def mirror(self, x):
         return snap(2 * self.axis - x)
 
-    @property
-    def vdd_straps(self):
-        """Where the dummy pair's drain track goes up to vdd: halfway to the dummy tail on either side."""
-        dummy, tail = self.sections["dummy"][0], self.sections["tdl"][-1]
-        x = snap((dummy.x + tail.x) / 2)
-        return [x, self.mirror(x)]
+    def strips(self):
+        """Runs of pair fingers on one diffusion, left to right."""
+        return runs(self.slots, self.step)
+
+    def regions(self, slots):
+        """(net, x) of each licon of the pair fingers among slots, once where two fingers share it."""
+        found = []
+        for run in (run for run in self.strips() if run[0] in slots):
+            half = self.step / 2
+            found.append((run[0].left, snap(run[0].x - half)))
+            found += [(slot.right, snap(slot.x + half)) for slot in run]
+        return found
+
+    def outer_x(self):
+        """x of the I pair's drains on the outer summing node, whose track the selector draws on the ring
+        strip that the group shares with the group it faces."""
+        return [x for net, x in self.regions(self.sections["pi"]) if net == f"{self.outer}_i"]
 
     def ends(self):
         """Track ends past the fingers: exits through the ring and the trees' leaves."""
         w = self.width
-        ends = {"vdd": [0, w], "vdd_d": self.vdd_straps, "ibias_i": [0], "ibias_q": [w], "sel_i": [0], "sel_q": [w], "sel_d": [0, w],
+        p, n = self.tree_x["p"][0], self.tree_x["n"][0]
+        return {"vdd": [0, w], "ibias_i": [0], "ibias_q": [w], "sel_i": [0], "sel_q": [w], "sel_d": [0, w],
                 "ibias_d": [self.x_bias_d], "ibias_e": [self.mirror(self.x_bias_d)],
-                "outp_i": [self.tree_x["p"][0]], "outn_i": [self.tree_x["n"][0]],
-                "outp_q": [self.mirror(self.tree_x["p"][0])], "outn_q": [self.mirror(self.tree_x["n"][0])]}
-        return ends
+                "outp_i": [p], "outn_i": [n], "outp_q": [self.mirror(p)], "outn_q": [self.mirror(n)]}
+
+
+def track_net(net):
+    """The metal2 track a net's vias land on: the dummy pair's drains share vdd's."""
+    return "vdd" if net == "vdd_d" else net
+
+
+def draw_strip(cell, run, edge, levels, step, heads=False):
+    """Fingers on one diffusion whose edge away from their gate contacts is edge: each gate's contact
+    beyond the other edge and on to its track, each licon's metal1 up or down to its net's track. With
+    heads, each gate's poly runs on to its own track and has its contact there, so that no gate's
+    contact stands beside or under another net's. Returns {net: [x of its vias]}."""
+    fet = run[0].fet
+    side, near, nearest = fet.side, fet.far(edge), fet.pad(edge)
+    low, high = sorted((edge, near))
+    end = reach(step)
+    cell.rect("ndiff", run[0].x - end, low, run[-1].x + end, high)
+    vias = {}
+
+    # GATES: poly from its end cap to a contact head, the head's licon, li, mcon and metal1
+    head = max(fet.l, CONTACT) / 2 + HEAD_OVER
+    for slot in run:
+        x, y = slot.x, levels[slot.gate]
+        pad = y if heads else nearest
+        cell.rect("poly", x - fet.l / 2, edge - side * ENDCAP, x + fet.l / 2, pad)
+        cell.rect("poly", x - head, pad - CONTACT / 2 - HEAD_OVER, x + head, pad + CONTACT / 2 + HEAD_OVER)
+        cell.rect("pc", x - CONTACT / 2, pad - CONTACT / 2, x + CONTACT / 2, pad + CONTACT / 2)
+        cell.rect("li", x - CONTACT / 2 - HEAD_OVER, pad - CONTACT / 2, x + CONTACT / 2 + HEAD_OVER, pad + CONTACT / 2)
+        cell.rect("mcon", x - CONTACT / 2, pad - CONTACT / 2, x + CONTACT / 2, pad + CONTACT / 2)
+        cell.rect("m1", x - CONTACT / 2 - 0.03, pad - CONTACT / 2 - 0.06, x + CONTACT / 2 + 0.03, pad + CONTACT / 2 + 0.06)
+        if (y - pad) * side < -1e-9:
+            raise ValueError(f"{cell.cell}: the {slot.gate} track at {y} um is behind a gate contact at {pad} um")
+        if abs(y - pad) > 1e-9:
+            cell.rect("m1", x - RISER / 2, min(y, pad), x + RISER / 2, max(y, pad))
+        cell.via1(x, y)
+        vias.setdefault(slot.gate, []).append(x)
+
+    # LICONS on the diffusion, each with its metal1 up or down to its track
+    middle = snap((low + high) / 2)
+    nets = [(run[0].left, snap(run[0].x - step / 2))] + [(slot.right, snap(slot.x + step / 2)) for slot in run]
+    for net, x in nets:
+        cell.rect("ndc", x - CONTACT / 2, low + HEAD_OVER, x + CONTACT / 2, high - HEAD_OVER)
+        cell.rect("li", x - CONTACT / 2, low, x + CONTACT / 2, high)
+        cell.rect("mcon", x - CONTACT / 2, middle - CONTACT / 2, x + CONTACT / 2, middle + CONTACT / 2)
+        cell.rect("m1", x - CONTACT / 2 - 0.03, middle - CONTACT / 2 - 0.06, x + CONTACT / 2 + 0.03, middle + CONTACT / 2 + 0.06)
+        y = levels[net]
+        cell.rect("m1", x - RISER / 2, min(y, middle), x + RISER / 2, max(y, middle))
+        cell.via1(x, y)
+        vias.setdefault(track_net(net), []).append(x)
+    return vias
 
 
 def draw_group(group, name="sel_group"):
     cell = Drawing(name)
     widths = {f"{net}_{bank}": NODE_WIDTH for net in ("outp", "outn") for bank in ("i", "q")}
     up = ["vdd", "common_i", "common_d", "common_q"]
-    row = Row(group.slots, group.edge, 1, group.levels, RING_M1[0], name="group", widths=widths, up=up)
-    for fet in row.fets():
+    others = [slot for slot in group.slots if not shared(slot) and not slot.dummy]
+    rows = [Row(others, group.edge, 1, group.levels, RING_M1[0], name="group", up=up),
+            Row([slot for slot in group.slots if slot.dummy], group.pair_edge, 1, group.levels, RING_M1[0], name="dummy")]
+    for fet in set().union(*(row.fets() for row in rows)):
         cell.device(fet.key, fet.generator, **fet.parameters())
 
     # GUARD RING: rows stack on their shared strip, which carries the contacts of the row above only,
@@ -412,28 +581,36 @@ def draw_group(group, name="sel_group"):
         cell.rect(layer, low, low, w - low, high)
         for x in (low, w - high):
             cell.rect(layer, x, low, x + high - low, group.pitch - low)
-    row.draw(cell, group.ends())
 
-    # the dummy pair's drains on vdd, up to the vdd track beside its end dummies
-    for x in group.vdd_straps:
-        cell.via1(x, group.b[1])
-        cell.rect("m1", x - 0.115, group.b[1], x + 0.115, group.t_vdd)
-        cell.via1(x, group.t_vdd)
+    # FINGERS, then every track from its first via to its last or to its ends, but the outer summing
+    # node's, which runs on the ring strip between two groups
+    vias = {}
+    for row in rows:
+        for net, xs in row.draw(cell, tracks=False).items():
+            vias.setdefault(net, []).extend(xs)
+    for run in group.strips():
+        for net, xs in draw_strip(cell, run, group.pair_edge, group.levels, group.step).items():
+            vias.setdefault(net, []).extend(xs)
+    for net, xs in vias.items():
+        if net in (f"{group.outer}_i", f"{group.outer}_q"):
+            continue
+        xs = xs + group.ends().get(net, [])
+        y = group.levels[net]
+        cell.wire("m2", [(min(xs), y), (max(xs), y)], widths.get(net, BUS))
     return cell
 
 
-# NETS of the sign pairs' fingers: gate, drain, source; pair a keeps the sign, pair b crosses its drains
-SIGN_NETS = {("a", "A"): ("inp", "outn", "common_a"), ("a", "B"): ("inn", "outp", "common_a"),
-             ("b", "A"): ("inp", "outp", "common_b"), ("b", "B"): ("inn", "outn", "common_b")}
+
 RESISTORS = ("dummy2", "load2_p", "load2_n", "dummy2", "dummy1", "load1_p", "load1_n", "dummy1")
 RISER_SPACE = 0.8   # metal3 risers, centre to centre where their via pads may meet
 
 
 class Sign:
-    """One channel's stage 2: the two sign pairs with their switches in a row whose gates face down,
-    the tails in rows above, and below them, in a p+ ring of their own, the stage 1 loads on the
-    summing nodes beside the array and the stage 2 loads. Cell coordinates are those of the I
-    channel, whose array side is on the right; the Q channel's block is its mirror image."""
+    """One channel's stage 2: the two sign pairs, interleaved on one diffusion whose gates face down,
+    beside the array's edge of the block, with their switches further in, the tails in rows above, and
+    below them, in a p+ ring of their own, the stage 1 loads under the pairs and the stage 2 loads.
+    Cell coordinates are those of the I channel, whose array side is on the right; the Q channel's block
+    is its mirror image."""
 
     def __init__(self, sizes):
         selector = sizes["selector"]
@@ -445,6 +622,7 @@ class Sign:
         self.loads = {"load1": Resistor(first["load"]["device"], first["load"]["w"], first["load"]["l"]),
                       "load2": Resistor(second["load"]["device"], second["load"]["w"], second["load"]["l"])}
         self.loads["dummy1"], self.loads["dummy2"] = self.loads["load1"], self.loads["load2"]
+        self.step = shared_pitch(self.pair, between=False)
         self.place()
 
     def resistor(self, name):
@@ -452,37 +630,6 @@ class Sign:
 
     def place(self):
         pair, switch, tail = self.pair, self.switch, self.tail
-        roles = mirrored({"A": self.pair_fingers, "B": self.pair_fingers})
-        sides = facing(roles)
-
-        # PAIR ROW: switch a, pair a, pair b, switch b
-        slots = [Slot(switch, 0, "keep", "tail_a", "common_a", "S") for _ in range(self.switches)]
-        for section in ("a", "b"):
-            slots.append(Slot(pair, 0))
-            for role, side in zip(roles, sides):
-                gate, drain, source = SIGN_NETS[section, role]
-                slots.append(Slot(pair, 0, gate, *((source, drain) if side > 0 else (drain, source)), role))
-            slots.append(Slot(pair, 0))
-        slots += [Slot(switch, 0, "sign", "common_b", "tail_b", "S") for _ in range(self.switches)]
-        x = snap(RING_WIDTH + CLEAR + 2 * LINE + switch.half_diff)
-        for before, slot in zip([None] + slots, slots):
-            x = x if before is None else snap(x + pitch(before.fet, slot.fet))
-            slot.x = x
-        self.pair_slots = slots
-        first_x, last_x = slots[0].x, slots[-1].x
-
-        # TAIL ROWS: pair a's tails from the left, pair b's from the right
-        per_row = max(1, math.floor((last_x - first_x) / TAIL_PITCH) + 1)
-        self.tail_rows = []
-        for section in ("a", "b"):
-            left = self.tails
-            while left:
-                count = min(per_row, left)
-                start = first_x if section == "a" else snap(last_x - (count - 1) * TAIL_PITCH)
-                self.tail_rows.append([Slot(tail, snap(start + index * TAIL_PITCH), "ibias", "vss", f"tail_{section}", "T")
-                                       for index in range(count)])
-                left -= count
-        self.rows_a = sum(1 for row in self.tail_rows if row[0].right == "tail_a")
 
         # RESISTOR ROW, its signal pads level at the top
         names = RESISTORS
@@ -493,26 +640,69 @@ class Sign:
             if index:
                 x = snap(x + halves[index - 1] + RES_SPACE + half)
             self.res_x.append(x)
-        ring_centre = sum(RING_M1) / 2
-        # the bias riser stands a riser space beyond the last switch's source contact
-        self.x_bias = snap(last_x + switch.strip + RISER_SPACE)
-        self.width = snap(max(slots[-1].x + switch.half_diff, self.res_x[-1] + halves[-1], self.x_bias + LINE / 2) + CLEAR + RING_WIDTH)
+        inner = snap(self.res_x[-1] + halves[-1])
 
-        # VERTICAL: vdd track, resistors, the shared ring strip, the pair row and its tracks, the tail rows
+        # PAIR ROW: switch a, switch b, then both pairs on one diffusion between two dummies, so that
+        # the summing nodes' gates end near the array's edge of the block
+        counts = {role: self.pair_fingers for role in SIGN_NETS}
+        fingers = chain(counts, SIGN_NETS, keys=("inn", "inp"))
+        slots = [Slot(switch, 0, "keep", "tail_a", "common_a", "S") for _ in range(self.switches)]
+        slots += [Slot(switch, 0, "sign", "common_b", "tail_b", "S") for _ in range(self.switches)]
+        slots.append(Slot(pair, 0))
+        for role, side in fingers:
+            gate, drain, source = SIGN_NETS[role]
+            slots.append(Slot(pair, 0, gate, *((source, drain) if side > 0 else (drain, source)), role))
+        slots.append(Slot(pair, 0))
+        x = 0.0
+        for before, slot in zip([None] + slots, slots):
+            x = x if before is None else snap(x + spacing(before, slot, self.step))
+            slot.x = x
+        shift = snap(max(inner - slots[-1].x - pair.half_diff, RING_WIDTH + CLEAR + 3 * LINE + switch.strip + switch.half_diff))
+        for slot in slots:
+            slot.x = snap(slot.x + shift)
+        self.pair_slots = slots
+        first_x, last_x = slots[0].x, slots[-1].x
+        self.x_tail_a = snap(first_x - switch.strip)
+        self.x_tail_b = snap(slots[2 * self.switches - 1].x + switch.strip)
+        self.x_bias = snap(self.x_tail_a - RISER_SPACE)
+        self.width = snap(max(last_x + pair.half_diff, inner) + CLEAR + RING_WIDTH)
+
+        # TAIL ROWS over the whole block: pair a's tails from the left, pair b's from the right
+        left_x = snap(RING_WIDTH + CLEAR + 2 * LINE + tail.half_diff)
+        right_x = snap(self.width - RING_WIDTH - CLEAR - tail.half_diff)
+        per_row = max(1, math.floor((right_x - left_x) / TAIL_PITCH) + 1)
+        self.tail_rows = []
+        for section in ("a", "b"):
+            left = self.tails
+            while left:
+                count = min(per_row, left)
+                start = left_x if section == "a" else snap(right_x - (count - 1) * TAIL_PITCH)
+                self.tail_rows.append([Slot(tail, snap(start + index * TAIL_PITCH), "ibias", "vss", f"tail_{section}", "T")
+                                       for index in range(count)])
+                left -= count
+        self.rows_a = sum(1 for row in self.tail_rows if row[0].right == "tail_a")
+
+        # VERTICAL: vdd track, resistors, the shared ring strip, the select track, the summing nodes' tracks
+        # with a shield between them, the pairs and their tracks, the tail rows
         self.y_vdd = snap(RING_M1[1] + RING_CLEAR + VIA / 2)
-        reach = max(self.resistor(name).bbox[3] + self.resistor(name).pad_centre for name in names)
-        self.y_pads = snap(max(RING_WIDTH + CLEAR, self.y_vdd + 0.3) + reach)
+        reach_up = max(self.resistor(name).bbox[3] + self.resistor(name).pad_centre for name in names)
+        self.y_pads = snap(max(RING_WIDTH + CLEAR, self.y_vdd + 0.3) + reach_up)
         self.res_y = [snap(self.y_pads - self.resistor(name).pad_centre) for name in names]
         top = max(y + self.resistor(name).bbox[3] for name, y in zip(names, self.res_y))
         self.res_top = snap(top + CLEAR + RING_WIDTH)
         bottom = snap(self.res_top - RING_WIDTH)
-        self.t_sel = snap(bottom + RING_M1[1] + RING_CLEAR + VIA / 2)
+        self.t_sign = snap(bottom + RING_M1[1] + RING_CLEAR + VIA / 2)
+        self.t_sel = snap(self.t_sign + LEVEL)
         self.t2 = snap(self.t_sel + LEVEL)
         self.t1 = snap(self.t2 + PN_SPACE)
-        self.edge = snap(max(self.t1 + pair.w + pair.pad_gap, self.t_sel + switch.w + switch.pad_gap))
-        self.u = [snap(self.edge + FIRST + index * LEVEL) for index in range(4)]
+        self.shield = snap((self.t1 + self.t2) / 2)
+        # the pairs' gate contacts sit on the inp track and the switches' on theirs, so a tall switch
+        # lengthens no gate's metal1; the output tracks run over the switches' contacts
+        self.edge = snap(self.t_sel + switch.w + switch.pad_gap)
+        self.pair_edge = snap(self.t1 + pair.w + pair.pad_gap)
+        self.u = [snap(self.pair_edge + FIRST + index * LEVEL) for index in range(5)]
         self.tail_levels = []
-        y = snap(self.u[3] + ROW_GAP)
+        y = snap(max(self.u[-1] + ROW_GAP, self.edge + DIFF_GAP - LEVEL - FIRST))
         for _ in self.tail_rows:
             vss, drain = y, snap(y + LEVEL)
             edge = snap(drain + FIRST)
@@ -521,28 +711,27 @@ class Sign:
             y = snap(bias + ROW_GAP)
         self.n_bottom = bottom
         self.height = snap(self.tail_levels[-1]["ibias"] + VIA / 2 + RING_CLEAR + RING_M1[1])
-        self.ring_centre = ring_centre
+        self.ring_centre = sum(RING_M1) / 2
 
         # RISERS on metal3
-        x_tail_a = snap(first_x - switch.strip)
-        x_tail_b = snap(last_x + switch.strip)
         self.x_vdd = snap(RING_WIDTH + CLEAR + LINE / 2)
         pads = dict(zip(names, self.res_x))
+        levels = self.pair_levels()
         self.risers = {
             "vdd": (self.x_vdd, self.y_vdd, self.height),
             "ibias": (self.x_bias, self.tail_levels[0]["ibias"], self.height),
-            "tail_a": (x_tail_a, self.u[3], self.tail_levels[self.rows_a - 1]["drain"]),
-            "tail_b": (x_tail_b, self.u[3], self.tail_levels[-1]["drain"]),
+            "tail_a": (self.x_tail_a, levels["tail_a"], self.tail_levels[self.rows_a - 1]["drain"]),
+            "tail_b": (self.x_tail_b, levels["tail_b"], self.tail_levels[-1]["drain"]),
             "load1_p": (pads["load1_p"], self.y_pads, self.t1),
             "load1_n": (pads["load1_n"], self.y_pads, self.t2),
-            "load2_p": (pads["load2_p"], self.y_pads, self.u[0]),
-            "load2_n": (pads["load2_n"], self.y_pads, self.u[2]),
+            "load2_p": (pads["load2_p"], self.y_pads, levels["outp"]),
+            "load2_n": (pads["load2_n"], self.y_pads, levels["outn"]),
         }
         check_risers(self.risers, "sel_sign")
 
     def pair_levels(self):
-        return {"inp": self.t1, "inn": self.t2, "keep": self.t_sel, "sign": self.t_sel, "outp": self.u[0],
-                "common_a": self.u[1], "common_b": self.u[1], "outn": self.u[2], "tail_a": self.u[3], "tail_b": self.u[3]}
+        return {"inp": self.t1, "inn": self.t2, "keep": self.t_sel, "sign": self.t_sign, "outp": self.u[0],
+                "common_a": self.u[1], "common_b": self.u[2], "outn": self.u[3], "tail_a": self.u[4], "tail_b": self.u[4]}
 
 
 def check_risers(risers, cell):
@@ -556,8 +745,7 @@ def check_risers(risers, cell):
 
 def draw_sign(sign, name="sel_sign"):
     cell = Drawing(name)
-    fets = {sign.pair, sign.switch, sign.tail}
-    for fet in fets:
+    for fet in (sign.pair, sign.switch, sign.tail):
         cell.device(fet.key, fet.generator, **fet.parameters())
     for key in ("load1", "load2"):
         load = sign.loads[key]
@@ -585,13 +773,32 @@ def draw_sign(sign, name="sel_sign"):
     actives = [x for name, x in zip(RESISTORS, sign.res_x) if not name.startswith("dummy")]
     cell.wire("m2", [(sign.x_vdd, sign.y_vdd), (max(actives), sign.y_vdd)], BUS)
 
-    # PAIR ROW, gates facing the loads
-    ends = {"inp": [w], "inn": [w], "keep": [0], "sign": [w], "outp": [0], "outn": [0],
+    # PAIR ROW, gates facing the loads: the switches and the pairs on edges of their own, then the tracks
+    ends = {"inp": [w], "inn": [w], "keep": [0], "sign": [0], "outp": [0], "outn": [0],
             "tail_a": [sign.risers["tail_a"][0]], "tail_b": [sign.risers["tail_b"][0]]}
     for net in ("inp", "inn", "outp", "outn"):
         ends[net].append(sign.risers[{"inp": "load1_p", "inn": "load1_n", "outp": "load2_p", "outn": "load2_n"}[net]][0])
-    Row(sign.pair_slots, sign.edge, -1, sign.pair_levels(), sign.n_bottom + RING_M1[0], name="pair",
-        widths={"inp": VIA2, "inn": VIA2}).draw(cell, ends)
+    levels = sign.pair_levels()
+    vias = {}
+    switches = [slot for slot in sign.pair_slots if slot.role == "S"]
+    dummies = [slot for slot in sign.pair_slots if slot.dummy]
+    for slots, edge, name in ((switches, sign.edge, "switch"), (dummies, sign.pair_edge, "pair")):
+        row = Row(slots, edge, -1, levels, sign.n_bottom + RING_M1[0], name=name)
+        for net, xs in row.draw(cell, tracks=False).items():
+            vias.setdefault(net, []).extend(xs)
+    for run in runs(sign.pair_slots, sign.step):
+        for net, xs in draw_strip(cell, run, sign.pair_edge, levels, sign.step, heads=True).items():
+            vias.setdefault(net, []).extend(xs)
+    # as wide as a via2 landing, which leaves no notch between a gate's via and the load's
+    widths = {"inp": VIA2, "inn": VIA2}
+    for net, xs in vias.items():
+        xs = xs + ends.get(net, [])
+        cell.wire("m2", [(min(xs), levels[net]), (max(xs), levels[net])], widths.get(net, BUS))
+
+    # SHIELD on vss between the two summing nodes' tracks, from ring to ring
+    cell.wire("m2", [(centre, sign.shield), (w - centre, sign.shield)], NODE_WIDTH)
+    for x in (centre, w - centre):
+        cell.via1(x, sign.shield)
 
     # TAIL ROWS, sources on a vss track to the ring's sides
     for index, (slots, levels) in enumerate(zip(sign.tail_rows, sign.tail_levels)):
@@ -747,6 +954,7 @@ def draw_logic(logic, name="sel_logic"):
 MARGIN = 1.2        # outer ring to the blocks inside it
 BAND_GAP = 1.0      # blocks to the first band row, and the last band row to the logic
 STEM_JOG = 1.5      # the summing stems part this far above and below their roots
+LINK = VIA3 + 0.02  # metal4 between the two leaves of a pair of rows, as wide as their via3 pads, so no notch is left
 DROP_CLEAR = 0.35   # sign block edge to the first stem drop
 PHASES = 8
 
@@ -806,41 +1014,49 @@ def tree_levels(leaves):
 
 class Selector:
     """Placement of phase_sel: the eight phase groups stacked over the phase bus, the I channel's sign
-    block on the left and the Q channel's, mirrored, on the right, the band of select and supply rows
-    above them and the logic over the band, all inside one p+ ring. Everything of the Q channel is the
-    mirror image of the I channel's about the dummy switches' axis."""
+    block on the left and the Q channel's, mirrored, on the right, level with the summing trees' roots,
+    the band of select and supply rows above them and the logic over the band, all inside one p+ ring.
+    The groups stand in pairs, the lower one upside down, so that the summing tracks of a pair face each
+    other across their shared ring strip, and every other pair is turned. Everything of the Q channel is
+    the mirror image of the I channel's about the dummy switches' axis."""
 
     def __init__(self, sizes):
         self.group, self.sign, self.logic = Group(sizes), Sign(sizes), Logic(sizes, PHASES)
+        first = sizes["selector"]["stage1"]
+        turnable = first["neutraliser"]["fingers"] == first["pair"]["fingers"]
+        self.turned_group = Group(sizes, turned=True) if turnable else None
         self.place()
 
     def place(self):
         group, sign, logic = self.group, self.sign, self.logic
 
-        # COLUMNS left to right: keep line, sign block, stem drops, sign line, bias and vdd trunks, array
-        self.x_keep = snap(RING_WIDTH + MARGIN + LINE / 2)
+        # COLUMNS left to right: sign and keep lines, sign block, stem drops, bias and vdd trunks, array
+        self.x_sign_line = snap(RING_WIDTH + MARGIN + LINE / 2)
+        self.x_keep = snap(self.x_sign_line + LINE)
         self.x_sign = snap(self.x_keep + LINE)
         edge = snap(self.x_sign + sign.width)
         self.x_drop = {"p": snap(edge + DROP_CLEAR), "n": snap(edge + DROP_CLEAR + RISER_SPACE)}
-        self.x_sign_line = snap(self.x_drop["n"] + RISER_SPACE)
-        self.x_bias = snap(self.x_sign_line + LINE)
+        self.x_bias = snap(self.x_drop["n"] + RISER_SPACE)
         self.x_vdd = snap(self.x_bias + LINE)
         self.x_array = snap(self.x_vdd + LINE)
         self.axis = snap(self.x_array + group.axis)
         self.width = snap(2 * self.axis)
 
-        # ROWS: the bias track under the array, the groups, the sign blocks level with the trees' roots
+        # ROWS: the bias track under the array, then the groups in pairs, the lower one of each upside down
+        # and every other pair turned; the sign blocks level with the trees' roots
+        self.upside_down = [k % 2 == 0 for k in range(PHASES)]
+        self.turned = [self.turned_group is not None and k // 2 % 2 == 1 for k in range(PHASES)]
         self.y_under = snap(RING_WIDTH + MARGIN)
         y_array = snap(self.y_under + LINE)
-        root = y_array + 3.5 * group.pitch + group.b[0]
+        root = y_array + PHASES / 2 * group.pitch + RING_WIDTH / 2
         lowest = snap(RING_WIDTH + MARGIN)
-        if root - sign.t1 < lowest:
-            y_array = snap(y_array + lowest - (root - sign.t1))
+        middle = (sign.t1 + sign.t2) / 2
+        if root - middle < lowest:
+            y_array = snap(y_array + lowest - (root - middle))
         self.y_rows = [snap(y_array + k * group.pitch) for k in range(PHASES)]
-        leaves = {"p": [y + group.b[0] for y in self.y_rows], "n": [y + group.b[1] for y in self.y_rows]}
-        self.trees = {net: tree_levels(ys) for net, ys in leaves.items()}
-        self.leaves = leaves
-        self.y_sign = snap(self.trees["p"][1] - sign.t1)
+        self.nodes = [snap(self.y_rows[k + 1] + RING_WIDTH / 2) for k in range(0, PHASES, 2)]
+        self.segments, self.root = tree_levels(self.nodes)
+        self.y_sign = snap(self.root - middle)
         top = max(self.y_rows[-1] + group.height, self.y_sign + sign.height)
 
         # BAND: selects of each phase, dummy selects, the sign lines, then ibias and vdd
@@ -850,14 +1066,54 @@ class Selector:
         self.x_logic = snap(self.axis - logic.width / 2)
         self.height = snap(self.y_logic + logic.height + WELL_SPACE + RING_WIDTH)
 
-        # STEMS: the p stem turns up and the n stem down from their roots before they run to their drops,
+        # STEMS: the p stem turns up and the n stem down beside the trees before they run to their drops,
         # and the shorter one turns out further, so both carry the same wire
-        self.x_turn = snap(self.x_array + min(group.tree_x["p"]) - LINE)
+        # the roots stand level, so the n stem passes under the p tree on metal3 and turns a line further out
+        self.x_turn = {net: snap(self.x_array + min(group.tree_x["p"]) - step * LINE) for step, net in ((1, "p"), (2, "n"))}
         dx = {net: self.x_array + group.tree_x[net][2] - self.x_drop[net] for net in ("p", "n")}
-        dy = {"p": self.y_sign + sign.t1 - self.trees["p"][1], "n": self.trees["n"][1] - self.y_sign - sign.t2}
+        dy = {"p": self.y_sign + sign.t1 - self.root, "n": self.root - self.y_sign - sign.t2}
         wire = max(dx[net] + 2 * STEM_JOG - dy[net] for net in dx)
         self.jog = {net: snap((wire - dx[net] + dy[net]) / 2) for net in dx}
         self.check()
+
+    def row_group(self, k):
+        return self.turned_group if self.turned[k] else self.group
+
+    def level(self, k, y):
+        """A level of row k's group in the cell's coordinates."""
+        return snap(self.y_rows[k] + (self.group.height - y if self.upside_down[k] else y))
+
+    def outer(self, net, pair):
+        """Whether a summing node's drains in a pair of rows stand on the outer places of their pairs."""
+        return self.row_group(2 * pair).outer == f"out{net}"
+
+    def leaves(self, net):
+        """Where a summing node meets its tree in each pair of rows: [(low, high)], the leaves on the two
+        rows' inner tracks, or the one on the outer track between them twice."""
+        found = []
+        for pair, node in enumerate(self.nodes):
+            if self.outer(net, pair):
+                found.append((node, node))
+            else:
+                level = self.group.b_inner
+                found.append((self.level(2 * pair, level), self.level(2 * pair + 1, level)))
+        return found
+
+    def outer_tracks(self, net):
+        """Metal2 of the summing node's outer tracks, in the pairs of rows where its drains stand outside:
+        [points], a link from each drain of the lower group to the one above it and a track between the
+        links on the ring strip."""
+        group = self.group
+        xs = [self.x_array + x for x in group.outer_x()]
+        leaf = self.x_array + group.tree_x[net][0]
+        paths = []
+        for pair, node in enumerate(self.nodes):
+            if not self.outer(net, pair):
+                continue
+            low, high = self.level(2 * pair, group.b_outer), self.level(2 * pair + 1, group.b_outer)
+            paths += [[(x, low), (x, high)] for x in xs]
+            paths.append([(min(xs + [leaf]), node), (max(xs + [leaf]), node)])
+        return paths
 
     def check(self):
         """The logic's risers keep clear of the select lines that come up beside it."""
@@ -869,35 +1125,42 @@ class Selector:
         if min(pins) < low or max(pins) > high:
             raise ValueError("phase_sel: the logic's risers reach over the select lines")
 
+    def tree(self, net):
+        """A summing tree's metal4 from the leaves to the root: [(layer, width, points)]. A link joins the
+        two leaves on the inner tracks of a pair of rows across their ring strip, and each level above joins
+        two nodes of the level below at their midpoint, a line further out."""
+        xs = [self.x_array + x for x in self.group.tree_x[net]]
+        paths = [("m4", LINK, [(xs[0], low), (xs[0], high)]) for low, high in self.leaves(net) if high > low]
+        for level, low, high in self.segments:
+            x, below = xs[level + 1], xs[level]
+            paths.append(("m4", LINE_WIDTH, [(x, low), (x, high)]))
+            paths += [("m4", LINE_WIDTH, [(below, y), (x, y)]) for y in (low, high)]
+        return paths
+
     def stem(self, net):
         """The stem from a tree's root to its drop onto the sign block: [(layer, points)]."""
         group, sign = self.group, self.sign
         x_root = self.x_array + group.tree_x[net][2]
-        root = self.trees[net][1]
         side = 1 if net == "p" else -1
-        y_stem = snap(root + side * self.jog[net])
+        y_stem = snap(self.root + side * self.jog[net])
         target = self.y_sign + (sign.t1 if net == "p" else sign.t2)
         x_drop = self.x_drop[net]
-        turn = self.x_turn
-        pieces = []
-        if net == "n":
-            pieces.append(("m3", [(x_root, root), (turn, root)]))
-        else:
-            pieces.append(("m4", [(x_root, root), (turn, root)]))
-        pieces.append(("m4", [(turn, root), (turn, y_stem), (x_drop, y_stem), (x_drop, target)]))
+        turn = self.x_turn[net]
+        pieces = [("m3" if net == "n" else "m4", [(x_root, self.root), (turn, self.root)])]
+        pieces.append(("m4", [(turn, self.root), (turn, y_stem), (x_drop, y_stem), (x_drop, target)]))
         return pieces
 
     def stem_lengths(self):
         return {net: sum(length(points) for _, points in self.stem(net)) for net in ("p", "n")}
 
     def tree_lengths(self):
-        """Met4 of each tree, with its jogs between levels, and the path from every leaf to its root."""
+        """Wire of each tree, its links and jogs, and the path from every pair of rows' link to the root."""
         found = {}
-        for net, (segments, root) in self.trees.items():
+        for net in ("p", "n"):
+            paths = self.tree(net)
             xs = self.group.tree_x[net]
-            wire = sum(high - low for _, low, high in segments)
-            wire += sum(abs(xs[level + 1] - xs[level]) for level, _, _ in segments if level + 1 < len(xs))
-            path = self.group.pitch * (len(self.leaves[net]) - 1) / 2 + abs(xs[-1] - xs[0])
+            wire = sum(length(points) for _, _, points in paths)
+            path = sum((high - low) / 2 for level, low, high in self.segments[:1] + self.segments[-1:]) + abs(xs[-1] - xs[0])
             found[net] = (snap(wire), snap(path))
         return found
 
@@ -908,13 +1171,16 @@ class Selector:
         return snap(self.y_rows[-1] + group.height - RING_WIDTH), snap(max(gates) - min(gates))
 
 
-CHILDREN = ("sel_group", "sel_sign", "sel_logic")
+CHILDREN = ("sel_group", "sel_group_turned", "sel_sign", "sel_logic")
 
 
 def draw(sizes, name="phase_sel"):
-    """The placement and the Drawings of the three block cells and of the top cell, in build order."""
+    """The placement and the Drawings of the block cells and of the top cell, in build order."""
     selector, top = draw_selector(sizes, name)
-    blocks = [draw_group(selector.group, CHILDREN[0]), draw_sign(selector.sign, CHILDREN[1]), draw_logic(selector.logic, CHILDREN[2])]
+    blocks = [draw_group(selector.group, CHILDREN[0])]
+    if selector.turned_group is not None:
+        blocks.append(draw_group(selector.turned_group, CHILDREN[1]))
+    blocks += [draw_sign(selector.sign, CHILDREN[2]), draw_logic(selector.logic, CHILDREN[3])]
     return selector, blocks + [top]
 
 
@@ -928,7 +1194,11 @@ def draw_selector(sizes, name="phase_sel"):
 
     # BLOCKS
     for k, y in enumerate(selector.y_rows):
-        cell.instance("sel_group", f"group{k}", selector.x_array, y)
+        child = CHILDREN[1] if selector.turned[k] else CHILDREN[0]
+        if selector.upside_down[k]:
+            cell.instance(child, f"group{k}", selector.x_array, snap(y + group.height), "v")
+        else:
+            cell.instance(child, f"group{k}", selector.x_array, y)
     cell.instance("sel_sign", "sign_i", selector.x_sign, selector.y_sign)
     cell.instance("sel_sign", "sign_q", snap(w - selector.x_sign), selector.y_sign, "h")
     cell.instance("sel_logic", "logic", selector.x_logic, selector.y_logic)
@@ -953,28 +1223,26 @@ def draw_selector(sizes, name="phase_sel"):
             cell.stack(x, centre, 1, 4)
             continue
         k, level = (index - 1, group.t1) if index <= PHASES else (index - 1 - PHASES, group.t2)
-        y = selector.y_rows[k] + level
+        y = selector.level(k, level)
         cell.via2(x, y)
         cell.via3(x, y)
 
-    # TREES on metal4 over each bank's pair, leaves on the output tracks
+    # TREES over each bank's pair, leaves on the summing tracks
     for side in sides:
         for net in ("p", "n"):
-            xs = [selector.x_array + x for x in group.tree_x[net]]
-            for y in selector.leaves[net]:
-                side.via2(xs[0], y)
-                side.via3(xs[0], y)
-            segments, root = selector.trees[net]
-            for level, low, high in segments:
-                side.wire("m4", [(xs[level], low), (xs[level], high)], LINE_WIDTH)
-                middle = snap((low + high) / 2)
-                if level + 1 < len(xs):
-                    side.wire("m4", [(xs[level], middle), (xs[level + 1], middle)], LINE_WIDTH)
+            x_leaf = selector.x_array + group.tree_x[net][0]
+            for y in sorted({y for leaves in selector.leaves(net) for y in leaves}):
+                side.via2(x_leaf, y)
+                side.via3(x_leaf, y)
+            for points in selector.outer_tracks(net):
+                side.wire("m2", points, NODE_WIDTH)
+            for layer, width, points in selector.tree(net):
+                side.wire(layer, points, width)
             for layer, points in selector.stem(net):
                 side.wire(layer, points, LINE_WIDTH)
             if net == "n":
-                via3_on_lines(side, xs[-1], root)
-                via3_on_lines(side, selector.x_turn, root)
+                via3_on_lines(side, selector.x_array + group.tree_x[net][2], selector.root)
+                via3_on_lines(side, selector.x_turn["n"], selector.root)
             x_drop = selector.x_drop[net]
             target = selector.y_sign + (sign.t1 if net == "p" else sign.t2)
             side.wire("m2", [(selector.x_sign + sign.width, target), (x_drop, target)], VIA2)
@@ -988,7 +1256,7 @@ def draw_selector(sizes, name="phase_sel"):
     for bank, side in zip("iq", sides):
         for (net, k), x in zip(selects[bank], group.select_x):
             x = selector.x_array + x
-            y = selector.y_rows[k] + (group.t_sel if net == "sel_d" else group.t_switch)
+            y = selector.level(k, group.t_sel if net == "sel_d" else group.t_switch)
             top = selector.band[f"d{k}" if net == "sel_d" else f"a{k}"]
             side.wire("m3", [(x, y), (x, top)], LINE_WIDTH)
             side.via2(x, y, pad=0.33)
@@ -997,31 +1265,34 @@ def draw_selector(sizes, name="phase_sel"):
 
     # TRUNKS beside the array: every row's vdd and tail bias out to them, bias on down to the track under
     # the array, which also joins the dummy tails' bias lines
+    vdd_low = min(selector.level(k, group.t_vdd) for k in range(PHASES))
+    bias_high = max(selector.level(k, group.t_bias) for k in range(PHASES))
     for side in sides:
         bias_top, vdd_top = selector.band["ibias"], selector.band["vdd"]
         side.wire("m3", [(selector.x_bias, selector.y_under), (selector.x_bias, bias_top)], LINE_WIDTH)
-        side.wire("m3", [(selector.x_vdd, selector.y_rows[0] + group.t_vdd), (selector.x_vdd, vdd_top)], LINE_WIDTH)
+        side.wire("m3", [(selector.x_vdd, vdd_low), (selector.x_vdd, vdd_top)], LINE_WIDTH)
         via3_on_lines(side, selector.x_bias, bias_top)
         via3_on_lines(side, selector.x_vdd, vdd_top)
         side.via2(selector.x_bias, selector.y_under, pad=0.33)
-        for y in selector.y_rows:
-            side.wire("m2", [(selector.x_bias, y + group.t_bias), (selector.x_array, y + group.t_bias)], BUS)
-            side.wire("m2", [(selector.x_vdd, y + group.t_vdd), (selector.x_array, y + group.t_vdd)], BUS)
-            side.via2(selector.x_bias, y + group.t_bias, pad=0.33)
-            side.via2(selector.x_vdd, y + group.t_vdd, pad=0.33)
+        for k in range(PHASES):
+            y_bias, y_vdd = selector.level(k, group.t_bias), selector.level(k, group.t_vdd)
+            side.wire("m2", [(selector.x_bias, y_bias), (selector.x_array, y_bias)], BUS)
+            side.wire("m2", [(selector.x_vdd, y_vdd), (selector.x_array, y_vdd)], BUS)
+            side.via2(selector.x_bias, y_bias, pad=0.33)
+            side.via2(selector.x_vdd, y_vdd, pad=0.33)
         x = selector.x_array + group.x_bias_d
-        side.wire("m3", [(x, selector.y_under), (x, selector.y_rows[-1] + group.t_bias)], LINE_WIDTH)
+        side.wire("m3", [(x, selector.y_under), (x, bias_high)], LINE_WIDTH)
         side.via2(x, selector.y_under, pad=0.33)
-        for y in selector.y_rows:
-            side.via2(x, y + group.t_bias, pad=0.33)
+        for k in range(PHASES):
+            side.via2(x, selector.level(k, group.t_bias), pad=0.33)
     cell.wire("m2", [(selector.x_bias, selector.y_under), (w - selector.x_bias, selector.y_under)], BUS)
 
     # SIGN BLOCKS: the sign and keep stubs out to their lines, the block's bias and vdd risers up to the band
-    y_switch = selector.y_sign + sign.t_sel
+    y_switch, y_sign_line = selector.y_sign + sign.t_sel, selector.y_sign + sign.t_sign
     for bank, side in zip("iq", sides):
-        side.wire("m2", [(selector.x_sign + sign.width, y_switch), (selector.x_sign_line, y_switch)], BUS)
-        side.via2(selector.x_sign_line, y_switch, pad=0.33)
-        side.wire("m3", [(selector.x_sign_line, y_switch), (selector.x_sign_line, selector.band[f"sign_{bank}"])], LINE_WIDTH)
+        side.wire("m2", [(selector.x_sign, y_sign_line), (selector.x_sign_line, y_sign_line)], BUS)
+        side.via2(selector.x_sign_line, y_sign_line, pad=0.33)
+        side.wire("m3", [(selector.x_sign_line, y_sign_line), (selector.x_sign_line, selector.band[f"sign_{bank}"])], LINE_WIDTH)
         via3_on_lines(side, selector.x_sign_line, selector.band[f"sign_{bank}"])
         side.wire("m2", [(selector.x_sign, y_switch), (selector.x_keep, y_switch)], BUS)
         side.via2(selector.x_keep, y_switch, pad=0.33)
@@ -1082,7 +1353,7 @@ def draw_selector(sizes, name="phase_sel"):
     cell.label("ibias", "m4", selector.axis - 0.25, y - 0.15, selector.axis + 0.25, y + 0.15, index=index)
     index += 1
     for bank, side in zip("iq", sides):
-        for net, level in (("p", sign.u[0]), ("n", sign.u[2])):
+        for net, level in (("p", sign.pair_levels()["outp"]), ("n", sign.pair_levels()["outn"])):
             y = selector.y_sign + level
             side.wire("m2", [(selector.x_sign, y), (left, y)], BUS)
             side.label(f"lo_{bank}{net}", "m2", left, y - BUS / 2, left + 0.5, y + BUS / 2, index=index)

@@ -59,7 +59,9 @@ def test_clean_copy_passes_the_guard_ring_check(project):
     bus = sorted((x, name) for name, x, y in label_places(project / "build/mag/phase_sel.mag") if re.fullmatch(r"[pn]\d", name))
     assert [name for _, name in bus] == [f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)]
     assert all(y == 0 for name, x, y in label_places(project / "build/mag/phase_sel.mag") if re.fullmatch(r"[pn]\d", name))
-    assert (project / "build/mag/phase_sel.mag").read_text().count("use sel_group ") == 8
+    # four plain and four turned phase groups
+    text = (project / "build/mag/phase_sel.mag").read_text()
+    assert text.count("use sel_group ") == 4 and text.count("use sel_group_turned ") == 4
 
 
 SELECTOR_PORTS = ([f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)] + [f"sel_i{k}" for k in range(8)]
@@ -497,15 +499,6 @@ def test_outn_drains_stand_outside_the_outp_drains():
     assert not any(min(outp) < x < max(outp) for x in outn)
 
 
-@pytest.mark.parametrize("counts", [{"A": 4, "B": 2}, {"A": 2, "B": 4}, {"A": 2, "NB": 2, "B": 2, "NA": 2}])
-def test_mirrored_pattern_puts_the_largest_device_at_the_ends(counts):
-    roles = selector.mirrored(counts)
-    assert roles == roles[::-1] and {role: roles.count(role) for role in counts} == counts
-    largest = max(counts, key=counts.get)
-    assert roles[0] == largest
-    assert centroids(roles, range(len(roles))) == {role: pytest.approx((len(roles) - 1) / 2) for role in counts}
-
-
 def test_summing_tree_gives_every_pair_the_same_path_to_the_root():
     leaves = [3.0 + 6.4 * k for k in range(8)]
     segments, root = selector.tree_levels(leaves)
@@ -522,11 +515,14 @@ def test_summing_tree_gives_every_pair_the_same_path_to_the_root():
 
 def test_tree_and_bus_lengths_follow_the_row_pitch():
     placement = selector.Selector(SEL)
-    pitch, line = placement.group.pitch, selector.LINE
+    group = placement.group
+    pitch, line, ring = group.pitch, selector.LINE, selector.RING_WIDTH
+    # each summing node links its inner tracks across two ring strips; its outer tracks lie on the other two
+    links = 2 * (2 * group.b_inner - ring)
     for wire, path in placement.tree_lengths().values():
-        # levels of one, two and four pitches, joined by six jogs of a line pitch
-        assert wire == pytest.approx(12 * pitch + 6 * line, abs=0.005)
-        assert path == pytest.approx(3.5 * pitch + 2 * line, abs=0.005)
+        # links, then levels of two and four pitches joined by six jogs of a line pitch
+        assert wire == pytest.approx(links + 8 * pitch + 6 * line, abs=0.005)
+        assert path == pytest.approx(3 * pitch + 2 * line, abs=0.005)
     # every bus line from the bottom edge to the top row, and a row's track from the I pair's first gate to
     # the Q pair's last
     bus, track = placement.bus_lengths()
@@ -564,11 +560,19 @@ def test_select_lines_fit_over_a_narrow_tail():
     assert group.select_x[-1] <= group.sections["ti"][-1].x + group.tail.half_diff
 
 
-@pytest.mark.parametrize("first, message", [({"neutraliser": {"fingers": 3}}, "more neutraliser fingers"),
+@pytest.mark.parametrize("first, message", [({"neutraliser": {"w_finger": 0.9}}, "shares its pair's diffusion"),
+                                            ({"neutraliser": {"l": 0.18}}, "shares its pair's diffusion"),
                                             ({"tail": {"fingers": 1}}, "cannot stand either side")])
 def test_group_refuses_sizes_it_cannot_draw(first, message):
     with pytest.raises(ValueError, match=message):
         selector.Group(sel_sizes(**first))
+
+
+def test_turned_group_needs_as_many_neutralisers_as_pair_fingers():
+    with pytest.raises(ValueError, match="as many neutraliser fingers"):
+        selector.Group(sel_sizes(neutraliser={"fingers": 1}), turned=True)
+    assert selector.Selector(SEL).turned_group is not None
+    assert selector.Selector(sel_sizes(neutraliser={"fingers": 0})).turned_group is None
 
 
 def test_group_accepts_a_neutraliser_as_large_as_the_pair():
@@ -619,3 +623,85 @@ def test_a_track_behind_a_gate_contact_is_refused():
     cell = selector.Drawing("cell")
     with pytest.raises(ValueError, match="the g track at 2.5 um is behind a gate contact"):
         row.draw(cell)
+
+
+def chain_nets(fingers, nets=None):
+    """The nets of the diffusion under a chain, left to right, with a None wherever it breaks."""
+    found = []
+    for role, side in fingers:
+        left, right = selector.ends(role, side, nets)
+        if found and found[-1] != left:
+            found.append(None)
+        if not found or found[-1] is None:
+            found.append(left)
+        found.append(right)
+    return found
+
+
+@pytest.mark.parametrize("pair, neutraliser", [(2, 2), (4, 4), (4, 2), (2, 0)])
+def test_stage1_pair_shares_one_diffusion_with_sources_at_its_ends(pair, neutraliser):
+    fingers = selector.chain({"A": pair, "B": pair, "NA": neutraliser, "NB": neutraliser})
+    nets = chain_nets(fingers)
+    assert None not in nets
+    if neutraliser == pair:
+        assert nets[0] in ("common", "vdd") and nets[-1] in ("common", "vdd")
+    outp = [index for index, net in enumerate(nets) if net == "outp"]
+    outn = [index for index, net in enumerate(nets) if net == "outn"]
+    assert min(outn) < min(outp) and max(outp) < max(outn)
+
+
+def summing(slot):
+    """The summing node on a pair finger's drain."""
+    (net,) = [net for net in (slot.left, slot.right) if net.startswith("out")]
+    return net
+
+
+def test_turned_group_keeps_the_gates_and_swaps_the_summing_drains():
+    plain, turned = selector.Group(SEL), selector.Group(SEL, turned=True)
+    for bank in ("i", "q"):
+        first = [slot for slot in plain.slots if selector.shared(slot) and f"_{bank}" in slot.left + slot.right]
+        second = [slot for slot in turned.slots if selector.shared(slot) and f"_{bank}" in slot.left + slot.right]
+        assert [(slot.x, slot.gate) for slot in first] == [(slot.x, slot.gate) for slot in second]
+        swap = {f"outp_{bank}": f"outn_{bank}", f"outn_{bank}": f"outp_{bank}"}
+        assert [swap[summing(slot)] for slot in first] == [summing(slot) for slot in second]
+    assert plain.levels["outp_i"] == turned.levels["outn_i"] == plain.b_inner
+    assert plain.levels["outn_i"] == turned.levels["outp_i"] == plain.b_outer
+
+
+def test_each_summing_node_has_as_many_inner_tracks_as_outer_ones():
+    placement = selector.Selector(SEL)
+    group = placement.group
+    for net in ("p", "n"):
+        levels = [placement.row_group(k).levels[f"out{net}_i"] for k in range(selector.PHASES)]
+        assert levels.count(group.b_inner) == levels.count(group.b_outer) == selector.PHASES // 2
+    # the rows of a pair face each other with their summing tracks across one ring strip, where the outer
+    # tracks run, and every pair's leaves stand even about it
+    for net in ("p", "n"):
+        for pair, (low, high) in enumerate(placement.leaves(net)):
+            assert placement.upside_down[2 * pair] and not placement.upside_down[2 * pair + 1]
+            assert (low + high) / 2 == pytest.approx(placement.nodes[pair])
+            assert (low == high) == placement.outer(net, pair)
+        tracks = placement.outer_tracks(net)
+        assert len(tracks) == 2 * (len(group.outer_x()) + 1)
+        assert {points[0][1] for points in tracks if points[0][1] == points[1][1]} <= set(placement.nodes)
+
+
+def test_shared_pitch_leaves_room_for_a_source_between_two_gate_vias():
+    fet = selector.Fet(0.42, 0.15)
+    step = selector.shared_pitch(fet)
+    assert step / 2 - selector.VIA / 2 - selector.RISER / 2 >= selector.M1_SPACE
+    assert selector.shared_pitch(fet, between=False) < step
+    # a finger that steps its contact out towards the diffusion keeps a metal1 space from the last via
+    strip, switch = selector.Slot(fet, 0, "inp", "common", "outn", "A"), selector.Slot(selector.Fet(1.26, 0.15), 0, role="S")
+    gap = selector.spacing(strip, switch, step) - step / 2 - selector.VIA / 2 - (selector.STEP_OUT + selector.VIA / 2)
+    assert gap >= selector.M1_SPACE - 1e-9
+
+
+def test_sign_pairs_share_one_diffusion_and_are_common_centroid():
+    sign = selector.Sign(SEL)
+    fingers = [slot for slot in sign.pair_slots if selector.shared(slot)]
+    assert len(selector.runs(sign.pair_slots, sign.step)) == 1
+    found = centroids([slot.role for slot in fingers], [slot.x for slot in fingers])
+    assert set(found) == set(selector.SIGN_NETS) and len({round(value, 6) for value in found.values()}) == 1
+    # the summing nodes' tracks lie either side of the vss shield
+    assert sign.t2 < sign.shield < sign.t1
