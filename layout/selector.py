@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass, replace
 
 from layout.bias import Resistor
-from layout.draw import GRID, RING_LI, RING_M1, RING_TAP, RING_WIDTH, VIA, VIA2, VIA3, Drawing, length, snap
+from layout.draw import GRID, RING_LI, RING_M1, RING_TAP, RING_WIDTH, VIA, VIA2, VIA3, VIA_EXTRA, Drawing, length, snap
 from layout.stage import BUS, CLEAR, KIT, NFET
 
 PFET = KIT + "pfet_01v8"
@@ -210,7 +210,10 @@ ENDCAP = 0.13       # poly past the diffusion
 POLY_SPACE = 0.21
 RISER = 0.14        # metal1 from a source or drain, which passes between two gate vias
 M1_SPACE = 0.14
-SUMMING_SPACE = 0.8  # a pair's outer summing track to its inner one
+SUMMING_SPACE = LEVEL  # the outer summing drains' vias to the inner summing track
+# The stem of the far tree passes under the near one on metal3, which makes it the heavier, and the sign
+# block's inn side is the heavier, so the n tree stands near the sign block.
+NEAR, FAR = "n", "p"
 INNER_GAP = 0.25    # a pair's diffusion to its inner summing track, which leaves no metal1 notch between via and licon
 
 
@@ -465,13 +468,13 @@ class Group:
             self.levels[name] = self.t_bias
 
         # TREES over the I pair: the leaves on the inner drains that stand furthest apart, at least two lines
-        # apart, the p tree stepping left a level at a time and the n tree right. A turned group's inner
-        # drains stand where the plain group's do, so every row's leaves line up
+        # apart, the near tree stepping towards the sign block a level at a time and the other away from
+        # it. A turned group's inner drains stand where the plain group's do, so every row's leaves line up
         plain = ("outn_i",) if self.turned else ("outp_i",)
         inner_x = sorted(x for net, x in self.regions(self.sections["pi"]) if net in plain)
-        first_p, last_n = inner_x[0], max(inner_x[-1], inner_x[0] + 2 * LINE)
-        self.tree_x = {"p": [snap(first_p - step * LINE) for step in range(3)],
-                       "n": [snap(last_n + step * LINE) for step in range(3)]}
+        first, last = inner_x[0], max(inner_x[-1], inner_x[0] + 2 * LINE)
+        self.tree_x = {NEAR: [snap(first - step * LINE) for step in range(3)],
+                       FAR: [snap(last + step * LINE) for step in range(3)]}
         tails_d = self.sections["tdl"]
         self.x_bias_d = snap((tails_d[0].x + tails_d[-1].x) / 2)
         self.bus_x = [snap(axis + (index - (BUS_LINES - 1) / 2) * LINE) for index in range(BUS_LINES)]
@@ -691,9 +694,11 @@ class Sign:
         top = max(y + self.resistor(name).bbox[3] for name, y in zip(names, self.res_y))
         self.res_top = snap(top + CLEAR + RING_WIDTH)
         bottom = snap(self.res_top - RING_WIDTH)
+        # the select tracks run out to the left from the switches and the summing nodes' tracks out to
+        # the right from the pairs, so they share levels
         self.t_sign = snap(bottom + RING_M1[1] + RING_CLEAR + VIA / 2)
         self.t_sel = snap(self.t_sign + LEVEL)
-        self.t2 = snap(self.t_sel + LEVEL)
+        self.t2 = self.t_sign
         self.t1 = snap(self.t2 + PN_SPACE)
         self.shield = snap((self.t1 + self.t2) / 2)
         # the pairs' gate contacts sit on the inp track and the switches' on theirs, so a tall switch
@@ -702,7 +707,8 @@ class Sign:
         self.pair_edge = snap(self.t1 + pair.w + pair.pad_gap)
         self.u = [snap(self.pair_edge + FIRST + index * LEVEL) for index in range(5)]
         self.tail_levels = []
-        y = snap(max(self.u[-1] + ROW_GAP, self.edge + DIFF_GAP - LEVEL - FIRST))
+        # the first tail row's tracks clear the switches' contacts, whose metal1 runs to their far edge
+        y = snap(max(self.u[-1] + ROW_GAP, self.edge + M1_SPACE + VIA / 2 + VIA_EXTRA))
         for _ in self.tail_rows:
             vss, drain = y, snap(y + LEVEL)
             edge = snap(drain + FIRST)
@@ -795,10 +801,10 @@ def draw_sign(sign, name="sel_sign"):
         xs = xs + ends.get(net, [])
         cell.wire("m2", [(min(xs), levels[net]), (max(xs), levels[net])], widths.get(net, BUS))
 
-    # SHIELD on vss between the two summing nodes' tracks, from ring to ring
-    cell.wire("m2", [(centre, sign.shield), (w - centre, sign.shield)], NODE_WIDTH)
-    for x in (centre, w - centre):
-        cell.via1(x, sign.shield)
+    # SHIELD on vss between the two summing nodes' tracks, from the pairs to the ring
+    start = min(vias["inp"] + vias["inn"]) - LEVEL
+    cell.wire("m2", [(start, sign.shield), (w - centre, sign.shield)], NODE_WIDTH)
+    cell.via1(w - centre, sign.shield)
 
     # TAIL ROWS, sources on a vss track to the ring's sides
     for index, (slots, levels) in enumerate(zip(sign.tail_rows, sign.tail_levels)):
@@ -1068,8 +1074,8 @@ class Selector:
 
         # STEMS: the p stem turns up and the n stem down beside the trees before they run to their drops,
         # and the shorter one turns out further, so both carry the same wire
-        # the roots stand level, so the n stem passes under the p tree on metal3 and turns a line further out
-        self.x_turn = {net: snap(self.x_array + min(group.tree_x["p"]) - step * LINE) for step, net in ((1, "p"), (2, "n"))}
+        # the roots stand level, so the far stem passes under the near tree on metal3 and turns a line further out
+        self.x_turn = {net: snap(self.x_array + min(group.tree_x[NEAR]) - step * LINE) for step, net in ((1, NEAR), (2, FAR))}
         dx = {net: self.x_array + group.tree_x[net][2] - self.x_drop[net] for net in ("p", "n")}
         dy = {"p": self.y_sign + sign.t1 - self.root, "n": self.root - self.y_sign - sign.t2}
         wire = max(dx[net] + 2 * STEM_JOG - dy[net] for net in dx)
@@ -1146,7 +1152,7 @@ class Selector:
         target = self.y_sign + (sign.t1 if net == "p" else sign.t2)
         x_drop = self.x_drop[net]
         turn = self.x_turn[net]
-        pieces = [("m3" if net == "n" else "m4", [(x_root, self.root), (turn, self.root)])]
+        pieces = [("m3" if net == FAR else "m4", [(x_root, self.root), (turn, self.root)])]
         pieces.append(("m4", [(turn, self.root), (turn, y_stem), (x_drop, y_stem), (x_drop, target)]))
         return pieces
 
@@ -1240,9 +1246,9 @@ def draw_selector(sizes, name="phase_sel"):
                 side.wire(layer, points, width)
             for layer, points in selector.stem(net):
                 side.wire(layer, points, LINE_WIDTH)
-            if net == "n":
+            if net == FAR:
                 via3_on_lines(side, selector.x_array + group.tree_x[net][2], selector.root)
-                via3_on_lines(side, selector.x_turn["n"], selector.root)
+                via3_on_lines(side, selector.x_turn[net], selector.root)
             x_drop = selector.x_drop[net]
             target = selector.y_sign + (sign.t1 if net == "p" else sign.t2)
             side.wire("m2", [(selector.x_sign + sign.width, target), (x_drop, target)], VIA2)

@@ -542,9 +542,9 @@ def test_summing_stems_carry_the_same_wire(changed):
     placement = selector.Selector({"selector": {**SEL["selector"], "stage1": sel_sizes(**changed)["selector"]["stage1"]}})
     lengths = placement.stem_lengths()
     assert lengths["p"] == pytest.approx(lengths["n"], abs=0.01)
-    # the two trees of a pair keep apart
+    # the two trees of a pair keep apart, the near one on the sign block's side
     group = placement.group
-    assert min(group.tree_x["n"]) - max(group.tree_x["p"]) >= 2 * selector.LINE - 1e-9
+    assert min(group.tree_x[selector.FAR]) - max(group.tree_x[selector.NEAR]) >= 2 * selector.LINE - 1e-9
 
 
 def test_phase_bus_is_in_phase_order_over_the_dummy_pair():
