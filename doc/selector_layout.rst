@@ -1,15 +1,21 @@
 phase_sel layout
 ================
 
-phase_sel is drawn by layout/selector.py from the selector block of the sizes, with Magic's sky130
-device generators and one generator instance a finger, as generators/devices.py writes the
-schematic. It places three block cells of its own: sel_group holds one ring phase's three stage 1
-pairs, sel_sign one channel's stage 2 with its loads, and sel_logic the NOR gates, the two inverters
-and the mirror input. The eight sel_group rows stack in the middle over the phase bus, the I
-channel's sel_sign stands on their left and the Q channel's, mirrored, on their right. A band of
-select and supply rows runs above them, with sel_logic over it, and one p+ ring surrounds the cell.
-The Q channel's pairs, trees, stems and sign block are mirror images of the I channel's about the
-dummy switch's axis.
+phase_sel is drawn by layout/selector.py from the selector block of the sizes. The tails, switches,
+dummy fingers, loads and logic are Magic's sky130 device generators, one instance a finger, as
+generators/devices.py writes the schematic. The fingers of each stage 1 pair and of the two sign
+pairs share one diffusion, which the layout draws itself, so that a summing node has few drain
+contacts and short tracks. The cell places four block cells of its own: sel_group and
+sel_group_turned hold one ring phase's three stage 1 pairs each, sel_sign one channel's stage 2 with
+its loads, and sel_logic the NOR gates, the two inverters and the mirror input.
+
+The eight groups stack in the middle over the phase bus, in pairs of rows. The lower group of each
+pair stands upside down, so the two groups of a pair face each other with their summing tracks across
+the ring strip they share. Rows 0, 1, 4 and 5 hold sel_group and rows 2, 3, 6 and 7 sel_group_turned.
+The I channel's sel_sign stands on the left, level with the summing trees' roots, and the Q channel's,
+mirrored, on the right. A band of select and supply rows runs above them, with sel_logic over it, and
+one p+ ring surrounds the cell. The Q channel's pairs, trees, stems and sign block are mirror images of
+the I channel's about the dummy switch's axis.
 
 Ports
 -----
@@ -45,26 +51,32 @@ Ports
 Phase groups
 ------------
 
-Each sel_group row holds, left to right, the I tail and switch, the I pair, half the dummy tail,
-the dummy pair with its switch at the centre, the other half of the dummy tail, and the Q pair,
-switch and tail. Every phase has the same cell, so every ring line meets the same wiring and the
-same devices.
+Each group row holds, left to right, the I tail and switch, the I pair, half the dummy tail, the
+dummy pair with its switch at the centre, the other half of the dummy tail, and the Q pair, switch
+and tail. The I and Q pairs each stand on one diffusion between two dummy fingers tied to the ring,
+and the dummy pair in two halves either side of its switch.
 
-- A pair's A and B fingers and its neutralisers NA and NB stand common-centroid between two dummy
-  fingers, the right half of the pattern the mirror of the left. With as many neutraliser fingers
-  as pair fingers each half runs A NB B NA from its end, so the outn drains stand outside the outp
-  drains and no outn contact passes under the outp track. Each half's drains face the centre.
-  Dummies have met1 over the whole finger and are tied to the ring.
-- The drains go down to the output tracks, outp first and outn 1 um lower. The sources leave
-  upwards past the gate contacts to the common and vdd tracks, so no source runs beside an output
-  track. Where one contact of a finger leaves up and the other down, met1 covers only that end of
-  each contact.
-- The p gates meet on a met2 track level with the highest gate contact of the pairs and switches,
-  and the n gates 1 um higher. The common sources and the tail bias run 1 um above the n track,
-  with vdd and the dummy select over them. The I and Q switches take their selects out sideways on
-  the p track's level, the dummy switch over the tail bias.
-- Rows share their ring strips, and only the row above puts contacts on a shared strip, because
-  Magic refuses contacts that overlap between cells.
+- The left half of a pair's diffusion walks once round its drain and source nets, each finger joining
+  its own two, and the right half is the mirror image, so every device is common-centroid. With equal
+  pair and neutraliser fingers sel_group runs A NB NA B B NA NB A over common, outn, vdd, outp, common,
+  outp, vdd, outn and common. The outp drains stand inside the outn drains.
+- sel_group_turned swaps A with NA and B with NB. The gates stand where they were, and the outn drains
+  stand inside the outp drains, so over the array each summing node has four rows of inner drains and
+  four of outer ones.
+- The gates are 0.69 um apart, which leaves room for a source's metal1 to pass between two gate vias.
+  The p gates' contacts sit on the p track and the n gates' metal1 runs on to the n track 1 um higher.
+  The sources leave upwards to the common and vdd tracks, past the gates.
+- The drains leave downwards. The inner drains land on a track 0.25 um below the diffusion and the
+  outer drains on vias 0.42 um lower still, with no track of their own in the group. The dummy pair's
+  drains leave upwards to vdd like its sources.
+- The tails and switches stand on their own edge over the tail track. The I and Q switches take their
+  selects out sideways on their gate contacts' level, the dummy switch up over the tail bias and vdd.
+- A group needs a neutraliser of the pair's finger width and length, since the two share a
+  diffusion, and a turned group as many neutraliser fingers as pair fingers. With fewer, every row is
+  a plain group.
+
+Every row has the same gates, tracks and bus drop, mirrored in the lower row of a pair, so every ring
+line meets the same wiring and the same devices.
 
 Phase bus and trees
 -------------------
@@ -73,20 +85,32 @@ The phase bus is 18 met4 lines over the dummy pairs, p0 to p7 then n0 to n7 with
 at each end. Every line runs from the bottom edge to the top row and drops to its own row's p or n
 track, so every line has the same length.
 
-The I bank's outputs meet over the I pairs in balanced binary trees on met4, one for si_p and one
-for si_n, whose levels join rows 0 and 1, 2 and 3 and so on, then the pairs of those, then the two
-halves. Every pair has the same path to the root. The si_p tree starts at the first outp drain and
-the si_n tree at the last outn drain, so the two stand apart. From each root a stem runs to the
-sign block, the si_p one turning up and the si_n one down, and the shorter one turns out further,
+In each pair of rows, the summing node whose drains stand inside joins its two inner tracks with a
+met4 link across the ring strip. The node whose drains stand outside has one met2 track on the ring
+strip itself, with a met2 link up or down to each of its outer drain vias. Both nodes meet their
+trees at the centre of the ring strip, the pair's node. The I bank's trees then join pairs 0 and 1
+and pairs 2 and 3 on met4, and those two at the root between rows 3 and 4, so every pair of rows has
+the same path to the root. Each level stands a line further out than the one below, the n tree
+towards the sign block and the p tree away from it.
+
+From each root a stem runs to the sign block, the p stem turning up and the n stem down. The p stem
+passes under the n tree on met3 and turns a line further out, and the shorter stem turns out further,
 so both stems are equally long. The Q trees are the mirror images.
 
 Sign blocks, band and logic
 ---------------------------
 
-A sign block has the two sign pairs between their switches in one row whose gates face down, each
-pair common-centroid between dummies, and the tails in rows above. The stage 1 and stage 2 loads
-stand below in a p+ ring of their own, each pair of loads between dummies shorted to the ring.
-Their signal pads face the pair row, the stage 1 loads on the side of the stems.
+A sign block stands the two sign pairs on one diffusion between two dummies, pair a's and pair b's
+fingers interleaved as Aa Bb Ab Ba Ba Ab Bb Aa, each device common-centroid, with the gates facing the
+loads. The inp gates have their contacts on the inp track and the inn gates' poly runs on to the inn
+track 1 um lower, so no gate contact stands beside or under the other node's. A vss shield runs
+between the two tracks from the pairs to the ring. The pairs stand at the array's edge of the block
+and the two switches further in, with their keep and sign tracks out to the left, where the keep and
+sign lines rise to the band. The output, common and tail tracks run above the pairs, and the tails fill
+rows over the whole block.
+
+The stage 1 and stage 2 loads stand below in a p+ ring of their own, each pair of loads between
+dummies shorted to the ring, their signal pads facing the pair row, the stage 1 loads under the pairs.
 
 The I selects and half the dummy selects come down on met3 over the I tails to their rows, the
 others over the Q tails. In the band above the array each select row carries sel_i on the left and
@@ -97,24 +121,24 @@ Guard rings
 -----------
 
 The layout build checks each block cell and the whole cell (layout/guard.py). The outer p+ ring
-holds every nfet and the logic's n+ ring every pfet. Each sel_group row and each sel_sign hold
-their own gates in a p+ ring, and sel_logic its nfets in a p+ ring and its pfets in the n+ ring,
-none of them any other gate, 14 rings in all. tests/faults holds a planted
-patch that draws the phase groups without their p+ ring, and tests/test_layout.py builds a copy
-with it and expects the check to fail.
+holds every nfet and the logic's n+ ring every pfet. Each group row and each sel_sign hold their own
+gates in a p+ ring, and sel_logic its nfets in a p+ ring and its pfets in the n+ ring, none of them
+any other gate, 14 rings in all. tests/faults holds a planted patch that draws the phase groups
+without their p+ ring, and tests/test_layout.py builds a copy with it and expects the check to fail.
 
 Figures
 -------
 
-``make layouts`` and ``signoff run signoff/lo_core.toml --only drc,lvs,pex,lef`` at commit 07bca6f,
-with the provisional selector sizes, passed drc, lvs, pex and lef for every cell. phase_sel measured
-132.85 um by 82.815 um, with an area_um2 of 11059 and a wiring_fF of 1454.5, and netgen matched the
-205 devices of the schematic and its 41 ports. Each summing tree has 84.18 um of met4, every pair's
-path from its output track to the root is 24.73 um, and each stem 27.425 um. Every phase bus line is
-55.65 um of met4 and its row's track 44.92 um of met2.
+``make layouts`` and ``signoff run signoff/lo_core.toml --only drc,lvs,pex,lef`` at commit aad28fa,
+with the selector sizes of ``make sizes``, passed drc, lvs, pex and lef for every cell. phase_sel
+measured 119.84 um by 72.095 um, with an area_um2 of 8690.9 and a wiring_fF of 1078.1, and netgen
+matched the 246 devices of the schematic and its 41 ports. Each summing tree has 51.02 um of met4,
+the path from every pair of rows' node to its root is 17.465 um, and each stem 23.785 um. Every phase
+bus line is 45.95 um of met4 and its row's track 36.26 um of met2.
 
 The extracted netlist of that run gives these wire capacitances, summed over each net's coupling and
-ground capacitors.
+ground capacitors. The partner of a summing node is the other node of its channel, and that of a ring
+line the line of the other polarity of its phase.
 
 .. list-table:: Extracted wire capacitance, fF
    :header-rows: 1
@@ -122,34 +146,48 @@ ground capacitors.
    * - net
      - whole net
      - to vss
-     - to the net of the other polarity
+     - to its partner
+     - to vdd
    * - si_p, sq_p
-     - 22.1, 21.9
-     - 8.1, 8.2
-     - 5.3
+     - 16.57, 16.45
+     - 7.81, 7.92
+     - 3.26
+     - 1.10
    * - si_n, sq_n
-     - 31.0, 30.8
-     - 13.3, 13.4
-     - 5.3
+     - 15.98, 15.87
+     - 8.05, 8.12
+     - 3.26
+     - 1.04
+   * - lo_ip, lo_qp
+     - 4.89
+     - 1.52
+     - 1.03
+     - 0.17
+   * - lo_in, lo_qn
+     - 5.39
+     - 2.23
+     - 1.03
+     - 0.09
    * - p0 to p7
-     - 22.3 to 22.7
-     - 3.2 to 3.3, p0 8.9
-     - 2.8
+     - 18.47 to 18.62
+     - 2.99 to 7.63
+     - 2.79 to 2.81
+     -
    * - n0 to n7
-     - 24.7 to 25.2
-     - 2.8 to 2.9, n7 8.4
-     - 2.8
+     - 20.26 to 20.45
+     - 2.64 to 7.26
+     - 2.79 to 2.81
+     -
 
-A ring line couples 5.5 fF to each neighbour on the bus, and p0 and n7 couple to the dummy lines
-beside them, which their extra capacitance to vss shows.
+In differential operation a summing node's coupling to its partner counts twice, so si_p behaves like
+19.83 fF of wire and si_n like 19.24 fF. A ring line couples 4.5 fF to each neighbour on the bus, and
+p0 and n7 couple to the dummy lines beside them, which their larger capacitance to vss shows.
 
 Open points
 -----------
 
 - An odd finger count a side (one or three) leaves one finger of each device at the centre of the
   pattern, where it shares no centroid with its twin.
-- Tree and stem make 111.6 um of met4 a summing node, more wire than the few fF that the plan aims
-  at. A row of the sign pairs and stage 1 loads between rows 3 and 4, at the roots, would save the
-  stems.
-- si_n carries 8.9 fF more than si_p. The outn track of a pair spans all its fingers, while the
-  outp track spans only the middle ones.
+- The summing nodes carry about twice the wire that would match their devices. The stems cross the I
+  and Q tails, switches and select lines on their way to the sign blocks, and every summing node still
+  meets 16 drain contacts and a tree over eight rows.
