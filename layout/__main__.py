@@ -57,7 +57,7 @@ def build(sizes_path):
     print(f"layout: {SELECTOR} {placement.width:.3f} x {placement.height:.3f} um, Magic {seconds:.1f} s, "
           f"{rings} guard rings closed")
     for net, (wire, path) in placement.tree_lengths().items():
-        print(f"layout: summing tree {net}: {wire:.3f} um, {path:.3f} um from every pair to the root")
+        print(f"layout: summing tree {net}: {wire:.3f} um, {path:.3f} um from every pair of rows to the root")
     lengths = placement.stem_lengths()
     print(f"layout: summing stems from the tree roots: p {lengths['p']:.3f} um, n {lengths['n']:.3f} um")
     bus, track = placement.bus_lengths()
