@@ -188,6 +188,6 @@ Open points
 
 - An odd finger count a side (one or three) leaves one finger of each device at the centre of the
   pattern, where it shares no centroid with its twin.
-- The summing nodes carry about twice the wire that would match their devices. The stems cross the I
-  and Q tails, switches and select lines on their way to the sign blocks, and every summing node still
-  meets 16 drain contacts and a tree over eight rows.
+- The summing nodes still carry 16 to 17 fF of wire each. Their stems cross the I and Q tails,
+  switches and select lines on the way to the sign blocks, and every summing node meets 16 drain
+  contacts and a tree over eight rows.
