@@ -11,7 +11,7 @@ CELLS := cml_stage trim_bank ring_vco lo_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ring_bench.spice build/netlist/bias_bench.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv tables sizes wiring accuracy netlists layouts signoff convergence loopcheck biaslengths mc500 test clean
+.PHONY: all venv tables sizes wiring accuracy selaccuracy selsteps netlists layouts signoff convergence loopcheck biaslengths mc500 test clean
 
 all: signoff
 
@@ -49,6 +49,15 @@ wiring:
 # the stage model against ngspice on a three-stage chain, three targets at tt, ss and ff
 accuracy: $(VENV)/.done $(HDL)/.done $(TABLES)
 	$(VENV)/bin/python -m abelo.accuracy build/tables build/accuracy
+
+# the selector model against ngspice on phase_sel driven by sixteen ideal ring phases, every code at
+# tt, ss and ff and at tt without the neutralisers, one ngspice run a case
+selaccuracy: $(VENV)/.done $(TABLES) $(SIZES) build/netlist/phase_sel.spice
+	$(VENV)/bin/python -m abelo.sel_accuracy build/tables $(SIZES) build/netlist/phase_sel.spice build/selaccuracy
+
+# the same runs at half the largest step, which must repeat the figures and pulls of selaccuracy
+selsteps: $(VENV)/.done $(TABLES) $(SIZES) build/netlist/phase_sel.spice
+	$(VENV)/bin/python -m abelo.sel_accuracy build/tables $(SIZES) build/netlist/phase_sel.spice build/selsteps --steps 2000 --against build/selaccuracy
 
 # NETLISTS, LAYOUTS
 
