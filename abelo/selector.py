@@ -524,15 +524,17 @@ def sizes_for(tables, candidate, mirror, gmid1, gmid2, stage2_swing_v, points):
     }
 
 
-def neutralise(tables, sizes, points, drives, currents):
-    """Neutraliser width that equals an idle pair's Cgd at tt, on the drawn grid."""
+def neutralise(tables, sizes, points, currents):
+    """Each neutraliser copies an idle pair's Cgd with a device of the pair's own fingers, with which it
+    shares its diffusion in the layout. The ratio of the idle pair's Cgd to the neutraliser's at tt is
+    kept in the sizes, and the pull that its departure from one leaves is judged at every corner."""
     corner = next(item for item in points if item.name == "tt")
     table = tables.get(DEVICE, corner.process, corner.temp)
     first = sizes["stage1"]
     current1, _ = stage_currents(sizes, currents[corner.name])
     summing_v = corner.vdd - current1 * ohms(first["load"], corner.res) / 2
-    ratio = idle(table, summing_v)["cgd"] / idle(table, corner.vdd, summing_v)["cgs"]
-    first["neutraliser"] = {**first["pair"], "w_finger": round(first["pair"]["w_finger"] * ratio, 2)}
+    first["neutraliser"] = dict(first["pair"])
+    first["cgd_over_neutraliser"] = round(idle(table, summing_v)["cgd"] / idle(table, corner.vdd, summing_v)["cgs"], 4)
     return sizes
 
 
@@ -548,7 +550,7 @@ def try_candidate(tables, candidate, mirror, points, drives, currents, wire=Wire
     swing2, gmid2 = centre, rounded_gmid(gmid_for(0.8 * candidate.stage1_swing_v))
     try:
         for _ in range(2):
-            sizes = neutralise(tables, sizes_for(tables, candidate, mirror, gmid1, gmid2, swing2, points), points, drives, currents)
+            sizes = neutralise(tables, sizes_for(tables, candidate, mirror, gmid1, gmid2, swing2, points), points, currents)
             found = judge(tables, sizes, points, drives, currents, wire)
             amps = [item.stage2_amp_v for item in found]
             # centring the window can't mend a spread wider than the window, and the load barely moves it
@@ -558,7 +560,7 @@ def try_candidate(tables, candidate, mirror, points, drives, currents, wire=Wire
                                       f"wider than the window")
             swing2 *= centre / math.sqrt(min(amps) * max(amps))
             gmid2 = rounded_gmid(gmid_for(min(item.stage1_amp_v for item in found)))
-        sizes = neutralise(tables, sizes_for(tables, candidate, mirror, gmid1, gmid2, swing2, points), points, drives, currents)
+        sizes = neutralise(tables, sizes_for(tables, candidate, mirror, gmid1, gmid2, swing2, points), points, currents)
         found = judge(tables, sizes, points, drives, currents, wire)
     except (SizingError, ValueError) as error:
         return None, None, str(error)

@@ -366,7 +366,7 @@ def test_garbled_sizes_file_fails(tmp_path):
 @pytest.mark.parametrize("keys, value, message", [
     (("stage", "load", "l"), None, "stage.load.l is missing"),
     (("stage", "load", "l"), "1.8x", "stage.load.l is missing or not a number"),
-    (("selector", "gmid"), None, "selector.gmid is missing"),
+    (("selector", "stage1", "gmid"), None, "selector.stage1.gmid is missing"),
     (("wiring", "fringe_fF"), ["0.9", "x"], "wiring.fringe_fF is missing or not a list"),
 ])
 def test_missing_or_garbled_size_fails(tables, block_sizes, keys, value, message):
