@@ -478,7 +478,7 @@ def gmid_for(amplitude_v):
 
 def pair_size(table, current_a, gmid):
     found = table.lookup(PAIR_L, *stage.PAIR_BIAS, "gmid", gmid)
-    return {"w_finger": max(MIN_WIDTH_UM, kit.grid_up(current_a / 2 / found["id"] / PAIR_FINGERS)), "fingers": PAIR_FINGERS, "l": PAIR_L}
+    return {"w_finger": round(max(MIN_WIDTH_UM, kit.grid_up(current_a / 2 / found["id"] / PAIR_FINGERS)), 3), "fingers": PAIR_FINGERS, "l": PAIR_L}
 
 
 def rounded_gmid(value, step=0.5):
@@ -489,7 +489,7 @@ def switch_size(tables, current_a, points):
     """A tail switch that drops at most SWITCH_DROP_V at its least gate drive over the points. Its
     source sits near SWITCH_SOURCE_V on the tail, which the gate drive loses (the body effect is left out)."""
     ohm_um = max(trim.switch_ohm_um(tables.get(DEVICE, corner.process, corner.temp), corner.vdd - SWITCH_SOURCE_V) for corner in points)
-    return {"w_finger": max(MIN_WIDTH_UM, kit.grid_up(current_a * ohm_um / SWITCH_DROP_V)), "fingers": 1, "l": PAIR_L}
+    return {"w_finger": round(max(MIN_WIDTH_UM, kit.grid_up(current_a * ohm_um / SWITCH_DROP_V)), 3), "fingers": 1, "l": PAIR_L}
 
 
 def mirror_size(table, reference_a):
