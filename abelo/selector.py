@@ -330,8 +330,21 @@ def pull(wanted, ring, conducting_f, idle_f, neutral_f, freq_hz, phases=PHASES):
 # ONE CORNER
 
 def stage_currents(sizes, ibias_a):
+    """Tail currents of each stage as the mirror's ratio of fingers gives them."""
     unit = ibias_a / sizes["mirror"]["fingers"]
     return sizes["stage1"]["tail"]["fingers"] * unit, sizes["stage2"]["tail"]["fingers"] * unit
+
+
+def tail_share(table, mirror, ibias_a, vds):
+    """Current of a tail finger at its own VDS over the mirror input's, at the diode's VGS. The tails
+    sit a pair's source less a switch drop above vss, far below the diode's VDS."""
+    key = ("diode", table.device, table.corner, table.temp, round(ibias_a / width(mirror), 9))
+    if key not in _CURVES:
+        _CURVES[key] = bias.diode(table, mirror, ibias_a)["vgs"]
+    vgs = _CURVES[key]
+    grid = table.grid("vds", TAIL_L)
+    found = [float(table.at_vgs(TAIL_L, min(max(value, grid[0]), grid[-1]), 0.0, [vgs], ("id",))["id"][0]) for value in (vds, vgs)]
+    return found[0] / found[1]
 
 
 @dataclass(frozen=True)
@@ -355,7 +368,13 @@ def evaluate(tables, sizes, corner, drive, ibias_a, wire=Wire()):
     summing_v = vdd - current1 * r1 / 2
     output_v = vdd - current2 * r2 / 2
 
-    # OPERATING POINTS
+    # OPERATING POINTS, with each tail's channel-length modulation against the mirror input
+    on1, source1 = balance(table, width1, current1, drive.common_v, summing_v)
+    on2, source2 = balance(table, width2, current2, summing_v, output_v)
+    current1 *= tail_share(table, sizes["mirror"], ibias_a, source1 - SWITCH_DROP_V)
+    current2 *= tail_share(table, sizes["mirror"], ibias_a, source2 - SWITCH_DROP_V)
+    summing_v = vdd - current1 * r1 / 2
+    output_v = vdd - current2 * r2 / 2
     on1, source1 = balance(table, width1, current1, drive.common_v, summing_v)
     on2, source2 = balance(table, width2, current2, summing_v, output_v)
     off1 = idle(table, summing_v)
