@@ -38,6 +38,11 @@ the ring model are described in doc/trim.rst.
 tt, ss and ff, prints the table and fails past 15 percent. The model, its checks and its accuracy
 are in doc/sizing.rst.
 
+`make selaccuracy` holds the selector model against ngspice on the phase_sel netlist, driven by
+sixteen ideal ring phases of the ring model's shape, for every code at tt, ss and ff and at tt without
+the neutralisers. It prints the stage figures and the pull of every code and fails past 15 percent or
+0.2 degrees. `make selsteps` repeats it at half the largest step (doc/selector_accuracy.rst).
+
 `make convergence` reruns the ring bench at its slowest and fastest points at the deck's lengths,
 at half its largest time step and with twice its settling and window, and fails when a phase step
 moves by more than 0.05 degrees or a frequency by more than 0.5 percent against either of them
@@ -74,10 +79,10 @@ signoff/pending, and is not a sign-off.
 
 | folder | holds |
 |---|---|
-| abelo/ | the sizing tool (gm/ID tables, stage model, ring and trim model, LO core sizes, accuracy proof), the ngspice runner and the phase reading |
+| abelo/ | the sizing tool (gm/ID tables, stage model, ring and trim model, selector model, LO core sizes, accuracy proofs), the ngspice runner and the phase reading |
 | generators/ | Hdl21 generators, one module a cell, and the parts of the benches that follow the sizes |
 | layout/ | Magic Tcl writers, placement, routing and the guard ring check |
-| benches/ | ngspice decks for signoff, and the chain deck of the accuracy proof |
+| benches/ | ngspice decks for signoff, and the decks of the two accuracy proofs |
 | signoff/ | lo_core.toml, the locked limits lo_core.limits.toml, and pending |
 | doc/ | design notes, the review table, timing |
 | runs/ | figures of signoff runs that the sizing reads, each naming its run |
