@@ -82,7 +82,17 @@ def model(tables, sizes, case, freq_hz):
     ibias = bias.at_point(tables.get(bias.NFET, case.process, TEMP), tables.get(bias.PFET, case.process, TEMP),
                           sizes["bias"], corner.res, corner.vdd, point=str(corner))["selector_a"]
     chosen = sizes["selector"] if case.neutralised else without_neutraliser(sizes["selector"])
-    return drive, ibias, selector.evaluate(tables, chosen, corner, drive, ibias)
+    return drive, ibias, selector.evaluate(tables, chosen, corner, drive, ibias, wire_of(sizes))
+
+
+def wire_of(sizes):
+    """The extracted wiring that the sizes were made with, which the bench puts on the schematic's
+    summing nodes and outputs as capacitors to vss."""
+    try:
+        found = sizes["selector_wiring"]
+        return selector.Wire(float(found["summing_fF"]) * 1e-15, float(found["output_fF"]) * 1e-15)
+    except (KeyError, TypeError, ValueError):
+        raise ProofError("sizes: selector_wiring.summing_fF or output_fF is missing or not a number") from None
 
 
 def model_pulls(figures):
@@ -116,7 +126,7 @@ def strip_neutralisers(text):
 
 
 def with_tree(text):
-    """The netlist with the model's wiring estimate on each summing node, as a capacitor to vss
+    """The netlist with the extracted wiring of each summing node, as a capacitor to vss
     inside phase_sel (the nodes are internal, so the bench can't reach them)."""
     lines = text.split("\n")
     start, end = subcircuit(lines, "phase_sel")
@@ -183,9 +193,9 @@ def drive_text(drive):
     return "\n".join(lines) + "\n"
 
 
-def params_text(case, drive, ibias, library, steps=STEPS_A_PERIOD):
+def params_text(case, drive, ibias, library, wire, steps=STEPS_A_PERIOD):
     period = 1 / drive.freq_hz
-    values = {"vdd": VDD, "ibias": ibias, "cload": CLOAD, "wire": selector.OUTPUT_WIRE_F, "tree": selector.TREE_F, "step": period / steps,
+    values = {"vdd": VDD, "ibias": ibias, "cload": CLOAD, "wire": wire.output_f, "tree": wire.summing_f, "step": period / steps,
               "settle": SETTLE_PERIODS * period, "window": WINDOW_PERIODS * period}
     lines = [f".lib {library} {case.process}", f".temp {TEMP:g}"] + [f".param {name}={value:.9g}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
@@ -286,14 +296,14 @@ def pull_within(predicted, measured, bound=PULL_BOUND_DEG):
     return abs(predicted - measured) <= bound
 
 
-def run_case(case, drive, ibias, netlist, folder, library, steps=STEPS_A_PERIOD):
+def run_case(case, drive, ibias, netlist, folder, library, wire, steps=STEPS_A_PERIOD):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "phase_sel.spice").write_text(bench_netlist(netlist.read_text(), case))
     (folder / "drive.spice").write_text(drive_text(drive))
-    (folder / "params.spice").write_text(params_text(case, drive, ibias, library, steps))
+    (folder / "params.spice").write_text(params_text(case, drive, ibias, library, wire, steps))
     shutil.copy(DECK, folder / "phase_sel.sp")
     ngspice.run(folder / "phase_sel.sp", folder, [])
     return measure(folder, 1 / drive.freq_hz)
@@ -309,7 +319,8 @@ def prove(tables, sizes, netlist, out, cases=CASES, jobs=None, steps=STEPS_A_PER
     runs = [(case, *model(tables, sizes, case, freq)) for case in cases]
     workers = min(jobs or len(os.sched_getaffinity(0)), len(runs))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        measured = list(pool.map(lambda run: run_case(run[0], run[1], run[2], netlist, Path(out) / run[0].name, library, steps), runs))
+        measured = list(pool.map(lambda run: run_case(run[0], run[1], run[2], netlist, Path(out) / run[0].name, library, wire_of(sizes),
+                                                      steps), runs))
     rows = []
     for (case, drive, ibias, figures), (simulated, simulated_pulls) in zip(runs, measured):
         row = {"case": case.name, "ring_v": drive.amplitude_v, "ibias_a": ibias}

@@ -288,7 +288,16 @@ def test_bench_selects_every_code_on_an_ideal_selector(tmp_path):
     # the shape has no sample at exactly zero, on which a crossing can't be placed
     drive = selector.Drive(0.4, np.sin(2 * np.pi * (np.arange(1000) + 0.3) / 1000), 1.6)
     stages, pulls = sel_accuracy.run_case(sel_accuracy.Case("tt", "tt"), drive, 26e-6, CASES / "phase_sel_ideal.spice",
-                                          tmp_path / "run", library, steps=200)
+                                          tmp_path / "run", library, selector.Wire(4e-15, 2e-15), steps=200)
     assert max(abs(value) for channel in pulls.values() for value in channel) < 0.005
     assert 0 < stages["stage1_delay_s"] < PERIOD / 4 and 0 < stages["stage2_delay_s"] < PERIOD / 4
     assert stages["stage1_amp_v"] == pytest.approx(0.4 / np.hypot(1, 2 * np.pi * 500e6 * 10e3 * 14e-15), rel=0.01)
+
+
+def test_sizes_without_the_selector_wiring_fail():
+    with pytest.raises(sel_accuracy.ProofError, match="selector_wiring"):
+        sel_accuracy.wire_of({"selector": {}})
+    with pytest.raises(sel_accuracy.ProofError, match="selector_wiring"):
+        sel_accuracy.wire_of({"selector_wiring": {"summing_fF": "20x", "output_fF": 6.0}})
+    found = sel_accuracy.wire_of({"selector_wiring": {"summing_fF": 20.0, "output_fF": 6.0}})
+    assert (found.summing_f, found.output_f) == pytest.approx((20e-15, 6e-15))
