@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.signal import lfilter
 
 from . import bias, kit, ring, stage, trim
 from .kit import SizingError
@@ -273,11 +274,9 @@ def settle(drive_v, tau, period):
     slope = 1 - (1 - decay) * tau / step
     following = np.roll(drive_v, -1)
     increments = (1 - decay) * drive_v + (following - drive_v) * slope
-    value, path = 0.0, np.empty(count)
-    for index in range(count):
-        path[index] = value
-        value = decay * value + increments[index]
-    start = value / (1 - decay ** count)
+    reached = lfilter([1.0], [1.0, -decay], increments)
+    path = np.concatenate(([0.0], reached[:-1]))
+    start = reached[-1] / (1 - decay ** count)
     return path + start * decay ** np.arange(count)
 
 
@@ -325,6 +324,33 @@ def pull(wanted, ring, conducting_f, idle_f, neutral_f, freq_hz, phases=PHASES):
         feed = sum(-1j * omega * ((conducting_f if k == selected else idle_f) - neutral_f) * ring * turn[k] for k in range(phases))
         errors.append(math.degrees(cmath.phase((wanted * turn[selected] + feed) / (wanted * turn[selected]))))
     return [error - errors[0] for error in errors]
+
+
+def shifted(values, share):
+    """One sampled period delayed by a share of the period, through its Fourier series."""
+    harmonics = np.fft.rfftfreq(len(values), 1 / len(values))
+    return np.fft.irfft(np.fft.rfft(values) * np.exp(-2j * np.pi * harmonics * share), len(values))
+
+
+def crossing_pull(ring, steered, conducting_f, idle_f, neutral_f, period, chain, phases=PHASES):
+    """Phase error in degrees of every code against code 0, read from the output's crossings as the
+    lo bench reads them: each pair's feedthrough current (its Cgd less its neutraliser's, times the
+    slope of its ring phase) joins the selected pair's steered current and goes through both stages.
+    The phasor sum (pull) reads the fundamental, whose phase the limiting stages do not keep."""
+    load1, tau1, swing2, inputs2, share2, tau2 = chain
+    count = len(ring)
+    step = period / count
+    rings = [shifted(ring, k / (2 * phases)) for k in range(phases)]
+    slopes = [(np.roll(value, -1) - np.roll(value, 1)) / (2 * step) for value in rings]
+    currents = [shifted(steered, k / (2 * phases)) for k in range(phases)]
+    delays = []
+    for selected in range(phases):
+        total = currents[selected] - sum(((conducting_f if k == selected else idle_f) - neutral_f) * slopes[k] for k in range(phases))
+        first = settle(total * load1, tau1, period)
+        second = settle(swing2 * np.interp(first, inputs2, share2), tau2, period)
+        delays.append(delay(ring, second, period))
+    errors = [-((360 * (value - delays[0]) / period - 360 * k / (2 * phases) + 180) % 360 - 180) for k, value in enumerate(delays)]
+    return errors + errors
 
 
 # ONE CORNER
@@ -401,8 +427,8 @@ def evaluate(tables, sizes, corner, drive, ibias_a, wire=Wire()):
     out2 = settle(drive2, tau2, period)
 
     # FEEDTHROUGH PULL
-    pulls = pull(fundamental(drive1 / r1), fundamental(ring), width1 * on1["cgd"], width1 * off1["cgd"],
-                 neutral * blocked["cgs"], drive.freq_hz)
+    pulls = crossing_pull(ring, current1 * np.interp(ring, inputs1, share1), width1 * on1["cgd"], width1 * off1["cgd"],
+                          neutral * blocked["cgs"], period, (r1, tau1, current2 * r2, inputs2, share2, tau2))
 
     # HEADROOM of each tail with its switch, at this corner's supply
     tail1 = table.lookup(TAIL_L, 0.4, 0.0, "id", current1 / width(first["tail"]))

@@ -51,7 +51,7 @@ def row(name, delay_share=0.0, i_pulls=None):
 @pytest.mark.parametrize("shares", [(0.151, 0.149), (0.149, 0.151)])
 def test_misses_name_the_figure_past_the_bound_in_either_order(shares):
     rows = [row("a", shares[0]), row("b", shares[1])]
-    assert sel_accuracy.misses(rows) == [f"{'ab'[shares.index(0.151)]}: stage1_delay_s off by 15.1 %, past 15 %"]
+    assert sel_accuracy.misses(rows) == [(f"{'ab'[shares.index(0.151)]}: stage1_delay_s off by 15.1 %, past 15 %", False)]
 
 
 @pytest.mark.parametrize("codes", [(3, 11), (11, 3)])
@@ -59,7 +59,15 @@ def test_misses_name_the_code_past_the_pull_bound(codes):
     pulls = [0.0] * sel_accuracy.CODES
     pulls[codes[0]], pulls[codes[1]] = 0.21, 0.19
     assert sel_accuracy.misses([row("tt", i_pulls=pulls)]) == [
-        f"tt: I code {codes[0]} pull +0.000 deg against +0.210 deg, past 0.2 deg"]
+        (f"tt: I code {codes[0]} pull +0.000 deg against +0.210 deg, past 0.2 deg", False)]
+
+
+def test_a_listed_pull_miss_is_named_and_marked():
+    pulls = [0.0] * sel_accuracy.CODES
+    pulls[4] = 0.3
+    found = sel_accuracy.misses([row("tt_no_neutraliser", i_pulls=pulls), row("tt", delay_share=0.2)])
+    assert found == [("tt: stage1_delay_s off by 20.0 %, past 15 %", False),
+                     ("tt_no_neutraliser: I code 4 pull +0.000 deg against +0.300 deg, past 0.2 deg", True)]
 
 
 def test_worst_pull_miss_is_the_largest_either_side():
