@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -127,6 +128,96 @@ def test_half_length_load_draws_one_load_at_half_length(project):
     assert len(lengths) == 32
     assert {path for path, value in lengths.items() if value != nominal} == {"/stage0/load_1"}
     assert lengths["/stage0/load_1"] == pytest.approx(nominal / 2)
+
+
+DUMMY_PAIR_PATCH = ROOT / "tests/faults/dummy_pair_removed_load.patch"
+HDL = ROOT / ".venv-hdl21/bin/python"
+
+
+def test_dummy_pair_removed_load_patch_is_a_marked_change_of_both_views():
+    text = DUMMY_PAIR_PATCH.read_text()
+    assert text.startswith("Deliberate test bug: ")
+    assert re.findall(r"^\+\+\+ b/(\S+)", text, re.M) == ["generators/phase_sel.py", "layout/selector.py"]
+
+
+def build_selector(project):
+    """The phase_sel netlist and every layout of a copy, as the fault's build makes them."""
+    netlist = project / "build/netlist/phase_sel.spice"
+    subprocess.run([HDL, "-m", "generators.phase_sel", SIZES, netlist], cwd=project, check=True, capture_output=True)
+    result = build_layout(project)
+    assert result.returncode == 0, result.stderr
+    assert any(line.startswith("layout: phase_sel ") and "14 guard rings closed" in line for line in result.stdout.splitlines())
+    return netlist.read_text().split("\n", 1)[1]
+
+
+def netlist_lines(text):
+    """Counts of the netlist's lines with their continuations joined, comments and blank lines left out."""
+    return Counter(line for line in re.sub(r"\n\+", " ", text).splitlines() if line.strip() and not line.startswith("*"))
+
+
+def own_cells(project):
+    return {path.name for path in (project / "build/mag").glob("*.mag") if not path.name.startswith(stage.KIT)}
+
+
+def mag_text(path):
+    return [line for line in path.read_text().splitlines() if not line.startswith("timestamp ")]
+
+
+def cell_gates(path):
+    """{cell: gate centres} of every cell of a GDS file, each over its whole hierarchy."""
+    layout = db.Layout()
+    layout.read(str(path))
+    return {cell.name: set(guard.gate_kinds(layout, cell)) for cell in layout.each_cell()}
+
+
+def placed(path, cell="phase_sel"):
+    """(transformation, child) of every instance in cell, by the bottom edge of its box, then its left edge."""
+    layout = db.Layout()
+    layout.read(str(path))
+    found = sorted((instance.dbbox().bottom, instance.dbbox().left, str(instance.dcplx_trans), instance.cell.name)
+                   for instance in layout.cell(cell).each_inst())
+    return [(where, child) for _, _, where, child in found]
+
+
+def test_dummy_pair_removed_load_leaves_out_the_dummy_pair_of_phase_3_only(project, tmp_path):
+    clean = tmp_path / "clean"
+    shutil.copytree(project, clean)
+    subprocess.run(["patch", "-p1", "-i", str(DUMMY_PAIR_PATCH)], cwd=project, check=True, capture_output=True)
+    clean_lines, lines = netlist_lines(build_selector(clean)), netlist_lines(build_selector(project))
+
+    # SCHEMATIC: pair_d3 and nothing else
+    removed = clean_lines - lines
+    assert [line.split()[0] for line in removed] == ["xpair_d3"] and removed.total() == 1
+    assert not lines - clean_lines
+
+    # LAYOUT: every other cell of the project as drawn before, and row 3 on a cell of its own at the same place.
+    # Magic wrote a device cell at magscale 1 in one build and 1 2 in the other, so only the project's own
+    # cells are compared as text.
+    cells = own_cells(clean)
+    assert own_cells(project) == cells | {"sel_group_no_dummy.mag"}
+    for name in sorted(cells - {"phase_sel.mag"}):
+        assert mag_text(project / "build/mag" / name) == mag_text(clean / "build/mag" / name), name
+    before, after = placed(clean / "build/gds/phase_sel.gds"), placed(project / "build/gds/phase_sel.gds")
+    assert [where for where, _ in after] == [where for where, _ in before]
+    changed = [(index, old, new) for index, ((_, old), (_, new)) in enumerate(zip(before, after)) if old != new]
+    assert len(changed) == 1
+    index, replaced, bare = changed[0]
+    groups = [position for position, (_, child) in enumerate(before) if child.startswith("sel_group")]
+    assert bare == "sel_group_no_dummy" and index == groups[3]
+    text = mag_text(project / "build/mag/phase_sel.mag")
+    clean_text = mag_text(clean / "build/mag/phase_sel.mag")
+    assert [line for line in clean_text if line not in text] == [f"use {replaced}  group3"]
+    assert [line for line in text if line not in clean_text] == [f"use {bare}  group3"]
+
+    # one dummy pair fewer: its pair and neutraliser fingers, its switch and its tail
+    first = json.loads((project / SIZES).read_text())["selector"]["stage1"]
+    fingers = 2 * first["pair"]["fingers"] + 2 * first["neutraliser"]["fingers"] + first["switch"]["fingers"] + first["tail"]["fingers"]
+    old, new = cell_gates(clean / "build/gds/phase_sel.gds"), cell_gates(project / "build/gds/phase_sel.gds")
+    assert new[bare] < old[replaced] and len(old[replaced] - new[bare]) == fingers
+    assert new["phase_sel"] < old["phase_sel"] and len(old["phase_sel"] - new["phase_sel"]) == fingers
+    layout = db.Layout()
+    layout.read(str(project / "build/gds/phase_sel.gds"))
+    assert layout.cell(bare).dbbox() == layout.cell(replaced).dbbox()
 
 
 def test_trim_units_are_common_centroid():
