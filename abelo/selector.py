@@ -32,7 +32,7 @@ SWITCH_SOURCE_V = 0.35
 MIRROR_FINGERS = 4
 PAIR_FINGERS = 2            # a side, drawn about the centre with a dummy at each end
 MIN_WIDTH_UM = 0.42
-MIRROR_GMID = 8.0
+MIRROR_GMID = 12.0
 LOGIC = {"nfet": {"w_finger": 0.42, "fingers": 1, "l": 0.15}, "pfet": {"w_finger": 0.84, "fingers": 1, "l": 0.15}}
 
 

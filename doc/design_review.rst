@@ -112,8 +112,16 @@ Findings of the first review
        wanted current and pulls codes 3, 4, 11 and 12 by about 2.2 degrees at tt.
      - Cross-coupled capacitors equal to Cgd at every stage 1 pair, or a cascode switched with its
        tail. The selector model holds the residual pull under 0.5 degrees.
-     - Not built yet. sel_phase at every corner and a unit test of the model's pull come with the
-       selector.
+     - Each stage 1 pair carries two neutralisers of its own fingers, source on vdd, from each
+       input to the opposite output (Phase selector). The selector model reads the pull of every
+       code from the crossings of its chain and refuses a selector whose pull reaches 0.5 degrees
+       at any corner (``tests/test_selector.py``: ``test_pull_of_equal_uncancelled_pairs_matches_the_eight_phasors``
+       holds the phasor sum against a hand calculation,
+       ``test_neutralisers_equal_to_the_idle_cgd_leave_no_code_error``,
+       ``test_pull_past_its_limit_names_the_corner``). ``make selaccuracy`` holds the model's pull
+       of every code against ngspice on the phase_sel schematic driven by sixteen ideal phases, at
+       tt, ss and ff with the neutralisers and at tt without them, where the pull is near 2.5
+       degrees (Phase selector, Accuracy). sel_phase on the whole block comes with lo_core.
    * - 6
      - An ideal bias current in the ring bench flatters the trim rows.
      - With a fixed current the swing is 0.46 V at ss_hi and 0.34 V at ff_lo, so fmax and span read
@@ -134,7 +142,12 @@ Findings of the first review
      - The design stays as it is. The miss is listed as lo_core:faults:dummy_pair_removed when the
        fault is planted, and a second entry runs the same patch against a check that every ring
        node carries the same capacitance at all 16 codes within 0.3 fF.
-     - Not built yet. Both entries come with the whole block.
+     - The load check is built: the sel_load bench drives each ring stage's two inputs of the
+       extracted phase_sel in anti-phase at 500 MHz for the 16 codes and all selects low, and the
+       own row sel_load_spread bounds each input's spread at 0.3 fF at every corner. The
+       dummy_pair_removed_load fault (``tests/faults/dummy_pair_removed_load.patch``, pair_d3 out
+       of both generators) is a ``[[fault]]`` on that row in every CI run (Phase selector, Load
+       check). The dummy_pair_removed entry on sel_amp_spread comes with lo_core.
    * - 8
      - The CI time and the phase noise bench do not fit.
      - Rates scaled from schematic rings give 60 to 190 minutes, and a 96 s ring_pn run holds at
@@ -147,6 +160,66 @@ Findings of the first review
        with the ring rows, the 40 ring_mc samples and the half_length_load fault, after the ring
        bench went from 53 to 12 s a run. ``make convergence`` holds the lengths and the largest
        step. ring_pn comes with the stretch benches.
+
+Findings of the selector review
+-------------------------------
+
+When the ring and its trim bank had been built, the parts still to come were read again by a
+reviewer who had no part in the plan. The three findings below changed the current budget, the
+selector model, the placement of the banks and the CI budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 24 7 27 20
+
+   * - #
+     - fault
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 9
+     - The selector can't hold the amplitude window on the current it was budgeted.
+     - A square-driven node settles to I R tanh(T / 4 tau) in steady state. The stage 1 summing
+       node (eight drains, eight neutralisers, the stage 2 gates, about 21 fF) at 16 kOhm and 25 uA
+       a pair has tau1 near 0.33 ns, and a behavioural chain read 0.827 of I R at ff_hi against
+       0.989 at ff_lo, 1.55 dB apart against a 1 dB window. Banks spread along the ring would add
+       a gathering tree of about 34 fF.
+     - high
+     - The tool sizes the selector for the least current that holds amp_mv, predicted as the
+       periodic peak of the whole chain, within 384 to 418 mV at every corner. The banks stand
+       together beside the sign stage, fed by the phase bus. The window is never traded for
+       current; if 3 mA can't be held, idd stays pending with the analysis.
+     - As far as the cell goes. ``abelo size`` sizes phase_sel from the ring's drive, lo_bias's
+       ibias_sel and the extracted wiring of its summing nodes, and refuses a request that can't
+       hold the window (``tests/test_selector.py``:
+       ``test_square_driven_node_peaks_at_tanh_of_a_quarter_period_over_tau``,
+       ``test_amplitude_window_just_inside_and_just_past_each_end``,
+       ``test_least_current_picked_from_unequal_candidates_in_both_orders``,
+       ``test_a_current_below_the_least_is_refused_naming_the_figure_and_corner``). ``make
+       selaccuracy`` holds the model's stage 1 and stage 2 amplitude and delay against ngspice on
+       the schematic within 15 percent. The banks stand in one array beside the sign stage
+       (phase_sel layout). sel_amp_window and sel_amp_spread on the extracted lo_core come with
+       the whole block, and idd stands pending with the predicted shares (Phase selector,
+       Current).
+   * - 10
+     - CI on two cores passes 60 minutes.
+     - About 5 s plus 7 ms a time point a run, five lo runs of 90 to 135 s, ring_pn at 150 to 300 s
+       a run, and no line for the faulty copies' layout, LVS and extraction.
+     - ring_pn over 250 ns, three settling and three measured cycles a code in the lo bench,
+       every bench budgeted, and the two-core time measured at every issue.
+     - The timing report (``doc/timing.rst``) records the two-core CI time of each issue. The
+       selector's accuracy proof takes about 14 minutes on eight cores, so it is a make target and
+       not a CI step.
+   * - 11
+     - The 16-code row has no mismatch budget.
+     - Code phases are partial sums of the stage delays. At a step sigma of 0.93 degrees, 37
+       percent of parts have a code beyond 2 degrees, and the lo bench runs corners only.
+     - Our own target: 99 percent of parts with every code within 2 degrees at tt after the
+       selector's 0.5 degree residual.
+     - ring_mc prints the worst code error of each sample and abelo predicts the yield (doc/mismatch.rst).
+       The selector's residual pull is held under 0.5 degrees by the model (finding 5). The mismatch
+       score of lo_core comes with the whole block.
 
 Cases of the second review
 --------------------------
@@ -171,7 +244,12 @@ These cases were found by reading the plan and the specification. Each held for 
        sel_i and put two conducting pairs on one ring node.
      - A table of sel and sign for I and Q at every code states that Q leads I by 90 degrees, and
        the lo bench reads every Q phase against code 0 of I within the same 2 degrees.
-     - Not built yet: the rule stands in the pending row of sel_phase until the selector lands.
+     - The table is built. ``abelo.selector.select_word`` gives sel_i, sign_i, sel_q and sign_q
+       of every code, Q four ring steps ahead of I, and ``tests/test_selector.py``
+       (``test_code_table``) holds it and the 90 degree lead. The load bench and the accuracy
+       proof drive their codes from it, and the proof reads every Q phase against code 0 of I
+       (Phase selector, Codes). The lo bench's reading of Q on the whole block comes with lo_core,
+       and the rule stands in the pending row of sel_phase until then.
    * - 2
      - The trim rows pass on a ring without the phase bus.
      - The ring bench loads ring_vco with the selector's stage 1 input only, while the bus to the
