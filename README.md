@@ -19,10 +19,10 @@ abelo). `FREQ=...` sets another frequency. The flow is one way:
 | step | command | writes |
 |---|---|---|
 | tables | `abelo tables` (ngspice sweeps, one thread a run, over the cores) | build/tables/DEVICE_CORNER_TEMP.csv |
-| sizing | `abelo size --freq 500e6` (stage, ring, trim bank and lo_bias, from runs/ring_vco.wiring.json) | build/sizes/lo_core.json |
+| sizing | `abelo size --freq 500e6` (stage, ring, trim bank, lo_bias and phase_sel, from runs/ring_vco.wiring.json and runs/phase_sel.wiring.json) | build/sizes/lo_core.json |
 | netlists | `python -m generators.CELL` (Hdl21) | build/netlist/CELL.spice |
 | layout | `python -m layout` (Magic Tcl, Magic's sky130 device generators) | build/mag, build/gds |
-| sign-off | `signoff run signoff/lo_core.toml`, then `abelo wiring check` | build/signoff/lo_core/report.json |
+| sign-off | `signoff run signoff/lo_core.toml`, then `abelo wiring check` for ring_vco and phase_sel | build/signoff/lo_core/report.json |
 
 One stage can be sized on its own from a swing, a delay and a load:
 
@@ -32,7 +32,9 @@ The ring model reads the extracted wiring of each ring node from runs/ring_vco.w
 names the signoff run that measured it. After a layout change, `make wiring RUN="..."` records the
 last run's figures, and `make sizes` sizes the ring again. `abelo wiring check` fails when a signoff
 run's ring_vco.wiring_fF differs from the committed figure by more than 10 percent. The trim bank and
-the ring model are described in doc/trim.rst.
+the ring model are described in doc/trim.rst. The selector model reads the extracted wiring of its
+summing nodes and outputs from runs/phase_sel.wiring.json in the same way (`abelo wiring record
+--cell phase_sel`, `abelo wiring check --cell phase_sel`).
 
 `make accuracy` holds the stage model against ngspice on a three-stage chain for three targets at
 tt, ss and ff, prints the table and fails past 15 percent. The model, its checks and its accuracy
@@ -41,7 +43,9 @@ are in doc/sizing.rst.
 `make selaccuracy` holds the selector model against ngspice on the phase_sel netlist, driven by
 sixteen ideal ring phases of the ring model's shape, for every code at tt, ss and ff and at tt without
 the neutralisers. It prints the stage figures and the pull of every code and fails past 15 percent or
-0.2 degrees. `make selsteps` repeats it at half the largest step (doc/selector_accuracy.rst).
+0.2 degrees, but for the pull without the neutralisers, which stands as a listed miss. It takes about
+14 minutes on eight cores and is not a CI step. `make selsteps` repeats it at half the largest step
+(doc/selector_accuracy.rst). The selector's design, sizes and load check are in doc/selector.rst.
 
 `make convergence` reruns the ring bench at its slowest and fastest points at the deck's lengths,
 at half its largest time step and with twice its settling and window, and fails when a phase step
