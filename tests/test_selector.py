@@ -203,5 +203,7 @@ def test_a_current_below_the_least_is_refused_naming_the_figure_and_corner(block
     currents = {corner.name: bias.at_point(tables.get(bias.NFET, corner.process, corner.temp), tables.get(bias.PFET, corner.process, corner.temp),
                                            drawn.bias, corner.res, corner.vdd)["selector_a"] for corner in points}
     least = block_sizes["predicted"]["selector"]["current_a"]
+    wiring = block_sizes["selector_wiring"]
+    wire = selector.Wire(wiring["summing_fF"] * 1e-15, wiring["output_fF"] * 1e-15)
     with pytest.raises(SizingError, match=r"no selector within 0\.\d+ mA holds .*(amp_mv|pulls|short of saturation).* at (tt|ss_hi|ss_lo|ff_lo|ff_hi)"):
-        selector.size(tables, drives, currents, points, block_sizes["selector"]["mirror"], most_a=0.95 * least)
+        selector.size(tables, drives, currents, points, block_sizes["selector"]["mirror"], wire, most_a=0.95 * least)
