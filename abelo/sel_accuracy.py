@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bias, gmid, mismatch, ngspice, phase, selector
+from .accuracy import BOUND, ProofError, error, within
 from .kit import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,7 +22,6 @@ DECK = ROOT / "benches/phase_sel.sp"
 TEMP = 27.0
 VDD = 1.8
 CLOAD = 20e-15
-BOUND = 0.15
 PULL_BOUND_DEG = 0.2
 CODES = 16
 PHASES = 8
@@ -59,10 +59,6 @@ CASES = (Case("tt", "tt"), Case("ss", "ss"), Case("ff", "ff"), Case("tt_no_neutr
 # that the neutralised cases hold. The case is kept to catch a factor of two or a swapped sign, and
 # its pull stands as a listed miss.
 LISTED_MISSES = {("tt_no_neutraliser", "pull")}
-
-
-class ProofError(RuntimeError):
-    """A run or a reading that gave no trustworthy figure."""
 
 
 # MODEL
@@ -285,17 +281,6 @@ def measure(folder, period):
 
 
 # PROOF
-
-def error(predicted, measured):
-    """Relative error of a prediction against the simulation."""
-    if not measured:
-        raise ProofError("a measured figure of zero can't carry a relative error")
-    return abs(predicted - measured) / abs(measured)
-
-
-def within(predicted, measured, bound=BOUND):
-    return error(predicted, measured) <= bound
-
 
 def pull_within(predicted, measured, bound=PULL_BOUND_DEG):
     return abs(predicted - measured) <= bound

@@ -34,6 +34,21 @@ def report_figure(report, cell=CELL):
     return float(value)
 
 
+def capacitors(path):
+    """(net, net, fF) of every capacitor line of an extracted netlist; device lines are passed over."""
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line[:1] in ("C", "c"):
+            continue
+        match = CAPACITOR.match(line)
+        if not match:
+            raise WiringError(f"{path}:{number}: unreadable capacitor line {line!r}")
+        try:
+            value = float(match[3]) * 1e15
+        except ValueError:
+            raise WiringError(f"{path}:{number}: capacitance {match[3]!r} is not a number") from None
+        yield match[1], match[2], value
+
+
 def node_wiring(netlist, nodes=NODES):
     """The extracted capacitors of each ring node, in fF, as {net: (floor, fringe, bottoms)}. floor is
     the sum on the net but for the capacitors to the bottom plates of its own trim branches (the MIM's
@@ -45,18 +60,9 @@ def node_wiring(netlist, nodes=NODES):
     floor, fringe = dict.fromkeys(nodes, 0.0), {net: {} for net in nodes}
     bottoms = {net: {} for net in nodes}
     found = 0
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line[:1] in ("C", "c"):
-            continue
-        match = CAPACITOR.match(line)
-        if not match:
-            raise WiringError(f"{path}:{number}: unreadable capacitor line {line!r}")
-        try:
-            value = float(match[3]) * 1e15
-        except ValueError:
-            raise WiringError(f"{path}:{number}: capacitance {match[3]!r} is not a number") from None
+    for first, second, value in capacitors(path):
         found += 1
-        for net, other in ((match[1], match[2]), (match[2], match[1])):
+        for net, other in ((first, second), (second, first)):
             plate = BOTTOM.match(other)
             if net in floor:
                 if plate and plate[1] == net:
@@ -105,18 +111,9 @@ def differential_wiring(netlist, pairs):
     partner = {net: other for pair in pairs for net, other in (pair, pair[::-1])}
     found = dict.fromkeys(partner, 0.0)
     lines = 0
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line[:1] in ("C", "c"):
-            continue
-        match = CAPACITOR.match(line)
-        if not match:
-            raise WiringError(f"{path}:{number}: unreadable capacitor line {line!r}")
-        try:
-            value = float(match[3]) * 1e15
-        except ValueError:
-            raise WiringError(f"{path}:{number}: capacitance {match[3]!r} is not a number") from None
+    for first, second, value in capacitors(path):
         lines += 1
-        for net, other in ((match[1], match[2]), (match[2], match[1])):
+        for net, other in ((first, second), (second, first)):
             if net in found:
                 found[net] += 2 * value if partner[net] == other else value
     if not lines:
