@@ -306,9 +306,45 @@ Accuracy
 
 ``make selaccuracy`` holds the model against ngspice on the phase_sel schematic driven by sixteen
 ideal phases, with the extracted wiring of the summing nodes and outputs as capacitors on both sides
-(Accuracy of the selector model). At {ACC_COMMIT}:
+(Accuracy of the selector model). At the tree of commit 114665c, model / ngspice:
 
-{ACC_TABLE}
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - stage 1 peak, mV
+     - stage 2 peak, mV
+     - stage 1 + 2 delay, ps
+     - worst pull, deg
+     - largest pull difference, deg
+   * - tt
+     - 304.2 / 300.4
+     - 400.3 / 407.4
+     - 408.6 / 374.9
+     - 0.012 / 0.057
+     - 0.056
+   * - ss
+     - 298.1 / 292.3
+     - 394.0 / 400.1
+     - 415.1 / 386.8
+     - 0.008 / 0.054
+     - 0.054
+   * - ff
+     - 310.9 / 308.0
+     - 406.1 / 413.1
+     - 402.9 / 363.6
+     - 0.020 / 0.060
+     - 0.059
+   * - tt_no_neutraliser
+     - 323.8 / 309.8
+     - 404.6 / 411.5
+     - 385.4 / 353.0
+     - 1.872 / 1.710
+     - 0.219
+
+Every peak and delay holds the 15 percent bound and every neutralised pull the 0.2 degrees. The
+pull without neutralisers holds its course and sign and is listed as a miss at four codes, where it
+parts from ngspice by up to 0.22 degrees.
 
 Load check
 ----------
@@ -330,6 +366,6 @@ Open points
 -----------
 
 - lo_core's predicted current passes 3 mA (Current).
-- Without neutralisers the model's pull parts from ngspice's by up to {NONEUT} degrees, past the 0.2
+- Without neutralisers the model's pull parts from ngspice's by up to 0.22 degrees, past the 0.2
   degrees that the neutralised cases hold. It is listed as a miss of the proof.
 - The accuracy proof takes about 14 minutes on eight cores and is not a CI step.

@@ -7,7 +7,7 @@ selected ring phase, the peak of the output (lo_ip - lo_in), its delay after the
 the phase error of each of the 16 codes against code 0 that the stage 1 pairs' Cgd and the
 neutralisers leave. We hold these against ngspice on the phase_sel netlist of the generator with
 ``make selaccuracy``, which fails when a figure is off by more than 15 percent or a pull by more
-than 0.2 degrees.
+than 0.2 degrees. The pull without neutralisers is the one listed miss (Results).
 
 Bench
 -----
@@ -21,12 +21,13 @@ period, and n_k the common mode minus the same. The model's 1000 samples a perio
 share one grid. ibias comes from an ideal current source at the model's ibias_sel for the process
 (``bias.at_point``), and the selects and signs from ideal sources.
 
-The schematic has no wiring, while the model carries its estimates of 4 fF on each summing node
-and 2 fF on each output. The run folder's copy of the netlist therefore holds a 4 fF capacitor on
-si_p, si_n, sq_p and sq_n inside phase_sel, and the bench puts 2 fF beside the 20 fF of cload on
-each output. For the case without neutralisers the copy also drops both neutraliser instances of
-sel_pair, and the model takes a neutraliser of no fingers, which removes its capacitance from the
-summing node and its Cgd from the pull.
+The schematic has no wiring, so the run folder's copy of the netlist holds a capacitor to vss on
+si_p, si_n, sq_p and sq_n inside phase_sel, and the bench puts one beside the 20 fF of cload on
+each output, both of the extracted wiring that the sizes were made with (selector_wiring in the
+sizes, from runs/phase_sel.wiring.json). The model carries the same figures. For the case without
+neutralisers the copy also drops both neutraliser instances of sel_pair, and the model takes a
+neutraliser of no fingers, which removes its capacitance from the summing node and its Cgd from the
+pull.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +64,10 @@ of 1 ps and fails when a figure moves by more than 0.2 percent or a pull by more
 Results
 -------
 
-From ``make selaccuracy`` on commit de64728 (model / ngspice / error). The ring model's drive is
-395 mV of differential peak at tt, 394 mV at ss and 396 mV at ff, and ibias_sel is 26.0 uA at each.
+From ``make selaccuracy`` on the tree of commit 114665c, with the sizes that ``abelo size`` writes
+there and 20.0 fF of summing-node and 7.3 fF of output wiring (model / ngspice / error). The ring
+model's drive is 394.9 mV of differential peak at tt, 393.7 mV at ss and 395.9 mV at ff, and
+ibias_sel is 26.3 uA at each.
 
 .. list-table::
    :header-rows: 1
@@ -75,31 +78,31 @@ From ``make selaccuracy`` on commit de64728 (model / ngspice / error). The ring 
      - stage 2 peak (mV)
      - stage 2 delay (ps)
    * - tt
-     - 372.0 / 357.8 / 4.0 %
-     - 248.3 / 228.2 / 8.8 %
-     - 405.9 / 396.0 / 2.5 %
-     - 143.4 / 134.3 / 6.8 %
+     - 304.2 / 300.4 / 1.3 %
+     - 274.9 / 254.5 / 8.0 %
+     - 400.3 / 407.4 / 1.7 %
+     - 133.8 / 120.4 / 11.1 %
    * - ss
-     - 364.3 / 346.1 / 5.3 %
-     - 255.8 / 237.7 / 7.6 %
-     - 401.3 / 383.5 / 4.6 %
-     - 145.9 / 138.7 / 5.2 %
+     - 298.1 / 292.3 / 2.0 %
+     - 279.1 / 262.7 / 6.2 %
+     - 394.0 / 400.1 / 1.5 %
+     - 136.0 / 124.2 / 9.6 %
    * - ff
-     - 380.4 / 370.0 / 2.8 %
-     - 241.3 / 218.6 / 10.4 %
-     - 409.7 / 406.8 / 0.7 %
-     - 140.6 / 129.3 / 8.7 %
+     - 310.9 / 308.0 / 0.9 %
+     - 271.7 / 247.2 / 9.9 %
+     - 406.1 / 413.1 / 1.7 %
+     - 131.3 / 116.4 / 12.8 %
    * - tt_no_neutraliser
-     - 412.7 / 377.5 / 9.3 %
-     - 199.4 / 181.3 / 10.0 %
-     - 412.8 / 404.3 / 2.1 %
-     - 137.3 / 129.7 / 5.8 %
+     - 323.8 / 309.8 / 4.5 %
+     - 253.8 / 234.0 / 8.5 %
+     - 404.6 / 411.5 / 1.7 %
+     - 131.6 / 119.1 / 10.6 %
 
-Every figure holds the bound. The model's delays are 5 to 10 percent longer than the simulated
-ones and its peaks 1 to 9 percent higher, the most without the neutralisers.
+Every figure holds the bound. The model's delays run 6 to 13 percent long. Its peaks lie within 2
+percent of ngspice with the neutralisers, the output's 1.5 to 1.7 percent low.
 
-The pull of I at every code (model / ngspice, degrees). Q reads the same as I at its ring index
-within 0.001 degrees in every case.
+The pull of I at every code (model / ngspice, degrees). Q reads as I at its ring index within about
+0.002 degrees in every case.
 
 .. list-table::
    :header-rows: 1
@@ -110,116 +113,107 @@ within 0.001 degrees in every case.
      - ff
      - tt_no_neutraliser
    * - 0
-     - +0.000 / -0.000
-     - +0.000 / -0.000
-     - +0.000 / -0.000
-     - +0.000 / -0.000
+     - -0.000 / -0.000
+     - -0.000 / -0.000
+     - -0.000 / -0.000
+     - -0.000 / -0.000
    * - 1
-     - +0.008 / +0.004
-     - +0.005 / +0.001
-     - +0.013 / +0.014
-     - -1.355 / -0.979
+     - +0.004 / +0.010
+     - +0.003 / +0.007
+     - +0.007 / +0.014
+     - -0.700 / -0.618
    * - 2
-     - +0.015 / -0.008
-     - +0.009 / -0.010
-     - +0.024 / -0.001
-     - -2.386 / -1.697
+     - +0.008 / +0.003
+     - +0.005 / +0.001
+     - +0.013 / +0.006
+     - -1.244 / -1.110
    * - 3
-     - +0.018 / -0.017
-     - +0.011 / -0.018
-     - +0.030 / -0.012
-     - -2.935 / -2.182
+     - +0.011 / -0.003
+     - +0.007 / -0.004
+     - +0.017 / -0.000
+     - -1.653 / -1.475
    * - 4
-     - +0.019 / -0.025
-     - +0.012 / -0.024
-     - +0.031 / -0.022
-     - -2.945 / -2.494
+     - +0.012 / -0.007
+     - +0.008 / -0.007
+     - +0.020 / -0.005
+     - -1.872 / -1.709
    * - 5
-     - +0.016 / -0.017
-     - +0.010 / -0.013
-     - +0.027 / -0.018
-     - -2.450 / -2.334
+     - +0.011 / +0.000
+     - +0.006 / +0.002
+     - +0.017 / -0.000
+     - -1.618 / -1.551
    * - 6
-     - +0.011 / +0.002
-     - +0.006 / +0.006
-     - +0.018 / +0.001
-     - -1.549 / -1.435
+     - +0.006 / +0.012
+     - +0.004 / +0.013
+     - +0.010 / +0.012
+     - -0.926 / -0.948
    * - 7
-     - +0.003 / +0.024
-     - +0.002 / +0.027
-     - +0.005 / +0.025
-     - -0.379 / -0.194
+     - +0.001 / +0.024
+     - +0.000 / +0.024
+     - +0.001 / +0.024
+     - -0.084 / -0.171
    * - 8
-     - +0.000 / +0.042
-     - +0.000 / +0.038
-     - +0.000 / +0.044
-     - +0.000 / +0.058
+     - -0.000 / +0.034
+     - -0.000 / +0.031
+     - -0.000 / +0.037
+     - -0.000 / +0.038
    * - 9
-     - +0.008 / +0.046
-     - +0.005 / +0.040
-     - +0.013 / +0.058
-     - -1.355 / -0.919
+     - +0.004 / +0.044
+     - +0.003 / +0.038
+     - +0.007 / +0.051
+     - -0.700 / -0.579
    * - 10
-     - +0.015 / +0.034
-     - +0.009 / +0.028
-     - +0.024 / +0.043
-     - -2.386 / -1.633
+     - +0.008 / +0.037
+     - +0.005 / +0.032
+     - +0.013 / +0.043
+     - -1.244 / -1.070
    * - 11
-     - +0.018 / +0.025
-     - +0.011 / +0.020
-     - +0.030 / +0.032
-     - -2.935 / -2.116
+     - +0.011 / +0.031
+     - +0.007 / +0.027
+     - +0.017 / +0.037
+     - -1.653 / -1.434
    * - 12
-     - +0.019 / +0.017
-     - +0.012 / +0.015
-     - +0.031 / +0.021
-     - -2.945 / -2.427
+     - +0.012 / +0.025
+     - +0.008 / +0.022
+     - +0.020 / +0.030
+     - -1.872 / -1.670
    * - 13
-     - +0.016 / +0.024
-     - +0.010 / +0.025
-     - +0.027 / +0.026
-     - -2.450 / -2.266
+     - +0.011 / +0.033
+     - +0.006 / +0.031
+     - +0.017 / +0.036
+     - -1.618 / -1.511
    * - 14
-     - +0.011 / +0.044
-     - +0.006 / +0.044
-     - +0.018 / +0.045
-     - -1.549 / -1.365
+     - +0.006 / +0.045
+     - +0.004 / +0.043
+     - +0.010 / +0.047
+     - -0.926 / -0.907
    * - 15
-     - +0.003 / +0.066
-     - +0.002 / +0.065
-     - +0.005 / +0.069
-     - -0.379 / -0.121
+     - +0.001 / +0.056
+     - +0.000 / +0.054
+     - +0.001 / +0.059
+     - -0.084 / -0.130
 
-With the neutralisers the model's pulls lie within 0.064 degrees of ngspice at every code of both
-channels and every corner. Part of that is a step of about 0.04 degrees between the codes of the two
-signs, which the model does not have. In a run of codes 0, 4, 8 and 12 at tt with ideal sources in
-place of the two inverters of phase_sel, in a copy of the tt run folder, the step was gone (code 8
-read as code 0 and code 12 as code 4 to 0.0001 degrees). Pair a's switch gate is held by the cell's
-inverter and pair b's by the bench's ideal sign source, so the step belongs to this bench's drive of
-the signs as much as to the cell.
+With the neutralisers the model's pulls lie within 0.06 degrees of ngspice at every code of both
+channels and every corner. About 0.035 degrees of that is a step between the codes of the two signs,
+which the model does not have. In a run of codes 0, 4, 8 and 12 at tt with ideal sources in place of
+the two inverters of phase_sel, in a copy of a tt run folder of commit de64728, the step was gone.
+Pair a's switch gate is held by the cell's inverter and pair b's by the bench's ideal sign source,
+so the step belongs to this bench's drive of the signs as much as to the cell.
 
-Without the neutralisers the sign and the course over the codes agree, but the model's pull is
-larger, by up to 0.82 degrees (code 11, -2.94 against -2.12 degrees), and ``make selaccuracy``
-fails on 18 codes of that case. The Cgd is not the cause. In a run of code 0 with a 0 V source on
-every pair drain, in a copy of the tt_no_neutraliser run folder, each idle pair fed 0.210 fF times
-the slope of its ring phase into the summing node, against the model's 0.207 fF, and the selected
-pair's differential drain current had a fundamental of 24.0 uA against the model's 24.4 uA. The
-model takes the pull as the phase of the fundamental of the stage 1 current, while the LO is used,
-and read here, at its crossings. The steered current is close to a
-square wave, so its filtered crossings are steeper than its fundamental and move less for the same
-quadrature feedthrough, and the limiting stage 2 reshapes them again. Read from the summing node of
-the same runs, the phase of the fundamental of si follows the model within 0.30 degrees at every
-code, while the crossings of si sit up to 0.89 degrees from it and those of lo_ip - lo_in up to 0.55
-degrees from those of si. With the neutralisers the feedthrough is small enough that the two readings
-of si differ by about 0.01 degrees.
+Without the neutralisers the model reads the pull from the crossings of its own chain: each pair's
+feedthrough current, its Cgd times the slope of its ring phase, joins the selected pair's steered
+current and goes through both stages, and the output's crossings give the phase, as the bench reads
+them. Its pulls keep the course of ngspice's over the codes and run up to 0.22 degrees larger (code
+12, -1.872 against -1.670 degrees), past the 0.2 degrees at codes 11 and 12 of I and 0 and 15 of Q,
+where the sign step adds to it. These four stand as the proof's listed miss. An earlier model took
+the pull as the phase of the fundamental of the stage 1 current and read up to 0.82 degrees larger
+than ngspice in this case (commit de64728), because the steered current is close to a square wave
+and its crossings move less than its fundamental for the same quadrature feedthrough. In copies of
+that run's folders each idle pair fed 0.210 fF times the slope of its ring phase into the summing
+node, against the model's 0.207 fF.
 
-The change we would make is to read the pull in the model's own time domain: the feedthrough
-current of each pair (its Cgd, less the neutraliser's, times the slope of its ring phase) added to
-the steered current of the selected pair, carried through stage 1 and stage 2 as the model already
-carries the amplitude, and read at the crossings of the output with the model's delay.
-
-A run at half the largest step (``make selsteps``) moved no figure by more than 0.01 percent and no
-pull by more than 0.0001 degrees.
+A run at half the largest step (``make selsteps`` at commit de64728) moved no figure by more than
+0.01 percent and no pull by more than 0.0001 degrees.
 
 Timing
 ------
@@ -239,3 +233,6 @@ On this machine with 8 cores, wall time:
      - 19 min 35 s
    * - one transient of one code (12 periods, 2 ps), one worker of four
      - about 45 s
+
+These are the times of commit de64728. The run of commit 114665c took about 17 minutes held to six
+cores beside a whole ``signoff run``.
