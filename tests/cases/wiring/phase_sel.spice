@@ -1,4 +1,4 @@
-* extracted-netlist stand-in for the selector's wiring tests: capacitors only, written by hand
+* stand-in for an extracted phase_sel in the wiring tests: capacitors only, with values that the tests add up
 .subckt phase_sel si_p si_n sq_p sq_n lo_ip lo_in lo_qp lo_qn vdd vss
 C0 si_p vss 3.0e-15
 C1 si_p si_n 1.5e-15
