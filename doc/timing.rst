@@ -635,3 +635,12 @@ command on a clean clone of commit 49af926 ended with SIGNOFF OPEN and exit 0 in
 the sweep of nfet_01v8 and pfet_01v8_lvt 46 s, sizing 23 s, drc, lvs, pex and lef of four cells
 25 s, spec 408 s (ring, ring_mc and bias) and faults 158 s. A clean clone of commit bf0ca7a, held
 to cores 2 and 3 while the first run still used cores 0 and 1, took 953 s (spec 488 s).
+
+With phase_sel sized by the tool, drawn and extracted, its sel_load bench (five runs of about 5 s
+alone) and the dummy_pair_removed_load fault, the same command on a clean clone of commit 1d1449a
+ended with SIGNOFF OPEN and exit 0 in 1573 s, 26.2 minutes: pytest 327 s (the conftest's sizing on
+the table slice now sizes the selector too), the sweep 66 s, sizing 140 s, drc, lvs, pex and lef of
+five cells 44 s, spec 576 s (ring, ring_mc, bias and sel_load) and faults 328 s (half_length_load
+and dummy_pair_removed_load, each with its copy's layout and extraction). The selector's accuracy
+proof (``make selaccuracy``, about 14 minutes on eight cores) is not a CI step. The lo bench and the
+dummy_pair_removed fault on sel_amp_spread, which come with lo_core, have the rest of the budget.
