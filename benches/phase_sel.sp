@@ -2,8 +2,9 @@
 
 * The run folder holds params.spice (models, temperature, supply, ibias, cload, timing), drive.spice
 * (the sixteen phases as repeating PWL sources, written from the model's ring shape) and
-* phase_sel.spice (the generator's netlist with the model's wiring estimate on each summing node,
-* and in one case without the neutralisers). Each output carries cload and the model's wiring estimate.
+* phase_sel.spice (the generator's netlist with the extracted wiring that the sizes were made with on
+* each summing node, and in one case without the neutralisers). Each output carries cload and its
+* extracted wiring.
 .include params.spice
 .include phase_sel.spice
 .include drive.spice
