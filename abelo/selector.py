@@ -108,10 +108,11 @@ def corners(path=LIMITS):
     found = []
     for corner in data.get("corner", []):
         try:
-            found.append(Corner(corner["name"], corner["process"], {"high": "high", "low": "low"}.get(corner.get("res"), "nominal"),
-                                {"high": "high", "low": "low"}.get(corner.get("cap"), "nominal"), float(corner["temp"]), float(corner["vdd"]), float(corner["params"]["cload"])))
+            found.append(Corner(corner["name"], corner["process"], ring.CORNER_NAMES[corner.get("res")], ring.CORNER_NAMES[corner.get("cap")],
+                                float(corner["temp"]), float(corner["vdd"]), float(corner["params"]["cload"])))
         except (KeyError, TypeError, ValueError):
-            raise SizingError(f"{path}: corner {corner.get('name')} lacks a process, temperature, supply or cload") from None
+            raise SizingError(f"{path}: corner {corner.get('name')} lacks a process, temperature, supply or cload, "
+                              f"or has an unknown resistor or capacitor corner") from None
     if not found:
         raise SizingError(f"{path}: no corners")
     return found

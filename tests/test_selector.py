@@ -181,6 +181,10 @@ def test_corners_of_the_limits_carry_their_cload(tmp_path):
     broken.write_text("[[corner]\n")
     with pytest.raises(SizingError):
         selector.corners(broken)
+    broken.write_text('[[corner]]\nname = "ss_hi"\nprocess = "ss"\nvdd = 1.62\ntemp = -40\nres = "hgih"\ncap = "high"\n'
+                      'params = {cload = 2e-14}\n')
+    with pytest.raises(SizingError, match="unknown resistor or capacitor corner"):
+        selector.corners(broken)
 
 
 # THE SIZED BLOCK
