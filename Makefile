@@ -9,7 +9,7 @@ TABLES := build/tables/.done
 WIRING := runs/ring_vco.wiring.json
 SELECTOR_WIRING := runs/phase_sel.wiring.json
 CELLS := cml_stage trim_bank ring_vco lo_bias phase_sel
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ring_bench.spice build/netlist/bias_bench.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/bias_bench.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all venv tables sizes wiring accuracy selaccuracy selsteps netlists layouts signoff convergence loopcheck biaslengths mc500 test clean
@@ -84,9 +84,11 @@ signoff: $(NETLISTS) $(LAYOUTS)
 # RING BENCH LENGTHS
 # The ring deck at its slowest and fastest points against runs at half its largest step and runs
 # with twice its settling and window (doc/timing.rst).
-# SCHEMATIC= runs it on the extracted ring. signoff sim fails on a missed spec row, which does not
-# bear on the lengths, so its verdict is ignored. A run folder that it did not write fails the check.
-SCHEMATIC ?= --schematic
+# SCHEMATIC=--schematic runs it on the schematics, which carry no wiring, so the ring runs near
+# 3 GHz at ff_lo and the finer run moves fmax by about 2 percent. signoff sim fails on a missed spec
+# row, which does not bear on the lengths, so its verdict is ignored. A run folder that it did not
+# write fails the check.
+SCHEMATIC ?=
 
 convergence: $(VENV)/.done $(NETLISTS) $(if $(SCHEMATIC),,$(LAYOUTS))
 	-signoff sim signoff/lo_core.toml ring $(SCHEMATIC) --corner ss_hi --at temp=125 --at vdd=1.62 --out build/convergence/ss_hi

@@ -57,6 +57,10 @@ def size_block(args):
           f"ring {predicted['ring_current_a'] * 1e3:.2f} mA, gm R {predicted['gain']:.2f} "
           f"(least {predicted['startup']['least_gain']:.2f} at {predicted['startup']['at']}), "
           f"switch finger {sizes['trim']['switch']['w_finger']:g} um, in {time.monotonic() - start:.1f} s")
+    lines = sizes["selector_wiring"]
+    print(f"abelo: ring node wiring: {sizes['wiring']['node_fF']:.2f} fF of ring_vco ({sizes['wiring']['node']}) and "
+          f"{lines['input_fF']:.2f} fF of phase_sel's inputs, a neighbouring line weighing {lines['line_weights'][1]:.3f} "
+          f"and the complement {lines['line_weights'][-1]:.3f} by {lines['weighed_by']}")
     for label, worst, inequality in (("as the kit models it", trim["worst"], trim["inequality"]),
                                      ("with the resistor tc", trim["worst_with_resistor_tc"], trim["inequality_with_resistor_tc"])):
         print(f"abelo: trim {label}: fmax {worst['fmax_mhz']:.0f} MHz at {worst['fmax_at']}, "
@@ -90,7 +94,8 @@ def wiring_record(args):
         data = wiring.record_selector(args.report, netlist, args.made_by, out)
         print(f"abelo: wrote {out}: {data['cell']}.wiring_fF {data['wiring_fF']:.2f}, summing nodes "
               f"{min(data['summing_fF'].values()):.2f} to {max(data['summing_fF'].values()):.2f} fF, outputs "
-              f"{min(data['output_fF'].values()):.2f} to {max(data['output_fF'].values()):.2f} fF")
+              f"{min(data['output_fF'].values()):.2f} to {max(data['output_fF'].values()):.2f} fF, ring inputs "
+              f"{min(map(sum, data['input_fF'].values())):.2f} to {max(map(sum, data['input_fF'].values())):.2f} fF in all")
         return
     netlist, out = args.netlist or EXTRACTED, args.out or design.WIRING
     data = wiring.record(args.report, netlist, args.made_by, out)

@@ -3,6 +3,8 @@
 import dataclasses
 import math
 
+import numpy as np
+
 from . import bias, kit, mismatch, ring, selector, stage, trim, wiring
 from .kit import SizingError
 
@@ -10,9 +12,8 @@ SWING_V = 0.4
 # The first stand-in for the selector's stage 1 input, until the selector is sized on the ring
 SELECTOR_PAIR_A = 50e-6
 SELECTOR_GMID = 10.0
-SELECTOR_ROUNDS = 4
-# The phase bus of lo_core on every ring node, a stand-in until lo_core is extracted
-BUS_F = 15e-15
+SELECTOR_ROUNDS = 6
+WIRE_SETTLED_F = 0.05e-15   # the selector's wire on a node moves by less between two rounds
 WIRING = "runs/ring_vco.wiring.json"
 SELECTOR_WIRING = "runs/phase_sel.wiring.json"
 
@@ -46,6 +47,12 @@ def selector_wire(path):
     """The heaviest summing node and output of the committed extracted phase_sel."""
     committed = wiring.load_selector(path)
     return selector.Wire(max(committed["summing_fF"].values()) * 1e-15, max(committed["output_fF"].values()) * 1e-15), committed
+
+
+def settled(before, after, tolerance=WIRE_SETTLED_F):
+    """Whether a round left the floor as it was, but for the selector's wire moving by less than the tolerance."""
+    return (dataclasses.replace(before, selector_wire_f=after.selector_wire_f) == after
+            and abs(after.selector_wire_f - before.selector_wire_f) < tolerance)
 
 
 def size_selector(tables, drawn, floor, corners, freq_hz, wire):
@@ -86,25 +93,32 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1, vref=b
     nodes = committed["node_fF"]
     heaviest = max(nodes, key=nodes.get)
     fringe, bottom = committed["fringe_fF"][heaviest], committed["bottom_fF"][heaviest]
-    floor = ring.Floor(nodes[heaviest] * 1e-15, BUS_F, selector_w, SELECTOR_GMID,
+    wire, committed_selector = selector_wire(selector_wiring)
+    inputs = committed_selector["input_fF"]
+
+    # the selector's lines first weighed as sinusoids, then by the ring's own wave
+    weighed = (ring.line_weights(np.sin(2 * np.pi * np.arange(200) / 200)), "a sinusoid")
+    floor = ring.Floor(nodes[heaviest] * 1e-15, ring.selector_wire(inputs, weighed[0]) * 1e-15, selector_w, SELECTOR_GMID,
                        tuple(part * 1e-15 for part in fringe), tuple(part * 1e-15 for part in bottom))
 
-    # RING AND SELECTOR, in turn until the selector's stage 1 input on the ring stops moving
-    wire, committed_selector = selector_wire(selector_wiring)
+    # RING AND SELECTOR, in turn until the selector's stage 1 input and wire on the ring stop moving
     points_of_rows, _ = ring.spec(limits)
     corners = selector.corners(limits)
     for _ in range(SELECTOR_ROUNDS):
         found = ring.size(tables, SWING_V, floor, bias_for(tables, vref), limits, freq_hz, jobs=jobs)
         drawn, sizes = found["drawn"], found["sizes"]
         chosen, currents = size_selector(tables, drawn, floor, corners, freq_hz, wire)
+        narrowest = ring.worst(found["figures"], found["bounds"])["span"].point
+        weights = ring.line_weights(selector.ring_drive(tables, drawn, floor, narrowest, freq_hz).shape)
         first = chosen["sizes"]["stage1"]
         moved = dataclasses.replace(floor, selector_w=first["pair"]["w_finger"] * first["pair"]["fingers"], selector_gmid=first["gmid"],
-                                    neutral_w=first["neutraliser"]["w_finger"] * first["neutraliser"]["fingers"])
-        if moved == floor:
+                                    neutral_w=first["neutraliser"]["w_finger"] * first["neutraliser"]["fingers"],
+                                    selector_wire_f=ring.selector_wire(inputs, weights) * 1e-15)
+        if settled(floor, moved):
             break
-        floor = moved
+        floor, weighed = moved, (weights, f"the ring's wave at {narrowest}")
     else:
-        raise SizingError(f"the selector's stage 1 input on the ring does not settle in {SELECTOR_ROUNDS} rounds")
+        raise SizingError(f"the selector's stage 1 input and wire on the ring do not settle in {SELECTOR_ROUNDS} rounds")
     points = stage.corners(tables, sizes)
     headroom = stage.check_headroom(points, SWING_V)
     startup = stage.check_startup(points)
@@ -123,13 +137,13 @@ def size(tables, freq_hz, wiring_path=WIRING, limits=ring.LIMITS, jobs=1, vref=b
                  "switch": {"w_finger": switch["w_finger"], "l": trim.SWITCH_L,
                             "fingers": trim.switch_fingers(switch["w_finger"])}},
         "selector": chosen["sizes"],
-        "bench": {"bus_f": BUS_F},
         "target": {"swing_v": SWING_V, "delay_s": sizes.target.delay_s, "load_f": sizes.target.load_f,
                    "pair_gmid": sizes.target.pair_gmid, "tail_gmid": sizes.target.tail_gmid},
         "wiring": {"file": wiring_path, "run": committed["run"], "wiring_fF": committed["wiring_fF"],
                    "node": heaviest, "node_fF": nodes[heaviest], "fringe_fF": fringe, "bottom_fF": bottom},
         "selector_wiring": {"file": selector_wiring, "run": committed_selector["run"], "wiring_fF": committed_selector["wiring_fF"],
-                            "summing_fF": wire.summing_f * 1e15, "output_fF": wire.output_f * 1e15},
+                            "summing_fF": wire.summing_f * 1e15, "output_fF": wire.output_f * 1e15,
+                            "input_fF": floor.selector_wire_f * 1e15, "line_weights": weighed[0], "weighed_by": weighed[1]},
         "predicted": {
             **{name: value for name, value in predicted.items() if name != "node_parts_f"},
             "node_parts_f": predicted["node_parts_f"],

@@ -85,7 +85,7 @@ def drawn_from(sizes):
     drawn = ring.Drawn(target, load_size, int(_number(sizes, "stage", "pair", "fingers")),
                        int(_number(sizes, "stage", "tail", "fingers")), _number(sizes, "predicted", "tail_a"),
                        _number(sizes, "predicted", "load_ohm"), sizes["bias"], _number(sizes, "trim", "switch", "w_finger"))
-    floor = ring.Floor(_number(sizes, "wiring", "node_fF") * 1e-15, _number(sizes, "bench", "bus_f"),
+    floor = ring.Floor(_number(sizes, "wiring", "node_fF") * 1e-15, _number(sizes, "selector_wiring", "input_fF") * 1e-15,
                        _number(sizes, "selector", "stage1", "pair", "w_finger") * _number(sizes, "selector", "stage1", "pair", "fingers"),
                        _number(sizes, "selector", "stage1", "gmid"),
                        tuple(part * 1e-15 for part in _numbers(sizes, "wiring", "fringe_fF")),

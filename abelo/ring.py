@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import bias, kit, stage, trim
 from .kit import SizingError
 
@@ -30,6 +32,7 @@ SEARCH_STEPS = 8
 SEARCH_TOLERANCE = 0.01
 SWITCH_ROUNDS = 6
 PAIR_FINGERS = (2, 4, 6, 8, 10, 12)   # a side, tried in turn until start-up holds everywhere
+WAVE_HARMONICS = 25
 
 
 @dataclass(frozen=True)
@@ -54,11 +57,11 @@ class Bounds:
 
 @dataclass
 class Floor:
-    """What loads each ring node beside the stages: extracted wiring, the phase bus stand-in and the
-    selector input (a side of each stage 1 pair and its neutraliser, in um), and the extracted fringe
-    from the node to its trim branches' bottom plates."""
+    """What loads each ring node beside the stages: the extracted wiring of ring_vco and of phase_sel's
+    input (as the running ring sees it), the selector's stage 1 gates (a side of each pair and of its
+    neutraliser, in um), and the extracted fringe from the node to its trim branches' bottom plates."""
     wiring_f: float
-    bus_f: float
+    selector_wire_f: float
     selector_w: float
     selector_gmid: float
     fringe_f: tuple = ()
@@ -106,6 +109,35 @@ def _listed(values, default):
     return values if isinstance(values, list) else [values]
 
 
+# SELECTOR WIRE
+
+def line_weights(shape, steps=stage.STAGES, harmonics=WAVE_HARMONICS):
+    """How much of a capacitor from a ring line to another line k phase steps away (k = 1 to steps, a
+    step 180 / steps degrees) the line's own stage charges, against one to a still net, which comes
+    first with a weight of 1. The weight is 1 less the correlation of the two lines' slopes over a
+    cycle of the ring's wave (one period of samples), so 1 - cos k step for a sinusoid. The ring's
+    edges are steeper than a sinusoid's, and a neighbour 22.5 degrees away weighs about 0.2 to 0.3 in
+    place of 0.08."""
+    shape = np.asarray(shape, dtype=float)
+    spectrum = np.fft.rfft(shape)[1:harmonics + 1] if shape.ndim == 1 and len(shape) > 2 * harmonics else np.array([])
+    order = np.arange(1, len(spectrum) + 1)
+    power = order ** 2 * np.abs(spectrum) ** 2
+    if not len(power) or not np.all(np.isfinite(power)) or power.sum() <= 0:
+        raise SizingError(f"no ring wave to weigh the selector's lines by (needs over {2 * harmonics} samples of a moving wave)")
+    return [1.0] + [float(np.sum(power * (1 - np.cos(order * np.pi * k / steps))) / power.sum()) for k in range(1, steps + 1)]
+
+
+def selector_wire(inputs, weights):
+    """The extracted wire of phase_sel on a ring node, the mean over the ring inputs of each one's
+    capacitances by phase step (still nets first) times their weights. The period is the sum of the
+    stage delays, so the frequency follows the mean load of the nodes."""
+    if not inputs:
+        raise SizingError("no ring inputs of phase_sel to take the wire of")
+    if any(len(parts) != len(weights) for parts in inputs.values()):
+        raise SizingError(f"each ring input needs {len(weights)} capacitances, one for each weight")
+    return sum(sum(part * weight for part, weight in zip(parts, weights)) for parts in inputs.values()) / len(inputs)
+
+
 # ONE POINT
 
 def selector_input(table, floor, pair_l=0.15):
@@ -139,7 +171,7 @@ def node_load(table, floor, switch_w, cap="nominal"):
     adds: the whole switched capacitance in place of the off branches' series terms."""
     drains = [trim.drain_f_per_um(table, fingers) for fingers in trim.switch_fingers(switch_w)]
     off = trim.off_capacitance(switch_w, drains, cap, fringe=floor.fringe_f, bottom=floor.bottom_f)
-    external = floor.wiring_f + floor.bus_f + selector_input(table, floor) + off
+    external = floor.wiring_f + floor.selector_wire_f + selector_input(table, floor) + off
     return external, trim.switched_capacitance(cap, fringe=floor.fringe_f) - off
 
 

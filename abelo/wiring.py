@@ -13,6 +13,7 @@ SELECTOR = "phase_sel"
 SELECTOR_PAIRS = {"summing": (("si_p", "si_n"), ("sq_p", "sq_n")), "output": (("lo_ip", "lo_in"), ("lo_qp", "lo_qn"))}
 TOLERANCE = 0.10
 NODES = tuple(f"{side}{k}" for side in "pn" for k in range(8))
+PHASE_DEG = {f"{side}{k}": 22.5 * k + (180.0 if side == "n" else 0.0) for side in "pn" for k in range(8)}   # in the running ring
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 BOTTOM = re.compile(r"^x?trim_([pn]\d+)_bottom(\d+)$")   # a branch's bottom plate, as the extracted netlist names it
 
@@ -124,6 +125,33 @@ def differential_wiring(netlist, pairs):
     return found
 
 
+def input_wiring(netlist, nodes=NODES):
+    """The extracted capacitance of each ring input of phase_sel, in fF, by how far the other net's
+    phase lies: [to nets that are no ring line, to lines 22.5 degrees away, 45, ..., 180]."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise WiringError(f"{path} is missing: no extracted netlist")
+    steps = len(nodes) // 2
+    found = {net: [0.0] * (steps + 1) for net in nodes}
+    lines = 0
+    for first, second, value in capacitors(path):
+        lines += 1
+        for net, other in ((first, second), (second, first)):
+            if net not in found:
+                continue
+            apart = 0
+            if other in PHASE_DEG:
+                apart = round(abs(PHASE_DEG[other] - PHASE_DEG[net]) / 22.5)
+                apart = min(apart, 2 * steps - apart)
+            found[net][apart] += value
+    if not lines:
+        raise WiringError(f"{path}: no extracted capacitors")
+    empty = [net for net, parts in found.items() if sum(parts) <= 0]
+    if empty:
+        raise WiringError(f"{path}: no wiring on {', '.join(empty)}")
+    return found
+
+
 def record_selector(report, netlist, run, out):
     """Write the committed wiring file of phase_sel from one signoff run."""
     if not str(run).strip():
@@ -136,24 +164,30 @@ def record_selector(report, netlist, run, out):
     }
     for kind, pairs in SELECTOR_PAIRS.items():
         data[f"{kind}_fF"] = {net: round(value, 3) for net, value in differential_wiring(netlist, pairs).items()}
+    data["input_fF"] = {net: [round(part, 3) for part in parts] for net, parts in input_wiring(netlist).items()}
     files.write_text(out, json.dumps(data, indent=2) + "\n")
     return data
 
 
 def load_selector(path):
-    """The committed wiring of phase_sel: the run, the cell's total and each summing and output net's
-    differential capacitance, in fF."""
+    """The committed wiring of phase_sel: the run, the cell's total, each summing and output net's
+    differential capacitance and each ring input's capacitance in the running ring, in fF."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
         found = {"run": str(data["run"]), "wiring_fF": float(data["wiring_fF"])}
         for kind, pairs in SELECTOR_PAIRS.items():
             found[f"{kind}_fF"] = {net: float(data[f"{kind}_fF"][net]) for pair in pairs for net in pair}
+        found["input_fF"] = {net: [float(part) for part in data["input_fF"][net]] for net in NODES}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise WiringError(f"{path}: no committed wiring to read ({error})") from None
     values = [found["wiring_fF"]] + [value for kind in SELECTOR_PAIRS for value in found[f"{kind}_fF"].values()]
     if not all(math.isfinite(value) and value > 0 for value in values):
         raise WiringError(f"{path}: a wiring figure is not a positive number")
+    steps = len(NODES) // 2 + 1
+    parts = [part for value in found["input_fF"].values() for part in value]
+    if any(len(value) != steps for value in found["input_fF"].values()) or not all(math.isfinite(part) and part >= 0 for part in parts):
+        raise WiringError(f"{path}: a ring input needs {steps} capacitances, none negative")
     return found
 
 

@@ -1,4 +1,4 @@
-* ring: ring_vco fed from lo_bias, each output loaded by the selector's stage 1 input and the phase bus, at trim codes 0 and 15
+* ring: ring_vco driving phase_sel, both fed from lo_bias, at trim codes 0 and 15
 
 .include benches/ring_circuit.sp
 

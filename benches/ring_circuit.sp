@@ -1,6 +1,4 @@
-* ring_vco fed from lo_bias, each output loaded by the selector's stage 1 input and the phase bus
-
-.include build/netlist/ring_bench.spice
+* ring_vco and phase_sel fed from lo_bias, as lo_core joins them
 
 * The operating point is solved at full supply from nodesets at the balanced ring (every node half a
 * swing below vdd). A supply ramp from zero kicked ibias up through the tails' gate-drain capacitance,
@@ -19,7 +17,6 @@ vss vss 0 0
 * vref stands in for the chip's bandgap.
 vref vref 0 1.2
 xbias vref ibias ibias_sel vdd vss lo_bias
-xsel_mirror ibias_sel vss sel_mirror
 
 xdut p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 trim0 trim1 trim2 trim3 ibias vdd vss ring_vco
 
@@ -30,35 +27,34 @@ vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vtrim3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 
-* SELECTOR INPUTS
-xload0 p0 n0 vdd vss sel_input
-xload1 p1 n1 vdd vss sel_input
-xload2 p2 n2 vdd vss sel_input
-xload3 p3 n3 vdd vss sel_input
-xload4 p4 n4 vdd vss sel_input
-xload5 p5 n5 vdd vss sel_input
-xload6 p6 n6 vdd vss sel_input
-xload7 p7 n7 vdd vss sel_input
-
-* PHASE BUS STAND-IN
-* An ideal bus_f (15 fF) from every ring node to vss stands in for the phase bus of lo_core in
-* these benches only. It goes when the benches hold the extracted lo_core.
-cbus_p0 p0 vss {bus_f}
-cbus_p1 p1 vss {bus_f}
-cbus_p2 p2 vss {bus_f}
-cbus_p3 p3 vss {bus_f}
-cbus_p4 p4 vss {bus_f}
-cbus_p5 p5 vss {bus_f}
-cbus_p6 p6 vss {bus_f}
-cbus_p7 p7 vss {bus_f}
-cbus_n0 n0 vss {bus_f}
-cbus_n1 n1 vss {bus_f}
-cbus_n2 n2 vss {bus_f}
-cbus_n3 n3 vss {bus_f}
-cbus_n4 n4 vss {bus_f}
-cbus_n5 n5 vss {bus_f}
-cbus_n6 n6 vss {bus_f}
-cbus_n7 n7 vss {bus_f}
+* SELECTOR
+* phase_sel holds its own phase bus and mirror input, and stays at code 0 (I pair 0, Q pair 4 with
+* its sign high) while the trim code steps.
+xsel p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7
++ sel_i0 sel_i1 sel_i2 sel_i3 sel_i4 sel_i5 sel_i6 sel_i7 sel_q0 sel_q1 sel_q2 sel_q3 sel_q4 sel_q5 sel_q6 sel_q7
++ sign_i sign_q ibias_sel lo_ip lo_in lo_qp lo_qn vdd vss phase_sel
+vsel_i0 sel_i0 vss {vdd}
+vsel_i1 sel_i1 vss 0
+vsel_i2 sel_i2 vss 0
+vsel_i3 sel_i3 vss 0
+vsel_i4 sel_i4 vss 0
+vsel_i5 sel_i5 vss 0
+vsel_i6 sel_i6 vss 0
+vsel_i7 sel_i7 vss 0
+vsel_q0 sel_q0 vss 0
+vsel_q1 sel_q1 vss 0
+vsel_q2 sel_q2 vss 0
+vsel_q3 sel_q3 vss 0
+vsel_q4 sel_q4 vss {vdd}
+vsel_q5 sel_q5 vss 0
+vsel_q6 sel_q6 vss 0
+vsel_q7 sel_q7 vss 0
+vsign_i sign_i vss 0
+vsign_q sign_q vss {vdd}
+cl_ip lo_ip vss {cload}
+cl_in lo_in vss {cload}
+cl_qp lo_qp vss {cload}
+cl_qn lo_qn vss {cload}
 
 * START-UP KICK
 * A .ic on ring nodes followed by a reset once left the ring stuck, so each run starts from a short

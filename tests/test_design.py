@@ -1,4 +1,6 @@
+import dataclasses
 import json
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -120,3 +122,25 @@ def test_command_line_entry_point(tmp_path):
                            "--tables", str(SLICE), "--out", str(tmp_path / "stage.json")], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "wrote" in done.stdout
+
+
+def test_rounds_settle_only_when_the_selector_wire_moves_less_than_its_tolerance():
+    floor = ring.Floor(15e-15, 16.6e-15, 0.84, 9.0, neutral_w=0.84)
+    step = design.WIRE_SETTLED_F
+    assert design.settled(floor, dataclasses.replace(floor, selector_wire_f=floor.selector_wire_f + 0.98 * step))
+    assert design.settled(floor, dataclasses.replace(floor, selector_wire_f=floor.selector_wire_f - 0.98 * step))
+    assert not design.settled(floor, dataclasses.replace(floor, selector_wire_f=floor.selector_wire_f + 1.02 * step))
+    assert not design.settled(floor, dataclasses.replace(floor, selector_wire_f=floor.selector_wire_f - 1.02 * step))
+    assert not design.settled(floor, dataclasses.replace(floor, selector_w=1.0))
+
+
+def test_ring_node_carries_phase_sel_inputs_weighed_by_the_ring_wave(sizes):
+    from abelo import wiring
+
+    lines = sizes["selector_wiring"]
+    committed = wiring.load_selector(ROOT / lines["file"])
+    assert lines["input_fF"] == pytest.approx(ring.selector_wire(committed["input_fF"], lines["line_weights"]))
+    # the ring's edges are steeper than a sinusoid's, and the complement always counts twice
+    assert 1 - math.cos(math.radians(22.5)) < lines["line_weights"][1] < 0.5
+    assert lines["line_weights"][-1] == pytest.approx(2.0, abs=1e-3)
+    assert lines["weighed_by"] == f"the ring's wave at {sizes['predicted']['trim']['worst']['span_at']}"

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).parent.parent
 HDL = ROOT / ".venv-hdl21/bin/python"
-CELLS = ("cml_stage", "trim_bank", "ring_vco")
+CELLS = ("cml_stage", "trim_bank", "ring_vco", "phase_sel")
 
 
 @pytest.fixture(scope="module")
@@ -75,9 +75,19 @@ def test_trim_branches_are_binary_with_one_switch_of_their_whole_width(netlists)
         assert f"w='{weight * switch['w_finger']:g}'" in fet and f"nf='{fingers}'" in fet and "m='1'" in fet
 
 
-def test_ring_bench_carries_the_phase_bus_stand_in(netlists):
-    from generators import ring_bench
+def test_ring_bench_joins_phase_sel_port_by_port_at_code_0(netlists):
+    from abelo import selector
 
-    text = ring_bench.text(netlists["sizes"])
-    assert f".param bus_f={netlists['sizes']['bench']['bus_f']:g}" in text
-    assert netlists["sizes"]["bench"]["bus_f"] == pytest.approx(15e-15)
+    deck = re.sub(r"\n\+", " ", (ROOT / "benches/ring_circuit.sp").read_text())
+    ports = re.search(r"(?m)^\.SUBCKT phase_sel (.*)$", re.sub(r"\n\+", " ", netlists["phase_sel"]))[1].split()
+    nodes = instances(deck)["xsel"]
+    assert nodes[-1] == "phase_sel"
+    assert nodes[:-1] == [{"ibias": "ibias_sel"}.get(port, port) for port in ports]
+
+    # every select and sign held at its level of code 0, and each output loaded by cload
+    word = selector.select_word(0)
+    levels = {f"{bank}{k}": bit for bank in ("sel_i", "sel_q") for k, bit in enumerate(word[bank])} | {"sign_i": word["sign_i"], "sign_q": word["sign_q"]}
+    sources = {line.split()[1]: line.split()[3] for line in deck.split("\n") if re.match(r"^v(sel|sign)_", line)}
+    assert sources == {name: "{vdd}" if high else "0" for name, high in levels.items()}
+    loads = {line.split()[1]: line.split()[3] for line in deck.split("\n") if line.startswith("cl_")}
+    assert loads == dict.fromkeys(("lo_ip", "lo_in", "lo_qp", "lo_qn"), "{cload}")

@@ -1,3 +1,6 @@
+import math
+
+import numpy as np
 import pytest
 
 from abelo import bias, design, gmid, kit, mismatch, ring, stage, trim
@@ -187,3 +190,81 @@ def test_model_reads_low_against_the_ring_fed_from_lo_bias(tables, where, figure
     found = ring.at_point(tables, drawn, floor, where)
     predicted = {"fmax": found.fmax_hz, "fmin": found.fmin_hz, "span": found.span_hz}[figure] / 1e6
     assert 0.85 * measured < predicted < measured
+
+
+
+# The ring of this run: res_xhigh_po_2p85 1.68 um long (1250 Ohm), a 320.1 uA tail of six 4 um
+# fingers, four pair fingers a side, 0.73 um switch fingers, 15.045 fF of ring_vco wiring on its
+# heaviest node, and phase_sel's ring inputs weighed by the ring's wave at ss_hi, 125 C, 1.62 V
+# (16.60 fF a node; 15.21 fF as sinusoids). The ring bench held the extracted ring_vco, lo_bias and
+# phase_sel at code 0 (signoff run on the sizes that these wirings give).
+EXTRACTED_SELECTOR = [
+    (ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62), "fmax", 750.75),
+    (ring.SpecPoint("ss_hi", "ss", "high", "high", 125.0, 1.62), "span", 509.68),
+    (ring.SpecPoint("ff_lo", "ff", "low", "low", -40.0, 1.98), "fmin", 461.57),
+]
+
+
+def ring_with_phase_sel(tables, selector_wire_f):
+    target = stage.Target(swing_v=0.4, delay_s=71.39e-12, load_f=55.67e-15, name="ring stage")
+    load = {"device": "res_xhigh_po_2p85", "w": 2.85, "l": 1.68}
+    feed = bias.size(tables, 320.07e-6 / 6, {"w_finger": 4.0, "fingers": 1, "l": 1.0}, {"w_finger": 2.47, "fingers": 4, "l": 1.0})
+    drawn = ring.Drawn(target, load, 4, 6, 320.07e-6, 1249.7, feed, 0.73)
+    floor = ring.Floor(15.045e-15, selector_wire_f, 0.84, 9.0, (0.891e-15, 1.52e-15, 3.338e-15, 6.022e-15),
+                       (1.441e-15, 3.807e-15, 3.43e-15, 7.47e-15), 0.84)
+    return drawn, floor
+
+
+@pytest.mark.parametrize("where, figure, measured", EXTRACTED_SELECTOR)
+def test_model_reads_low_against_the_ring_on_the_extracted_phase_sel(tables, where, figure, measured):
+    drawn, floor = ring_with_phase_sel(tables, 16.602e-15)
+    found = ring.at_point(tables, drawn, floor, where)
+    predicted = {"fmax": found.fmax_hz, "fmin": found.fmin_hz, "span": found.span_hz}[figure] / 1e6
+    assert 0.85 * measured < predicted < measured
+
+
+def test_phase_sel_lines_weighed_as_sinusoids_read_the_span_above_the_bench(tables):
+    # sinusoids weigh a neighbouring line 0.076 in place of the ring wave's 0.24, and the model then
+    # puts the binding span above what the extracted cells read
+    where, _, measured = EXTRACTED_SELECTOR[1]
+    drawn, floor = ring_with_phase_sel(tables, 15.208e-15)
+    assert ring.at_point(tables, drawn, floor, where).span_hz / 1e6 > measured
+
+
+# SELECTOR WIRE
+
+def test_line_weights_of_a_sinusoid_against_hand_calculation():
+    weights = ring.line_weights(np.sin(2 * np.pi * np.arange(400) / 400))
+    assert weights[0] == 1.0
+    assert weights[1] == pytest.approx(1 - math.cos(math.radians(22.5)), abs=1e-9)
+    assert weights[4] == pytest.approx(1.0, abs=1e-9)
+    assert weights[8] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_steeper_edges_weigh_a_neighbour_more_and_the_complement_the_same():
+    time = 2 * np.pi * np.arange(400) / 400
+    steep = ring.line_weights(np.tanh(3 * np.sin(time)))
+    assert 0.15 < steep[1] < 0.5
+    assert steep[8] == pytest.approx(2.0, abs=1e-6)
+    assert all(a < b for a, b in zip(steep[1:], steep[2:]))
+
+
+@pytest.mark.parametrize("shape", [np.zeros(400), np.ones(400), np.sin(np.arange(20)), np.array([np.nan] * 400)])
+def test_line_weights_without_a_moving_wave_fail(shape):
+    with pytest.raises(SizingError, match="no ring wave"):
+        ring.line_weights(shape)
+
+
+def test_selector_wire_is_the_mean_of_the_weighed_inputs_in_either_order():
+    weights = [1.0, 0.25] + [1.0] * 6 + [2.0]
+    light = [6.0, 9.0] + [0.0] * 6 + [3.0]      # 6 + 2.25 + 6 = 14.25
+    heavy = [11.0, 4.5] + [0.0] * 6 + [3.0]     # 11 + 1.125 + 6 = 18.125
+    for inputs in ({"p1": light, "p0": heavy}, {"p0": heavy, "p1": light}):
+        assert ring.selector_wire(inputs, weights) == pytest.approx((14.25 + 18.125) / 2)
+
+
+def test_selector_wire_with_a_short_input_or_none_fails():
+    with pytest.raises(SizingError, match="needs 9 capacitances"):
+        ring.selector_wire({"p0": [1.0] * 9, "p1": [1.0] * 8}, [1.0] * 9)
+    with pytest.raises(SizingError, match="no ring inputs"):
+        ring.selector_wire({}, [1.0] * 9)

@@ -1,4 +1,5 @@
 import json
+import math
 
 import pytest
 
@@ -109,6 +110,32 @@ def test_differential_wiring_counts_the_partner_twice():
     assert found["sq_p"] == pytest.approx(3.5 + 2 * 1.0) and found["sq_n"] == pytest.approx(3.5 + 2 * 1.0)
 
 
+def test_input_wiring_sorts_each_ring_line_by_phase_difference():
+    found = wiring.input_wiring(CASES / "phase_sel.spice")
+    # p0: 1.0 to vss, 0.5 to its complement n0, 2.0 to p1 and 0.4 to n7, each one step of 22.5 degrees
+    # away (n7 runs at 337.5 degrees, across the crossed link)
+    assert found["p0"] == pytest.approx([1.0, 2.4, 0, 0, 0, 0, 0, 0, 0.5])
+    assert found["p1"] == pytest.approx([1.0, 2.0, 0, 0, 0, 0, 0, 0, 0])
+    assert found["n0"] == pytest.approx([1.0, 0, 0, 0, 0, 0, 0, 0, 0.5])
+    assert found["p2"] == pytest.approx([1.3, 0, 0, 0, 0, 0, 0, 0, 0])
+    assert found["n7"] == pytest.approx([1.0, 0.4, 0, 0, 0, 0, 0, 0, 0])
+    # p3 at 67.5 and n1 at 202.5 degrees: six steps apart, seen from either end
+    assert found["p3"] == pytest.approx([1.0, 0, 0, 0, 0, 0, 0.25, 0, 0])
+    assert found["n1"] == pytest.approx([1.0, 0, 0, 0, 0, 0, 0.25, 0, 0])
+
+
+def test_input_wiring_without_a_ring_line_fails(tmp_path):
+    text = (CASES / "phase_sel.spice").read_text()
+    missing = tmp_path / "missing.spice"
+    missing.write_text("\n".join(line for line in text.split("\n") if " p3 " not in line))
+    with pytest.raises(wiring.WiringError, match="no wiring on p3"):
+        wiring.input_wiring(missing)
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(text.replace("C40 p0 n0 0.5e-15", "C40 p0 n0"))
+    with pytest.raises(wiring.WiringError, match="unreadable capacitor line"):
+        wiring.input_wiring(garbled)
+
+
 def test_selector_record_and_check(tmp_path):
     path = tmp_path / "report.json"
     path.write_text(json.dumps({"figures": {"phase_sel.wiring_fF": 50.0}}))
@@ -116,6 +143,7 @@ def test_selector_record_and_check(tmp_path):
     data = wiring.record_selector(path, CASES / "phase_sel.spice", "a named run", out)
     assert data["output_fF"]["lo_in"] == pytest.approx(2.0 + 2 * 0.25)
     assert wiring.load_selector(out)["summing_fF"]["si_n"] == pytest.approx(7.5)
+    assert wiring.load_selector(out)["input_fF"]["n0"] == pytest.approx([1.0, 0, 0, 0, 0, 0, 0, 0, 0.5])
     path.write_text(json.dumps({"figures": {"phase_sel.wiring_fF": 55.1}}))
     with pytest.raises(wiring.WiringError, match="phase_sel.wiring_fF is 55.10 fF"):
         wiring.compare(out, path, cell=wiring.SELECTOR)
@@ -138,3 +166,16 @@ def test_selector_wiring_without_a_net_or_with_a_garbled_line_fails(tmp_path):
     (tmp_path / "bad.json").write_text(json.dumps({"run": "x", "wiring_fF": 10.0, "summing_fF": {}}))
     with pytest.raises(wiring.WiringError):
         wiring.load_selector(tmp_path / "bad.json")
+
+
+def test_selector_wiring_with_a_short_or_negative_input_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"figures": {"phase_sel.wiring_fF": 50.0}}))
+    data = wiring.record_selector(path, CASES / "phase_sel.spice", "a named run", tmp_path / "good.json")
+    for name, parts in (("short", [1.0] * 8), ("negative", [1.0] * 8 + [-0.1])):
+        (tmp_path / f"{name}.json").write_text(json.dumps(data | {"input_fF": data["input_fF"] | {"p5": parts}}))
+        with pytest.raises(wiring.WiringError, match="needs 9 capacitances"):
+            wiring.load_selector(tmp_path / f"{name}.json")
+    (tmp_path / "none.json").write_text(json.dumps({key: value for key, value in data.items() if key != "input_fF"}))
+    with pytest.raises(wiring.WiringError, match="no committed wiring"):
+        wiring.load_selector(tmp_path / "none.json")

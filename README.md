@@ -50,7 +50,8 @@ the neutralisers. It prints the stage figures and the pull of every code and fai
 `make convergence` reruns the ring bench at its slowest and fastest points at the deck's lengths,
 at half its largest time step and with twice its settling and window, and fails when a phase step
 moves by more than 0.05 degrees or a frequency by more than 0.5 percent against either of them
-(doc/timing.rst). `make convergence SCHEMATIC=` does the same on the extracted ring.
+(doc/timing.rst). It runs on the extracted cells; `make convergence SCHEMATIC=--schematic` runs it
+on the schematics.
 
 `abelo size --freq` also predicts the mismatch sigma of the phase step and of every code from the
 kit's coefficients, and the share of parts whose every code stays within 2 degrees (doc/mismatch.rst).
