@@ -224,11 +224,11 @@ at most (commit b5196af, schematic).
 The ring on lo_bias
 -------------------
 
-The ring and ring_mc benches feed ring_vco from lo_bias with a 1.2 V vref, in place of the
-res_xhigh_po from 3.3 V that stood in for it. Every ring row still holds on the extracted cells
-(commit d8d560c): fmax at least 735.3 MHz and the span at least 505.7 MHz at ss_hi, 125 C and 1.62 V,
-fmin at most 442.7 MHz at ff_lo, -40 C and 1.98 V, step_err at most 0.101 degrees, and a step sigma
-of 0.238 degrees over 40 samples.
+The ring and ring_mc benches feed ring_vco from lo_bias's ibias_ring and phase_sel from its
+ibias_sel, with a 1.2 V vref. Every ring row holds on the extracted cells (``signoff run`` on the tree
+of df7b13d): fmax at least 750.8 MHz and the span at least 509.7 MHz at ss_hi, 125 C and 1.62 V,
+fmin at most 461.6 MHz at ff_lo, -40 C and 1.98 V, step_err at most 0.609 degrees, and a step sigma
+of 0.184 degrees over 40 samples.
 
 amp_mv of the ring bench over its 20 points:
 
@@ -250,10 +250,16 @@ amp_mv of the ring bench over its 20 points:
      - 358.5 (ss_lo, 125 C, 1.62 V)
      - 396.9 (ff_hi, -40 C, 1.98 V)
      - 8.5 to 20.7
+   * - lo_bias, with phase_sel on the ring
+     - tree of df7b13d
+     - 352.9 (ss_lo, 125 C, 1.62 V)
+     - 396.0 (ff_hi, -40 C, 1.98 V)
+     - 8.7 to 23.9
 
-The resistor ratio takes out most of the spread across corners at one temperature and supply. What
-is left follows temperature, 12 to 23 mV lower at 125 C than at -40 C at one corner and supply, and
-the supply, 4 to 7 mV higher at 1.98 V than at 1.62 V. We have not run a bench that separates their
+The first two rows hold the same ring. The resistor ratio takes out most of the spread across
+corners at one temperature and supply. What is left follows temperature, 14 to 27 mV lower at 125 C
+than at -40 C at one corner and supply in the last run, and the supply, 4 to 9 mV higher at 1.98 V
+than at 1.62 V. We have not run a bench that separates their
 causes. The kit's model of res_xhigh_po has no temperature coefficient, so the drop with temperature
 does not come from the resistors.
 

@@ -34,9 +34,9 @@ Findings of the first review
        model counts the next gates, own drains and resistor itself (``tests/test_stage.py``,
        ``test_node_capacitance_against_hand_calculation``). The ring model reads the extracted wiring
        of every ring node back from the committed run (``tests/test_wiring.py``), and CI fails when
-       ring_vco.wiring_fF moves by more than 10 percent from it. The floor came out at 67 fF a node
-       with the trim off, not 40 fF, after the layout passes of doc/trim.rst (Node floor), and the
-       ring draws 2.40 mA at tt to meet the trim rows on it.
+       ring_vco.wiring_fF moves by more than 10 percent from it. The floor is 70.6 fF a node at tt
+       with the trim off, phase_sel's inputs included, after the layout passes of doc/trim.rst (Node
+       floor), and the ring draws 2.56 mA at tt to meet the trim rows on it.
    * - 2
      - The trim ratio does not cover the corner spread.
      - The kit grows each MIM edge by 0.15 +- 0.095 um, so a 1.33 um unit moves by +26 and -22.5
@@ -129,8 +129,9 @@ Findings of the first review
      - The ring benches feed ring_vco from lo_bias, so the tail current follows vref / Rref. Until
        lo_bias existed they fed ibias through a res_xhigh_po from an ideal voltage.
      - The ring and ring_mc benches (``benches/ring_circuit.sp``) hold the extracted lo_bias and
-       ring_vco. Their ideal elements are vref, vdd, the trim levels, the start-up kick, the 15 fF
-       bus stand-in and the 50 uA tail of the selector stand-in. Every ring row holds on them (``signoff run`` of commit d8d560c). The ring model takes each point's tail
+       ring_vco, and phase_sel on ibias_sel. Their ideal elements are vref, vdd, the trim and select
+       levels, the start-up kick and cload. Every ring row holds on them (``signoff run`` on the
+       tree of df7b13d). The ring model takes each point's tail
        current from the bias model (``tests/test_ring.py``,
        ``test_model_reads_low_against_the_ring_fed_from_lo_bias``). amp_mv spreads 358.5 to
        396.9 mV over the 20 points on lo_bias against 349.9 to 400.2 mV on the resistor-fed bias
@@ -258,11 +259,11 @@ These cases were found by reading the plan and the specification. Each held for 
        its own codes 0 and 15 only to choose the nearest code.
      - The ring bench carries the bus capacitance extracted from lo_core, and the lo bench fails
        when its own code 0 and code 15 frequencies miss the three trim limits.
-     - The ring bench carries a 15 fF capacitor on every ring node, written in the deck as the
-       stand-in for the phase bus, and the ring model counts the same 15 fF
-       (``benches/ring.sp``, ``abelo/ring.py``). trim_fmax, trim_fmin and trim_span pass with it on
-       the extracted ring_vco at every corner and extreme. The extracted bus of lo_core and the lo
-       bench's own check of codes 0 and 15 come with lo_core.
+     - The ring benches hold the extracted phase_sel, whose phase bus reaches every pair, and the
+       ring model weighs its extracted ring inputs by the ring's wave (``benches/ring_circuit.sp``,
+       ``abelo/ring.py``). With a 15 fF stand-in the span passed while phase_sel's bus missed it by
+       4.6 MHz at ss_hi, 125 C, 1.62 V. The trim rows now pass at every corner and extreme. lo_core's
+       bus and the lo bench's check of codes 0 and 15 come with lo_core.
    * - 3
      - A ring that just meets the step sigma row misses the 2 degree code limit in about one part
        in five.

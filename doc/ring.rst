@@ -67,15 +67,15 @@ Sizes
 -----
 
 ``abelo size --freq 500e6`` sizes the stage, lo_bias (Reference-to-current bias) and the trim switch
-with the ring model (Trim bank and ring model), from the extracted wiring committed in
-runs/ring_vco.wiring.json. At commit 324b04d it took a 1336 Ohm load (res_xhigh_po_2p85 drawn 1.8 um
-long, 5.1 um2), a 299.5 uA tail of six 4 um fingers at L 1 um and gm/ID 6, a pair of four 2 um
-fingers a side at L 0.15 um in two-finger groups (gm/ID 11.4, gm R 1.99 at tt and at least 1.60 at
-the 20 points of the trim rows), and switch fingers of 0.72 um. The ring draws 2.40 mA at tt, 27 C
-and 1.8 V. The tail fingers are 4 um wide, twice the swept width, to halve the devices of the
-extracted ring. The same command predicts the mismatch sigma of the phase steps and the share of
-parts whose every code holds (Mismatch of the phase steps). The ring's sizes did not move when
-lo_bias took the place of the resistor-fed bias of the ring bench.
+with the ring model (Trim bank and ring model), from the extracted wiring of ring_vco and of
+phase_sel's ring inputs committed in runs/ring_vco.wiring.json and runs/phase_sel.wiring.json. At
+commit df7b13d it took a 1250 Ohm load (res_xhigh_po_2p85 drawn 1.68 um long), a 320.1 uA tail of
+six 4 um fingers at L 1 um and gm/ID 6, a pair of four 2 um fingers a side at L 0.15 um in
+two-finger groups (gm/ID 11.1, gm R 1.95 at tt and at least 1.68 at the 20 points of the trim rows),
+and switch fingers of 0.73 um. The ring draws 2.56 mA at tt, 27 C and 1.8 V. The tail fingers are
+4 um wide, twice the swept width, to halve the devices of the extracted ring. The same command
+predicts the mismatch sigma of the phase steps and the share of parts whose every code holds
+(Mismatch of the phase steps).
 
 Layout
 ------
@@ -177,11 +177,11 @@ slices a row at the array pitch set the column pitch to 36.0 um, so every link i
   right. Each slice ring is strapped on met1 to the outer ring, and the shield ties join the stage
   rings across the gaps and to the outer ring at the row ends.
 
-The extracted ring_vco of commit 324b04d puts a floor of 14.6 to 15.1 fF on every node, against
+The extracted ring_vco of commit df7b13d puts a floor of 14.6 to 15.0 fF on every node, against
 18.3 to 18.9 fF before the pair's drains were shared and the stage's metal cut back, about 23.6 fF
 with the slices in two tiers and 7.5 fF before the slices. Another 11.8 fF lies
 between each node and its own bottom plates, in parallel with the units. Nodes 3 and 7, at the ends
-of the rows, carry up to 0.5 fF more (15.1 fF on p7). The link of node 3 runs 0.7 um from its
+of the rows, carry up to 0.5 fF more (15.0 fF on p7). The link of node 3 runs 0.7 um from its
 partner across the fold, against 1.4 um along the rows, and p3 and n3 couple 0.25 fF more to each
 other. Magic's extraction rules give the MIM layer no parasitics and do not count it as a shield,
 so the met4 over each top plate appears to face the substrate. The figure ring_vco.wiring_fF also
@@ -191,8 +191,9 @@ capacitance must be read net by net from the extracted netlist.
 Measured
 --------
 
-From the CI run of commit da547a9 (``signoff run signoff/lo_core.toml``, ring bench on the extracted
-ring_vco, 20 points: five corners, each at -40 and 125 C and 1.62 and 1.98 V):
+The ring and ring_mc benches hold the extracted ring_vco, lo_bias and phase_sel as lo_core joins
+them, with phase_sel at code 0 and cload on its outputs. ``signoff run signoff/lo_core.toml`` on the
+tree of df7b13d read, over the 20 points of the trim rows (step sigma over the 40 samples at tt):
 
 .. list-table::
    :header-rows: 1
@@ -202,52 +203,54 @@ ring_vco, 20 points: five corners, each at -40 and 125 C and 1.62 and 1.98 V):
      - greatest
      - worst at
    * - fmax_mhz
-     - 857.0
-     - 1315.8
+     - 750.8
+     - 1145.1
+     - ss_hi, 125 C, 1.62 V
+   * - fmin_mhz
+     - 241.1
+     - 461.6
+     - ff_lo, -40 C, 1.98 V
+   * - span_mhz
+     - 509.7
+     - 683.5
      - ss_hi, 125 C, 1.62 V
    * - step_err_deg
-     - 0.290
-     - 0.384
-     - ss_hi, -40 C, 1.62 V
-   * - ring_vco.wiring_fF
-     - 228.2
+     - 0.528
+     - 0.609
+     - ff_hi, -40 C, 1.98 V
+   * - step sigma, deg
+     - 0.184
      -
-     - 7.4 to 7.6 fF a ring node, 8.0 fF on n7
+     - tt
+   * - amp_mv
+     - 352.9
+     - 396.0
+     - ss_lo, 125 C, 1.62 V
 
-The ring bench ramps the supply up over 1 ns and kicks p0 at 1.5 ns. Solved at full supply, the
-operating point at tt, -40 C and 1.62 V settled with 98 V on n3 (the behavioural body of
-res_xhigh_po gives Newton a second, unphysical root), and that run read 294 MHz and a 103 degree
-step error. The ramp came in with the sized ring and removed it.
-
-fmax is far above 500 MHz, because each node carries about 7.5 fF of wiring and the selector inputs,
-not the 30 fF planned with the trim bank. The step error is small but not yet a settled figure.
-With the same sizes, the ramped start moved it at ss_hi, -40 C and 1.62 V from 0.296 to
-0.395 degrees, so 20 ns of settling is short. The convergence check of the trimmed ring's bench
-will set the length.
-
-The ring benches now solve the operating point at full supply from nodesets on the balanced ring
-and kick p0 at 0.2 ns (Timing of the first extracted runs, section Ring benches from the balanced
-operating point). The nodesets keep Newton off the root with 98 V on a ring node.
+The step error comes from phase_sel's unequal inputs (Trim bank and ring model, Results). The ring
+benches solve the operating point at full supply from nodesets on the balanced ring and kick p0 at
+0.2 ns (Timing of the first extracted runs, section Ring benches from the balanced operating point).
+The nodesets keep Newton off a second, unphysical root of the behavioural body of res_xhigh_po, on
+which a ring node once settled at 98 V.
 
 Planted fault: a load at half length
 ------------------------------------
 
 The half_length_load fault (tests/faults/half_length_load.patch) draws the outp load of stage 0,
-the stage that stage 7 drives across the crossed link, at 0.9 um against the sized 1.8 um, in a
-second stage cell of the same footprint. signoff applies the patch to a copy of the project,
-rebuilds its layout and runs the step_err row on the extracted faulty ring. signoff's lvs flags the
-length as well. The first-cut ring, with every stage's outp load at half length, latched at a DC
-point, and a ring that stops on one short load would have too little gain margin against offset.
-The trimmed ring kept oscillating at all 20 points of the row, so its margin holds against this
-offset.
+the stage that stage 7 drives across the crossed link, at half the sized length (0.84 um against
+1.68 um), in a second stage cell of the same footprint. signoff applies the patch to a copy of the
+project, rebuilds its layout and runs the step_err row on the extracted faulty ring. signoff's lvs
+flags the length as well. The first-cut ring, with every stage's outp load at half length, latched
+at a DC point, and a ring that stops on one short load would have too little gain margin against
+offset. The trimmed ring kept oscillating at all 20 points of the row, so its margin holds against
+this offset.
 
-In the CI run of commit 0e7a01b (``signoff run signoff/lo_core.toml``) the faulty ring read 2.45 to
-2.68 degrees of step error against 0.07 to 0.10 on the clean one, past the 1.5 degree limit at every
-point, and the faults check counts it caught. Its smallest output amplitude is 266 mV (ss_lo,
-125 C, 1.62 V), where the clean ring swings 350 mV. The shorter load halves the time constant and
-the swing of outp in stage 0, so stage 0's own step (from -d7 to d0) shrinks to about 19.8 degrees,
-and the smaller, offset output of stage 0 drives stage 1 less hard, whose step grows to about 23.7
-degrees (ss_hi, -40 C, 1.62 V, both codes).
+In ``signoff run signoff/lo_core.toml`` on the tree of df7b13d the faulty ring read 2.34 to 2.52
+degrees of step error against 0.53 to 0.61 on the clean one, past the 1.5 degree limit at every
+point, and the faults check counts it caught. Its smallest output amplitude is 326 mV (ss_lo,
+125 C, 1.62 V), where the clean ring swings 353 mV. The shorter load halves the time constant and
+the swing of outp in stage 0, so stage 0's own step (from -d7 to d0) shrinks, and the smaller,
+offset output of stage 0 drives stage 1 less hard, whose step grows.
 
 .. list-table::
    :header-rows: 1
@@ -257,17 +260,17 @@ degrees (ss_hi, -40 C, 1.62 V, both codes).
      - step_err_deg, faulty
      - step_err_deg, clean
    * - tt, four extremes
-     - 2.53 to 2.63
-     - 0.081 to 0.098
+     - 2.40 to 2.48
+     - 0.552 to 0.599
    * - ss_hi, four extremes
-     - 2.59 to 2.68
-     - 0.080 to 0.095
+     - 2.46 to 2.51
+     - 0.550 to 0.597
    * - ss_lo, four extremes
-     - 2.58 to 2.67
-     - 0.078 to 0.082
+     - 2.44 to 2.52
+     - 0.528 to 0.588
    * - ff_lo, four extremes
-     - 2.45 to 2.58
-     - 0.084 to 0.100
+     - 2.34 to 2.44
+     - 0.550 to 0.600
    * - ff_hi, four extremes
-     - 2.47 to 2.58
-     - 0.068 to 0.085
+     - 2.36 to 2.44
+     - 0.566 to 0.609

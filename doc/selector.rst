@@ -195,19 +195,19 @@ Circuit
      - nfet_01v8, the pair's own fingers, source on vdd
      - gate on one input, drain on the opposite summing node; they stay off and copy an idle pair's Cgd
    * - stage 1 switch and tail
-     - nfet_01v8, switch L 0.15 um (2.11 um), tail 5 fingers of the mirror's at L 1 um
+     - nfet_01v8, switch L 0.15 um (2.19 um), tail 5 fingers of the mirror's at L 1 um
      - the switch between the pair's sources and its tail, gated by sel_i, sel_q or the dummy's NOR
    * - stage 1 loads
-     - res_xhigh_po_1p41, 8.22 um long
+     - res_xhigh_po_1p41, 7.94 um long
      - si_p, si_n, sq_p, sq_n to vdd, of Rref's width so that the swing follows vref
    * - sign pairs
-     - nfet_01v8, L 0.15 um, 2 x 1.6 um a side, two a channel
-     - gates on the summing nodes, the second with crossed drains, each with its switch and a tail of 14 fingers
+     - nfet_01v8, L 0.15 um, 2 x 1.27 um a side, two a channel
+     - gates on the summing nodes, the second with crossed drains, each with its switch and a tail of 12 fingers
    * - stage 2 loads
-     - res_xhigh_po_1p41, 3.05 um long
+     - res_xhigh_po_1p41, 3.45 um long
      - lo_ip, lo_in, lo_qp, lo_qn to vdd
    * - mirror input
-     - nfet_01v8, 4 fingers of 2.39 um, L 1 um
+     - nfet_01v8, 4 fingers of 2.47 um, L 1 um
      - diode on ibias, at gm/ID 12 so that its VDS lies nearer its tails'
    * - NOR gates, inverters
      - nfet_01v8 0.42 / 0.15 um, pfet_01v8 0.84 / 0.15 um
@@ -236,7 +236,7 @@ the design window of 384 to 418 mV and takes the first choice that holds the win
 0.5 degrees and the headroom of every tail and pair at every corner. A request that no choice
 holds is refused with the figure, the part and the corner.
 
-The sizes below are those of ``abelo size --freq 500e6`` at 114665c, on the wiring recorded from
+The sizes below are those of ``abelo size --freq 500e6`` at df7b13d, on the wiring recorded from
 the layout of the same sizes.
 
 .. list-table::
@@ -251,62 +251,63 @@ the layout of the same sizes.
      - stage 1 tail, uA
      - stage 2 tail, uA
    * - tt, 27 C, 1.8 V
-     - 400.3
-     - 304.2
-     - 435
-     - 144
-     - 0.012
-     - 32.6
-     - 91.5
+     - 399.3
+     - 315.3
+     - 404
+     - 156
+     - 0.011
+     - 33.8
+     - 81.2
    * - ss_hi, -40 C, 1.62 V
-     - 389.2
-     - 277.6
-     - 513
-     - 168
+     - 387.6
+     - 289.7
+     - 476
+     - 181
      - 0.002
-     - 27.9
-     - 78.4
+     - 28.9
+     - 69.5
    * - ss_lo, 125 C, 1.62 V
-     - 386.9
-     - 308.8
-     - 380
-     - 125
-     - 0.034
-     - 38.3
-     - 107.6
+     - 385.1
+     - 317.6
+     - 354
+     - 134
+     - 0.032
+     - 39.6
+     - 95.4
    * - ff_lo, -40 C, 1.98 V
      - 418.0
-     - 339.3
-     - 362
-     - 121
+     - 349.1
+     - 336
+     - 131
      - 0.003
-     - 38.8
-     - 108.8
+     - 40.1
+     - 96.5
    * - ff_hi, 125 C, 1.98 V
-     - 386.2
-     - 286.1
-     - 489
-     - 164
-     - 0.103
-     - 29.1
-     - 81.5
+     - 385.2
+     - 298.2
+     - 454
+     - 178
+     - 0.097
+     - 30.1
+     - 72.3
 
 Current
 -------
 
-The tool predicts, at tt, 3.042 mA for lo_core: the ring 2.475 mA, lo_bias 0.123 mA with its copies,
-the selector's stage 1 0.261 mA (eight conducting pairs) and stage 2 0.183 mA (two sign pairs). That
-is 42 uA above the 3 mA bound of the idd row, which stays on the pending list with these shares. The
-ring is sized again from the extracted bus when lo_core is laid out, and it carries most of the
-current. The summing-node wiring (20.0 fF a node as its differential signal sees it) is the
-selector's largest load, about 56 percent of the summing node.
+The tool predicts, at tt, 3.119 mA for lo_core: the ring 2.561 mA, lo_bias 0.126 mA with its copies,
+the selector's stage 1 0.270 mA (eight conducting pairs) and stage 2 0.162 mA (two sign pairs). That
+is 119 uA above the 3 mA bound of the idd row, which stays on the pending list with these shares. The
+ring carries most of the current. It is sized on the extracted ring inputs of phase_sel, whose phase
+bus puts 16.6 fF a node as the ring weighs it (Trim bank and ring model). The summing-node wiring
+(20.0 fF a node as its differential signal sees it) is the selector's largest load, about 56 percent
+of the summing node.
 
 Accuracy
 --------
 
 ``make selaccuracy`` holds the model against ngspice on the phase_sel schematic driven by sixteen
 ideal phases, with the extracted wiring of the summing nodes and outputs as capacitors on both sides
-(Accuracy of the selector model). At the tree of commit 114665c, model / ngspice:
+(Accuracy of the selector model). At the tree of commit df7b13d, model / ngspice:
 
 .. list-table::
    :header-rows: 1
@@ -318,33 +319,33 @@ ideal phases, with the extracted wiring of the summing nodes and outputs as capa
      - worst pull, deg
      - largest pull difference, deg
    * - tt
-     - 304.2 / 300.4
-     - 400.3 / 407.4
-     - 408.6 / 374.9
-     - 0.012 / 0.057
-     - 0.056
-   * - ss
-     - 298.1 / 292.3
-     - 394.0 / 400.1
-     - 415.1 / 386.8
-     - 0.008 / 0.054
+     - 315.3 / 311.1
+     - 399.3 / 404.5
+     - 405.4 / 373.3
+     - 0.011 / 0.054
      - 0.054
+   * - ss
+     - 308.8 / 302.5
+     - 392.9 / 396.2
+     - 411.3 / 384.7
+     - 0.007 / 0.052
+     - 0.052
    * - ff
-     - 310.9 / 308.0
-     - 406.1 / 413.1
-     - 402.9 / 363.6
-     - 0.020 / 0.060
-     - 0.059
+     - 321.9 / 318.8
+     - 405.3 / 410.8
+     - 398.9 / 361.3
+     - 0.018 / 0.058
+     - 0.057
    * - tt_no_neutraliser
-     - 323.8 / 309.8
-     - 404.6 / 411.5
-     - 385.4 / 353.0
-     - 1.872 / 1.710
-     - 0.219
+     - 334.4 / 320.1
+     - 403.8 / 408.7
+     - 380.9 / 350.4
+     - 1.742 / 1.592
+     - 0.201
 
 Every peak and delay holds the 15 percent bound and every neutralised pull the 0.2 degrees. The
-pull without neutralisers holds its course and sign and is listed as a miss at four codes, where it
-parts from ngspice by up to 0.22 degrees.
+pull without neutralisers holds its course and sign and is listed as a miss at two codes, where it
+parts from ngspice by up to 0.20 degrees.
 
 Load check
 ----------
@@ -353,10 +354,10 @@ The sel_load bench of signoff drives the two inputs of each ring stage of the ex
 in anti-phase at 500 MHz, as the ring does, for the 16 codes and with every select low, and reads
 the capacitance of each input. The own row sel_load_spread bounds each input's largest less least
 at 0.3 fF at every corner. In ``signoff run signoff/lo_core.toml`` on the
-tree of commit 114665c (the sizes above and their layout) the worst input's spread was 0.0237 fF
-at ss_lo to 0.0342 fF at ff_hi. The fault dummy_pair_removed_load takes the dummy pair of phase 3
+tree of commit df7b13d (the sizes above and their layout) the worst input's spread was 0.0246 fF
+at ss_lo to 0.0345 fF at ff_hi. The fault dummy_pair_removed_load takes the dummy pair of phase 3
 out of both generators in a copy (``tests/faults/dummy_pair_removed_load.patch``). In the same run
-its extracted copy read 0.4015 to 0.4753 fF (ss_hi) and failed the row at all five corners, so the
+its extracted copy read 0.4001 to 0.4751 fF (ss_hi) and failed the row at all five corners, so the
 fault was caught. With the pair missing, p3 and n3 lose the conducting pair's Cgs at the codes
 where the dummy would conduct. The bench reads the spread of each input over the codes, so it sees
 the fault through that step of about 0.4 fF, while the 4.4 fF that the missing pair takes off p3 and
@@ -366,6 +367,6 @@ Open points
 -----------
 
 - lo_core's predicted current passes 3 mA (Current).
-- Without neutralisers the model's pull parts from ngspice's by up to 0.22 degrees, past the 0.2
+- Without neutralisers the model's pull parts from ngspice's by up to 0.20 degrees, past the 0.2
   degrees that the neutralised cases hold. It is listed as a miss of the proof.
-- The accuracy proof takes about 14 minutes on eight cores and is not a CI step.
+- The accuracy proof takes about 5 to 17 minutes on six to eight cores and is not a CI step.

@@ -64,10 +64,10 @@ of 1 ps and fails when a figure moves by more than 0.2 percent or a pull by more
 Results
 -------
 
-From ``make selaccuracy`` on the tree of commit 114665c, with the sizes that ``abelo size`` writes
-there and 20.0 fF of summing-node and 7.3 fF of output wiring (model / ngspice / error). The ring
-model's drive is 394.9 mV of differential peak at tt, 393.7 mV at ss and 395.9 mV at ff, and
-ibias_sel is 26.3 uA at each.
+From ``make selaccuracy`` on the tree of commit df7b13d, with the sizes that ``abelo size`` writes
+there and 20.0 fF of summing-node and 6.7 fF of output wiring (model / ngspice / error). The ring
+model's drive is 395.0 mV of differential peak at tt, 393.7 mV at ss and 396.0 mV at ff, and
+ibias_sel is 27.2 uA at each.
 
 .. list-table::
    :header-rows: 1
@@ -78,31 +78,31 @@ ibias_sel is 26.3 uA at each.
      - stage 2 peak (mV)
      - stage 2 delay (ps)
    * - tt
-     - 304.2 / 300.4 / 1.3 %
-     - 274.9 / 254.5 / 8.0 %
-     - 400.3 / 407.4 / 1.7 %
-     - 133.8 / 120.4 / 11.1 %
+     - 315.3 / 311.1 / 1.4 %
+     - 262.8 / 244.0 / 7.7 %
+     - 399.3 / 404.5 / 1.3 %
+     - 142.6 / 129.3 / 10.3 %
    * - ss
-     - 298.1 / 292.3 / 2.0 %
-     - 279.1 / 262.7 / 6.2 %
-     - 394.0 / 400.1 / 1.5 %
-     - 136.0 / 124.2 / 9.6 %
+     - 308.8 / 302.5 / 2.1 %
+     - 266.4 / 251.4 / 5.9 %
+     - 392.9 / 396.2 / 0.8 %
+     - 144.9 / 133.3 / 8.7 %
    * - ff
-     - 310.9 / 308.0 / 0.9 %
-     - 271.7 / 247.2 / 9.9 %
-     - 406.1 / 413.1 / 1.7 %
-     - 131.3 / 116.4 / 12.8 %
+     - 321.9 / 318.8 / 1.0 %
+     - 258.9 / 236.3 / 9.5 %
+     - 405.3 / 410.8 / 1.3 %
+     - 140.0 / 125.0 / 12.0 %
    * - tt_no_neutraliser
-     - 323.8 / 309.8 / 4.5 %
-     - 253.8 / 234.0 / 8.5 %
-     - 404.6 / 411.5 / 1.7 %
-     - 131.6 / 119.1 / 10.6 %
+     - 334.4 / 320.1 / 4.5 %
+     - 240.8 / 222.7 / 8.1 %
+     - 403.8 / 408.7 / 1.2 %
+     - 140.1 / 127.7 / 9.7 %
 
-Every figure holds the bound. The model's delays run 6 to 13 percent long. Its peaks lie within 2
-percent of ngspice with the neutralisers, the output's 1.5 to 1.7 percent low.
+Every figure holds the bound. The model's delays run 6 to 12 percent long. Its peaks lie within 2.1
+percent of ngspice with the neutralisers, the output's 0.8 to 1.3 percent low.
 
 The pull of I at every code (model / ngspice, degrees). Q reads as I at its ring index within about
-0.002 degrees in every case.
+0.001 degrees in every case.
 
 .. list-table::
    :header-rows: 1
@@ -118,80 +118,80 @@ The pull of I at every code (model / ngspice, degrees). Q reads as I at its ring
      - -0.000 / -0.000
      - -0.000 / -0.000
    * - 1
-     - +0.004 / +0.010
-     - +0.003 / +0.007
-     - +0.007 / +0.014
-     - -0.700 / -0.618
+     - +0.004 / +0.007
+     - +0.003 / +0.004
+     - +0.007 / +0.012
+     - -0.663 / -0.590
    * - 2
-     - +0.008 / +0.003
-     - +0.005 / +0.001
-     - +0.013 / +0.006
-     - -1.244 / -1.110
+     - +0.007 / -0.000
+     - +0.005 / -0.002
+     - +0.012 / +0.004
+     - -1.169 / -1.049
    * - 3
-     - +0.011 / -0.003
-     - +0.007 / -0.004
-     - +0.017 / -0.000
-     - -1.653 / -1.475
+     - +0.010 / -0.005
+     - +0.006 / -0.007
+     - +0.016 / -0.001
+     - -1.542 / -1.382
    * - 4
-     - +0.012 / -0.007
-     - +0.008 / -0.007
-     - +0.020 / -0.005
-     - -1.872 / -1.709
+     - +0.011 / -0.009
+     - +0.007 / -0.009
+     - +0.018 / -0.006
+     - -1.742 / -1.592
    * - 5
-     - +0.011 / +0.000
-     - +0.006 / +0.002
-     - +0.017 / -0.000
-     - -1.618 / -1.551
+     - +0.010 / -0.003
+     - +0.006 / -0.001
+     - +0.016 / -0.001
+     - -1.507 / -1.441
    * - 6
-     - +0.006 / +0.012
-     - +0.004 / +0.013
-     - +0.010 / +0.012
-     - -0.926 / -0.948
+     - +0.006 / +0.009
+     - +0.003 / +0.010
+     - +0.010 / +0.010
+     - -0.848 / -0.868
    * - 7
-     - +0.001 / +0.024
-     - +0.000 / +0.024
-     - +0.001 / +0.024
-     - -0.084 / -0.171
+     - +0.001 / +0.020
+     - +0.000 / +0.021
+     - +0.001 / +0.022
+     - -0.037 / -0.122
    * - 8
      - -0.000 / +0.034
-     - -0.000 / +0.031
+     - -0.000 / +0.032
      - -0.000 / +0.037
-     - -0.000 / +0.038
+     - -0.000 / +0.039
    * - 9
-     - +0.004 / +0.044
-     - +0.003 / +0.038
-     - +0.007 / +0.051
-     - -0.700 / -0.579
+     - +0.004 / +0.041
+     - +0.003 / +0.035
+     - +0.007 / +0.049
+     - -0.663 / -0.551
    * - 10
-     - +0.008 / +0.037
-     - +0.005 / +0.032
-     - +0.013 / +0.043
-     - -1.244 / -1.070
+     - +0.007 / +0.034
+     - +0.005 / +0.029
+     - +0.012 / +0.041
+     - -1.169 / -1.008
    * - 11
-     - +0.011 / +0.031
-     - +0.007 / +0.027
-     - +0.017 / +0.037
-     - -1.653 / -1.434
+     - +0.010 / +0.029
+     - +0.006 / +0.025
+     - +0.016 / +0.036
+     - -1.542 / -1.341
    * - 12
-     - +0.012 / +0.025
-     - +0.008 / +0.022
-     - +0.020 / +0.030
-     - -1.872 / -1.670
+     - +0.011 / +0.024
+     - +0.007 / +0.021
+     - +0.018 / +0.030
+     - -1.742 / -1.551
    * - 13
-     - +0.011 / +0.033
-     - +0.006 / +0.031
-     - +0.017 / +0.036
-     - -1.618 / -1.511
+     - +0.010 / +0.031
+     - +0.006 / +0.029
+     - +0.016 / +0.035
+     - -1.507 / -1.401
    * - 14
-     - +0.006 / +0.045
-     - +0.004 / +0.043
-     - +0.010 / +0.047
-     - -0.926 / -0.907
+     - +0.006 / +0.042
+     - +0.003 / +0.041
+     - +0.010 / +0.046
+     - -0.848 / -0.827
    * - 15
-     - +0.001 / +0.056
-     - +0.000 / +0.054
-     - +0.001 / +0.059
-     - -0.084 / -0.130
+     - +0.001 / +0.054
+     - +0.000 / +0.052
+     - +0.001 / +0.058
+     - -0.037 / -0.079
 
 With the neutralisers the model's pulls lie within 0.06 degrees of ngspice at every code of both
 channels and every corner. About 0.035 degrees of that is a step between the codes of the two signs,
@@ -203,9 +203,9 @@ so the step belongs to this bench's drive of the signs as much as to the cell.
 Without the neutralisers the model reads the pull from the crossings of its own chain: each pair's
 feedthrough current, its Cgd times the slope of its ring phase, joins the selected pair's steered
 current and goes through both stages, and the output's crossings give the phase, as the bench reads
-them. Its pulls keep the course of ngspice's over the codes and run up to 0.22 degrees larger (code
-12, -1.872 against -1.670 degrees), past the 0.2 degrees at codes 11 and 12 of I and 0 and 15 of Q,
-where the sign step adds to it. These four stand as the proof's listed miss. An earlier model took
+them. Its pulls keep the course of ngspice's over the codes and run up to 0.20 degrees larger (code
+11 of I, -1.542 against -1.341 degrees), past the 0.2 degrees at code 11 of I and code 15 of Q,
+where the sign step adds to it. These two stand as the proof's listed miss. An earlier model took
 the pull as the phase of the fundamental of the stage 1 current and read up to 0.82 degrees larger
 than ngspice in this case (commit de64728), because the steered current is close to a square wave
 and its crossings move less than its fundamental for the same quadrature feedthrough. In copies of
@@ -234,5 +234,5 @@ On this machine with 8 cores, wall time:
    * - one transient of one code (12 periods, 2 ps), one worker of four
      - about 45 s
 
-These are the times of commit de64728. The run of commit 114665c took about 17 minutes held to six
-cores beside a whole ``signoff run``.
+These are the times of commit de64728. The run on the tree of df7b13d took 5 minutes held to six
+cores beside a CI run on the other two.

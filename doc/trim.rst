@@ -103,9 +103,26 @@ the trim rows, which it reads from the locked limits: five corners, each at -40 
 1.62 and 1.98 V. At each point the load resistor takes the resistor corner of that corner (sheet
 resistance 1700, 2000 or 2300 Ohm and the head factor), the tail current is what the ring bench's
 bias resistor gives there, and the node is the stage's own drain, the next pair's gate, the resistor
-end, the extracted wiring of the heaviest ring node, the phase bus stand-in of 15 fF, the selector's
-stage 1 input and the off branches. fmax and fmin follow from the delay over R C of the normalised
-ring at that point.
+end, the extracted wiring of the heaviest ring node, phase_sel's extracted wiring on its ring input,
+the selector's stage 1 gates and the off branches. fmax and fmin follow from the delay over R C of
+the normalised ring at that point.
+
+phase_sel carries the phase bus to its pairs, so a ring input's wiring couples to other ring lines
+that move with it. A capacitor to a line k steps of 22.5 degrees away counts 1 less the correlation
+of the two lines' slopes over a cycle of the ring's wave, which is 1 - cos(22.5 k) for a sinusoid.
+The ring's edges are steeper, so the model weighs a neighbouring line by the wave that it solves at
+the point of narrowest span (0.24 there, against 0.076 for a sinusoid) and the complement by 2. A
+capacitor to any other net counts whole. The model takes the mean of the 16 inputs, because the
+period is the sum of the stage delays. The sizing repeats until this weighed wire moves by less than
+0.05 fF between rounds.
+
+We checked the weights on copies of one ring bench run (extracted ring_vco, lo_bias and phase_sel
+at ss_hi, 125 C and 1.62 V, on the sizes of commit 84ee6ba). The run read a span of 495.4 MHz.
+With each coupling between lines of different phases replaced by grounded capacitors of its weighed
+value, sinusoidal weights read 503.8 MHz and a neighbour weight of 0.15, 0.2 and 0.3 read 500.1,
+496.3 and 488.8 MHz. A neighbour therefore behaves like about 0.21 of its capacitance, and the
+model's 0.24 errs on the heavy side. The complement replaced by twice its value to ground read
+495.3 MHz.
 
 The trim inequality bounds the spread s of fmax between the fastest and slowest points:
 s <= ((F + C) / F) at the fastest point times C / (F + C) at the slowest, with F the node with every
@@ -147,28 +164,29 @@ Extracted wiring
 A clean clone has no signoff report, so the wiring that the model reads is committed in
 runs/ring_vco.wiring.json with the run that measured it. It holds ring_vco.wiring_fF, the floor of
 each ring node, and each node's fringe and plate capacitances by branch, written by
-``make wiring RUN="..."`` from the last signoff run. After ``signoff run``, CI runs
-``abelo wiring check``, which fails when ring_vco.wiring_fF of that run differs from the committed one
-by more than 10 percent. The figure then has to be recorded again and the ring sized again.
+``make wiring RUN="..."`` from the last signoff run. The same target writes runs/phase_sel.wiring.json,
+which holds each ring input's capacitance to still nets and to the lines 1 to 8 steps away. After
+``signoff run``, CI runs ``abelo wiring check`` for both cells, which fails when the cell's wiring_fF
+of that run differs from the committed one by more than 10 percent. The figure then has to be
+recorded again and the ring sized again.
 
 Results
 -------
 
-``abelo size --freq 500e6`` at commit 324b04d, from the wiring of the run that the committed file
-names, takes a res_xhigh_po_2p85 load 1.8 um long (1336 Ohm), a 299.5 uA tail of six 4 um fingers
+``abelo size --freq 500e6`` at commit df7b13d, from the wiring of the runs that the committed files
+name, takes a res_xhigh_po_2p85 load 1.68 um long (1250 Ohm), a 320.1 uA tail of six 4 um fingers
 at L 1 um, four 2 um pair fingers a side at L 0.15 um in two-finger groups, and switch fingers of
-0.72 um (one finger on the LSB, two about a shared drain on the other branches; Ron C is 0.099 rad at
-ss_hi, 125 C and 1.62 V). The ring draws 2.40 mA at the sizing point (tt, 27 C, 1.8 V), which leaves
-0.60 mA of the block's 3 mA for the bias and one selector, against the 0.75 mA planned for them.
-Each node carries 67.3 fF with every switch off at that point: 15.1 fF of extracted wiring, the
-15 fF bus stand-in, 2.8 fF of selector input, 19.6 fF from the off branches and 14.8 fF of its own
-stage and the next pair. The trim inequality holds with a margin of 23 percent (spread 1.48 against
-a limit of 1.82).
+0.73 um (one finger on the LSB, two about a shared drain on the other branches; Ron C is 0.099 rad at
+ss_hi, 125 C and 1.62 V). The ring draws 2.56 mA at the sizing point (tt, 27 C, 1.8 V). Each node
+carries 70.6 fF with every switch off at that point: 15.0 fF of ring_vco wiring, 16.6 fF of
+phase_sel's wiring as weighed above, 4.4 fF of selector gates, 19.7 fF from the off branches and
+14.9 fF of its own stage and the next pair. The trim inequality holds with a margin of 18 percent
+(spread 1.47 against a limit of 1.74).
 
-The ring bench of ``signoff run signoff/lo_core.toml`` at commit 0e7a01b (the ring of 324b04d, 20
-points, extracted ring_vco, each run from the balanced operating point of Timing of the first
-extracted runs, section Ring benches from the balanced operating point) read, predicted / measured
-in MHz:
+The ring bench of ``signoff run signoff/lo_core.toml`` on the tree of df7b13d (20 points, the
+extracted ring_vco, lo_bias and phase_sel, each run from the balanced operating point of Timing of
+the first extracted runs, section Ring benches from the balanced operating point) read, predicted /
+measured in MHz:
 
 .. list-table::
    :header-rows: 1
@@ -181,140 +199,143 @@ in MHz:
      - step_err_deg
      - code_err_deg
    * - tt, -40 C, 1.62 V
-     - 887 / 939.7
-     - 301 / 324.8
-     - 586 / 614.9
-     - 0.098
-     - 0.049
+     - 902 / 954.6
+     - 316 / 340.2
+     - 586 / 614.4
+     - 0.595
+     - 0.647
    * - tt, -40 C, 1.98 V
-     - 893 / 953.5
-     - 302 / 328.1
-     - 591 / 625.5
-     - 0.083
-     - 0.056
+     - 906 / 967.1
+     - 316 / 343.1
+     - 589 / 624.0
+     - 0.599
+     - 0.660
    * - tt, 125 C, 1.62 V
-     - 827 / 854.0
-     - 282 / 302.8
-     - 545 / 551.2
-     - 0.081
-     - 0.046
+     - 841 / 873.0
+     - 296 / 317.7
+     - 545 / 555.3
+     - 0.552
+     - 0.659
    * - tt, 125 C, 1.98 V
-     - 832 / 866.5
-     - 283 / 305.8
-     - 549 / 560.7
-     - 0.081
-     - 0.045
+     - 842 / 883.2
+     - 296 / 320.0
+     - 546 / 563.2
+     - 0.555
+     - 0.659
    * - ss_hi, -40 C, 1.62 V
-     - 766 / 808.9
-     - 228 / 245.5
-     - 537 / 563.4
-     - 0.095
-     - 0.056
+     - 780 / 822.9
+     - 240 / 257.9
+     - 539 / 565.0
+     - 0.592
+     - 0.640
    * - ss_hi, -40 C, 1.98 V
-     - 772 / 821.3
-     - 229 / 247.8
-     - 542 / 573.5
-     - 0.083
-     - 0.050
+     - 784 / 834.3
+     - 241 / 260.0
+     - 543 / 574.3
+     - 0.597
+     - 0.641
    * - ss_hi, 125 C, 1.62 V
-     - 715 / 734.8
-     - 214 / 229.5
-     - 500 / 505.3
-     - 0.080
-     - 0.045
+     - 727 / 750.8
+     - 225 / 241.1
+     - 502 / 509.7
+     - 0.549
+     - 0.647
    * - ss_hi, 125 C, 1.98 V
-     - 720 / 745.8
-     - 215 / 231.6
-     - 505 / 514.2
-     - 0.086
-     - 0.046
+     - 729 / 760.1
+     - 225 / 242.7
+     - 504 / 517.4
+     - 0.555
+     - 0.649
    * - ss_lo, -40 C, 1.62 V
-     - 1018 / 1057.3
-     - 397 / 423.7
-     - 621 / 633.5
-     - 0.080
-     - 0.044
+     - 1036 / 1076.7
+     - 416 / 443.3
+     - 620 / 633.4
+     - 0.580
+     - 0.648
    * - ss_lo, -40 C, 1.98 V
-     - 1026 / 1074.0
-     - 399 / 428.1
-     - 627 / 645.9
-     - 0.082
-     - 0.048
+     - 1041 / 1092.1
+     - 417 / 447.2
+     - 624 / 644.8
+     - 0.588
+     - 0.640
    * - ss_lo, 125 C, 1.62 V
-     - 942 / 953.3
-     - 369 / 391.4
-     - 573 / 561.9
-     - 0.082
-     - 0.045
+     - 960 / 978.0
+     - 387 / 410.6
+     - 573 / 567.4
+     - 0.528
+     - 0.674
    * - ss_lo, 125 C, 1.98 V
-     - 949 / 968.2
-     - 371 / 395.4
-     - 578 / 572.8
-     - 0.078
-     - 0.045
+     - 962 / 990.9
+     - 387 / 413.9
+     - 575 / 577.1
+     - 0.532
+     - 0.664
    * - ff_lo, -40 C, 1.62 V
-     - 1051 / 1115.4
-     - 405 / 438.3
-     - 646 / 677.1
-     - 0.089
-     - 0.048
+     - 1067 / 1131.2
+     - 423 / 457.6
+     - 643 / 673.6
+     - 0.591
+     - 0.650
    * - ff_lo, -40 C, 1.98 V
-     - 1057 / 1131.0
-     - 407 / 442.9
-     - 651 / 688.2
-     - 0.100
-     - 0.051
+     - 1070 / 1145.1
+     - 424 / 461.6
+     - 646 / 683.5
+     - 0.600
+     - 0.659
    * - ff_lo, 125 C, 1.62 V
-     - 976 / 1012.2
-     - 378 / 407.0
-     - 598 / 605.2
-     - 0.084
-     - 0.045
+     - 992 / 1035.5
+     - 396 / 426.5
+     - 597 / 609.0
+     - 0.550
+     - 0.671
    * - ff_lo, 125 C, 1.98 V
-     - 982 / 1026.8
-     - 379 / 411.3
-     - 602 / 615.5
-     - 0.084
-     - 0.046
+     - 992 / 1047.0
+     - 395 / 429.7
+     - 597 / 617.3
+     - 0.553
+     - 0.673
    * - ff_hi, -40 C, 1.62 V
-     - 789 / 850.4
-     - 232 / 252.9
-     - 557 / 597.5
-     - 0.084
-     - 0.049
+     - 801 / 861.4
+     - 244 / 265.2
+     - 557 / 596.2
+     - 0.607
+     - 0.650
    * - ff_hi, -40 C, 1.98 V
-     - 794 / 862.3
-     - 233 / 255.5
-     - 561 / 606.8
-     - 0.085
-     - 0.049
+     - 804 / 872.0
+     - 244 / 267.5
+     - 560 / 604.5
+     - 0.609
+     - 0.652
    * - ff_hi, 125 C, 1.62 V
-     - 736 / 774.3
-     - 218 / 236.7
-     - 518 / 537.6
-     - 0.082
-     - 0.061
+     - 747 / 788.8
+     - 229 / 248.4
+     - 518 / 540.4
+     - 0.578
+     - 0.671
    * - ff_hi, 125 C, 1.98 V
-     - 741 / 785.6
-     - 219 / 239.2
-     - 522 / 546.3
-     - 0.068
-     - 0.046
+     - 748 / 797.7
+     - 228 / 250.3
+     - 519 / 547.5
+     - 0.566
+     - 0.658
 
-trim_fmax, trim_fmin, trim_span and step_err pass at every point. The narrowest span is 505.3 MHz
-at ss_hi, 125 C, 1.62 V (500.4 predicted), the highest fmin 442.9 MHz at ff_lo, -40 C, 1.98 V (406.6
-predicted) and the lowest fmax 734.8 MHz at ss_hi, 125 C, 1.62 V (714.5 predicted). The model reads
-fmax 1 to 9 percent and fmin 6 to 10 percent below the bench, and the span from 2 percent above to
-8 percent below it, 2 percent above at ss_lo, 125 C, where the span has 62 MHz to spare, and 1.0
-percent below at ss_hi, 125 C, 1.62 V, where it binds. Until commit a95adf0 the bench ramped the
-supply, which left the bottom plates of the off branches charged near vdd and read fmax 2 to 3
-percent higher (528.9 MHz of span at ss_hi, 125 C, 1.62 V on the tree of 324b04d). The bench draws
-2.75 to 2.82 mA at the tt points (idd_ma of code 0, with the eight selector stand-ins at 50 uA each
-and the bias branch).
+trim_fmax, trim_fmin, trim_span and step_err pass at every point. The narrowest span is 509.7 MHz
+at ss_hi, 125 C, 1.62 V (502 predicted), the highest fmin 461.6 MHz at ff_lo, -40 C, 1.98 V (424
+predicted) and the lowest fmax 750.8 MHz at ss_hi, 125 C, 1.62 V (727 predicted). The model reads
+fmax 1.8 to 7.8 percent and fmin 5.7 to 8.9 percent below the bench, and the span from 1.0 percent
+above to 7.4 percent below it, 1.0 percent above at ss_lo, 125 C, 1.62 V, where the span has 67 MHz
+to spare, and 1.5 percent below at ss_hi, 125 C, 1.62 V, where it binds.
 
-With the documented resistor coefficient the same ring would read a span of 468 MHz at ss_hi,
--40 C and 1.62 V and gm R of 1.44 at ss_lo, 125 C and 1.62 V in the model, and the inequality's
-margin would be +0.7 percent against +23 percent as the kit models it.
+The step error is 0.53 to 0.61 degrees at code 0 and 0.18 to 0.25 degrees at code 15
+(``make convergence`` at ss_hi, 125 C, 1.62 V and ff_lo, -40 C, 1.98 V), because phase_sel loads its
+inputs unequally. Each n line carries about 2 fF more wire than each p line, and p0 and n7 couple to
+the vss dummy lines at the ends of the bus. In the copies of the ring bench run of the weight check
+above, the cell without its wiring and with 15 fF on each node read 0.08 degrees. The bench draws 3.09 to 3.15 mA at the tt points (idd_ma of code 0, ring,
+lo_bias and phase_sel together).
+
+With the documented resistor coefficient the same ring would read a span of 470 MHz at ss_hi,
+-40 C and 1.62 V and gm R of 1.42 at ss_lo, 125 C and 1.98 V in the model, and the inequality's
+margin would be -3 percent against +18 percent as the kit models it.
 
 Node floor
 ----------

@@ -28,8 +28,9 @@ One stage can be sized on its own from a swing, a delay and a load:
 
     abelo size --swing 0.4 --delay 125e-12 --load 30e-15    # writes build/sizes/stage.json
 
-The ring model reads the extracted wiring of each ring node from runs/ring_vco.wiring.json, which
-names the signoff run that measured it. After a layout change, `make wiring RUN="..."` records the
+The ring model reads the extracted wiring of each ring node from runs/ring_vco.wiring.json, and that
+of phase_sel's ring inputs from runs/phase_sel.wiring.json, each of which names the signoff run that
+measured it. After a layout change, `make wiring RUN="..."` records the
 last run's figures, and `make sizes` sizes the ring again. `abelo wiring check` fails when a signoff
 run's ring_vco.wiring_fF differs from the committed figure by more than 10 percent. The trim bank and
 the ring model are described in doc/trim.rst. The selector model reads the extracted wiring of its
@@ -43,9 +44,9 @@ are in doc/sizing.rst.
 `make selaccuracy` holds the selector model against ngspice on the phase_sel netlist, driven by
 sixteen ideal ring phases of the ring model's shape, for every code at tt, ss and ff and at tt without
 the neutralisers. It prints the stage figures and the pull of every code and fails past 15 percent or
-0.2 degrees, but for the pull without the neutralisers, which stands as a listed miss. It takes about
-14 minutes on eight cores and is not a CI step. `make selsteps` repeats it at half the largest step
-(doc/selector_accuracy.rst). The selector's design, sizes and load check are in doc/selector.rst.
+0.2 degrees, but for the pull without the neutralisers, which stands as a listed miss. A run takes 5
+to 17 minutes on six to eight cores (Accuracy of the selector model, Timing), so it is not a CI
+step. `make selsteps` repeats it at half the largest step (doc/selector_accuracy.rst). The selector's design, sizes and load check are in doc/selector.rst.
 
 `make convergence` reruns the ring bench at its slowest and fastest points at the deck's lengths,
 at half its largest time step and with twice its settling and window, and fails when a phase step
