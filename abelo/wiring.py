@@ -141,7 +141,7 @@ def input_wiring(netlist, nodes=NODES):
                 continue
             apart = 0
             if other in PHASE_DEG:
-                apart = round(abs(PHASE_DEG[other] - PHASE_DEG[net]) / 22.5)
+                apart = round(abs(PHASE_DEG[other] - PHASE_DEG[net]) / (180 / steps))
                 apart = min(apart, 2 * steps - apart)
             found[net][apart] += value
     if not lines:
@@ -171,7 +171,7 @@ def record_selector(report, netlist, run, out):
 
 def load_selector(path):
     """The committed wiring of phase_sel: the run, the cell's total, each summing and output net's
-    differential capacitance and each ring input's capacitance in the running ring, in fF."""
+    differential capacitance and each ring input's capacitances by phase step, in fF."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())

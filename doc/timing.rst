@@ -644,3 +644,10 @@ five cells 44 s, spec 576 s (ring, ring_mc, bias and sel_load) and faults 328 s 
 and dummy_pair_removed_load, each with its copy's layout and extraction). The selector's accuracy
 proof (``make selaccuracy``, about 14 minutes on eight cores) is not a CI step. The lo bench and the
 dummy_pair_removed fault on sel_amp_spread, which come with lo_core, have the rest of the budget.
+
+With phase_sel extracted on the ring and ring_mc benches in place of the stand-in loads (one
+two-code ring run of 17 to 20 s alone on one thread, against about 12 s before), the same command
+on a clean clone of commit df7b13d ended with SIGNOFF OPEN and exit 0 in 1158 s, 19.3 minutes:
+pytest 152 s, the sweep 22 s, sizing 62 s, drc, lvs, pex and lef of five cells 20 s, spec 495 s
+(ring, ring_mc, bias and sel_load) and faults 366 s. A selector accuracy proof held to the other six
+cores ran beside it.
