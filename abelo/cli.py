@@ -108,6 +108,10 @@ def wiring_check(args):
     before, now, change = wiring.compare(committed, args.report, cell=args.cell)
     print(f"abelo: {args.cell}.wiring_fF {now:.2f} fF against {before:.2f} fF committed ({100 * change:+.1f} percent, "
           f"within {100 * wiring.TOLERANCE:.0f})")
+    if args.cell == wiring.SELECTOR:
+        before, now, change = wiring.compare_inputs(committed, args.netlist or SELECTOR_EXTRACTED)
+        print(f"abelo: phase_sel's ring inputs {now:.2f} fF each against {before:.2f} fF committed ({100 * change:+.1f} percent, "
+              f"within {100 * wiring.TOLERANCE:.0f})")
 
 
 def main(argv=None):
@@ -150,6 +154,7 @@ def main(argv=None):
     check.add_argument("--cell", choices=(wiring.CELL, wiring.SELECTOR), default=wiring.CELL)
     check.add_argument("--report", default=REPORT)
     check.add_argument("--committed", default=None)
+    check.add_argument("--netlist", default=None, help="phase_sel's extracted netlist, whose ring inputs are compared too")
     check.set_defaults(run_step=wiring_check)
     args = parser.parse_args(argv)
     if args.command == "wiring":

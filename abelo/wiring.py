@@ -218,3 +218,16 @@ def compare(committed, report, tolerance=TOLERANCE, cell=CELL):
         raise WiringError(f"{cell}.wiring_fF is {now:.2f} fF against {before:.2f} fF committed in {committed} "
                           f"({100 * change:+.1f} percent, past {100 * tolerance:.0f}): record the new run and size again")
     return before, now, change
+
+
+def compare_inputs(committed, netlist, tolerance=TOLERANCE):
+    """The mean extracted capacitance of phase_sel's ring inputs, which sizes the ring, committed against
+    the one just extracted; a difference past the tolerance fails."""
+    def mean(inputs):
+        return sum(map(sum, inputs.values())) / len(inputs)
+    before, now = mean(load_selector(committed)["input_fF"]), mean(input_wiring(netlist))
+    change = now / before - 1
+    if abs(change) > tolerance:
+        raise WiringError(f"phase_sel's ring inputs carry {now:.2f} fF each against {before:.2f} fF committed in {committed} "
+                          f"({100 * change:+.1f} percent, past {100 * tolerance:.0f}): record the new run and size again")
+    return before, now, change

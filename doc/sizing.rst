@@ -240,6 +240,6 @@ The stage model alone sized the ring stage of the previous release for a planned
 that ring ran at 857 to 1316 MHz on the extracted ring_vco (CI run of commit da547a9), because it had
 no trim bank and no bus. The ring model now sizes the ring stage, its bias and the trim switch
 from the extracted wiring of ring_vco and of phase_sel's ring inputs and the trim bank at every
-point of the trim rows; it is described with its results in doc/trim.rst. Against that ring's bench the stage model runs 7 to 14
-percent slow, more than the 1.3 to 6.8 percent of the chain proof, with the largest errors at the
-fast corners.
+point of the trim rows; it is described with its results in doc/trim.rst. Against that ring's
+bench the stage model runs 7 to 14 percent slow, more than the 1.3 to 6.8 percent of the chain
+proof, with the largest errors at the fast corners.

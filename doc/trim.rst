@@ -167,8 +167,9 @@ each ring node, and each node's fringe and plate capacitances by branch, written
 ``make wiring RUN="..."`` from the last signoff run. The same target writes runs/phase_sel.wiring.json,
 which holds each ring input's capacitance to still nets and to the lines 1 to 8 steps away. After
 ``signoff run``, CI runs ``abelo wiring check`` for both cells, which fails when the cell's wiring_fF
-of that run differs from the committed one by more than 10 percent. The figure then has to be
-recorded again and the ring sized again.
+of that run differs from the committed one by more than 10 percent, and for phase_sel also when the
+mean capacitance of its ring inputs does. The figures then have to be recorded again and the ring
+sized again.
 
 Results
 -------

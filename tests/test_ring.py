@@ -192,7 +192,6 @@ def test_model_reads_low_against_the_ring_fed_from_lo_bias(tables, where, figure
     assert 0.85 * measured < predicted < measured
 
 
-
 # The ring of this run: res_xhigh_po_2p85 1.68 um long (1250 Ohm), a 320.1 uA tail of six 4 um
 # fingers, four pair fingers a side, 0.73 um switch fingers, 15.045 fF of ring_vco wiring on its
 # heaviest node, and phase_sel's ring inputs weighed by the ring's wave at ss_hi, 125 C, 1.62 V

@@ -179,3 +179,26 @@ def test_selector_wiring_with_a_short_or_negative_input_fails(tmp_path):
     (tmp_path / "none.json").write_text(json.dumps({key: value for key, value in data.items() if key != "input_fF"}))
     with pytest.raises(wiring.WiringError, match="no committed wiring"):
         wiring.load_selector(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("scale, holds", [(1.099, True), (0.901, True), (1.101, False), (0.899, False)])
+def test_ring_inputs_just_inside_and_just_past_the_tolerance(tmp_path, scale, holds):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"figures": {"phase_sel.wiring_fF": 50.0}}))
+    out = tmp_path / "committed.json"
+    data = wiring.record_selector(path, CASES / "phase_sel.spice", "a named run", out)
+    # every ring input's capacitances scaled together scale their mean by the same factor
+    out.write_text(json.dumps(data | {"input_fF": {net: [part / scale for part in parts] for net, parts in data["input_fF"].items()}}))
+    if holds:
+        assert wiring.compare_inputs(out, CASES / "phase_sel.spice")[2] == pytest.approx(scale - 1, abs=2e-3)
+    else:
+        with pytest.raises(wiring.WiringError, match="ring inputs carry"):
+            wiring.compare_inputs(out, CASES / "phase_sel.spice")
+
+
+def test_ring_inputs_without_an_extracted_netlist_fail(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"figures": {"phase_sel.wiring_fF": 50.0}}))
+    wiring.record_selector(path, CASES / "phase_sel.spice", "a named run", tmp_path / "committed.json")
+    with pytest.raises(wiring.WiringError, match="missing"):
+        wiring.compare_inputs(tmp_path / "committed.json", tmp_path / "none.spice")

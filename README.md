@@ -35,7 +35,8 @@ last run's figures, and `make sizes` sizes the ring again. `abelo wiring check` 
 run's ring_vco.wiring_fF differs from the committed figure by more than 10 percent. The trim bank and
 the ring model are described in doc/trim.rst. The selector model reads the extracted wiring of its
 summing nodes and outputs from runs/phase_sel.wiring.json in the same way (`abelo wiring record
---cell phase_sel`, `abelo wiring check --cell phase_sel`).
+--cell phase_sel`, `abelo wiring check --cell phase_sel`). The check of phase_sel also fails when
+the mean capacitance of its ring inputs moves by more than 10 percent.
 
 `make accuracy` holds the stage model against ngspice on a three-stage chain for three targets at
 tt, ss and ff, prints the table and fails past 15 percent. The model, its checks and its accuracy
@@ -46,7 +47,8 @@ sixteen ideal ring phases of the ring model's shape, for every code at tt, ss an
 the neutralisers. It prints the stage figures and the pull of every code and fails past 15 percent or
 0.2 degrees, but for the pull without the neutralisers, which stands as a listed miss. A run takes 5
 to 17 minutes on six to eight cores (Accuracy of the selector model, Timing), so it is not a CI
-step. `make selsteps` repeats it at half the largest step (doc/selector_accuracy.rst). The selector's design, sizes and load check are in doc/selector.rst.
+step. `make selsteps` repeats it at half the largest step (doc/selector_accuracy.rst). The
+selector's design, sizes and load check are in doc/selector.rst.
 
 `make convergence` reruns the ring bench at its slowest and fastest points at the deck's lengths,
 at half its largest time step and with twice its settling and window, and fails when a phase step
