@@ -42,6 +42,7 @@ Findings of the first review
      - The kit grows each MIM edge by 0.15 +- 0.095 um, so a 1.33 um unit moves by +26 and -22.5
        percent. With the documented resistor coefficient and a 30 fF floor, fmin at res low and
        125 C is 556 MHz and 500 MHz falls outside the range.
+     - high
      - About 140 fF switched a node in units drawn 2 um square. The tool evaluates the trim
        inequality with the kit's expressions, with and without the coefficient, and reports the
        margin.
@@ -61,6 +62,7 @@ Findings of the first review
      - 3 kOhm in res_xhigh_po_0p69 has 0.66 um2 (5.7 percent mismatch), worth 0.85 degrees alone.
        A one-edge reading adds about 2 degrees of load and pair offset. Half of its 0.95 um length is
        below 0.5 um, so the half-length fault can't be drawn.
+     - high
      - The load is res_xhigh_po_1p41 with at least 1.8 um2 and a half length of at least 0.5 um,
        from the sizing, never a fixed device name. Every phase is the circular mean of the rising
        and falling zero crossings over whole cycles.
@@ -90,6 +92,7 @@ Findings of the first review
      - A pfet diode above an nfet pass device needs 1.03 V of VSG at ss_hi, which leaves at most
        0.49 V across Rref. A 1.2 V VREF then gives 40 percent of the current and 160 mV at the
        selector output, against 378 mV.
+     - high
      - A pfet pass device from vdd into Rref with the mirrors on its gate, an nfet-input OTA, VREF
        of 1.2 V within 2 percent, compensation, and mirrors with L of 1 um or more.
      - lo_bias as planned, with pfet_01v8_lvt for the pass device, its copies and the OTA's load,
@@ -110,6 +113,7 @@ Findings of the first review
      - Feedthrough of idle stage 1 pairs pulls the phase of each code.
      - 0.49 fF of Cgd on eight pairs whose ring phasors do not cancel injects 5.6 percent of the
        wanted current and pulls codes 3, 4, 11 and 12 by about 2.2 degrees at tt.
+     - high
      - Cross-coupled capacitors equal to Cgd at every stage 1 pair, or a cascode switched with its
        tail. The selector model holds the residual pull under 0.5 degrees.
      - Each stage 1 pair carries two neutralisers of its own fingers, source on vdd, from each
@@ -126,6 +130,7 @@ Findings of the first review
      - An ideal bias current in the ring bench flatters the trim rows.
      - With a fixed current the swing is 0.46 V at ss_hi and 0.34 V at ff_lo, so fmax and span read
        high and fmin low at the corners that bind them.
+     - medium
      - The ring benches feed ring_vco from lo_bias, so the tail current follows vref / Rref. Until
        lo_bias existed they fed ibias through a res_xhigh_po from an ideal voltage.
      - The ring and ring_mc benches (``benches/ring_circuit.sp``) hold the extracted lo_bias and
@@ -140,6 +145,7 @@ Findings of the first review
      - dummy_pair_removed can't break the amplitude row, and its miss had no place to stand.
      - Both selector stages switch fully, so one missing dummy pair moves the amplitude by under
        0.1 dB and one step by about 0.7 degrees.
+     - high
      - The design stays as it is. The miss is listed as lo_core:faults:dummy_pair_removed when the
        fault is planted, and a second entry runs the same patch against a check that every ring
        node carries the same capacitance at all 16 codes within 0.3 fF.
@@ -153,6 +159,7 @@ Findings of the first review
      - The CI time and the phase noise bench do not fit.
      - Rates scaled from schematic rings give 60 to 190 minutes, and a 96 s ring_pn run holds at
        most 650 ns, too short for an FFT to resolve 1 MHz.
+     - medium
      - Phase noise from the jitter of crossing times over 1 us, the lo trim code from two short
        runs, three settling and four measured cycles a code, faults counted at full cost, and the
        extracted runs timed at the first landing.
@@ -202,11 +209,14 @@ selector model, the placement of the banks and the CI budget.
        the schematic within 15 percent. The banks stand in one array beside the sign stage
        (phase_sel layout). sel_amp_window and sel_amp_spread on the extracted lo_core come with
        the whole block, and idd stands pending with the predicted shares (Phase selector,
-       Current).
+       Current). The extracted ring_vco, lo_bias and phase_sel joined directly already miss the
+       window, 365.3 mV at ss_lo to 439.5 mV at ff_lo, against the model's 385.1 to 418.0 mV
+       (Phase selector, Amplitude of the joined cells).
    * - 10
      - CI on two cores passes 60 minutes.
      - About 5 s plus 7 ms a time point a run, five lo runs of 90 to 135 s, ring_pn at 150 to 300 s
        a run, and no line for the faulty copies' layout, LVS and extraction.
+     - medium
      - ring_pn over 250 ns, three settling and three measured cycles a code in the lo bench,
        every bench budgeted, and the two-core time measured at every issue.
      - The timing report (``doc/timing.rst``) records the two-core CI time of each issue. The
@@ -216,6 +226,7 @@ selector model, the placement of the banks and the CI budget.
      - The 16-code row has no mismatch budget.
      - Code phases are partial sums of the stage delays. At a step sigma of 0.93 degrees, 37
        percent of parts have a code beyond 2 degrees, and the lo bench runs corners only.
+     - medium
      - Our own target: 99 percent of parts with every code within 2 degrees at tt after the
        selector's 0.5 degree residual.
      - ring_mc prints the worst code error of each sample and abelo predicts the yield (doc/mismatch.rst).

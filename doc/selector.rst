@@ -10,6 +10,13 @@ conducting pair among its three, whatever the code and with every select low. Th
 the sign of each channel: two pairs on the summing nodes, the second with its drains crossed, of
 which sign_i (sign_q) turns on the crossed one. Both stages switch fully, so the output amplitude is
 set by the stage 2 tail current times its load, which lo_bias holds as vref times a resistor ratio.
+The resistor corner drops out of that ratio, but temperature and supply do not. On the extracted
+cells joined directly (Amplitude of the joined cells), at the trim code nearest 500 MHz, tt reads
+385.0 mV at 125 C and 1.62 V against 440.0 mV at -40 C and 1.98 V, while ff_lo and ff_hi, whose
+resistors lie at opposite corners, read 439.3 and 442.1 mV at -40 C and 1.98 V. The amplitude also
+falls as the trim code raises the frequency, by 0.16 to 0.24 mV a MHz at tt, ss_hi, ss_lo and ff_hi
+and by under 0.01 mV a MHz at ff_lo, so one trim step moves it by up to 0.2 dB. These runs do not
+separate the causes.
 
 Every stage 1 pair couples its ring node into its bank's load through Cgd whether its tail is on or
 off, and the eight ring phasors do not cancel. Each pair therefore carries two neutralisers, nfets
@@ -363,10 +370,70 @@ where the dummy would conduct. The bench reads the spread of each input over the
 the fault through that step of about 0.4 fF, while the 4.4 fF that the missing pair takes off p3 and
 n3 at every code is not compared with the other inputs.
 
+Amplitude of the joined cells
+-----------------------------
+
+The extracted ring_vco, lo_bias and phase_sel were joined directly, as lo_core will join them, on
+copies of the ring bench's decks from ``signoff run signoff/lo_core.toml`` at the tree of commit
+df7b13d (lo_bias on vref 1.2 V, cload on each output). Each corner ran at the trim code nearest
+500 MHz, and ngspice read the differential peak of lo_ip - lo_in and lo_qp - lo_qn from 28 to
+48 ns. The script that wrote these decks is not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trim code
+     - frequency, MHz
+     - selector codes
+     - amp_mv
+     - model amp_mv
+   * - tt, 27 C, 1.8 V
+     - 7
+     - 496.9
+     - 0
+     - 419.7 to 420.1
+     - 399.3
+   * - ss_hi, -40 C, 1.62 V
+     - 4
+     - 509.7
+     - 0
+     - 416.1 to 416.6
+     - 387.6
+   * - ss_lo, 125 C, 1.62 V
+     - 10
+     - 505.0
+     - 0 to 15
+     - 365.3 to 366.8
+     - 385.1
+   * - ff_lo, -40 C, 1.98 V
+     - 13
+     - 495.5
+     - 0 to 15
+     - 439.2 to 439.5
+     - 418.0
+   * - ff_hi, 125 C, 1.98 V
+     - 4
+     - 492.6
+     - 0
+     - 399.7 to 400.7
+     - 385.2
+
+ss_lo lies below the window's 378 mV and ff_lo above its 424 mV, 1.61 dB apart, where the model
+predicted 385.1 to 418.0 mV. At ff_lo and ss_lo the 16 codes lie within 0.006 and 0.035 dB of each
+other, so the spread across codes holds at both. With vref at the ends of its 2 percent
+(Reference-to-current bias, Ports), 1.224 V at ff_lo read 449.5 mV and 1.176 V at ss_lo read 352.1
+to 353.0 mV. The figures of the first section come from the same decks at the ring bench's
+temperature and supply extremes, at selector code 0 and the trim codes on either side of 500 MHz.
+sel_amp_window stays pending until the lo bench of lo_core judges it.
+
 Open points
 -----------
 
 - lo_core's predicted current passes 3 mA (Current).
+- On the extracted cells joined directly, the output amplitude already passes the top of the window
+  at ff_lo and varies by more than 1 dB across the corners, against the model's 385.1 to 418.0 mV
+  (Amplitude of the joined cells).
 - Without neutralisers the model's pull parts from ngspice's by up to 0.20 degrees, past the 0.2
   degrees that the neutralised cases hold. It is listed as a miss of the proof.
 - The accuracy proof takes about 5 to 17 minutes on six to eight cores and is not a CI step.
