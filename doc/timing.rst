@@ -651,3 +651,7 @@ on a clean clone of commit df7b13d ended with SIGNOFF OPEN and exit 0 in 1158 s,
 pytest 152 s, the sweep 22 s, sizing 62 s, drc, lvs, pex and lef of five cells 20 s, spec 495 s
 (ring, ring_mc, bias and sel_load) and faults 366 s. A selector accuracy proof held to the other six
 cores ran beside it.
+
+The notes on the amplitude window changed no bench. The same command on a clean clone of commit
+74f5495 ended with SIGNOFF OPEN and exit 0 in 1159 s, 19.3 minutes: pytest 160 s, spec 558 s and
+faults 296 s.
