@@ -210,8 +210,8 @@ selector model, the placement of the banks and the CI budget.
        (phase_sel layout). sel_amp_window and sel_amp_spread on the extracted lo_core come with
        the whole block, and idd stands pending with the predicted shares (Phase selector,
        Current). The extracted ring_vco, lo_bias and phase_sel joined directly already miss the
-       window, 365.3 mV at ss_lo to 439.5 mV at ff_lo, against the model's 385.1 to 418.0 mV
-       (Phase selector, Amplitude of the joined cells).
+       window at ss_lo and ff_lo, which the model held (Phase selector, Amplitude of the joined
+       cells).
    * - 10
      - CI on two cores passes 60 minutes.
      - About 5 s plus 7 ms a time point a run, five lo runs of 90 to 135 s, ring_pn at 150 to 300 s

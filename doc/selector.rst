@@ -432,8 +432,8 @@ Open points
 
 - lo_core's predicted current passes 3 mA (Current).
 - On the extracted cells joined directly, the output amplitude already passes the top of the window
-  at ff_lo and varies by more than 1 dB across the corners, against the model's 385.1 to 418.0 mV
-  (Amplitude of the joined cells).
+  at ff_lo and its bottom at ss_lo, and varies by more than 1 dB across the corners, against the
+  model's 385.1 to 418.0 mV (Amplitude of the joined cells).
 - Without neutralisers the model's pull parts from ngspice's by up to 0.20 degrees, past the 0.2
   degrees that the neutralised cases hold. It is listed as a miss of the proof.
 - The accuracy proof takes about 5 to 17 minutes on six to eight cores and is not a CI step.
