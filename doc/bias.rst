@@ -259,9 +259,8 @@ amp_mv of the ring bench over its 20 points:
 The first two rows hold the same ring. The resistor ratio takes out most of the spread across
 corners at one temperature and supply. What is left follows temperature, 14 to 27 mV lower at 125 C
 than at -40 C at one corner and supply in the last run, and the supply, 4 to 9 mV higher at 1.98 V
-than at 1.62 V. We have not run a bench that separates their
-causes. The kit's model of res_xhigh_po has no temperature coefficient, so the drop with temperature
-does not come from the resistors.
+than at 1.62 V. No bench has separated their causes yet. The kit's model of res_xhigh_po has no
+temperature coefficient, so the drop with temperature does not come from the resistors.
 
 Layout
 ------

@@ -116,7 +116,7 @@ capacitor to any other net counts whole. The model takes the mean of the 16 inpu
 period is the sum of the stage delays. The sizing repeats until this weighed wire moves by less than
 0.05 fF between rounds.
 
-We checked the weights on copies of one ring bench run (extracted ring_vco, lo_bias and phase_sel
+The weights were checked on copies of one ring bench run (extracted ring_vco, lo_bias and phase_sel
 at ss_hi, 125 C and 1.62 V, on the sizes of commit 84ee6ba). The run read a span of 495.4 MHz.
 With each coupling between lines of different phases replaced by grounded capacitors of its weighed
 value, sinusoidal weights read 503.8 MHz and a neighbour weight of 0.15, 0.2 and 0.3 read 500.1,
